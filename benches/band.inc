@@ -1,0 +1,26 @@
+* ============================================================================
+* band.inc: conversion with the code at mid-scale
+* ============================================================================
+.param vdd=1.2 supply_start=1 ramp=0.2u iref_on=50u lo_amp=0.2 clk_on=0 clk_delay=0
+.param rf_amp=4.472m frf2=1e9 rf_amp2=0
+
+.include ../circuits/slamixcal.spice
+.include mixer_bench.inc
+
+* RF at -40 dBm available, 100 Ohm differential, a second tone if asked
+Vrfp  rf_src_p rf_two_p sin(0 {rf_amp} {frf})
+Vrfn  rf_src_n rf_two_n sin(0 {-rf_amp} {frf})
+Vrf2p rf_two_p 0 sin(0 {rf_amp2} {frf2})
+Vrf2n rf_two_n 0 sin(0 {-rf_amp2} {frf2})
+Rrfp  rf_src_p rf_p 50
+Rrfn  rf_src_n rf_n 50
+
+* SAR held in reset: code 100000, comparator down
+Vd5   d5 0 {vdd}
+Vd4   d4 0 0
+Vd3   d3 0 0
+Vd2   d2 0 0
+Vd1   d1 0 0
+Vd0   d0 0 0
+Vcen  cmp_en 0 0
+Cq    cmp_q 0 5f

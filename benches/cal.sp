@@ -1,0 +1,16 @@
+* cal: offset before and after calibration, LO at 960 MHz
+* ============================================================================
+* cal.sp: SAR calibration of the IF offset, RF quiet
+* ============================================================================
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include calibration.inc
+
+.control
+set num_threads=1
+save v(if_p) v(if_n) v(xip.out_cm) v(rst_n) v(cal_done) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5)
+tran 10p 1300n 0 20p
+write cal.raw v(if_p) v(if_n) v(xip.out_cm) v(rst_n) v(cal_done) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5)
+.endc
+.end

@@ -1,0 +1,21 @@
+* ============================================================================
+* calibration.inc: whole IP with the SAR, LO at 960 MHz
+* ============================================================================
+.param vdd=1.2 supply_start=1 ramp=0.2u iref_on=50u lo_amp=0.2 clk_on=1 clk_delay=0
+.param flo=960e6 frf=960e6 rf_amp=0 rf_start=0
+.param release=612.5n
+
+.include ../circuits/slamixcal.spice
+.include mixer_bench.inc
+.include sar_cosim.inc
+
+* RF quiet, or from rf_start on at rf_amp
+Vrfp  rf_src_p 0 sin(0 {rf_amp} {frf} {rf_start})
+Vrfn  rf_src_n 0 sin(0 {-rf_amp} {frf} {rf_start})
+Rrfp  rf_src_p rf_p 50
+Rrfn  rf_src_n rf_n 50
+
+* reset released mid-way through the clock's high phase
+Vrst  rst_n 0 pwl(0 0 {release} 0 {release+0.2n} {vdd})
+
+Xsar VDD 0 clk rst_n cmp_q d0 d1 d2 d3 d4 d5 cmp_en cal_done slamixcal_sar

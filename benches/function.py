@@ -1,0 +1,53 @@
+#!/usr/bin/env python3
+# ============================================================================
+# function.py: gain of the whole IP after its own calibration
+# ============================================================================
+"""Prints gain_db of the function bench only if cal_done rose before the RF started.
+
+The gain window is the last 200 ns (three periods of 15 MHz), and it stands only
+if the common-mode loop's out_cm moved less than LOOP_SETTLED_MV since the window
+before.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from mixer_measure import LOOP_SETTLED_MV, crossing, gain_db, mean_over, read_raw, tone, whole_periods, window_drift
+
+RF, LO = 960e6, 915e6
+RF_AMPLITUDE = 2 * 4.472e-3
+RF_START = 2850e-9
+
+
+def main(folder):
+    plot = read_raw(Path(folder) / "function.raw")[-1]
+    time = plot["time"]
+    supply = float(np.max(plot["v(vdd)"]))
+    ninety = crossing(time, plot["v(vdd)"], 0.9 * supply)
+    release = crossing(time, plot["v(rst_n)"], supply / 2)
+    if ninety is None or release is None:
+        print("gain withheld: VDD never reached 90% or rst_n was never released")
+        return 1
+    print(f"reset_after_supply_ns = {1e9 * (release - ninety):.1f}")
+    done = crossing(time, plot["v(cal_done)"], supply / 2, after=release)
+    if done is None or done > RF_START:
+        print("gain withheld: cal_done did not rise before the RF started")
+        return 1
+    print(f"done_ns = {1e9 * (done - release):.2f}")
+    difference = plot["v(if_p)"] - plot["v(if_n)"]
+    print(f"trimmed_offset_mv = {1e3 * mean_over(time, difference, done + 50e-9, done + 150e-9):.4f}")
+    start, stop = whole_periods(time[-1] - 200e-9, time[-1], RF - LO)
+    drift = 1e3 * window_drift(time, plot["v(xip.out_cm)"], start, stop)
+    print(f"out_cm_drift_mv = {drift:.4f}")
+    if abs(drift) > LOOP_SETTLED_MV:
+        print(f"gain withheld: out_cm moved more than {LOOP_SETTLED_MV} mV from the window before")
+        return 1
+    print(f"gain_db = {gain_db(abs(tone(time, difference, RF - LO, start, stop)), RF_AMPLITUDE):.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(os.environ.get("SIGNOFF_DIR", ".")))

@@ -1,0 +1,21 @@
+* function: whole IP from power-up, calibration, then 960 MHz to 45 MHz
+* ============================================================================
+* function.sp: power-up, reset release, calibration and conversion
+* ============================================================================
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include calibration.inc
+
+* VDD ramps in 0.2 us with the LO running, and rst_n is released 2 us after
+* VDD reaches 90%, the shortest reset that the datasheet allows
+.param supply_start=0 ramp=0.2u release=2212.5n
+.param flo=915e6 frf=960e6 rf_amp=4.472m rf_start=2850n
+
+.control
+set num_threads=1
+save v(vdd) v(if_p) v(if_n) v(xip.out_cm) v(rst_n) v(cal_done)
+tran 10p 3100n 0 20p
+write function.raw v(vdd) v(if_p) v(if_n) v(xip.out_cm) v(rst_n) v(cal_done)
+.endc
+.end

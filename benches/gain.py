@@ -1,0 +1,39 @@
+#!/usr/bin/env python3
+# ============================================================================
+# gain.py: conversion gain of a band bench
+# ============================================================================
+"""Prints gain_db of a band bench, or withholds it while the loop still moves."""
+
+import os
+import sys
+from pathlib import Path
+
+from mixer_measure import LOOP_SETTLED_MV, gain_db, read_raw, tone, whole_periods, window_drift
+
+BANDS = {"band960": (960e6, 915e6, 15e6), "band1900": (1900e6, 1855e6, 5e6), "band2140": (2140e6, 2095e6, 5e6)}
+RF_AMPLITUDE = 2 * 4.472e-3        # open-circuit differential peak at -40 dBm
+
+
+def settled_window(time, out_cm, grid, stop):
+    """The last whole-period window, and the move of out_cm's mean from the window before, in mV."""
+    start, stop = whole_periods(stop - 200e-9, stop, grid)
+    return start, stop, 1e3 * window_drift(time, out_cm, start, stop)
+
+
+def main(bench, folder):
+    rf, lo, grid = BANDS[bench]
+    plot = read_raw(Path(folder) / "band.raw")[-1]
+    time = plot["time"]
+    start, stop, drift = settled_window(time, plot["v(xip.out_cm)"], grid, time[-1])
+    print(f"out_cm_drift_mv = {drift:.4f}")
+    if abs(drift) > LOOP_SETTLED_MV:
+        print(f"gain withheld: out_cm moves {drift:.3f} mV from the window before, more than {LOOP_SETTLED_MV} mV")
+        return 1
+    if_amplitude = abs(tone(time, plot["v(if_p)"] - plot["v(if_n)"], rf - lo, start, stop))
+    print(f"if_amplitude_mv = {1e3 * if_amplitude:.4f}")
+    print(f"gain_db = {gain_db(if_amplitude, RF_AMPLITUDE):.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1], os.environ.get("SIGNOFF_DIR", ".")))

@@ -1,0 +1,19 @@
+* power: supply power with the comparator down, LO running, RF quiet
+* ============================================================================
+* power.sp: supply power and bias levels, reset held
+* ============================================================================
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include band.inc
+.param frf=960e6 flo=960e6 rf_amp=0 clk_on=1
+
+.control
+set num_threads=1
+save v(vdd) i(vdd) v(if_p) v(if_n) v(xip.xcore.v1p)
++ @n.xip.xcore.xm1.nsg13_lv_nmos[ids] @n.xip.xcore.xm3.nsg13_lv_nmos[ids] @n.xip.xcore.xm4.nsg13_lv_nmos[ids]
++ @n.xip.xifbuf.xmsp.nsg13_lv_nmos[vdss]
+tran 10p 700n 0 20p
+write power.raw all
+.endc
+.end

@@ -1,0 +1,61 @@
+* ============================================================================
+* slamixcal_bias.spice: reference mirrors, LO bias and common-mode loop
+* ============================================================================
+.subckt slamixcal_bias VDD VSS iref out_cm vb_rf vb_lo vb_fol vb_dac
+
+* ---------------------------------------------------------------------------
+* Reference mirror, 12.5 uA a unit
+* ---------------------------------------------------------------------------
+XMref   iref  iref  VSS VSS sg13_lv_nmos w=4u l=2u ng=1 m=4      $ 50 uA from the bench
+XMnp    pbias iref  VSS VSS sg13_lv_nmos w=4u l=2u ng=1 m=2      $ 25 uA into the PMOS diode
+XMpd    pbias pbias VDD VDD sg13_lv_pmos w=4u l=1u ng=1 m=2
+
+* ---------------------------------------------------------------------------
+* Follower and DAC sink bias
+* ---------------------------------------------------------------------------
+XMpfol  vb_fol pbias VDD VDD sg13_lv_pmos w=4u l=1u ng=1 m=4     $ 50 uA
+XMfol   vb_fol vb_fol VSS VSS sg13_lv_nmos w=32u l=1u ng=4 m=1  $ half a follower sink
+XMpdac  vb_dac pbias VDD VDD sg13_lv_pmos w=2.9u l=1u ng=1 m=1   $ 9 uA
+XMdac   vb_dac vb_dac VSS VSS sg13_lv_nmos w=1u l=10u ng=1 m=16  $ 16 DAC units
+
+* ---------------------------------------------------------------------------
+* LO gate bias, V1 a fixed drop below VDD
+* ---------------------------------------------------------------------------
+XRdrop  VDD   v1rep VSS rppd w=0.5u l=57u b=0                    $ 30 kOhm at 25 uA, 0.75 V
+XMplo   vb_lo pbias VDD VDD sg13_lv_pmos w=4u l=1u ng=1 m=1      $ 12.5 uA
+XMqrep  vb_lo vb_lo v1rep VSS sg13_lv_nmos w=2.5u l=0.13u ng=1   $ quad device at its own density
+XMnlo   v1rep iref  VSS VSS sg13_lv_nmos w=4u l=2u ng=1 m=3      $ 37.5 uA
+XClo    vb_lo VSS cap_cmim w=26u l=26u                           $ 1 pF
+
+* ---------------------------------------------------------------------------
+* Common-mode loop
+* ---------------------------------------------------------------------------
+
+* reference, VDD less 0.33 mA through RL
+XRref   VDD   ref   VSS rppd w=2u l=107.4u b=0                   $ 13.2 RL at 25 uA
+XMcref  ref   vcas  nref VSS sg13_lv_nmos w=4u l=0.5u ng=1 m=2
+XMnref  nref  iref  VSS VSS sg13_lv_nmos w=4u l=2u ng=1 m=2
+
+* Cascode bias, holds the reference sink at the diode's VDS
+XMpcas  vcas  pbias VDD VDD sg13_lv_pmos w=4u l=1u ng=1 m=1      $ 12.5 uA
+XMcas2  vcas  vcas  ncas VSS sg13_lv_nmos w=4u l=0.5u ng=1
+XMcas1  ncas  ncas  VSS VSS sg13_lv_nmos w=4u l=2u ng=1
+
+* error amplifier, inputs 0.29 V below VDD
+XMtail  tail  iref  VSS VSS sg13_lv_nmos w=4u l=2u ng=1 m=1      $ 12.5 uA
+XRdga   tail  srca  VSS rppd w=0.5u l=19u b=0                    $ 10 kOhm, lowers gm so that 15 pF holds the pole
+XRdgb   tail  srcb  VSS rppd w=0.5u l=19u b=0
+XMina   ota   out_cm srca VSS sg13_lv_nmos w=2u l=1u ng=1        $ VGS high enough to keep VDS
+XMinb   mir   ref   srcb VSS sg13_lv_nmos w=2u l=1u ng=1
+XRla    VDD   sla   VSS rppd w=0.5u l=22.9u b=0                  $ 12 kOhm, 75 mV as in the correction source
+XRlb    VDD   slb   VSS rppd w=0.5u l=22.9u b=0
+XMla    ota   mir   sla VDD sg13_lv_pmos w=8u l=1u ng=2
+XMlb    mir   mir   slb VDD sg13_lv_pmos w=8u l=1u ng=2
+XCcomp  ota   VDD   cap_cmim w=100u l=100u                       $ 15 pF, dominant pole
+
+* RF-pair replica, fed by the correction source alone
+XRcorr  VDD   scorr VSS rppd w=0.5u l=1.5u b=0                   $ 860 Ohm, 75 mV as in the loads
+XMcorr  vb_rf ota   scorr VDD sg13_lv_pmos w=112u l=1u ng=28     $ 14 loads, 87 uA at zero offset
+XMrrep  vb_rf vb_rf VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2      $ two RF-pair fingers, 1/16
+
+.ends slamixcal_bias

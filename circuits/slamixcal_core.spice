@@ -1,0 +1,44 @@
+* ============================================================================
+* slamixcal_core.spice: charge-injection Gilbert core
+* ============================================================================
+.subckt slamixcal_core VDD VSS rf_p rf_n lo_p lo_n vb_rf vb_lop vb_lon out_p out_n out_cm
+
+* RF coupling and gate bias
+XCrfp rf_p grf_p cap_cmim w=73u l=73u                      $ 8 pF against 0.4 pF of gate
+XCrfn rf_n grf_n cap_cmim w=73u l=73u
+XRbrp vb_rf grf_p VSS rppd w=0.5u l=3.6u b=0                $ 2 kOhm, holds the loop's gate pole near 7 MHz
+XRbrn vb_rf grf_n VSS rppd w=0.5u l=3.6u b=0
+
+* RF pair, 0.9 mA a side
+XM1 v1p grf_p VSS VSS sg13_lv_nmos w=160u l=0.13u ng=32     $ gm/ID about 14, 12 mS at 0.95 mA
+XM2 v1n grf_n VSS VSS sg13_lv_nmos w=160u l=0.13u ng=32
+
+* charge injection, two thirds of the RF current
+XRdp VDD v1p VSS rsil w=0.5u l=72u b=0                      $ 1 kOhm, 0.68 mA with the LO on
+XRdn VDD v1n VSS rsil w=0.5u l=72u b=0
+
+* LO coupling and split gate bias
+XClop lo_p glo_p cap_cmim w=36.5u l=36.5u                   $ 2 pF
+XClon lo_n glo_n cap_cmim w=36.5u l=36.5u
+XRblp vb_lop glo_p VSS rppd w=0.5u l=19u b=0                $ 10 kOhm
+XRbln vb_lon glo_n VSS rppd w=0.5u l=19u b=0
+
+* switching quad, 0.16 mA a device with the LO off
+XM3 out_p glo_p v1p VSS sg13_lv_nmos w=30u l=0.13u ng=6     $ gm/ID about 16, narrower for IM3
+XM4 out_n glo_n v1p VSS sg13_lv_nmos w=30u l=0.13u ng=6
+XM5 out_p glo_n v1n VSS sg13_lv_nmos w=30u l=0.13u ng=6
+XM6 out_n glo_p v1n VSS sg13_lv_nmos w=30u l=0.13u ng=6
+
+* loads, 0.35 V drop at 0.33 mA
+XRLp VDD out_p VSS rppd w=2u l=7.92u b=0                    $ 1.06 kOhm
+XRLn VDD out_n VSS rppd w=2u l=7.92u b=0
+
+* IF pole near 300 MHz
+XCifp out_p VSS cap_cmim w=12u l=12u
+XCifn out_n VSS cap_cmim w=12u l=12u
+
+* common-mode sense
+XRsp out_p out_cm VSS rppd w=0.5u l=76u b=0                 $ 40 kOhm
+XRsn out_n out_cm VSS rppd w=0.5u l=76u b=0
+
+.ends slamixcal_core

@@ -1,0 +1,13 @@
+# ============================================================================
+# mixer_measure: figures from ngspice rawfiles
+# ============================================================================
+"""Tones, gain, IIP3 and period means from ngspice transient rawfiles."""
+
+from .rawfile import RawFileError, read_raw
+from .signal import crossing, mean_over, tone, whole_periods, window_drift
+from .figures import LOOP_SETTLED_MV, gain_db, iip3_dbm, im3_slope, source_power_dbm
+
+__all__ = [
+    "RawFileError", "read_raw", "crossing", "mean_over", "tone", "whole_periods", "window_drift",
+    "LOOP_SETTLED_MV", "gain_db", "iip3_dbm", "im3_slope", "source_power_dbm",
+]

@@ -1,0 +1,83 @@
+# ============================================================================
+# signal.py: tones, means and crossings of transient waveforms
+# ============================================================================
+"""Fourier coefficients and means of a piecewise-linear waveform over whole periods.
+
+ngspice's time steps are not uniform, so nothing here resamples. Between two time
+points the waveform is taken as the straight line that ngspice itself assumes, and
+each integral below is exact for that line.
+"""
+
+import math
+
+import numpy as np
+
+
+def whole_periods(start, stop, grid):
+    """The last window inside [start, stop] that spans a whole number of periods of the grid frequency."""
+    if stop <= start:
+        raise ValueError(f"the window ends at {stop:g} s, before its start at {start:g} s")
+    period = 1.0 / grid
+    count = math.floor((stop - start) / period + 1e-9)
+    if count < 1:
+        raise ValueError(f"{stop - start:g} s holds no whole period of {grid:g} Hz")
+    return stop - count * period, stop
+
+
+def _window(time, value, start, stop):
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if time.shape != value.shape or time.ndim != 1 or time.size < 2:
+        raise ValueError("time and value must be vectors of the same length, two points or more")
+    if np.any(np.diff(time) < 0):
+        raise ValueError("time runs backwards")
+    if stop <= start:
+        raise ValueError(f"the window ends at {stop:g} s, before its start at {start:g} s")
+    if start < time[0] - 1e-15 or stop > time[-1] + 1e-15:
+        raise ValueError(f"the window {start:g} to {stop:g} s lies outside the run, {time[0]:g} to {time[-1]:g} s")
+    inside = (time > start) & (time < stop)
+    edges = np.interp([start, stop], time, value)
+    return np.concatenate(([start], time[inside], [stop])), np.concatenate(([edges[0]], value[inside], [edges[1]]))
+
+
+def tone(time, value, frequency, start, stop):
+    """Complex amplitude of a frequency over [start, stop]: A such that value holds Re(A exp(j w t)).
+
+    Its magnitude is the peak amplitude. The window must hold whole periods of the
+    frequency, or other tones leak in.
+    """
+    t, v = _window(time, value, start, stop)
+    omega = 2 * math.pi * frequency
+    step = np.diff(t)
+    slope = np.diff(v) / np.where(step > 0, step, 1.0)
+    a, b = t[:-1], t[1:]
+    if omega == 0:
+        return complex(np.sum((v[:-1] + v[1:]) * step / 2) / (stop - start))
+    # Integral of (v_a + s (t - a)) exp(-j w t) over [a, b], in closed form
+    ea, eb = np.exp(-1j * omega * a), np.exp(-1j * omega * b)
+    constant = (v[:-1] - slope * a) * (eb - ea) / (-1j * omega)
+    ramp = slope * ((eb * (b / (-1j * omega) + 1 / omega**2)) - (ea * (a / (-1j * omega) + 1 / omega**2)))
+    return complex(2 * np.sum(constant + ramp) / (stop - start))
+
+
+def mean_over(time, value, start, stop):
+    """Mean of the waveform over [start, stop], by the trapezoid rule that is exact for straight lines."""
+    t, v = _window(time, value, start, stop)
+    return float(np.sum((v[:-1] + v[1:]) * np.diff(t)) / 2 / (stop - start))
+
+
+def window_drift(time, value, start, stop):
+    """Mean over [start, stop] less the mean over the window of the same length just before it."""
+    return mean_over(time, value, start, stop) - mean_over(time, value, 2 * start - stop, start)
+
+
+def crossing(time, value, level, rising=True, after=None):
+    """Time of the first crossing of level in the given sense, after a time if given; None if there is none."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    sign = 1 if rising else -1
+    above = sign * (value - level) > 0
+    begin = 0 if after is None else int(np.searchsorted(time, after))
+    for index in range(max(begin, 1), time.size):
+        if above[index] and not above[index - 1]:
+            v0, v1 = value[index - 1], value[index]
+            return float(time[index - 1] + (level - v0) * (time[index] - time[index - 1]) / (v1 - v0))
+    return None

@@ -1,0 +1,92 @@
+#!/usr/bin/env python3
+# ============================================================================
+# make_cases.py: writes the synthetic rawfiles of the measurement tests
+# ============================================================================
+"""Generator of every .raw file in this folder. Run it from anywhere; it writes beside itself.
+
+The waveforms are sampled on uneven steps, as ngspice's are, and written in
+ngspice's binary rawfile format.
+"""
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+HERE = Path(__file__).resolve().parent
+SEED = 20261224
+
+# two-tone case: intercept -7 dBm, the 55 MHz product 1.5 dB under the 40 MHz one
+IIP3_DBM = -7.0
+LEVELS_DBM = (-40.0, -36.0)
+GAIN = 4.0
+PRODUCT_SPLIT_DB = 1.5
+
+# tone case
+IF_AMPLITUDE = 35.0e-3
+
+
+def raw_bytes(title, names, columns):
+    points = len(columns[0])
+    header = [f"Title: {title}", "Date: synthetic", "Plotname: Transient Analysis", "Flags: real",
+              f"No. Variables: {len(names)}", f"No. Points: {points}", "Variables:"]
+    header += [f"\t{index}\t{name}\t{'time' if name == 'time' else 'voltage'}" for index, name in enumerate(names)]
+    data = np.column_stack(columns).astype("<f8")
+    return ("\n".join(header) + "\nBinary:\n").encode("ascii") + data.tobytes()
+
+
+def write_raw(path, title, names, columns):
+    path.write_bytes(raw_bytes(title, names, columns))
+
+
+def uneven_time(stop, step, random):
+    steps = step * random.uniform(0.3, 1.0, size=int(2 * stop / step))
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    return np.append(time[time < stop], stop)
+
+
+def source_amplitude(power_dbm):
+    return math.sqrt(8 * 100 * 1e-3 * 10 ** (power_dbm / 10))
+
+
+def two_tone(path, power_dbm, random):
+    """IF tones at 45 and 50 MHz and their products at 40 and 55 MHz, for one drive level."""
+    time = uneven_time(200e-9, 0.05e-9, random)
+    wanted = GAIN * source_amplitude(power_dbm)
+    product = wanted * 10 ** (-(IIP3_DBM - power_dbm) / 10)
+    tones = {45e6: wanted, 50e6: wanted, 40e6: product, 55e6: product * 10 ** (-PRODUCT_SPLIT_DB / 20)}
+    difference = sum(amplitude * np.cos(2 * math.pi * frequency * time + 0.3 * index)
+                     for index, (frequency, amplitude) in enumerate(tones.items()))
+    write_raw(path, f"two-tone at {power_dbm:g} dBm", ["time", "v(if_p)", "v(if_n)"],
+              [time, 0.3 + difference / 2, 0.3 - difference / 2])
+
+
+def tone_and_edges(path, random):
+    """A 45 MHz differential tone on a common mode with an LO ripple, and a falling then a rising edge."""
+    time = uneven_time(200e-9, 50e-12, random)
+    difference = IF_AMPLITUDE * np.sin(2 * math.pi * 45e6 * time + 1.0)
+    ripple = 8e-3 * np.cos(2 * math.pi * 915e6 * time)
+    edge = np.interp(time, [0, 50e-9, 51e-9, 150e-9, 151e-9, 200e-9], [1.2, 1.2, 0, 0, 1.2, 1.2])
+    write_raw(path, "tone and edges", ["time", "v(if_p)", "v(if_n)", "v(cal_done)"],
+              [time, 0.25 + ripple + difference / 2, 0.25 + ripple - difference / 2, edge])
+
+
+def damaged(truncated, garbled):
+    """A short, sound plot cut in the middle of its data, and one whose point count is a word."""
+    time = np.linspace(0, 10e-9, 101)
+    blob = raw_bytes("short tone", ["time", "v(if_p)"], [time, np.sin(2 * math.pi * 1e8 * time)])
+    marker = blob.index(b"Binary:\n") + len(b"Binary:\n")
+    truncated.write_bytes(blob[: marker + (len(blob) - marker) // 2 + 3])
+    garbled.write_bytes(blob.replace(b"No. Points: ", b"No. Points: about "))
+
+
+def main():
+    random = np.random.default_rng(SEED)
+    for level in LEVELS_DBM:
+        two_tone(HERE / f"two_tone_{abs(level):g}dbm.raw", level, random)
+    tone_and_edges(HERE / "tone_and_edges.raw", random)
+    damaged(HERE / "truncated.raw", HERE / "garbled.raw")
+
+
+if __name__ == "__main__":
+    main()
