@@ -36,20 +36,34 @@ XMck2 clki  clkn  VDD  VDD  sg13_lv_pmos w=2u   l=0.13u   ; tail and four reset 
 * ----------------------------------------------------------------------------
 * StrongARM latch
 * ----------------------------------------------------------------------------
-XMt   tail  clki  VDD  VDD  sg13_lv_pmos w=1u   l=0.13u   ; current limit, pair gm/ID about 10
+XMt   tail  clki  VDD  VDD  sg13_lv_pmos w=1u   l=0.13u   ; limits the current, pair gm/ID near 15
+
+* A trickle through the pair during reset lets xp and xn follow the input
+* within the high phase. Without it they keep the last strong decision.
+XMk   tail  enb   VDD  VDD  sg13_lv_pmos w=0.15u l=2u
 
 * input pair, inn drives the side that pulls outp high
-XMin  xp    gn    tail VDD  sg13_lv_pmos w=48u  l=0.35u ng=16  ; 0.76 mV sigma
-XMip  xn    gp    tail VDD  sg13_lv_pmos w=48u  l=0.35u ng=16
+* Each side is four unit devices for a common-centroid array. The kit draws
+* length mismatch per device, without area scaling, so the units also average it.
+XMin1 xp    gn    tail VDD  sg13_lv_pmos w=12u  l=0.35u ng=4  ; 16.8 um2 a side, 0.76 mV sigma
+XMin2 xp    gn    tail VDD  sg13_lv_pmos w=12u  l=0.35u ng=4
+XMin3 xp    gn    tail VDD  sg13_lv_pmos w=12u  l=0.35u ng=4
+XMin4 xp    gn    tail VDD  sg13_lv_pmos w=12u  l=0.35u ng=4
+XMip1 xn    gp    tail VDD  sg13_lv_pmos w=12u  l=0.35u ng=4
+XMip2 xn    gp    tail VDD  sg13_lv_pmos w=12u  l=0.35u ng=4
+XMip3 xn    gp    tail VDD  sg13_lv_pmos w=12u  l=0.35u ng=4
+XMip4 xn    gp    tail VDD  sg13_lv_pmos w=12u  l=0.35u ng=4
 
-XMlp  outp  outn  xp   VDD  sg13_lv_pmos w=2u   l=0.2u
-XMln  outn  outp  xn   VDD  sg13_lv_pmos w=2u   l=0.2u
+XMlp1 outp  outn  xp   VDD  sg13_lv_pmos w=1u   l=0.2u
+XMlp2 outp  outn  xp   VDD  sg13_lv_pmos w=1u   l=0.2u
+XMln1 outn  outp  xn   VDD  sg13_lv_pmos w=1u   l=0.2u
+XMln2 outn  outp  xn   VDD  sg13_lv_pmos w=1u   l=0.2u
 XMnp  outp  outn  VSS  VSS  sg13_lv_nmos w=1u   l=0.5u
 XMnn  outn  outp  VSS  VSS  sg13_lv_nmos w=1u   l=0.5u
 
-* Only the outputs are reset. xp and xn then rest near the PMOS threshold,
-* which cuts the PMOS pair's share of the offset by a third and decides
-* sooner than a reset of all four nodes.
+* Only the outputs are reset. xp and xn then rest at the threshold of their
+* own PMOS latch device, which cancels most of that pair's mismatch and
+* decides sooner than a reset of all four nodes.
 XMr1  outp  clki  VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u
 XMr2  outn  clki  VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u
 

@@ -15,39 +15,41 @@ slamixcal_comp testbench
 * ----------------------------------------------------------------------------
 Vdd    VDD    0      {vdd}
 Vclk   clk    0      pulse({vdd} 0 24.9n 0.2n 0.2n 24.8n 50n)
-Ven    en     0      pwl(0 0 202n 0 202.2n {vdd})
+* en rises one period ahead of the first decision, as the logic raises it,
+* and falls 2 ns into the evaluation after the last decision, with q high.
+Ven    en     0      pwl(0 0 152n 0 152.2n {vdd} 1027n {vdd} 1027.2n 0)
 
 * ----------------------------------------------------------------------------
 * IF pins, 300 Ohm each
 * ----------------------------------------------------------------------------
 * A new differential level is applied at every rising clk edge from 200 ns,
 * decided at the falling edge 25 ns later (mV):
-*   +6 -6 +6 +30 -0.5 -30 +0.5 +30 -0.3 -30 +0.3 +0.3 -0.3 -0.5 +0.5 -12
+*   +6 -6 +6 +30 -0.5 -30 +0.5 +0.3 -0.3 +0.3 -0.3 +30 -0.5 +0.3 -0.3 +12
 * 5.3 mV a side makes 10 mV differential at the pins behind 300 Ohm.
-.param vcm=0.15 ripple=5.3m ripple_cm=50m phase=0
+.param vcm=0.27 ripple=5.3m ripple_cm=50m phase=0
 .param flo=960meg
 
 Vcm    cm0    0      {vcm}
 Vcmr   cm     cm0    dc 0 sin(0 {ripple_cm} {flo} 0 0 {phase})
 
-Vdp    sp1    cm     pwl(0 0 199.9n 0
-+                        200.1n 3m     249.9n 3m     250.1n -3m    299.9n -3m
-+                        300.1n 3m     349.9n 3m     350.1n 15m    399.9n 15m
-+                        400.1n -0.25m 449.9n -0.25m 450.1n -15m   499.9n -15m
-+                        500.1n 0.25m  549.9n 0.25m  550.1n 15m    599.9n 15m
-+                        600.1n -0.15m 649.9n -0.15m 650.1n -15m   699.9n -15m
-+                        700.1n 0.15m  799.9n 0.15m  800.1n -0.15m 849.9n -0.15m
-+                        850.1n -0.25m 899.9n -0.25m 900.1n 0.25m  949.9n 0.25m
-+                        950.1n -6m)
-Vdn    sn1    cm     pwl(0 0 199.9n 0
-+                        200.1n -3m    249.9n -3m    250.1n 3m     299.9n 3m
-+                        300.1n -3m    349.9n -3m    350.1n -15m   399.9n -15m
-+                        400.1n 0.25m  449.9n 0.25m  450.1n 15m    499.9n 15m
-+                        500.1n -0.25m 549.9n -0.25m 550.1n -15m   599.9n -15m
-+                        600.1n 0.15m  649.9n 0.15m  650.1n 15m    699.9n 15m
-+                        700.1n -0.15m 799.9n -0.15m 800.1n 0.15m  849.9n 0.15m
-+                        850.1n 0.25m  899.9n 0.25m  900.1n -0.25m 949.9n -0.25m
+Vdp    sp1    cm     pwl(0 0            199.9n 0       200.1n 3m      249.9n 3m
++                        250.1n -3m     299.9n -3m     300.1n 3m      349.9n 3m
++                        350.1n 15m     399.9n 15m     400.1n -0.25m  449.9n -0.25m
++                        450.1n -15m    499.9n -15m    500.1n 0.25m   549.9n 0.25m
++                        550.1n 0.15m   599.9n 0.15m   600.1n -0.15m  649.9n -0.15m
++                        650.1n 0.15m   699.9n 0.15m   700.1n -0.15m  749.9n -0.15m
++                        750.1n 15m     799.9n 15m     800.1n -0.25m  849.9n -0.25m
++                        850.1n 0.15m   899.9n 0.15m   900.1n -0.15m  949.9n -0.15m
 +                        950.1n 6m)
+Vdn    sn1    cm     pwl(0 0            199.9n 0       200.1n -3m     249.9n -3m
++                        250.1n 3m      299.9n 3m      300.1n -3m     349.9n -3m
++                        350.1n -15m    399.9n -15m    400.1n 0.25m   449.9n 0.25m
++                        450.1n 15m     499.9n 15m     500.1n -0.25m  549.9n -0.25m
++                        550.1n -0.15m  599.9n -0.15m  600.1n 0.15m   649.9n 0.15m
++                        650.1n -0.15m  699.9n -0.15m  700.1n 0.15m   749.9n 0.15m
++                        750.1n -15m    799.9n -15m    800.1n 0.25m   849.9n 0.25m
++                        850.1n -0.15m  899.9n -0.15m  900.1n 0.15m   949.9n 0.15m
++                        950.1n -6m)
 Vrp    sp     sp1    dc 0 sin(0 {ripple} {flo} 0 0 {phase})
 Vrn    sn     sn1    dc 0 sin(0 {-ripple} {flo} 0 0 {phase})
 Rsp    sp     inp    300
@@ -63,7 +65,7 @@ Cq     q      0      5f
 set num_threads=1
 save v(q) v(inp) v(inn) v(xdut.gp) v(xdut.gn) i(Vdd)
 
-compose levels values 6 (-6) 6 30 (-0.5) (-30) 0.5 30 (-0.3) (-30) 0.3 0.3 (-0.3) (-0.5) 0.5 (-12)
+compose levels values 6 (-6) 6 30 (-0.5) (-30) 0.5 0.3 (-0.3) 0.3 (-0.3) 30 (-0.5) 0.3 (-0.3) 12
 let levels = 1e-3 * levels
 let idle = 0
 let active = 0
@@ -73,6 +75,7 @@ let residual = 0
 let wrong = 0
 let count = 0
 let slowest = 0
+let cleared = 0
 
 * ------------------------------------------------------------------
 * Three runs: low and high common mode with ripple at two phases,
@@ -81,23 +84,23 @@ let slowest = 0
 let run = 0
 while run lt 3
   if run = 0
-    alterparam vcm=0.15
+    alterparam vcm=0.27
     alterparam ripple=5.3m
     alterparam ripple_cm=50m
     alterparam phase=0
   end
   if run = 1
-    alterparam vcm=0.45
+    alterparam vcm=0.73
     alterparam phase=90
   end
   if run = 2
-    alterparam vcm=0.3
+    alterparam vcm=0.5
     alterparam ripple=0
     alterparam ripple_cm=0
     alterparam phase=0
   end
   reset
-  tran 10p 1030n 0 20p
+  tran 10p 1090n 0 20p
 
   let vsupply = @Vdd[dc]
   let half = 0.5 * vsupply
@@ -107,9 +110,9 @@ while run lt 3
   let ia = 1
   let ib = 1
   let ic = 1
-  meas tran ia avg i(Vdd) from=50n to=200n > /dev/null
-  meas tran ib avg i(Vdd) from=101n to=124n > /dev/null
-  meas tran ic avg i(Vdd) from=126n to=149n > /dev/null
+  meas tran ia avg i(Vdd) from=50n to=150n > /dev/null
+  meas tran ib avg i(Vdd) from=51n to=74n > /dev/null
+  meas tran ic avg i(Vdd) from=76n to=99n > /dev/null
   let worst = max(abs(ia), max(abs(ib), abs(ic)))
   if worst gt idle
     let idle = worst
@@ -118,8 +121,8 @@ while run lt 3
 * ripple at the pair's gates, en low, 96 LO periods
   let rmax = 1
   let rmin = -1
-  meas tran rmax max gates from=100n to=200n > /dev/null
-  meas tran rmin min gates from=100n to=200n > /dev/null
+  meas tran rmax max gates from=50n to=150n > /dev/null
+  meas tran rmin min gates from=50n to=150n > /dev/null
   let amplitude = (rmax - rmin) / 2
   if amplitude gt ripple_left
     let ripple_left = amplitude
@@ -127,13 +130,25 @@ while run lt 3
   let pins = v(inp) - v(inn)
   let pmax = 1
   let pmin = 1
-  meas tran pmax max pins from=100n to=200n > /dev/null
-  meas tran pmin min pins from=100n to=200n > /dev/null
+  meas tran pmax max pins from=50n to=150n > /dev/null
+  meas tran pmin min pins from=50n to=150n > /dev/null
   if run lt 2
     let pin_amplitude = (pmax - pmin) / 2
     if pin_amplitude lt ripple_pin
       let ripple_pin = pin_amplitude
     end
+  end
+
+* q with en low, before enable and after en falls
+  let qs = 10
+  let qe = 10
+  meas tran qs max v(q) from=10n to=150n > /dev/null
+  meas tran qe max v(q) from=1030n to=1090n > /dev/null
+  if qs gt cleared
+    let cleared = qs
+  end
+  if qe gt cleared
+    let cleared = qe
   end
 
 * average current, en high
@@ -214,12 +229,14 @@ let ripple_mv = 1e3 * ripple_left
 let ripple_pin_mv = 1e3 * ripple_pin
 let residual_mv = 1e3 * residual
 let decide_ns = 1e9 * slowest
+let q_disabled_mv = 1e3 * cleared
 echo "wrong_decisions = $&wrong"
 echo "decisions = $&count"
 echo "decide_ns = $&decide_ns"
 echo "residual_mv = $&residual_mv"
 echo "ripple_pin_mv = $&ripple_pin_mv"
 echo "ripple_mv = $&ripple_mv"
+echo "q_disabled_mv = $&q_disabled_mv"
 echo "idle_ua = $&idle_ua"
 echo "active_ua = $&active_ua"
 .endc

@@ -71,6 +71,19 @@ def tone_and_edges(path, random):
               [time, 0.25 + ripple + difference / 2, 0.25 + ripple - difference / 2, edge])
 
 
+def startup(path, stuck):
+    """A supply ramp whose loop settles on its reference, or stays stuck with the quad off."""
+    time = np.linspace(0, 4e-6, 4001)
+    supply = np.clip(time / 1e-6, 0, 1) * 1.2
+    reference = supply - 0.35
+    if stuck:
+        load = supply.copy()
+    else:
+        load = reference + 0.2 * np.exp(-np.clip(time - 1e-6, 0, None) / 150e-9) * (time > 1e-6) + (time <= 1e-6) * supply * 0.1
+    write_raw(path, "startup", ["time", "v(vdd)", "v(xip.out_p)", "v(xip.out_n)", "v(xip.xbias.ref)"],
+              [time, supply, load, load, reference])
+
+
 def damaged(truncated, garbled):
     """A short, sound plot cut in the middle of its data, and one whose point count is a word."""
     time = np.linspace(0, 10e-9, 101)
@@ -86,6 +99,8 @@ def main():
         two_tone(HERE / f"two_tone_{abs(level):g}dbm.raw", level, random)
     tone_and_edges(HERE / "tone_and_edges.raw", random)
     damaged(HERE / "truncated.raw", HERE / "garbled.raw")
+    startup(HERE / "startup_settled.raw", stuck=False)
+    startup(HERE / "startup_stuck.raw", stuck=True)
 
 
 if __name__ == "__main__":

@@ -1,0 +1,134 @@
+======================================
+slamixcal design review record
+======================================
+
+1. Review of the plan
+=====================
+
+The plan was reviewed before any circuit existed. The reviewers worked concrete cases
+through it (headroom, range, stability and start-up at the worst corner, the logic's
+sequences and the CPU time of the longest run) and reported only faults that they
+could show. The table below keeps each finding, its severity, the fix as built in the
+first transistor cut, and the test or run that covers it. Figures are from schematic
+runs at the typical corner unless the entry names another.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 8 34 30
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - DR-1
+     - V1 collapses when hot at low supply if I(Rd) is held fixed
+     - serious
+     - vb_lo is an rppd drop (30 kOhm at 25 uA) below VDD plus the VGS of a quad
+       replica at the quad's density, so V1 sits about 0.75 V below VDD with the LO
+       off whatever rsil does. The RF current floats as I(Rd) plus the quad current.
+     - power bench (V1 0.516 V with the LO on); one run at ff, 85 C, 1.08 V with bcs
+       and with wcs passives (V1 0.464 V and 0.372 V). The four crossing runs of each
+       block's shortest bench are not run yet and stand in the pending list.
+   * - DR-2
+     - the SAR nulls the LO ripple at its one sampling phase
+     - serious
+     - two RC sections (rppd in series, cap_cmim to VSS) ahead of the comparator's
+       input pair
+     - offset_trimmed row with five seeds at tt; the recorded run with the clock
+       delayed in four steps across one LO period is not run yet (pending)
+   * - DR-3
+     - the quad current is the small difference of two large ones
+     - serious
+     - common-mode loop: an error amplifier compares out_cm with VDD less 0.33 mA
+       through a 13.2 x RL replica and sets the only current into the RF-pair replica
+     - loop_stability (67.8, 68.2 and 66.6 degrees at tt, ss_cold, ff_hot, LO off and
+       held), loop_startup (711 ns at tt), quad current in the power bench (0.314 mA)
+   * - DR-4
+     - the IIP3 bench's own drive cuts off the quad
+     - serious
+     - two tones at -40 and -36 dBm, IM3 slope printed and held to 3 +- 0.3, a
+       single tone at -40 dBm that shows the simulator's floor, reltol 1e-5
+     - iip3 row (-7.87 dBm, slope 3.11, floor 27.8 dB under the products); the
+       measurement tests with a two-tone of known intercept in both orders
+   * - DR-5
+     - the follower sink leaves saturation at ss_cold
+     - serious
+     - a 320 um follower at the same current raises the IF level to 0.32 V at ss_cold,
+       and the sink keeps 142 mV over VDSAT at that level less a 60 mV swing
+     - power bench (sink_margin_mv, 235 mV at tt); ifbuf block bench at ss_cold
+   * - DR-6
+     - the gain budget does not close at ff_hot after extraction
+     - serious
+     - RF pair 160 um, Cc 8 pF, RL 1.06 kOhm at a 0.35 V drop, 320 um followers. The
+       quad is 30 um (gm/ID about 16), not 18, because the narrower quad lowered IM3
+       by 1.7 dB for 0.14 dB of gain. The short RF-pair-to-quad node is for the layout.
+     - gain rows at tt (12.44, 11.83 and 12.07 dB in the first runs). Only tt is
+       recorded so far, and the ff crossing at 1.08 V reads 9.6 dB at 2140 MHz.
+   * - DR-7
+     - the DAC span falls short at ff_hot
+     - moderate
+     - unit sink w=1u l=10u at 0.59 uA, span +-25.9 mV at the IF pins at ff_hot
+     - dac block bench at the three corners; the DAC's own row waits for its layout
+   * - DR-8
+     - a binary search leaves a one-sided residual
+     - moderate
+     - one unit fixed on out_p, half a step, centres the residual; the logic makes
+       six decisions
+     - the SAR testbench in Icarus, which sweeps offsets in eighth steps and checks
+       every final code (pytest)
+   * - DR-9
+     - the noise bench cannot hold the LO and overstates Rb
+     - moderate
+     - the core takes vb_lop and vb_lon apart; the noise bench holds them at vb_lo
+       +- 0.2 V, scales the source's and Rb's shares by their noise at the RF gates
+       at 1900 MHz over that at 45 MHz, and converts to SSB by pi^2/4
+     - noise_figure stretch row (8.7 dB at tt)
+   * - DR-10
+     - the CPU budget does not add up
+     - moderate
+     - the cal bench runs at a 20 ps largest step, the faults are not built yet
+     - CPU time of each bench and of the whole run, recorded in the README
+
+2. Second review of the plan
+============================
+
+A second reading of the plan and the specification raised four cases. Each was checked
+by the shortest run that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 34 30
+
+   * - Item
+     - Case
+     - Outcome
+     - Covered by
+   * - SR-1
+     - the start-up row passes a loop that settles in a second state, quad off and
+       load nodes at VDD
+     - held for the plan's definition. The startup bench now prints settle_ns only if
+       the final mean of the load nodes lies within 20 mV of the loop's reference.
+       The loop as built has no such state, because with the quad off the amplifier
+       turns the replica's only current source fully on.
+     - loop_target row of the project (-1.6 mV at tt) and a test of the bench's post
+       script on a stuck loop
+   * - SR-2
+     - gain and IIP3 measured before the loop settles after the LO starts
+     - held. The LO's start pulls out_cm 85 mV low, and the loop takes about 300 ns.
+       Spectra now start at 300 ns (960 MHz at 500 ns), and a figure is withheld if
+       out_cm moved more than 2 mV from the window before.
+     - settled_1900 row of the project (out_cm_drift_mv)
+   * - SR-3
+     - calibration may run before the bias has settled
+     - held. The datasheet now requires rst_n to stay low for 2 us after VDD reaches
+       90% with the LO running. The function bench ramps VDD from 0 V and releases
+       the reset 2.03 us after 90%, and the cal bench withholds its figures if out_cm
+       still moved before the release.
+     - function row and powerup_offset row of the project
+   * - SR-4
+     - no crossing is fast and hot at low supply, and none pairs ff with wcs passives
+     - held. At ff, 85 C, 1.08 V the RF current is 0.93 mA with bcs and 0.85 mA with
+       wcs passives, within the plan's range, but the gain at 2140 MHz reads 9.6 dB
+       with bcs. Both crossings join the list of crossing runs.
+     - still open, in the pending list
