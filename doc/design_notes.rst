@@ -116,3 +116,15 @@ Af of 0.825 to 0.827 at the three corners (ifbuf block bench).
 The first two-tone runs on the follower put its inputs at 0 V, because a SIN source's
 offset overrides its ``dc`` value in a transient. The offset now carries the input
 level.
+
+4.3 Comparator memory
+---------------------
+The first latch reset only its outputs, and during the reset phase its internal nodes
+xp and xn stayed at the levels of the last strong decision, so a small input after a
+large one of the other sign could be decided by that memory. A 0.15 um by 2 um PMOS
+trickle into the tail, on while the comparator is enabled, now lets xp and xn follow
+the input within the clock's high phase. The comparator bench (comp.sp, tt) then made
+none of its 48 decisions wrongly, with 0.5 mV inputs after 30 mV of the other sign and
+0.3 mV inputs of alternating sign, at input common modes of 0.27 V and 0.73 V with 10
+mV of LO ripple at the pins. Its input low-pass leaves 0.15 mV of that ripple at the
+pair's gates, and the idle current with en low is 3 nA.

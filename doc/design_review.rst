@@ -35,8 +35,10 @@ runs at the typical corner unless the entry names another.
      - serious
      - two RC sections (rppd in series, cap_cmim to VSS) ahead of the comparator's
        input pair
-     - offset_trimmed row with five seeds at tt; the recorded run with the clock
-       delayed in four steps across one LO period is not run yet (pending)
+     - offset_trimmed row (0.18 to 1.08 mV over five seeds at tt) and the
+       comparator bench (0.15 mV of a 10 mV LO ripple left at the input pair's
+       gates); the recorded run with the clock delayed in four steps across one LO
+       period is not run yet (pending)
    * - DR-3
      - the quad current is the small difference of two large ones
      - serious
@@ -63,8 +65,8 @@ runs at the typical corner unless the entry names another.
      - RF pair 160 um, Cc 8 pF, RL 1.06 kOhm at a 0.35 V drop, 320 um followers. The
        quad is 30 um (gm/ID about 16), not 18, because the narrower quad lowered IM3
        by 1.7 dB for 0.14 dB of gain. The short RF-pair-to-quad node is for the layout.
-     - gain rows at tt (12.44, 11.83 and 12.07 dB in the first runs). Only tt is
-       recorded so far, and the ff crossing at 1.08 V reads 9.6 dB at 2140 MHz.
+     - gain rows (12.78, 12.24 and 12.07 dB at tt). The ff crossing at 85 C and
+       1.08 V with bcs passives reads 9.6 dB at 2140 MHz, and stands open.
    * - DR-7
      - the DAC span falls short at ff_hot
      - moderate

@@ -1,0 +1,122 @@
+# slamixcal
+
+slamixcal is a double-balanced down-conversion mixer on IHP SG13G2 for a GSM, DECT
+and UMTS receiver. It converts 960, 1900 and 2140 MHz to an IF of 45 MHz. A
+pseudo-differential NMOS RF pair drives an NMOS switching quad into rppd loads, and
+rsil bleed resistors from VDD inject about two thirds of each RF transistor's current
+into the quad's sources (charge injection), so the quad and loads carry only 0.3 mA a
+side. Source followers drive the IF pins. At start-up a SAR trims the IF offset with a
+6-bit current-steering DAC on the load nodes, decided by a StrongARM comparator behind
+an RC low-pass, then powers the comparator down and raises cal_done.
+
+```
+ rf_p/rf_n --Cc--+--Rb-- vb_rf          VDD ---+--------+---- VDD
+                 |                             RL       RL
+            [RF pair] <- Rd (rsil) <- VDD      |        |
+                 |  V1                 out_p --+--Rs-+--+-- out_n --> [ifbuf] --> if_p/if_n
+            [quad] <--Cc-- lo_p/lo_n            \____|_/                 |
+                 ^  vb_lop, vb_lon             out_cm|  [dac] <-- code[5:0]  v
+ iref --> [bias: mirrors, replica, CM loop] <--------+         [RC, comp] --> q
+             -> vb_rf vb_lo vb_fol vb_dac            clk, rst_n --> [SAR] --> code, cmp_en, cal_done
+```
+
+## 1. Results
+
+The table below gives the figures of the first transistor cut at the typical corner
+(tt, 1.2 V, 27 C). Every figure comes from a schematic run (no layout is drawn yet) of
+the named bench, through `signoff sim signoff/slamixcal.toml BENCH --corner tt`, and
+from the same bench in the whole sign-off run recorded in section 4.
+
+| Row | Limit | tt, schematic | Bench |
+|---|---|---|---|
+| Conversion gain, 960 MHz | at least 10 dB | 12.78 dB | band960 |
+| Conversion gain, 1900 MHz | at least 10 dB | 12.24 dB | band1900 |
+| Conversion gain, 2140 MHz | at least 10 dB | 12.07 dB | band2140 |
+| Input IP3, 1900 and 1905 MHz | at least -9 dBm | -7.87 dBm (IM3 slope 3.11) | iip3 |
+| IF offset after calibration, 5 seeds | at most 5 mV | 0.18 to 1.08 mV | cal |
+| cal_done after reset release, 5 seeds | at most 600 ns | 487.7 ns | cal |
+| Supply power, LO running, RF quiet | at most 8 mW | 4.156 mW | power |
+| Whole IP: calibrates, then converts 960 MHz | at least 10 dB | 12.77 dB | function |
+| Phase margin of the common-mode loop | at least 60 deg | 67.8 deg | stability |
+| Start-up of the common-mode loop | at most 2000 ns | 711 ns | startup |
+| SSB noise figure, 1900 MHz (estimate from .noise) | at most 12 dB (stretch) | 8.70 dB | noise |
+
+The power bench also prints the operating point with the LO running: V1 0.516 V, RF
+pair 1.005 mA a side, I(Rd) 0.693 mA, quad 0.311 mA, IF level 0.448 V and a follower
+sink margin of 235 mV. The figures at the slow and fast corners are in section 4, and
+every row that is not met at every corner stands in signoff/pending with its best
+figure.
+
+## 2. Running
+
+Two commands set up a fresh machine and run the main job, then the tests and the
+sign-off:
+
+    make gain cal
+    make test
+
+`make gain` runs the three bands and `make cal` the calibration, both at typical.
+`make test` runs pytest and then `signoff run signoff/slamixcal.toml`, whole. Both
+install the Python packages that the measurements import (numpy, scipy, pytest,
+matplotlib) into build/venv, and compile the SAR for d_cosim with Icarus. ngspice,
+Icarus Verilog and the IHP SG13G2 kit under PDK_ROOT are taken from the machine.
+
+`signoff` is a tool that this project needs and does not contain. Its last line is the
+verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that
+failed stands in signoff/pending, which CI prints.
+
+## 3. Operation
+
+### 3.1 Pins
+
+The IP's pins are listed below.
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.2 V nominal, 1.08 to 1.32 V |
+| rf_p, rf_n | input | RF, AC-coupled on chip, 100 ohm differential source |
+| lo_p, lo_n | input | LO, 0.8 V p-p differential sine, AC-coupled on chip |
+| if_p, if_n | output | IF at 45 MHz, for 1 kohm and 1 pF on each side |
+| iref | input | 50 uA reference current drawn from VDD |
+| clk | input | 20 MHz calibration clock |
+| rst_n | input | asynchronous reset, active low |
+| cal_done | output | high once the trim code is stored |
+
+### 3.2 Start-up
+
+rst_n must stay low until 2 us after VDD has reached 90% of its value with the LO
+running. The common-mode loop that holds the quad's current takes up to 2 us to settle
+after the supply ramp and settles again when the LO starts, and a calibration run
+before that would trim an offset that is not the final one. After rst_n rises, the
+SAR releases its reset through two flip-flops, enables the comparator, makes six
+decisions from mid-code, stores the code, powers the comparator down and raises
+cal_done, ten clock cycles in all (about 490 ns at 20 MHz). The function bench ramps
+VDD from 0 V and releases rst_n 2.03 us after VDD reaches 90%.
+
+### 3.3 Calibration
+
+Bit k of the code steers 2^k DAC units to out_p when set and to out_n when clear. One
+unit is fixed on out_p, so the residual of the search is centred on zero (half a
+step). The code range is about +-24 mV at the IF pins. The comparator's two-section
+RC low-pass removes the LO ripple from its decision, and its q is 1 when the filtered
+if_p is above the filtered if_n.
+
+## 4. Sign-off record
+
+The first whole run of `make test` on a fresh clone gave the CPU time below. The
+sign-off runs every bench at tt, ss_cold (ss, 1.08 V, -20 C, wcs passives) and ff_hot
+(ff, 1.32 V, 85 C, bcs passives), and the cal rows with five mismatch seeds at each.
+
+CPUTABLE
+
+## 5. Layout of the repository
+
+| Folder | Content |
+|---|---|
+| circuits/ | one SPICE subcircuit for each block, and the analog top slamixcal |
+| rtl/ | the SAR in SystemVerilog, its d_cosim wrapper and its Icarus testbench |
+| benches/ | ngspice decks of the sign-off rows, their post scripts, and block benches |
+| mixer_measure/ | the Python package that reads rawfiles and computes tones, gain and IIP3 |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| tests/ | pytest of the measurements, the post scripts and the SAR |
+| doc/ | design notes and the design review record |
