@@ -63,6 +63,17 @@ showed the RF pair alone at -69 dBc, so most of the distortion came from the qua
 current split and commutation. At 30 um the IM3 fell to -64.2 dBc for 0.14 dB of
 gain, so the quad is 30 um.
 
+2.3 IIP3 at the slow and fast corners (open)
+--------------------------------------------
+The first whole sign-off run gave -7.36 dBm at tt (IM3 slope 3.20) but -10.46 dBm at
+ss_cold (slope 2.93), against a row of -9 dBm. At ss_cold the gain at 1900 MHz is
+14.3 dB, 2 dB above tt, because the cold RF pair has more gm and the wcs loads are
+larger, while the loop holds the quad at its fixed 0.3 mA. The RF signal current is then
+a larger share of the quad's current, and the quad's split distorts sooner. At ff_hot
+the IM3 slope between -40 and -36 dBm a tone is 2.67, so the bench withholds its figure.
+The gain must vary less across corners, by a gm that tracks the quad current or by
+degeneration of the RF pair, and the row stands in the pending list until then.
+
 3. Benches and tools
 ====================
 

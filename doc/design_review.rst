@@ -45,13 +45,15 @@ runs at the typical corner unless the entry names another.
      - common-mode loop: an error amplifier compares out_cm with VDD less 0.33 mA
        through a 13.2 x RL replica and sets the only current into the RF-pair replica
      - loop_stability (67.8, 68.2 and 66.6 degrees at tt, ss_cold, ff_hot, LO off and
-       held), loop_startup (711 ns at tt), quad current in the power bench (0.314 mA)
+       held), loop_startup (711, 963 and 517 ns), quad current in the power bench
+       (0.311 mA at tt)
    * - DR-4
      - the IIP3 bench's own drive cuts off the quad
      - serious
      - two tones at -40 and -36 dBm, IM3 slope printed and held to 3 +- 0.3, a
        single tone at -40 dBm that shows the simulator's floor, reltol 1e-5
-     - iip3 row (-7.87 dBm, slope 3.11, floor 27.8 dB under the products); the
+     - iip3 row (-7.36 dBm at tt, slope 3.20, floor 28.1 dB under the products;
+       -10.46 dBm at ss_cold and a slope of 2.67 at ff_hot, both open); the
        measurement tests with a two-tone of known intercept in both orders
    * - DR-5
      - the follower sink leaves saturation at ss_cold
@@ -65,8 +67,9 @@ runs at the typical corner unless the entry names another.
      - RF pair 160 um, Cc 8 pF, RL 1.06 kOhm at a 0.35 V drop, 320 um followers. The
        quad is 30 um (gm/ID about 16), not 18, because the narrower quad lowered IM3
        by 1.7 dB for 0.14 dB of gain. The short RF-pair-to-quad node is for the layout.
-     - gain rows (12.78, 12.24 and 12.07 dB at tt). The ff crossing at 85 C and
-       1.08 V with bcs passives reads 9.6 dB at 2140 MHz, and stands open.
+     - gain rows (12.78, 12.24 and 12.07 dB at tt, 10.98, 10.46 and 10.28 dB at
+       ff_hot). The ff crossing at 85 C and 1.08 V with bcs passives reads 9.6 dB at
+       2140 MHz, and stands open.
    * - DR-7
      - the DAC span falls short at ff_hot
      - moderate
@@ -90,7 +93,8 @@ runs at the typical corner unless the entry names another.
      - the CPU budget does not add up
      - moderate
      - the cal bench runs at a 20 ps largest step, the faults are not built yet
-     - CPU time of each bench and of the whole run, recorded in the README
+     - CPU time of each bench and of the whole run, recorded in the README (145.9
+       CPU-minutes for the first whole run, faults not yet built)
 
 2. Second review of the plan
 ============================

@@ -24,15 +24,15 @@ an RC low-pass, then powers the comparator down and raises cal_done.
 
 The table below gives the figures of the first transistor cut at the typical corner
 (tt, 1.2 V, 27 C). Every figure comes from a schematic run (no layout is drawn yet) of
-the named bench, through `signoff sim signoff/slamixcal.toml BENCH --corner tt`, and
-from the same bench in the whole sign-off run recorded in section 4.
+the named bench in the first whole run of `make test` on a fresh clone, recorded in
+section 4.
 
 | Row | Limit | tt, schematic | Bench |
 |---|---|---|---|
 | Conversion gain, 960 MHz | at least 10 dB | 12.78 dB | band960 |
 | Conversion gain, 1900 MHz | at least 10 dB | 12.24 dB | band1900 |
 | Conversion gain, 2140 MHz | at least 10 dB | 12.07 dB | band2140 |
-| Input IP3, 1900 and 1905 MHz | at least -9 dBm | -7.87 dBm (IM3 slope 3.11) | iip3 |
+| Input IP3, 1900 and 1905 MHz | at least -9 dBm | -7.36 dBm (IM3 slope 3.20) | iip3 |
 | IF offset after calibration, 5 seeds | at most 5 mV | 0.18 to 1.08 mV | cal |
 | cal_done after reset release, 5 seeds | at most 600 ns | 487.7 ns | cal |
 | Supply power, LO running, RF quiet | at most 8 mW | 4.156 mW | power |
@@ -43,9 +43,9 @@ from the same bench in the whole sign-off run recorded in section 4.
 
 The power bench also prints the operating point with the LO running: V1 0.516 V, RF
 pair 1.005 mA a side, I(Rd) 0.693 mA, quad 0.311 mA, IF level 0.448 V and a follower
-sink margin of 235 mV. The figures at the slow and fast corners are in section 4, and
-every row that is not met at every corner stands in signoff/pending with its best
-figure.
+sink margin of 235 mV. The figures at the slow and fast corners are in section 4. The
+input IP3 is not met at ss_cold, and stands in signoff/pending with its best figure,
+as does every row whose bench is not built yet (the model, the rtl and flow commands).
 
 ## 2. Running
 
@@ -103,11 +103,53 @@ if_p is above the filtered if_n.
 
 ## 4. Sign-off record
 
-The first whole run of `make test` on a fresh clone gave the CPU time below. The
-sign-off runs every bench at tt, ss_cold (ss, 1.08 V, -20 C, wcs passives) and ff_hot
-(ff, 1.32 V, 85 C, bcs passives), and the cal rows with five mismatch seeds at each.
+The sign-off runs every bench at tt, ss_cold (ss, 1.08 V, -20 C, wcs passives) and
+ff_hot (ff, 1.32 V, 85 C, bcs passives), and the cal rows with five mismatch seeds at
+each. The table below gives the figures of the first whole run of `make test` on a
+fresh clone, all from schematic runs. That run ended SIGNOFF FAIL, because the IIP3 row
+was not yet on the pending list, which now holds it.
 
-CPUTABLE
+| Row | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|
+| gain_960 (dB) | 12.78 | 14.78 | 10.98 | band960 |
+| gain_1900 (dB) | 12.24 | 14.26 | 10.46 | band1900 |
+| gain_2140 (dB) | 12.07 | 14.09 | 10.28 | band2140 |
+| iip3 (dBm) | -7.36, slope 3.20 | -10.46, slope 2.93 | withheld, slope 2.67 | iip3 |
+| offset_trimmed, 5 seeds (mV) | 0.18 to 1.08 | 0.33 to 1.05 | 0.005 to 0.84 | cal |
+| offset_untrimmed, 5 seeds (mV) | 1.5 to 9.9 | 1.6 to 10.1 | 1.0 to 9.4 | cal |
+| cal_time, 5 seeds (ns) | 487.7 | 487.7 | 487.7 | cal |
+| power (mW) | 4.156 | not run | not run | power |
+| function_corners (dB) | 12.77 | 14.77 | 10.99 | function |
+| loop_stability (deg) | 67.8 | 68.2 | 66.6 | stability |
+| loop_startup (ns) | 711 | 963 | 517 | startup |
+| noise_figure, estimate (dB) | 8.70 | 8.25 | 8.98 | noise |
+| loop_target (mV) | -1.6 | 1.6 | -5.5 | startup |
+| settled_1900 (mV) | -0.72 | -1.00 | -0.55 | band1900 |
+| powerup_offset (mV) | 0.008 | 0.012 | 0.007 | function |
+
+At ff_hot the IIP3 bench withholds its figure, because the IM3 slope between -40 and
+-36 dBm a tone is 2.67 against 3 +- 0.3. The products at -40 dBm alone give -7.5 dBm.
+The gain at ff_hot meets its row by 0.3 to 1 dB, less than the 0.5 dB that extraction
+may take, and at ss_cold the higher gain costs IIP3. Both are for the corner work.
+
+The CPU time of each bench in that run is given below. It was sampled from the process
+table every 2 s while the run went, so a short run (stability, noise, startup) reads
+near zero. The whole run, pytest and set-up included, took 145.9 CPU-minutes (2.43
+CPU-hours) and 25.5 minutes on the machine's cores.
+
+| Bench | Runs | CPU-minutes |
+|---|---|---|
+| band960 | 3 | 4.5 |
+| band1900 | 3 | 6.2 |
+| band2140 | 3 | 7.1 |
+| iip3 | 3 | 44.7 |
+| cal | 15 | 55.4 |
+| power | 1 | 1.5 |
+| function | 3 | 24.4 |
+| stability | 3 | under 0.1 |
+| startup | 3 | 0.1 |
+| noise | 3 | under 0.1 |
+| whole run | | 145.9 |
 
 ## 5. Layout of the repository
 
