@@ -137,6 +137,11 @@ table every 2 s while the run went, so a short run (stability, noise, startup) r
 near zero. The whole run, pytest and set-up included, took 145.9 CPU-minutes (2.43
 CPU-hours) and 25.5 minutes on the machine's cores.
 
+A second whole run of `.ci/run` on a fresh clone with an empty HOME, made after the
+IIP3 row was listed, ended SIGNOFF OPEN with exit status 0: 13 of 20 spec items met,
+the other seven on the pending list. It took 17.5 minutes and 106.8 CPU-minutes of user
+time, by the shell's `time`; it read the same figures as the table above.
+
 | Bench | Runs | CPU-minutes |
 |---|---|---|
 | band960 | 3 | 4.5 |
