@@ -41,15 +41,8 @@ Vdp    sp1    cm     pwl(0 0            199.9n 0       200.1n 3m      249.9n 3m
 +                        750.1n 15m     799.9n 15m     800.1n -0.25m  849.9n -0.25m
 +                        850.1n 0.15m   899.9n 0.15m   900.1n -0.15m  949.9n -0.15m
 +                        950.1n 6m)
-Vdn    sn1    cm     pwl(0 0            199.9n 0       200.1n -3m     249.9n -3m
-+                        250.1n 3m      299.9n 3m      300.1n -3m     349.9n -3m
-+                        350.1n -15m    399.9n -15m    400.1n 0.25m   449.9n 0.25m
-+                        450.1n 15m     499.9n 15m     500.1n -0.25m  549.9n -0.25m
-+                        550.1n -0.15m  599.9n -0.15m  600.1n 0.15m   649.9n 0.15m
-+                        650.1n -0.15m  699.9n -0.15m  700.1n 0.15m   749.9n 0.15m
-+                        750.1n -15m    799.9n -15m    800.1n 0.25m   849.9n 0.25m
-+                        850.1n -0.15m  899.9n -0.15m  900.1n 0.15m   949.9n 0.15m
-+                        950.1n -6m)
+* The negative pin's level is the positive pin's, mirrored about cm.
+Edn    sn1    cm     sp1    cm    -1
 Vrp    sp     sp1    dc 0 sin(0 {ripple} {flo} 0 0 {phase})
 Vrn    sn     sn1    dc 0 sin(0 {-ripple} {flo} 0 0 {phase})
 Rsp    sp     inp    300
