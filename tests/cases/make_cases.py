@@ -79,7 +79,8 @@ def startup(path, stuck):
     if stuck:
         load = supply.copy()
     else:
-        load = reference + 0.2 * np.exp(-np.clip(time - 1e-6, 0, None) / 150e-9) * (time > 1e-6) + (time <= 1e-6) * supply * 0.1
+        # 10% of the supply above the reference during the ramp, then a 150 ns decay onto it
+        load = np.where(time > 1e-6, reference + 0.2 * np.exp(-(time - 1e-6) / 150e-9), reference + 0.1 * supply)
     write_raw(path, "startup", ["time", "v(vdd)", "v(xip.out_p)", "v(xip.out_n)", "v(xip.xbias.ref)"],
               [time, supply, load, load, reference])
 
