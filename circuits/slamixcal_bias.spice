@@ -19,12 +19,12 @@ XMpdac  vb_dac pbias VDD VDD sg13_lv_pmos w=2.9u l=1u ng=1 m=1   $ 9 uA
 XMdac   vb_dac vb_dac VSS VSS sg13_lv_nmos w=1u l=10u ng=1 m=16  $ 16 DAC units
 
 * ---------------------------------------------------------------------------
-* LO gate bias, V1 a fixed drop below VDD
+* LO gate bias, V1 fixed at 0.45 V
 * ---------------------------------------------------------------------------
-XRdrop  VDD   v1rep VSS rppd w=0.5u l=57u b=0                    $ 30 kOhm at 25 uA, 0.75 V
+XMpv1   v1rep pbias VDD VDD sg13_lv_pmos w=4u l=1u ng=1 m=1      $ 12.5 uA, with the replica's 25 uA in XRv1
+XRv1    v1rep VSS   VSS rppd w=0.5u l=34.4u b=0                  $ 18 kOhm, 0.45 V at 25 uA
 XMplo   vb_lo pbias VDD VDD sg13_lv_pmos w=4u l=1u ng=1 m=1      $ 12.5 uA
 XMqrep  vb_lo vb_lo v1rep VSS sg13_lv_nmos w=2.5u l=0.13u ng=1   $ quad device at its own density
-XMnlo   v1rep iref  VSS VSS sg13_lv_nmos w=4u l=2u ng=1 m=3      $ 37.5 uA
 XClo    vb_lo VSS cap_cmim w=26u l=26u                           $ 1 pF
 
 * ---------------------------------------------------------------------------
@@ -32,7 +32,7 @@ XClo    vb_lo VSS cap_cmim w=26u l=26u                           $ 1 pF
 * ---------------------------------------------------------------------------
 
 * reference, VDD less 0.33 mA through RL
-XRref   VDD   ref   VSS rppd w=2u l=107.4u b=0                   $ 13.2 RL at 25 uA
+XRref   VDD   ref   VSS rsil w=0.5u l=1000u b=0                  $ 14 kOhm rsil, so the quad current follows rsil over rppd
 XMcref  ref   vcas  nref VSS sg13_lv_nmos w=4u l=0.5u ng=1 m=2
 XMnref  nref  iref  VSS VSS sg13_lv_nmos w=4u l=2u ng=1 m=2
 
