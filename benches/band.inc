@@ -1,7 +1,7 @@
 * ============================================================================
 * band.inc: conversion with the code at mid-scale
 * ============================================================================
-.param vdd=1.2 supply_start=1 ramp=0.2u iref_on=50u lo_amp=0.2 clk_on=0 clk_delay=0
+.param supply_start=1 ramp=0.2u iref_on=50u lo_amp=0.2 clk_on=0 clk_delay=0
 .param rf_amp=4.472m frf2=1e9 rf_amp2=0
 
 .include ../circuits/slamixcal.spice

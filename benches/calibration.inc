@@ -1,7 +1,7 @@
 * ============================================================================
 * calibration.inc: whole IP with the SAR, LO at 960 MHz
 * ============================================================================
-.param vdd=1.2 supply_start=1 ramp=0.2u iref_on=50u lo_amp=0.2 clk_on=1 clk_delay=0
+.param supply_start=1 ramp=0.2u iref_on=50u lo_amp=0.2 clk_on=1 clk_delay=0
 .param flo=960e6 frf=960e6 rf_amp=0 rf_start=0
 .param release=612.5n
 

@@ -2,10 +2,11 @@
 # ============================================================================
 # iip3.py: two-tone intercept, IM3 slope and the simulator's floor
 # ============================================================================
-"""Prints iip3_dbm at -40 dBm a tone, the IM3 slope to -36 dBm, and the floor margin.
+"""Prints the products, intercept and floor margin at every two-tone level of the
+deck, then iip3_dbm at the lowest level, with the IM3 slope from there to the next.
 
-The intercept stands only where the slope is 3 +- 0.3 dB/dB and a single tone at
--40 dBm leaves the product frequencies at least 20 dB under the products at -40 dBm.
+The intercept stands only where that slope is 3 +- 0.3 dB/dB and the products at the
+lowest level stand at least 20 dB over the simulator's floor.
 """
 
 import math
@@ -13,41 +14,63 @@ import os
 import sys
 from pathlib import Path
 
-from mixer_measure import LOOP_SETTLED_MV, iip3_dbm, im3_slope, read_raw, tone, whole_periods, window_drift
-from mixer_measure.figures import source_power_dbm
+from mixer_measure import (LOOP_SETTLED_MV, RawFileError, common_grid, iip3_dbm, im3_slope, read_raw, setting,
+                           source_power_dbm, tone, whole_periods, window_drift)
 
-WANTED = (45e6, 50e6)
-PRODUCTS = (2 * 45e6 - 50e6, 2 * 50e6 - 45e6)
-LEVELS = {"low": 2 * 4.472e-3, "high": 2 * 7.088e-3, "floor": 2 * 4.472e-3}
-GRID = 5e6
 FLOOR_DB = 20.0
 SLOPE = (2.7, 3.3)
 
 
-def spectrum(folder, name):
-    plot = read_raw(Path(folder) / f"iip3_{name}.raw")[-1]
+def spectrum(path):
+    """Settings, out_cm drift in mV, and the wanted and product amplitudes of one run."""
+    plot = read_raw(path)[-1]
+    rf, rf2, lo = (setting(plot, name) for name in ("ghz_rf", "ghz_rf2", "ghz_lo"))
+    wanted = (rf - lo, rf2 - lo)
+    products = (2 * wanted[0] - wanted[1], 2 * wanted[1] - wanted[0])
     time = plot["time"]
-    start, stop = whole_periods(time[-1] - 200e-9, time[-1], GRID)
+    start, stop = whole_periods(time[-1] - 200e-9, time[-1], common_grid(rf, rf2, lo))
     drift = 1e3 * window_drift(time, plot["v(xip.out_cm)"], start, stop)
     difference = plot["v(if_p)"] - plot["v(if_n)"]
     amplitude = lambda frequency: abs(tone(time, difference, frequency, start, stop))
-    return drift, [amplitude(f) for f in WANTED], [amplitude(f) for f in PRODUCTS]
+    drive = (setting(plot, "mv_rf"), setting(plot, "mv_rf2"))
+    return drive, drift, [amplitude(f) for f in wanted], [amplitude(f) for f in products]
 
 
 def main(folder):
-    runs = {name: spectrum(folder, name) for name in LEVELS}
-    for name, (drift, _, _) in runs.items():
-        print(f"out_cm_drift_{name}_mv = {drift:.4f}")
-    if any(abs(drift) > LOOP_SETTLED_MV for drift, _, _ in runs.values()):
+    runs = [spectrum(path) for path in sorted(Path(folder).glob("iip3_*.raw"))]
+    floors = [run for run in runs if run[0][1] == 0]
+    levels = sorted((run for run in runs if run[0][1] != 0), key=lambda run: run[0][0])
+    if len(floors) != 1 or len(levels) < 2:
+        raise RawFileError(f"{folder}: need one single-tone floor run and two or more two-tone levels")
+    if any(abs(drive[0] - drive[1]) > 1e-9 for drive, *_ in levels):
+        raise RawFileError("the two tones of a level must be equal")
+
+    for drive, drift, _, _ in floors + levels:
+        print(f"out_cm_drift_{source_power_dbm(2 * drive[0]):+.0f}dbm_mv = {drift:.4f}")
+    if any(abs(drift) > LOOP_SETTLED_MV for _, drift, _, _ in floors + levels):
         print(f"iip3 withheld: out_cm moves more than {LOOP_SETTLED_MV} mV from one window to the next")
         return 1
-    power = {name: source_power_dbm(amplitude) for name, amplitude in LEVELS.items()}
-    low, high, floor = runs["low"], runs["high"], runs["floor"]
-    margin = 20 * math.log10(max(low[2]) / max(floor[2]))
-    slope = im3_slope([(power["low"], low[2]), (power["high"], high[2])])
-    intercept = iip3_dbm(power["low"], low[1], low[2])
-    print(f"im3_low_dbc = {20 * math.log10(max(low[2]) / min(low[1])):.2f}")
-    print(f"iip3_high_dbm = {iip3_dbm(power['high'], high[1], high[2]):.3f}")
+
+    # each level against the floor, then the slope to the next level up
+    floor = max(floors[0][3])
+    table = []
+    for index, (drive, _, wanted, products) in enumerate(levels):
+        power = source_power_dbm(2 * drive[0])
+        margin = 20 * math.log10(max(products) / floor)
+        slope = None
+        if index + 1 < len(levels):
+            above = levels[index + 1]
+            slope = im3_slope([(power, products), (source_power_dbm(2 * above[0][0]), above[3])])
+        table.append((power, margin, slope, iip3_dbm(power, wanted, products)))
+        name = f"{-power:.0f}dbm"
+        print(f"iip3_at_{name}_dbm = {table[-1][3]:.3f}")
+        print(f"im3_at_{name}_dbc = {20 * math.log10(max(products) / min(wanted)):.2f}")
+        print(f"floor_margin_at_{name}_db = {margin:.2f}")
+        if slope is not None:
+            print(f"im3_slope_from_{name} = {slope:.3f}")
+
+    power, margin, slope, intercept = table[0]
+    print(f"level_dbm = {power:.2f}")
     print(f"floor_margin_db = {margin:.2f}")
     print(f"im3_slope = {slope:.3f}")
     if margin < FLOOR_DB:

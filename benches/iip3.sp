@@ -1,6 +1,6 @@
 * iip3: two-tone intercept at 1900 MHz
 * ============================================================================
-* iip3.sp: tones at 1900 and 1905 MHz, -40 and -36 dBm each
+* iip3.sp: tones at 1900 and 1905 MHz, -36 and -32 dBm each
 * ============================================================================
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
@@ -9,29 +9,35 @@
 .param frf=1900e6 frf2=1905e6 flo=1855e6 rf_amp2=4.472m
 
 * A product at -40 dBm a tone is about 14 uV. At reltol 1e-4 the simulator's own
-* floor at 40 and 55 MHz was 2 to 3 uV, at 1e-5 under 1 uV.
+* floor at 40 and 55 MHz was 2 to 3 uV, at 1e-5 under 1 uV. With two tones the 20 ps
+* step still adds a few uV at the product frequencies, which at -40 dBm bent the IM3
+* slope at ff_hot, so the levels are -36 and -32 dBm, where the products are ten times
+* that error or more.
 .option reltol=1e-5
 
 .control
 set num_threads=1
-save v(if_p) v(if_n) v(xip.out_cm)
-
-* -40 dBm a tone
-tran 10p 700n 0 20p
-write iip3_low.raw v(if_p) v(if_n) v(xip.out_cm)
+save v(if_p) v(if_n) v(xip.out_cm) v(ghz_rf) v(ghz_rf2) v(ghz_lo) v(mv_rf) v(mv_rf2)
 
 * -36 dBm a tone
 alterparam rf_amp=7.088m
 alterparam rf_amp2=7.088m
 reset
 tran 10p 700n 0 20p
-write iip3_high.raw v(if_p) v(if_n) v(xip.out_cm)
+write iip3_36.raw v(if_p) v(if_n) v(xip.out_cm) v(ghz_rf) v(ghz_rf2) v(ghz_lo) v(mv_rf) v(mv_rf2)
 
-* one tone at -40 dBm, for the simulator's floor at the product frequencies
-alterparam rf_amp=4.472m
+* -32 dBm a tone
+alterparam rf_amp=11.233m
+alterparam rf_amp2=11.233m
+reset
+tran 10p 700n 0 20p
+write iip3_32.raw v(if_p) v(if_n) v(xip.out_cm) v(ghz_rf) v(ghz_rf2) v(ghz_lo) v(mv_rf) v(mv_rf2)
+
+* one tone at -36 dBm, for the simulator's floor at the product frequencies
+alterparam rf_amp=7.088m
 alterparam rf_amp2=0
 reset
 tran 10p 700n 0 20p
-write iip3_floor.raw v(if_p) v(if_n) v(xip.out_cm)
+write iip3_floor.raw v(if_p) v(if_n) v(xip.out_cm) v(ghz_rf) v(ghz_rf2) v(ghz_lo) v(mv_rf) v(mv_rf2)
 .endc
 .end

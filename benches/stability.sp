@@ -5,7 +5,6 @@
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
-.param vdd=1.2
 
 .include ../circuits/slamixcal_core.spice
 .include ../circuits/slamixcal_bias.spice

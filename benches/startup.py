@@ -35,12 +35,15 @@ def main(folder):
     print(f"final_mean_v = {final:.5f}")
     print(f"target_error_mv = {1e3 * (final - reference):.3f}")
     print(f"final_drift_mv = {1e3 * drift:.4f}")
+
+    # The run itself is sound here, so the post exits 0 and target_error_mv is judged
+    # on its value. The missing settle_ns fails loop_startup.
     if abs(drift) > STILL_V:
         print("settle_ns withheld: the load nodes still move at the end of the run")
-        return 1
+        return 0
     if abs(final - reference) > TARGET_V:
         print("settle_ns withheld: the loop settled away from its reference")
-        return 1
+        return 0
     ninety = crossing(time, supply, 0.9 * supply[-1], rising=True)
     if ninety is None:
         print("settle_ns withheld: VDD never reached 90%")

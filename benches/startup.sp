@@ -5,7 +5,7 @@
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
-.param vdd=1.2 ramp=1u
+.param ramp=1u
 
 .include ../circuits/slamixcal.spice
 

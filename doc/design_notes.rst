@@ -63,16 +63,141 @@ showed the RF pair alone at -69 dBc, so most of the distortion came from the qua
 current split and commutation. At 30 um the IM3 fell to -64.2 dBc for 0.14 dB of
 gain, so the quad is 30 um.
 
-2.3 IIP3 at the slow and fast corners (open)
---------------------------------------------
-The first whole sign-off run gave -7.36 dBm at tt (IM3 slope 3.20) but -10.46 dBm at
-ss_cold (slope 2.93), against a row of -9 dBm. At ss_cold the gain at 1900 MHz is
-14.3 dB, 2 dB above tt, because the cold RF pair has more gm and the wcs loads are
-larger, while the loop holds the quad at its fixed 0.3 mA. The RF signal current is then
-a larger share of the quad's current, and the quad's split distorts sooner. At ff_hot
-the IM3 slope between -40 and -36 dBm a tone is 2.67, so the bench withholds its figure.
-The gain must vary less across corners, by a gm that tracks the quad current or by
-degeneration of the RF pair, and the row stands in the pending list until then.
+2.3 IIP3 at the slow corner (open)
+----------------------------------
+The first whole sign-off run gave -7.36 dBm at tt but -10.46 dBm at ss_cold, against a
+row of -9 dBm. The bias change of 2.4 lowered the gain at ss_cold by 0.8 dB and moved
+IIP3 only to -10.43 dBm (iip3 bench at ss_cold, slope 3.02). Two-tone runs at -40 dBm a
+tone at ss_cold then tried the levers that the operating point offers, each against
+the gain at 2140 MHz at ff_hot, where the row keeps the least room. The table gives
+each attempt (schematic, whole IP).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18
+
+   * - Change from the bias of 2.4
+     - IIP3 at ss_cold, -40 dBm a tone (dBm)
+     - gain_2140 at ff_hot (dB)
+   * - none
+     - -10.36
+     - 11.21
+   * - quad 20 um in place of 30 um
+     - -10.23
+     - not run
+   * - reference drop raised to 0.40 V (more quad current)
+     - -11.62
+     - not run
+   * - reference drop lowered to 0.30 V (less quad current)
+     - -10.20
+     - not run
+   * - V1 at 0.40 V in place of 0.45 V
+     - -10.11
+     - not run
+   * - RF pair 120 um in place of 160 um
+     - -9.98
+     - 10.97
+   * - RF pair 100 um
+     - -9.42
+     - 10.75
+   * - RF pair 100 um, quad 20 um, V1 0.40 V
+     - -9.10
+     - 10.56
+   * - RF pair 100 um, quad 20 um, V1 0.35 V
+     - -9.13
+     - 10.75
+
+More quad current made IIP3 worse, and less current or a lower V1 helped a little, so
+at 1.08 V the quad's drain-source headroom is one limit and its current is not. A
+narrower RF pair helped most. At -20 C the 160 um pair runs at a gm/ID of 14.6, close
+to weak inversion, where an exponential device's input intercept is a few times nVT
+at the gate, and a narrower pair raises the overdrive. Both levers cost gain at ff_hot,
+and the best attempt (-9.10 dBm, still short of the row) left the 2140 MHz gain at
+10.56 dB, under the 11 dB that the schematic must keep for extraction. The design
+therefore keeps the sizes of 2.4, and the row stands in the pending list at -10.43 dBm.
+
+2.4 Gain spread over corners
+----------------------------
+The first cut moved 3.8 dB over the corners at 1900 MHz (14.26 dB at ss_cold, 12.24 dB
+at tt, 10.46 dB at ff_hot). V1 was a fixed drop below VDD and the reference of the
+common-mode loop was an rppd drop, so the loop held the quad at a fixed 0.3 mA. The RF
+pair then took I(Rd) plus 0.3 mA, its gm/ID in moderate inversion fell as 1/T, and RL
+followed rppd, so both terms moved the gain the same way at each extreme.
+
+Two changes in the bias block halve the spread. V1 is now held at 0.45 V above VSS by
+an 18 kOhm rppd replica carrying 25 uA, so I(Rd) = (VDD - V1)/Rd follows rsil and the
+supply and no longer the quad's gate drive. The loop's reference drop is a 14 kOhm rsil
+resistor at 25 uA, so the quad current is this drop over RL and follows rsil over rppd,
+which takes the wcs and bcs load swing out of the quad's IR drop. Moving Rd into rppd
+would also track the loads, but the specification places Rd in rsil.
+
+The band1900 bench (schematic) now gives 13.44 dB at ss_cold, 12.17 dB at tt and
+11.39 dB at ff_hot, a spread of 2.05 dB. Power at tt is 4.14 mW (power bench).
+
+2.5 Gain budget at 1900 MHz
+---------------------------
+The budget bench holds the LO in one state and reads the conversion path term by term
+from the operating point and two AC points: the gate divider at 1900 MHz, the RF pair's
+gm, the share of its signal current that reaches the on quad device against the RF
+pair's own output conductance and Rd, the load at 45 MHz, and the follower. With the
+ideal commutation factor 2/pi the product is the held-LO budget. The table gives each
+term at the three corners (budget bench, schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 14 14
+
+   * - Term
+     - ss_cold
+     - tt
+     - ff_hot
+   * - gate divider at 1900 MHz
+     - 0.906
+     - 0.905
+     - 0.898
+   * - RF pair gm (mS)
+     - 14.57
+     - 14.17
+     - 14.62
+   * - RF pair gds (mS)
+     - 0.78
+     - 0.87
+     - 0.97
+   * - 1/Rd at the operating point (mS)
+     - 1.04
+     - 1.01
+     - 0.99
+   * - quad input conductance (mS)
+     - 4.54
+     - 4.64
+     - 4.64
+   * - share reaching the quad
+     - 0.713
+     - 0.711
+     - 0.702
+   * - load at 45 MHz (kOhm)
+     - 1.010
+     - 0.920
+     - 0.843
+   * - follower
+     - 0.820
+     - 0.826
+     - 0.828
+   * - budget with 2/pi (dB)
+     - 13.92
+     - 12.89
+     - 12.26
+   * - band1900 gain (dB)
+     - 13.44
+     - 12.17
+     - 11.39
+
+The RF pair's output conductance takes nearly as much signal current as Rd, so the two
+together lose 29% of the RF current before the quad. gm now holds within 3% over the
+corners, and the remaining spread comes from the load at 45 MHz (1.6 dB), which
+follows RL in rppd, and from the commutation, which falls short of 2/pi by 0.5 dB at
+ss_cold, 0.7 dB at tt and 0.9 dB at ff_hot. A longer RF pair would lower gds but adds
+gate capacitance at the RF, so the channel stays at 0.13 um.
 
 3. Benches and tools
 ====================
@@ -111,6 +236,23 @@ the SAR runs exactly one transient.
 In Icarus 13, ``$isunknown`` on a concatenation returned a stale result and flagged 43
 unknown outputs that were not there. The SAR testbench tests the XOR reduction of the
 outputs against ``1'bx`` instead.
+
+3.7 IM3 slope bent by the time step
+-----------------------------------
+At ff_hot the IIP3 bench withheld its figure, because the IM3 slope between -40 and
+-36 dBm a tone was 2.67. A ladder of two-tone levels from -48 to -32 dBm at ff_hot
+gave slopes of 2.00, 1.81, 2.78 and 2.96 from the lowest step up, and the 40 MHz
+product at -40 dBm lay 11 dB under the 55 MHz one, while the single-tone floor run
+left only 0.3 and 0.6 uV at the product frequencies. Rerun at -44 dBm with a 5 ps
+step, or with reltol 1e-6, the products fell from 3.8 and 6.5 uV to 2.2 and 3.4 uV
+and the intercept moved from -8.9 to -6.1 dBm, in line with -6.1 dBm at -36 dBm. The
+error is the simulator's own with two tones at the 20 ps step and does not show in the
+single-tone floor run. At ff_hot the true products are smallest, because the intercept
+is highest there, so the error bent the slope there first. At ss_cold the same ladder
+read -10.3 to -10.5 dBm with slopes of 2.99 to 3.02. The bench now drives -36 and -32
+dBm a tone, where the products stand at least ten times above that error, and keeps its
+floor and slope tests. Moving the levels costs no CPU time, where a 5 ps step would
+take four times as long.
 
 4. Blocks
 =========

@@ -138,3 +138,74 @@ by the shortest run that shows it.
        wcs passives, within the plan's range, but the gain at 2140 MHz reads 9.6 dB
        with bcs. Both crossings join the list of crossing runs.
      - still open, in the pending list
+
+3. Review of the first transistor cut
+=====================================
+
+A whole sign-off run of the first transistor cut on a fresh clone (SIGNOFF OPEN) and
+single-bench runs raised five items. Each is kept below with its failing case, its
+severity, the fix or the reason for none, and the run that covers it. Figures are
+from schematic runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 34 28
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - TC-1
+     - the gain at 1900 MHz moves 3.8 dB over the corners (14.26, 12.24 and 10.46 dB
+       at ss_cold, tt and ff_hot), IIP3 is -10.46 dBm at ss_cold, and the gain at
+       2140 MHz keeps only 0.28 dB at ff_hot
+     - serious
+     - V1 is held at 0.45 V above VSS by an rppd replica, so I(Rd) follows rsil and
+       the supply, and the loop's reference drop is rsil, so the quad current
+       follows rsil over rppd (design notes 2.4). The spread is now 2.05 dB (13.44,
+       12.17 and 11.39 dB) at 4.14 mW. IIP3 at ss_cold moved only to -10.43 dBm.
+       Eight further attempts (design notes 2.3) reached -9.10 dBm at best, with
+       the 2140 MHz gain at ff_hot then 10.56 dB, so the sizes stand and the IIP3
+       row stays in the pending list with its best figure.
+     - band1900, band2140 and iip3 at the three corners, power at tt
+   * - TC-2
+     - at ff_hot the IIP3 bench withholds its figure for an IM3 slope of 2.67
+       between -40 and -36 dBm
+     - serious
+     - the cause is the simulator's error with two tones at the 20 ps step, a few
+       uV at the product frequencies that the single-tone floor run does not show.
+       A 5 ps step or reltol 1e-6 at -44 dBm moved the intercept from -8.9 to -6.1
+       dBm. The bench now drives -36 and -32 dBm a tone and keeps the 3 +- 0.3
+       slope test and the 20 dB floor test (design notes 3.7).
+     - iip3 at the three corners
+   * - TC-3
+     - the RF pair's output conductance (0.88 mS at tt) takes about as much signal
+       current as Rd (1 mS) before the quad
+     - moderate
+     - counted in the gain budget of design notes 2.5, term by term from the gate
+       divider to the IF pins at every corner. Together the two take 29% of the RF
+       signal current. A longer RF pair would lower gds but add gate capacitance at
+       the RF, so the channel stays at 0.13 um, and the corner spread now comes from
+       the load and the commutation, not from the share.
+     - budget bench at the three corners
+   * - TC-4
+     - the IF pins sit at 0.45 V where the specification describes the follower's
+       output near 0.2 V
+     - moderate
+     - kept. The level follows the follower's VGS over the corners, 0.29 V at
+       ss_cold, 0.46 V at tt and 0.64 V at ff_hot. Placed at 0.2 V at tt it would
+       fall near 0.04 V at ss_cold, under the sink's saturation voltage, where the
+       sink margin is now 101.6 mV. The levels are given in the pin table of the
+       datasheet.
+     - power bench (if_level_v and sink_margin_mv) at the three corners
+   * - TC-5
+     - about 650 kB of synthetic rawfiles are committed, and the posts type the
+       bands' frequencies again
+     - minor
+     - pytest writes the synthetic rawfiles from make_cases.py into a temporary
+       folder, and only the two small damaged files are committed. Each deck writes
+       its frequencies, drive levels and RF start time into its rawfile as constant
+       vectors (ghz_*, mv_*, ns_*), and the posts read them from there.
+     - pytest (tests of the settings reader and of the IIP3 post on a synthetic
+       ladder)

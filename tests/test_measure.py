@@ -6,8 +6,8 @@ from pathlib import Path
 
 import pytest
 
-from mixer_measure import (RawFileError, crossing, gain_db, iip3_dbm, im3_slope, mean_over, read_raw,
-                           source_power_dbm, tone, whole_periods)
+from mixer_measure import (RawFileError, common_grid, crossing, gain_db, iip3_dbm, im3_slope, mean_over, read_raw,
+                           setting, source_power_dbm, tone, whole_periods)
 from mixer_measure.figures import source_amplitude
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -17,9 +17,9 @@ IIP3_DBM = -7.0
 IF_AMPLITUDE = 35.0e-3
 
 
-def products(power_dbm, first, second):
+def products(folder, power_dbm, first, second):
     """Fundamentals and third-order products of one two-tone rawfile, tones given in either order."""
-    plot = read_raw(CASES / f"two_tone_{abs(power_dbm):g}dbm.raw")[-1]
+    plot = read_raw(folder / f"two_tone_{abs(power_dbm):g}dbm.raw")[-1]
     time, difference = plot["time"], plot["v(if_p)"] - plot["v(if_n)"]
     start, stop = whole_periods(time[0], time[-1], 5e6)
     amplitude = lambda frequency: abs(tone(time, difference, frequency, start, stop))
@@ -33,20 +33,20 @@ def products(power_dbm, first, second):
 
 @pytest.mark.parametrize("first, second", [(45e6, 50e6), (50e6, 45e6)])
 @pytest.mark.parametrize("power_dbm", [-40.0, -36.0])
-def test_intercept_known_in_both_orders(power_dbm, first, second):
-    fundamentals, third = products(power_dbm, first, second)
+def test_intercept_known_in_both_orders(synthetic, power_dbm, first, second):
+    fundamentals, third = products(synthetic, power_dbm, first, second)
     assert iip3_dbm(power_dbm, fundamentals, third) == pytest.approx(IIP3_DBM, abs=0.02)
 
 
-def test_intercept_takes_the_worse_product():
-    fundamentals, third = products(-40.0, 45e6, 50e6)
+def test_intercept_takes_the_worse_product(synthetic):
+    fundamentals, third = products(synthetic, -40.0, 45e6, 50e6)
     better = -40.0 + 20 * math.log10(min(fundamentals) / min(third)) / 2
     assert better > IIP3_DBM + 0.7
     assert iip3_dbm(-40.0, fundamentals, list(reversed(third))) == pytest.approx(IIP3_DBM, abs=0.02)
 
 
-def test_slope_is_three_in_either_order():
-    low, high = products(-40.0, 45e6, 50e6)[1], products(-36.0, 50e6, 45e6)[1]
+def test_slope_is_three_in_either_order(synthetic):
+    low, high = products(synthetic, -40.0, 45e6, 50e6)[1], products(synthetic, -36.0, 50e6, 45e6)[1]
     assert im3_slope([(-40.0, low), (-36.0, high)]) == pytest.approx(3.0, abs=0.01)
     assert im3_slope([(-36.0, high), (-40.0, low)]) == pytest.approx(3.0, abs=0.01)
 
@@ -61,8 +61,8 @@ def test_slope_needs_two_levels_apart():
 # ---------------------------------------------------------------------------
 
 @pytest.fixture(scope="module")
-def tone_plot():
-    return read_raw(CASES / "tone_and_edges.raw")[-1]
+def tone_plot(synthetic):
+    return read_raw(synthetic / "tone_and_edges.raw")[-1]
 
 
 def test_tone_is_the_peak_amplitude_of_the_difference(tone_plot):
@@ -97,6 +97,27 @@ def test_crossing_takes_the_edge_asked_for(tone_plot):
 def test_window_outside_the_run_fails(tone_plot):
     with pytest.raises(ValueError, match="outside the run"):
         tone(tone_plot["time"], tone_plot["v(if_p)"], 45e6, 100e-9, 300e-9)
+
+
+# ---------------------------------------------------------------------------
+# Deck settings
+# ---------------------------------------------------------------------------
+
+def test_settings_read_in_si_units(synthetic):
+    plot = read_raw(synthetic / "two_tone_40dbm.raw")[-1]
+    assert setting(plot, "ghz_lo") == pytest.approx(1855e6)
+    assert 2 * setting(plot, "mv_rf") == pytest.approx(source_amplitude(-40.0), rel=1e-9)
+    assert common_grid(setting(plot, "ghz_rf"), setting(plot, "ghz_rf2"), setting(plot, "ghz_lo")) == 5e6
+
+
+def test_setting_that_moves_fails(tone_plot):
+    with pytest.raises(RawFileError, match="not a constant"):
+        setting({"v(mv_drive)": tone_plot["v(if_p)"]}, "mv_drive")
+
+
+def test_setting_without_a_unit_fails(tone_plot):
+    with pytest.raises(RawFileError, match="starts with one of"):
+        setting(tone_plot, "if_p")
 
 
 # ---------------------------------------------------------------------------

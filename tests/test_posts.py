@@ -7,26 +7,49 @@ import subprocess
 import sys
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parents[1]
-CASES = ROOT / "tests/cases"
 
 
-def post(script, case, name, tmp_path):
-    shutil.copy(CASES / case, tmp_path / name)
+def figure(run, name):
+    return float(next(line for line in run.stdout.splitlines() if line.startswith(f"{name} = ")).split("=")[1])
+
+
+def post(script, cases, tmp_path):
+    for case, name in cases.items():
+        shutil.copy(case, tmp_path / name)
     environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
     return subprocess.run([sys.executable, str(ROOT / "benches" / script)], capture_output=True, text=True,
                           env=environment, cwd=ROOT)
 
 
-def test_startup_settled_loop_prints_its_time(tmp_path):
-    run = post("startup.py", "startup_settled.raw", "startup.raw", tmp_path)
+def test_startup_settled_loop_prints_its_time(synthetic, tmp_path):
+    run = post("startup.py", {synthetic / "startup_settled.raw": "startup.raw"}, tmp_path)
     assert run.returncode == 0, run.stdout + run.stderr
-    line = next(line for line in run.stdout.splitlines() if line.startswith("settle_ns = "))
-    assert 500 < float(line.split("=")[1]) < 800
+    assert 500 < figure(run, "settle_ns") < 800
 
 
-def test_startup_stuck_loop_prints_no_time(tmp_path):
-    run = post("startup.py", "startup_stuck.raw", "startup.raw", tmp_path)
-    assert run.returncode != 0
+def test_startup_stuck_loop_prints_no_time(synthetic, tmp_path):
+    run = post("startup.py", {synthetic / "startup_stuck.raw": "startup.raw"}, tmp_path)
+    assert run.returncode == 0, run.stdout + run.stderr
+    assert figure(run, "target_error_mv") > 300
     assert "settle_ns =" not in run.stdout
     assert "away from its reference" in run.stdout
+
+
+def test_iip3_post_reads_levels_and_tones_from_the_deck(synthetic, tmp_path):
+    cases = {synthetic / f"two_tone_{level}dbm.raw": f"iip3_{level}.raw" for level in (44, 40, 36)}
+    cases[synthetic / "one_tone_40dbm.raw"] = "iip3_floor.raw"
+    run = post("iip3.py", cases, tmp_path)
+    assert run.returncode == 0, run.stdout + run.stderr
+    assert figure(run, "level_dbm") == pytest.approx(-44.0, abs=0.01)
+    assert figure(run, "im3_slope") == pytest.approx(3.0, abs=0.01)
+    assert figure(run, "iip3_dbm") == pytest.approx(-7.0, abs=0.02)
+
+
+def test_iip3_post_without_a_floor_run_fails(synthetic, tmp_path):
+    cases = {synthetic / f"two_tone_{level}dbm.raw": f"iip3_{level}.raw" for level in (40, 36)}
+    run = post("iip3.py", cases, tmp_path)
+    assert run.returncode != 0
+    assert "iip3_dbm" not in run.stdout

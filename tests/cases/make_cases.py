@@ -2,10 +2,12 @@
 # ============================================================================
 # make_cases.py: writes the synthetic rawfiles of the measurement tests
 # ============================================================================
-"""Generator of every .raw file in this folder. Run it from anywhere; it writes beside itself.
+"""Generator of the damaged .raw files in this folder, which it writes beside itself,
+and of the synthetic waveforms that the tests write into a temporary folder.
 
 The waveforms are sampled on uneven steps, as ngspice's are, and written in
-ngspice's binary rawfile format.
+ngspice's binary rawfile format. Two-tone runs carry the deck's settings as
+constant vectors, as the benches write them.
 """
 
 import math
@@ -18,9 +20,11 @@ SEED = 20261224
 
 # two-tone case: intercept -7 dBm, the 55 MHz product 1.5 dB under the 40 MHz one
 IIP3_DBM = -7.0
-LEVELS_DBM = (-40.0, -36.0)
+LEVELS_DBM = (-44.0, -40.0, -36.0)
 GAIN = 4.0
 PRODUCT_SPLIT_DB = 1.5
+RF_HZ, RF2_HZ, LO_HZ = 1900e6, 1905e6, 1855e6
+FLOOR_V = 0.1e-6
 
 # tone case
 IF_AMPLITUDE = 35.0e-3
@@ -49,16 +53,26 @@ def source_amplitude(power_dbm):
     return math.sqrt(8 * 100 * 1e-3 * 10 ** (power_dbm / 10))
 
 
-def two_tone(path, power_dbm, random):
-    """IF tones at 45 and 50 MHz and their products at 40 and 55 MHz, for one drive level."""
-    time = uneven_time(200e-9, 0.05e-9, random)
+def two_tone(path, power_dbm, random, second=True):
+    """IF tones at 45 and 50 MHz and their products at 40 and 55 MHz, for one drive level.
+
+    Without the second tone, only the 45 MHz tone and a floor at the product frequencies remain.
+    """
+    time = uneven_time(400e-9, 0.05e-9, random)
     wanted = GAIN * source_amplitude(power_dbm)
     product = wanted * 10 ** (-(IIP3_DBM - power_dbm) / 10)
     tones = {45e6: wanted, 50e6: wanted, 40e6: product, 55e6: product * 10 ** (-PRODUCT_SPLIT_DB / 20)}
+    if not second:
+        tones = {45e6: wanted, 40e6: FLOOR_V, 55e6: FLOOR_V}
     difference = sum(amplitude * np.cos(2 * math.pi * frequency * time + 0.3 * index)
                      for index, (frequency, amplitude) in enumerate(tones.items()))
-    write_raw(path, f"two-tone at {power_dbm:g} dBm", ["time", "v(if_p)", "v(if_n)"],
-              [time, 0.3 + difference / 2, 0.3 - difference / 2])
+    drive_mv = 1e3 * source_amplitude(power_dbm) / 2
+    settings = {"v(ghz_rf)": RF_HZ / 1e9, "v(ghz_rf2)": RF2_HZ / 1e9, "v(ghz_lo)": LO_HZ / 1e9,
+                "v(mv_rf)": drive_mv, "v(mv_rf2)": drive_mv if second else 0.0}
+    constant = lambda value: np.full(time.size, value)
+    write_raw(path, f"two-tone at {power_dbm:g} dBm", ["time", "v(if_p)", "v(if_n)", "v(xip.out_cm)", *settings],
+              [time, 0.3 + difference / 2, 0.3 - difference / 2, constant(0.45),
+               *(constant(value) for value in settings.values())])
 
 
 def tone_and_edges(path, random):
@@ -94,14 +108,20 @@ def damaged(truncated, garbled):
     garbled.write_bytes(blob.replace(b"No. Points: ", b"No. Points: about "))
 
 
-def main():
+def write_synthetic(folder):
+    """Every sound synthetic rawfile, into folder."""
+    folder = Path(folder)
     random = np.random.default_rng(SEED)
     for level in LEVELS_DBM:
-        two_tone(HERE / f"two_tone_{abs(level):g}dbm.raw", level, random)
-    tone_and_edges(HERE / "tone_and_edges.raw", random)
+        two_tone(folder / f"two_tone_{abs(level):g}dbm.raw", level, random)
+    two_tone(folder / "one_tone_40dbm.raw", -40.0, random, second=False)
+    tone_and_edges(folder / "tone_and_edges.raw", random)
+    startup(folder / "startup_settled.raw", stuck=False)
+    startup(folder / "startup_stuck.raw", stuck=True)
+
+
+def main():
     damaged(HERE / "truncated.raw", HERE / "garbled.raw")
-    startup(HERE / "startup_settled.raw", stuck=False)
-    startup(HERE / "startup_stuck.raw", stuck=True)
 
 
 if __name__ == "__main__":

@@ -76,7 +76,7 @@ The IP's pins are listed below.
 | VDD, VSS | supply | 1.2 V nominal, 1.08 to 1.32 V |
 | rf_p, rf_n | input | RF, AC-coupled on chip, 100 ohm differential source |
 | lo_p, lo_n | input | LO, 0.8 V p-p differential sine, AC-coupled on chip |
-| if_p, if_n | output | IF at 45 MHz, for 1 kohm and 1 pF on each side |
+| if_p, if_n | output | IF at 45 MHz, for 1 kohm and 1 pF on each side; DC level 0.29 V at ss_cold, 0.46 V at tt, 0.64 V at ff_hot (power bench, schematic) |
 | iref | input | 50 uA reference current drawn from VDD |
 | clk | input | 20 MHz calibration clock |
 | rst_n | input | asynchronous reset, active low |
