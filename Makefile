@@ -6,11 +6,14 @@ PYTHON   ?= /usr/bin/python3
 VENV     := build/venv
 BIN      := $(abspath $(VENV))/bin
 CONFIG   := signoff/slamixcal.toml
+CONFIGS  := $(CONFIG) signoff/slamixcal_core.toml signoff/slamixcal_dac.toml
+MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS  := build/layout/slamixcal_core.gds build/layout/slamixcal_dac.gds
 IMAGE    := build/rtl/slamixcal_cal_cosim.vvp
 RTL      := rtl/slamixcal_cal.sv rtl/slamixcal_cal_cosim.sv
 RUN      := PATH="$(BIN):$$PATH"
 
-.PHONY: all setup rtl gain cal pytest test clean
+.PHONY: all setup rtl layout layout-plots gain cal budget crossings clock-phase pytest test clean
 
 all: rtl
 
@@ -37,6 +40,20 @@ $(IMAGE): $(RTL)
 	iverilog -g2012 -s slamixcal_cal_cosim -o $@ $(RTL)
 
 # ---------------------------------------------------------------------------
+# Layouts from the Magic scripts
+# ---------------------------------------------------------------------------
+
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	mkdir -p $(dir $@)
+	$(MAGIC) $< > build/layout/$*.log 2>&1 < /dev/null || { tail -20 build/layout/$*.log; exit 1; }
+	test -s $@
+
+layout-plots: setup layout
+	$(RUN) python3 layout/plot_layout.py slamixcal_core slamixcal_dac
+
+# ---------------------------------------------------------------------------
 # Main runs at the typical corner
 # ---------------------------------------------------------------------------
 
@@ -48,6 +65,19 @@ gain: setup rtl
 cal: setup rtl
 	$(RUN) signoff sim $(CONFIG) cal --corner tt
 
+budget: setup
+	for corner in tt ss_cold ff_hot; do $(RUN) signoff sim benches/budget.toml budget --corner $$corner || exit 1; done
+
+# ---------------------------------------------------------------------------
+# Runs outside CI, recorded in doc/
+# ---------------------------------------------------------------------------
+
+crossings: setup rtl
+	$(RUN) python3 benches/crossings.py
+
+clock-phase: setup rtl
+	$(RUN) python3 benches/clock_phase.py
+
 # ---------------------------------------------------------------------------
 # Tests and sign-off
 # ---------------------------------------------------------------------------
@@ -55,8 +85,9 @@ cal: setup rtl
 pytest: setup rtl
 	$(RUN) python3 -m pytest -q tests
 
-test: pytest
-	$(RUN) signoff run $(CONFIG)
+# Every configuration runs, and the target fails after the last if any failed.
+test: pytest layout
+	status=0; for config in $(CONFIGS); do $(RUN) signoff run $$config || status=1; done; exit $$status
 
 clean:
 	rm -rf build

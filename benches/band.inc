@@ -15,6 +15,12 @@ Vrf2n rf_two_n 0 sin(0 {-rf_amp2} {frf2})
 Rrfp  rf_src_p rf_p 50
 Rrfn  rf_src_n rf_n 50
 
+* RF tones and drive as levels, for the posts
+Vghz_rf  ghz_rf  0 {frf/1e9}
+Vghz_rf2 ghz_rf2 0 {frf2/1e9}
+Vmv_rf   mv_rf   0 {rf_amp*1e3}
+Vmv_rf2  mv_rf2  0 {rf_amp2*1e3}
+
 * SAR held in reset: code 100000, comparator down
 Vd5   d5 0 {vdd}
 Vd4   d4 0 0

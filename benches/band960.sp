@@ -10,8 +10,8 @@
 
 .control
 set num_threads=1
-save v(if_p) v(if_n) v(xip.out_cm)
+save v(if_p) v(if_n) v(xip.out_cm) v(ghz_rf) v(ghz_lo) v(mv_rf)
 tran 10p 700n 0 20p
-write band.raw v(if_p) v(if_n) v(xip.out_cm)
+write band.raw v(if_p) v(if_n) v(xip.out_cm) v(ghz_rf) v(ghz_lo) v(mv_rf)
 .endc
 .end

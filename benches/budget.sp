@@ -13,8 +13,14 @@
 set num_threads=1
 save all @n.xcore.xm1.nsg13_lv_nmos[gm] @n.xcore.xm1.nsg13_lv_nmos[gds] @n.xcore.xm1.nsg13_lv_nmos[ids]
 + @n.xcore.xm3.nsg13_lv_nmos[gm] @n.xcore.xm3.nsg13_lv_nmos[gmb] @n.xcore.xm3.nsg13_lv_nmos[gds]
-+ @n.xcore.xm3.nsg13_lv_nmos[ids] @n.xcore.xm4.nsg13_lv_nmos[ids]
++ @n.xcore.xm3.nsg13_lv_nmos[ids] @n.xcore.xm4.nsg13_lv_nmos[ids] @n.xbias.xmplo.nsg13_lv_pmos[vdss]
 op
+
+* LO gate bias: V1's replica and the headroom of the mirror that feeds the quad replica
+let v1rep_mv = 1e3 * v(xbias.v1rep)
+let lo_mirror_margin_mv = 1e3 * (v(vdd) - v(vb_lo) - abs(@n.xbias.xmplo.nsg13_lv_pmos[vdss]))
+echo "v1rep_mv = $&v1rep_mv"
+echo "lo_mirror_margin_mv = $&lo_mirror_margin_mv"
 
 * RF pair and the split of its current at V1, the on quad device driven at its source
 let gm_rf = @n.xcore.xm1.nsg13_lv_nmos[gm]

@@ -16,15 +16,15 @@ from pathlib import Path
 
 import numpy as np
 
-from mixer_measure import LOOP_SETTLED_MV, crossing, mean_over, read_raw
+from mixer_measure import LOOP_SETTLED_MV, crossing, mean_over, read_raw, setting
 
-LO = 960e6
 SETTLE_AFTER_DONE = 50e-9
 
 
 def main(folder):
     plot = read_raw(Path(folder) / "cal.raw")[-1]
     time = plot["time"]
+    period = 1 / setting(plot, "ghz_lo")
     supply = float(np.max(plot["v(rst_n)"]))
     difference = plot["v(if_p)"] - plot["v(if_n)"]
     release = crossing(time, plot["v(rst_n)"], supply / 2, rising=True)
@@ -32,9 +32,9 @@ def main(folder):
         print("figures withheld: rst_n was never released")
         return 1
 
-    before = (release - 48 / LO, release)
+    before = (release - 48 * period, release)
     out_cm = plot["v(xip.out_cm)"]
-    drift = mean_over(time, out_cm, *before) - mean_over(time, out_cm, before[0] - 48 / LO, before[0])
+    drift = mean_over(time, out_cm, *before) - mean_over(time, out_cm, before[0] - 48 * period, before[0])
     print(f"out_cm_drift_mv = {1e3 * drift:.4f}")
     if abs(1e3 * drift) > LOOP_SETTLED_MV:
         print("figures withheld: the common-mode loop still moved when the reset was released")
@@ -48,7 +48,7 @@ def main(folder):
     print(f"done_ns = {1e9 * (done - release):.2f}")
     code = sum(int(plot[f"v(d{bit})"][-1] > supply / 2) << bit for bit in range(6))
     print(f"code = {code}")
-    after = (done + SETTLE_AFTER_DONE, done + SETTLE_AFTER_DONE + 96 / LO)
+    after = (done + SETTLE_AFTER_DONE, done + SETTLE_AFTER_DONE + 96 * period)
     print(f"offset_mv = {abs(1e3 * mean_over(time, difference, *after)):.4f}")
     return 0
 

@@ -15,6 +15,11 @@ Vrfn  rf_src_n 0 sin(0 {-rf_amp} {frf} {rf_start})
 Rrfp  rf_src_p rf_p 50
 Rrfn  rf_src_n rf_n 50
 
+* RF tone, drive and start as levels, for the posts
+Vghz_rf  ghz_rf  0 {frf/1e9}
+Vmv_rf   mv_rf   0 {rf_amp*1e3}
+Vns_rf   ns_rf   0 {rf_start*1e9}
+
 * reset released mid-way through the clock's high phase
 Vrst  rst_n 0 pwl(0 0 {release} 0 {release+0.2n} {vdd})
 

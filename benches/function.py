@@ -15,16 +15,15 @@ from pathlib import Path
 
 import numpy as np
 
-from mixer_measure import LOOP_SETTLED_MV, crossing, gain_db, mean_over, read_raw, tone, whole_periods, window_drift
-
-RF, LO = 960e6, 915e6
-RF_AMPLITUDE = 2 * 4.472e-3
-RF_START = 2850e-9
+from mixer_measure import (LOOP_SETTLED_MV, common_grid, crossing, gain_db, mean_over, read_raw, setting, tone,
+                           whole_periods, window_drift)
 
 
 def main(folder):
     plot = read_raw(Path(folder) / "function.raw")[-1]
     time = plot["time"]
+    rf, lo, rf_start = setting(plot, "ghz_rf"), setting(plot, "ghz_lo"), setting(plot, "ns_rf")
+    rf_amplitude = 2 * setting(plot, "mv_rf")
     supply = float(np.max(plot["v(vdd)"]))
     ninety = crossing(time, plot["v(vdd)"], 0.9 * supply)
     release = crossing(time, plot["v(rst_n)"], supply / 2)
@@ -33,19 +32,19 @@ def main(folder):
         return 1
     print(f"reset_after_supply_ns = {1e9 * (release - ninety):.1f}")
     done = crossing(time, plot["v(cal_done)"], supply / 2, after=release)
-    if done is None or done > RF_START:
+    if done is None or done > rf_start:
         print("gain withheld: cal_done did not rise before the RF started")
         return 1
     print(f"done_ns = {1e9 * (done - release):.2f}")
     difference = plot["v(if_p)"] - plot["v(if_n)"]
     print(f"trimmed_offset_mv = {1e3 * mean_over(time, difference, done + 50e-9, done + 150e-9):.4f}")
-    start, stop = whole_periods(time[-1] - 200e-9, time[-1], RF - LO)
+    start, stop = whole_periods(time[-1] - 200e-9, time[-1], common_grid(rf, lo))
     drift = 1e3 * window_drift(time, plot["v(xip.out_cm)"], start, stop)
     print(f"out_cm_drift_mv = {drift:.4f}")
     if abs(drift) > LOOP_SETTLED_MV:
         print(f"gain withheld: out_cm moved more than {LOOP_SETTLED_MV} mV from the window before")
         return 1
-    print(f"gain_db = {gain_db(abs(tone(time, difference, RF - LO, start, stop)), RF_AMPLITUDE):.3f}")
+    print(f"gain_db = {gain_db(abs(tone(time, difference, rf - lo, start, stop)), rf_amplitude):.3f}")
     return 0
 
 

@@ -14,8 +14,8 @@
 
 .control
 set num_threads=1
-save v(vdd) v(if_p) v(if_n) v(xip.out_cm) v(rst_n) v(cal_done)
+save v(vdd) v(if_p) v(if_n) v(xip.out_cm) v(rst_n) v(cal_done) v(ghz_rf) v(ghz_lo) v(mv_rf) v(ns_rf)
 tran 10p 3100n 0 20p
-write function.raw v(vdd) v(if_p) v(if_n) v(xip.out_cm) v(rst_n) v(cal_done)
+write function.raw v(vdd) v(if_p) v(if_n) v(xip.out_cm) v(rst_n) v(cal_done) v(ghz_rf) v(ghz_lo) v(mv_rf) v(ns_rf)
 .endc
 .end

@@ -8,10 +8,7 @@ import os
 import sys
 from pathlib import Path
 
-from mixer_measure import LOOP_SETTLED_MV, gain_db, read_raw, tone, whole_periods, window_drift
-
-BANDS = {"band960": (960e6, 915e6, 15e6), "band1900": (1900e6, 1855e6, 5e6), "band2140": (2140e6, 2095e6, 5e6)}
-RF_AMPLITUDE = 2 * 4.472e-3        # open-circuit differential peak at -40 dBm
+from mixer_measure import LOOP_SETTLED_MV, common_grid, gain_db, read_raw, setting, tone, whole_periods, window_drift
 
 
 def settled_window(time, out_cm, grid, stop):
@@ -20,9 +17,13 @@ def settled_window(time, out_cm, grid, stop):
     return start, stop, 1e3 * window_drift(time, out_cm, start, stop)
 
 
-def main(bench, folder):
-    rf, lo, grid = BANDS[bench]
+def main(folder):
     plot = read_raw(Path(folder) / "band.raw")[-1]
+    rf, lo = setting(plot, "ghz_rf"), setting(plot, "ghz_lo")
+    grid = common_grid(rf, lo)
+
+    # open-circuit differential drive, both sides of the source
+    rf_amplitude = 2 * setting(plot, "mv_rf")
     time = plot["time"]
     start, stop, drift = settled_window(time, plot["v(xip.out_cm)"], grid, time[-1])
     print(f"out_cm_drift_mv = {drift:.4f}")
@@ -31,9 +32,9 @@ def main(bench, folder):
         return 1
     if_amplitude = abs(tone(time, plot["v(if_p)"] - plot["v(if_n)"], rf - lo, start, stop))
     print(f"if_amplitude_mv = {1e3 * if_amplitude:.4f}")
-    print(f"gain_db = {gain_db(if_amplitude, RF_AMPLITUDE):.3f}")
+    print(f"gain_db = {gain_db(if_amplitude, rf_amplitude):.3f}")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1], os.environ.get("SIGNOFF_DIR", ".")))
+    sys.exit(main(os.environ.get("SIGNOFF_DIR", ".")))

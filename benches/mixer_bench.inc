@@ -12,9 +12,14 @@ Vlon  lo_src_n 0 sin(0 {-lo_amp} {flo})
 Rlop  lo_src_p lo_p 50
 Rlon  lo_src_n lo_n 50
 
+* LO frequency as a level, so that the posts read it from the rawfile
+Vghz_lo ghz_lo 0 {flo/1e9}
+
 * clock, 20 MHz with 0.2 ns edges behind 50 Ohm
-Vclk  clk_src 0 pulse(0 {vdd*clk_on} {clk_delay} 0.2n 0.2n 24.8n 50n)
+.param fclk=20e6
+Vclk  clk_src 0 pulse(0 {vdd*clk_on} {clk_delay} 0.2n 0.2n {0.5/fclk-0.2n} {1/fclk})
 Rclk  clk_src clk 50
+Vghz_clk ghz_clk 0 {fclk/1e9}
 
 * IF load of the next stage
 Rifp  if_p 0 1k

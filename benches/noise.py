@@ -20,8 +20,42 @@ from pathlib import Path
 from mixer_measure import read_raw
 
 SOURCE = ("onoise_rrfp", "onoise_rrfn")
-GATE_RESISTORS = ("onoise_n.xcore.xrbrp.nr1", "onoise_n.xcore.xrbrn.nr1")
+RESISTORS = ("rppd", "rsil", "rhigh")
 SSB_OVER_HELD = math.pi**2 / 4
+
+
+def gate_resistors(folder):
+    """Noise names of the resistors between vb_rf and the RF gates, read from the core's
+    netlist of this run, which is the schematic or the extracted layout."""
+    lines, inside = [], False
+    for line in (Path(folder) / "cells.spice").read_text().splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", "slamixcal_core"]:
+            inside = True
+        elif inside and words[:1] == [".ends"]:
+            break
+        elif inside and words and words[0] == "+" and lines:
+            lines[-1] += words[1:]
+        elif inside and words:
+            lines.append(words)
+    edges = [(words[0].lower(), words[1], words[2]) for words in lines
+             if words[0][0] in "xX" and any(word in RESISTORS for word in words[3:])]
+    names = []
+    for gate in ("grf_p", "grf_n"):
+        reached, path, frontier = {gate}, [], [gate]
+        while frontier:
+            net = frontier.pop()
+            for name, first, second in edges:
+                if net != "vb_rf" and net in (first, second) and name not in path:
+                    path.append(name)
+                    other = second if net == first else first
+                    if other not in reached:
+                        reached.add(other)
+                        frontier.append(other)
+        if "vb_rf" not in reached:
+            raise SystemExit(f"no resistor path from {gate} to vb_rf in the core's netlist")
+        names += [f"onoise_n.xcore.{name}.nr1" for name in path]
+    return tuple(names)
 
 
 def device_powers(path):
@@ -43,18 +77,20 @@ def share(powers, names):
     return sum(powers[name] for name in names)
 
 
-def held_figure(folder, state, gate_if, gate_rf):
+def held_figure(folder, state, gate_if, gate_rf, biasing):
     powers = device_powers(Path(folder) / f"noise_if_{state}.raw")
     source = share(powers, SOURCE) * share(gate_rf, SOURCE) / share(gate_if, SOURCE)
-    resistors = share(powers, GATE_RESISTORS) * share(gate_rf, GATE_RESISTORS) / share(gate_if, GATE_RESISTORS)
-    others = sum(powers.values()) - share(powers, SOURCE) - share(powers, GATE_RESISTORS)
+    resistors = share(powers, biasing) * share(gate_rf, biasing) / share(gate_if, biasing)
+    others = sum(powers.values()) - share(powers, SOURCE) - share(powers, biasing)
     return (source + resistors + others) / source
 
 
 def main(folder):
     gate_if = device_powers(Path(folder) / "noise_gate_if.raw")
     gate_rf = device_powers(Path(folder) / "noise_gate_rf.raw")
-    figures = {state: 10 * math.log10(held_figure(folder, state, gate_if, gate_rf)) for state in ("plus", "minus")}
+    biasing = gate_resistors(folder)
+    figures = {state: 10 * math.log10(held_figure(folder, state, gate_if, gate_rf, biasing))
+               for state in ("plus", "minus")}
     for state, held in figures.items():
         print(f"nf_held_{state}_db = {held:.3f}")
     print(f"nf_db = {max(figures.values()) + 10 * math.log10(SSB_OVER_HELD):.3f}")

@@ -10,8 +10,7 @@
 
 .control
 set num_threads=1
-save v(vdd) i(vdd) v(if_p) v(if_n) v(xip.xcore.v1p)
-+ @n.xip.xcore.xm1.nsg13_lv_nmos[ids] @n.xip.xcore.xm3.nsg13_lv_nmos[ids] @n.xip.xcore.xm4.nsg13_lv_nmos[ids]
+save v(vdd) i(vdd) v(if_p) v(if_n) v(xip.xcore.v1p) v(ghz_lo) v(ghz_clk)
 + @n.xip.xifbuf.xmsp.nsg13_lv_nmos[vdss]
 tran 10p 700n 0 20p
 write power.raw all

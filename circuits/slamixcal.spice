@@ -17,14 +17,8 @@ Xifbuf VDD VSS out_p out_n if_p if_n vb_fol slamixcal_ifbuf
 Xcomp  VDD VSS if_p if_n clk cmp_en cmp_q slamixcal_comp
 
 * ---------------------------------------------------------------------------
-* Estimated wire loads, dropped net by net once a block is drawn
+* Estimated wire loads of the nets that no drawn block holds yet
 * ---------------------------------------------------------------------------
-Cwire_out_p  out_p  VSS 30f       $ core to follower and DAC, 150 um
-Cwire_out_n  out_n  VSS 30f
-Cwire_out_cm out_cm VSS 10f
-Cwire_vb_rf  vb_rf  VSS 20f
-Cwire_vb_lo  vb_lo  VSS 20f
-Cwire_vb_dac vb_dac VSS 10f
 Cwire_vb_fol vb_fol VSS 10f
 Cwire_if_p   if_p   VSS 20f       $ follower to comparator, 100 um
 Cwire_if_n   if_n   VSS 20f

@@ -76,7 +76,7 @@ each attempt (schematic, whole IP).
    :header-rows: 1
    :widths: 46 18 18
 
-   * - Change from the bias of 2.4
+   * - Change from the bias of 2.4 with V1 at 0.45 V
      - IIP3 at ss_cold, -40 dBm a tone (dBm)
      - gain_2140 at ff_hot (dB)
    * - none
@@ -94,6 +94,9 @@ each attempt (schematic, whole IP).
    * - V1 at 0.40 V in place of 0.45 V
      - -10.11
      - not run
+   * - V1 at 0.35 V (kept, see 2.4)
+     - -10.01
+     - 11.55
    * - RF pair 120 um in place of 160 um
      - -9.98
      - 10.97
@@ -114,7 +117,8 @@ to weak inversion, where an exponential device's input intercept is a few times 
 at the gate, and a narrower pair raises the overdrive. Both levers cost gain at ff_hot,
 and the best attempt (-9.10 dBm, still short of the row) left the 2140 MHz gain at
 10.56 dB, under the 11 dB that the schematic must keep for extraction. The design
-therefore keeps the sizes of 2.4, and the row stands in the pending list at -10.43 dBm.
+therefore keeps the sizes of 2.4. With V1 at 0.35 V the iip3 bench reads -10.06 dBm at
+ss_cold (slope 3.01, schematic), and the row stands in the pending list.
 
 2.4 Gain spread over corners
 ----------------------------
@@ -124,15 +128,25 @@ common-mode loop was an rppd drop, so the loop held the quad at a fixed 0.3 mA. 
 pair then took I(Rd) plus 0.3 mA, its gm/ID in moderate inversion fell as 1/T, and RL
 followed rppd, so both terms moved the gain the same way at each extreme.
 
-Two changes in the bias block halve the spread. V1 is now held at 0.45 V above VSS by
-an 18 kOhm rppd replica carrying 25 uA, so I(Rd) = (VDD - V1)/Rd follows rsil and the
+Two changes in the bias block halve the spread. V1 is now held at a fixed level above
+VSS by an rppd replica carrying 25 uA, so I(Rd) = (VDD - V1)/Rd follows rsil and the
 supply and no longer the quad's gate drive. The loop's reference drop is a 14 kOhm rsil
 resistor at 25 uA, so the quad current is this drop over RL and follows rsil over rppd,
 which takes the wcs and bcs load swing out of the quad's IR drop. Moving Rd into rppd
 would also track the loads, but the specification places Rd in rsil.
 
-The band1900 bench (schematic) now gives 13.44 dB at ss_cold, 12.17 dB at tt and
-11.39 dB at ff_hot, a spread of 2.05 dB. Power at tt is 4.14 mW (power bench).
+With the replica at 0.45 V (18 kOhm) the band1900 bench (schematic) gave 13.44 dB at
+ss_cold, 12.17 dB at tt and 11.39 dB at ff_hot, a spread of 2.05 dB. The review of the
+change (design review record, BR-2 and BR-3) then showed two faults of that level. The
+mirror that feeds the quad replica sits under vb_lo, which was about 1.0 V at ss_cold,
+and its VDS less VDSAT read -120 mV there (budget bench). At 85 C and 1.08 V the rsil
+reference drop grows while V1 does not, and the quad is left under 0.15 V of VDS, so
+the 2140 MHz gain at ff, 85 C, 1.08 V with wcs passives read 8.83 dB (crossing run).
+The replica is now 14 kOhm, which holds V1 at 0.35 V with the LO off. That crossing
+then read 10.33 dB, and the band1900 bench gives 13.72 dB at ss_cold, 12.60 dB at tt
+and 11.72 dB at ff_hot, a spread of 2.00 dB, for 4.35 mW at tt. The mirror's margin at ss_cold is still
+-70 mV, although v1rep sits at 340 mV there, 10 mV under its target, so the mirror
+still delivers nearly its current. That margin stands in the pending list.
 
 2.5 Gain budget at 1900 MHz
 ---------------------------
@@ -152,52 +166,53 @@ term at the three corners (budget bench, schematic).
      - tt
      - ff_hot
    * - gate divider at 1900 MHz
-     - 0.906
-     - 0.905
-     - 0.898
+     - 0.904
+     - 0.901
+     - 0.895
    * - RF pair gm (mS)
-     - 14.57
-     - 14.17
-     - 14.62
+     - 15.13
+     - 15.07
+     - 15.44
    * - RF pair gds (mS)
-     - 0.78
-     - 0.87
-     - 0.97
+     - 0.84
+     - 1.00
+     - 1.12
    * - 1/Rd at the operating point (mS)
      - 1.04
      - 1.01
      - 0.99
    * - quad input conductance (mS)
-     - 4.54
-     - 4.64
-     - 4.64
+     - 4.51
+     - 4.56
+     - 4.56
    * - share reaching the quad
-     - 0.713
-     - 0.711
-     - 0.702
+     - 0.705
+     - 0.694
+     - 0.683
    * - load at 45 MHz (kOhm)
-     - 1.010
-     - 0.920
-     - 0.843
+     - 1.016
+     - 0.927
+     - 0.848
    * - follower
      - 0.820
      - 0.826
      - 0.828
    * - budget with 2/pi (dB)
-     - 13.92
-     - 12.89
-     - 12.26
+     - 14.18
+     - 13.24
+     - 12.50
    * - band1900 gain (dB)
-     - 13.44
-     - 12.17
-     - 11.39
+     - 13.72
+     - 12.60
+     - 11.72
 
-The RF pair's output conductance takes nearly as much signal current as Rd, so the two
-together lose 29% of the RF current before the quad. gm now holds within 3% over the
-corners, and the remaining spread comes from the load at 45 MHz (1.6 dB), which
+The RF pair's output conductance takes as much signal current as Rd, so the two
+together lose about 30% of the RF current before the quad. gm now holds within 3% over
+the corners, and the remaining spread comes from the load at 45 MHz (1.6 dB), which
 follows RL in rppd, and from the commutation, which falls short of 2/pi by 0.5 dB at
-ss_cold, 0.7 dB at tt and 0.9 dB at ff_hot. A longer RF pair would lower gds but adds
-gate capacitance at the RF, so the channel stays at 0.13 um.
+ss_cold, 0.6 dB at tt and 0.8 dB at ff_hot. A longer RF pair would lower gds but adds
+gate capacitance at the RF, so the channel stays at 0.13 um. The table comes from the
+budget bench (make budget, schematic) and the band1900 bench, with V1 at 0.35 V.
 
 3. Benches and tools
 ====================
@@ -281,3 +296,15 @@ none of its 48 decisions wrongly, with 0.5 mV inputs after 30 mV of the other si
 0.3 mV inputs of alternating sign, at input common modes of 0.27 V and 0.73 V with 10
 mV of LO ripple at the pins. Its input low-pass leaves 0.15 mV of that ripple at the
 pair's gates, and the idle current with en low is 3 nA.
+
+4.4 Comparator bench at low supply
+----------------------------------
+The comparator bench drives its high common mode at 0.73 V with 50 mV of LO ripple
+on it. At the 1.08 V crossings (tt 85 C, ss wcs 85 C, ss bcs -20 C) it made 8 to 12
+wrong decisions out of 48, all in that run, because the PMOS input pair has no
+headroom there. At 1.08 V the followers cannot lift the IF pins above about 0.48 V
+(ifbuf bench, 0.32 to 0.47 V over those crossings), so the case lay outside what the
+comparator meets in the IP. The high common mode is now 0.73 V or 0.55 V under the
+supply, whichever is lower, which keeps 0.73 V at 1.2 and 1.32 V. At ss with wcs
+passives, 85 C and 1.08 V (0.53 V) the bench then made none of its 48 decisions
+wrongly (hand run of comp.sp with that crossing's models).

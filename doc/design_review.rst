@@ -161,10 +161,11 @@ from schematic runs.
        at ss_cold, tt and ff_hot), IIP3 is -10.46 dBm at ss_cold, and the gain at
        2140 MHz keeps only 0.28 dB at ff_hot
      - serious
-     - V1 is held at 0.45 V above VSS by an rppd replica, so I(Rd) follows rsil and
+     - V1 is held at 0.35 V above VSS by an rppd replica, so I(Rd) follows rsil and
        the supply, and the loop's reference drop is rsil, so the quad current
-       follows rsil over rppd (design notes 2.4). The spread is now 2.05 dB (13.44,
-       12.17 and 11.39 dB) at 4.14 mW. IIP3 at ss_cold moved only to -10.43 dBm.
+       follows rsil over rppd (design notes 2.4). The spread is now 2.00 dB (13.72,
+       12.60 and 11.72 dB) at 4.35 mW at tt. IIP3 at ss_cold moved only to -10.06
+       dBm.
        Eight further attempts (design notes 2.3) reached -9.10 dBm at best, with
        the 2140 MHz gain at ff_hot then 10.56 dB, so the sizes stand and the IIP3
        row stays in the pending list with its best figure.
@@ -194,11 +195,11 @@ from schematic runs.
        output near 0.2 V
      - moderate
      - kept. The level follows the follower's VGS over the corners, 0.29 V at
-       ss_cold, 0.46 V at tt and 0.64 V at ff_hot. Placed at 0.2 V at tt it would
+       ss_cold, 0.46 V at tt and 0.64 V at ff_hot (power bench, V1 at 0.35 V). Placed at 0.2 V at tt it would
        fall near 0.04 V at ss_cold, under the sink's saturation voltage, where the
        sink margin is now 101.6 mV. The levels are given in the pin table of the
        datasheet.
-     - power bench (if_level_v and sink_margin_mv) at the three corners
+     - power bench (if_level_v and sink_margin_mv), run at the three corners
    * - TC-5
      - about 650 kB of synthetic rawfiles are committed, and the posts type the
        bands' frequencies again
@@ -209,3 +210,66 @@ from schematic runs.
        vectors (ghz_*, mv_*, ns_*), and the posts read them from there.
      - pytest (tests of the settings reader and of the IIP3 post on a synthetic
        ladder)
+
+4. Review of the changed bias
+=============================
+
+The bias change of TC-1 was read by one reviewer, who had only the specification and
+the changed plan (the bias section with its measured figures and gain budget), ran
+nothing, and reported the faults below with worked cases. Each finding was then
+checked by a run where one applied. The table keeps the finding, its severity, the
+outcome and the run that covers it. Figures are from schematic runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 34 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Outcome
+     - Covered by
+   * - BR-1
+     - v1rep is 25 uA in an rppd resistor, so V1 moves with rppd's corner (+-10%),
+       and the V1 of 0.457 V reported at ss_cold cannot come from a wcs resistor at
+       its full current
+     - moderate
+     - held in part. The budget bench reads v1rep at 0.396 V at ss_cold against
+       0.45 V planned, because the mirror that feeds the quad replica ran short of
+       headroom (BR-2). After the change of BR-3, v1rep reads 355, 340 and 344 mV
+       at tt, ss_cold and ff_hot, within 15 mV of its 0.35 V target.
+     - budget bench (v1rep_mv) at the three corners
+   * - BR-2
+     - vb_lo is v1rep plus a quad VGS, about 1.0 V at ss_cold, which leaves the
+       12.5 uA PMOS mirror that feeds the replica about 70 mV
+     - serious
+     - confirmed. VDD less vb_lo less the mirror's VDSAT read -120 mV at ss_cold and
+       -22 mV at tt. With V1 at 0.35 V it reads 73 mV at tt and 257 mV at ff_hot but
+       still -70 mV at ss_cold, where v1rep nevertheless sits 10 mV under its
+       target. The margin at ss_cold stays in the pending list.
+     - budget bench (lo_mirror_margin_mv) at the three corners
+   * - BR-3
+     - at ss and ff with wcs passives, 85 C, 1.08 V, the rsil reference drop grows
+       to about 0.47 V while V1 stays near 0.5 V with the LO on, which leaves the
+       quad 50 to 120 mV of VDS
+     - serious
+     - confirmed by the crossing runs, where band2140 read 8.83 dB at ff, 85 C, 1.08
+       V with wcs passives. V1 is now held at 0.35 V (14 kOhm at 25 uA), which
+       gave 10.33 dB at that crossing and raised the 2140 MHz gain at ff_hot from
+       11.21 to 11.55 dB.
+     - crossing runs (band2140, band960), band2140 at ff_hot
+   * - BR-4
+     - IIP3 at ss_cold is -10.43 dBm against -9 dBm
+     - serious
+     - open. Design notes 2.3 keep ten attempts. With V1 at 0.35 V the iip3 bench
+       reads -10.06 dBm, and no attempt that kept 11 dB at 2140 MHz at ff_hot
+       reached -9 dBm.
+     - iip3 at ss_cold, pending list
+   * - BR-5
+     - the RF current leaves the plan's 0.9 to 1 mA a side (about 1.18 mA at ff_hot
+       and 1.4 mA at ff, bcs, -20 C, 1.32 V, where Rd carries 83%)
+     - minor
+     - held. Power stays under 8 mW in the reviewer's estimate (5.9 mW at the
+       worst crossing). The datasheet's description now gives the RF current as
+       about 0.8 to 1.4 mA a side, from that estimate.
+     - power bench at the locked corners; no run at that crossing

@@ -26,10 +26,12 @@ Ven    en     0      pwl(0 0 152n 0 152.2n {vdd} 1027n {vdd} 1027.2n 0)
 * decided at the falling edge 25 ns later (mV):
 *   +6 -6 +6 +30 -0.5 -30 +0.5 +0.3 -0.3 +0.3 -0.3 +30 -0.5 +0.3 -0.3 +12
 * 5.3 mV a side makes 10 mV differential at the pins behind 300 Ohm.
-.param vcm=0.27 ripple=5.3m ripple_cm=50m phase=0
+* The high common mode is 0.73 V, or 0.55 V under the supply where that is lower,
+* because at 1.08 V the followers cannot lift the IF pins above about 0.48 V.
+.param vcm=0.27 high=0 ripple=5.3m ripple_cm=50m phase=0
 .param flo=960meg
 
-Vcm    cm0    0      {vcm}
+Vcm    cm0    0      {high > 0 ? min(0.73, vdd - 0.55) : vcm}
 Vcmr   cm     cm0    dc 0 sin(0 {ripple_cm} {flo} 0 0 {phase})
 
 Vdp    sp1    cm     pwl(0 0            199.9n 0       200.1n 3m      249.9n 3m
@@ -83,10 +85,11 @@ while run lt 3
     alterparam phase=0
   end
   if run = 1
-    alterparam vcm=0.73
+    alterparam high=1
     alterparam phase=90
   end
   if run = 2
+    alterparam high=0
     alterparam vcm=0.5
     alterparam ripple=0
     alterparam ripple_cm=0
