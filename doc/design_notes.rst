@@ -2,8 +2,9 @@
 slamixcal design notes
 ======================================
 
-Each entry is a design failure met while building the first transistor cut, with its
-cause and the fix that was made. Figures come from schematic runs at the typical corner
+Each entry is a design failure met while building the first transistor cut or while
+bringing it to every corner, with its cause and the fix that was made, or the attempts
+made where it stays open. Figures come from schematic runs at the typical corner
 unless the entry says otherwise.
 
 1. Common-mode loop
@@ -307,4 +308,5 @@ headroom there. At 1.08 V the followers cannot lift the IF pins above about 0.48
 comparator meets in the IP. The high common mode is now 0.73 V or 0.55 V under the
 supply, whichever is lower, which keeps 0.73 V at 1.2 and 1.32 V. At ss with wcs
 passives, 85 C and 1.08 V (0.53 V) the bench then made none of its 48 decisions
-wrongly (hand run of comp.sp with that crossing's models).
+wrongly (hand run of comp.sp with that crossing's models), and none at any of the six
+crossings in the crossing run of the final design (doc/crossings.rst).

@@ -137,7 +137,9 @@ by the shortest run that shows it.
      - held. At ff, 85 C, 1.08 V the RF current is 0.93 mA with bcs and 0.85 mA with
        wcs passives, within the plan's range, but the gain at 2140 MHz reads 9.6 dB
        with bcs. Both crossings join the list of crossing runs.
-     - still open, in the pending list
+     - crossing runs of the final design (schematic): 10.23 dB with bcs and 10.33 dB
+       with wcs passives at 2140 MHz. The drawn IP at that crossing is not run yet
+       and stands in the pending list.
 
 3. Review of the first transistor cut
 =====================================
@@ -207,7 +209,8 @@ from schematic runs.
      - pytest writes the synthetic rawfiles from make_cases.py into a temporary
        folder, and only the two small damaged files are committed. Each deck writes
        its frequencies, drive levels and RF start time into its rawfile as constant
-       vectors (ghz_*, mv_*, ns_*), and the posts read them from there.
+       vectors (ghz_*, mv_*, ns_*), and the posts read them from there. The DAC
+       span deck writes its LO as a constant of the rawfile (lo_hz).
      - pytest (tests of the settings reader and of the IIP3 post on a synthetic
        ladder)
 

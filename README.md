@@ -57,10 +57,21 @@ sign-off:
     make test
 
 `make gain` runs the three bands and `make cal` the calibration, both at typical.
-`make test` runs pytest and then `signoff run signoff/slamixcal.toml`, whole. Both
+`make test` runs pytest, draws the core and the DAC with Magic (`make layout`, GDS in
+build/layout), and then runs `signoff run` on each of the three configurations:
+signoff/slamixcal.toml (every row of the IP, the drawn blocks extracted),
+signoff/slamixcal_core.toml and signoff/slamixcal_dac.toml (DRC, LVS and the one row
+of each drawn block). The target fails if any of the three fails. Both
 install the Python packages that the measurements import (numpy, scipy, pytest,
 matplotlib) into build/venv, and compile the SAR for d_cosim with Icarus. ngspice,
 Icarus Verilog and the IHP SG13G2 kit under PDK_ROOT are taken from the machine.
+
+Three more targets make the records in doc/ and run outside CI: `make crossings` runs
+each block's shortest bench at six crossings of process, passives, temperature and
+supply (doc/crossings.rst), `make clock-phase` runs the calibration at tt with the
+clock delayed in four steps across one LO period and five seeds (doc/clock_phase.rst),
+and `make budget` runs the gain budget of the schematic core at the three corners.
+`make layout-plots` redraws the layout pictures in doc/.
 
 `signoff` is a tool that this project needs and does not contain. Its last line is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that
@@ -157,7 +168,36 @@ time, by the shell's `time`; it read the same figures as the table above.
 | noise | 3 | under 0.1 |
 | whole run | | 145.9 |
 
-## 5. Layout of the repository
+## 5. Layout
+
+The core and the offset DAC are drawn by short Magic scripts (layout/slamixcal_core.tcl
+and layout/slamixcal_dac.tcl) from the kit's device generators, and the other blocks
+stay schematic. The pictures below are drawn from the GDS by layout/plot_layout.py.
+
+In the core, the RF pair is one 66-finger device whose 64 active fingers alternate in
+pairs about shared drains (A B B A), with a dummy at each end. The 24 active quad
+fingers are ordered as a palindrome, exactly common-centroid for its four devices,
+with dummies at the ends. Rd is two 36 um rsil segments a side and RL two rppd
+segments a side, each set in common-centroid order with end dummies, and the gate and
+sense resistors are matched pairs. The RF drains and the quad sources meet on two
+short Metal2 buses between the two transistor rows, and one substrate tie ring holds
+both rows. The DAC's 64 unit sinks form an 8 by 8 common-centroid array inside a ring
+of dummies, each binary group mirrored about both centre lines, with the half-step
+unit at the centre.
+
+The table below gives the sign-off checks of each drawn block, from the runs named in
+section 4.
+
+| Block | Size (um) | Area (um^2) | DRC | LVS |
+|---|---|---|---|---|
+| slamixcal_core | 157.7 by 140.7 | 22188 | no violation | match (92 MOS fingers, 24 rppd, 6 rsil, 6 MIM) |
+| slamixcal_dac | 121.9 by 61.6 | 7516 | no violation | match (32 devices, 11 ports) |
+
+![core layout](doc/layout_slamixcal_core.png)
+
+![DAC layout](doc/layout_slamixcal_dac.png)
+
+## 6. Layout of the repository
 
 | Folder | Content |
 |---|---|
@@ -167,4 +207,5 @@ time, by the shell's `time`; it read the same figures as the table above.
 | mixer_measure/ | the Python package that reads rawfiles and computes tones, gain and IIP3 |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest of the measurements, the post scripts and the SAR |
-| doc/ | design notes and the design review record |
+| layout/ | Magic scripts of the drawn blocks and the picture script |
+| doc/ | design notes, the design review record, the crossing and clock-phase records, layout pictures |
