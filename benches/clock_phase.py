@@ -20,6 +20,8 @@ import time
 import tomllib
 from pathlib import Path
 
+from run_record import NGSPICE_ERROR, NUMBER, changes, figures_of, git, launch, list_table, paragraph, section
+
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/slamixcal.toml"
 LIMIT_FILES = ("signoff/slamixcal.limits.toml", CONFIG)
@@ -29,42 +31,7 @@ SAMPLES = 5
 FIGURES = ("offset_pre_mv", "offset_mv", "done_ns", "code")
 GATES = ("offset_trimmed", "cal_time")
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S*)(.*)$")
-NGSPICE_ERROR = re.compile(r"(?im)^(?:error\b.*|.*\berror:.*|.*timestep too small.*|.*simulation\(s\) aborted.*)$")
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-
-
-def figures_of(text):
-    """{name: [values]} of the lines 'name = value'; a value that is not a number is kept as nan."""
-    found = {}
-    for line in text.splitlines():
-        match = VALUE.match(line)
-        if not match or match[3].strip() == "bytes.":
-            continue
-        real = re.fullmatch(rf"({NUMBER})(,-?0\.0*e\+00)?", match[2])
-        found.setdefault(match[1].lower(), []).append(float(real[1]) if real else math.nan)
-    return found
-
-
-def launch(command, log, cwd):
-    """Runs one process to completion; returns its exit code and the CPU seconds of it and its children."""
-    with open(log, "w") as output:
-        process = subprocess.Popen(command, cwd=cwd, stdout=output, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-        _, status, usage = os.wait4(process.pid, 0)
-    process.returncode = os.waitstatus_to_exitcode(status)
-    return process.returncode, usage.ru_utime + usage.ru_stime
-
-
-def git(*words):
-    done = subprocess.run(["git", *words], cwd=ROOT, capture_output=True, text=True)
-    return done.stdout.rstrip() if done.returncode == 0 else ""
-
-
-def changes():
-    """Tracked files of circuits, rtl and benches that differ from the commit."""
-    lines = git("status", "--porcelain", "--untracked-files=no", "--", "circuits", "rtl", "benches").splitlines()
-    return sorted(line[3:] for line in lines)
 
 
 def snapshot():
@@ -252,21 +219,6 @@ def run_sweep(work, jobs, lo):
 # ---------------------------------------------------------------------------
 # Table
 # ---------------------------------------------------------------------------
-
-def paragraph(text):
-    return textwrap.fill(" ".join(text.split()), 86, break_on_hyphens=False, break_long_words=False)
-
-
-def list_table(header, rows, widths):
-    lines = [".. list-table::", "   :header-rows: 1", f"   :widths: {' '.join(map(str, widths))}", ""]
-    for row in [header, *rows]:
-        lines += [f"   * - {row[0]}"] + [f"     - {entry}" for entry in row[1:]]
-    return "\n".join(lines)
-
-
-def section(number, title):
-    heading = f"{number}. {title}"
-    return f"{heading}\n{'=' * len(heading)}"
 
 
 def entry(run, name):

@@ -22,15 +22,13 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
+from run_record import NGSPICE_ERROR, changes, figures_of, git, launch, list_table, paragraph, section
+
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "benches/crossings.toml"
 SIGNOFF_CONFIG = "signoff/slamixcal.toml"
 LIMIT_FILES = ("signoff/slamixcal.limits.toml", SIGNOFF_CONFIG)
 KIT = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2/libs.tech/ngspice"
-
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S*)(.*)$")
-NGSPICE_ERROR = re.compile(r"(?im)^(?:error\b.*|.*\berror:.*|.*timestep too small.*|.*simulation\(s\) aborted.*)$")
 
 
 # ---------------------------------------------------------------------------
@@ -135,18 +133,6 @@ class Run:
         self.fault = f"{self.fault}; {reason}" if self.fault else reason
 
 
-def figures_of(text):
-    """{name: [values]} of the lines 'name = value'; a value that is not a number is kept as nan."""
-    found = {}
-    for line in text.splitlines():
-        match = VALUE.match(line)
-        if not match or match[3].strip() == "bytes.":
-            continue
-        real = re.fullmatch(rf"({NUMBER})(,-?0\.0*e\+00)?", match[2])
-        found.setdefault(match[1].lower(), []).append(float(real[1]) if real else math.nan)
-    return found
-
-
 def check_figures(run):
     if not run.figures:
         run.fail("no line 'name = number' was printed")
@@ -165,15 +151,6 @@ def digest(path):
 
 def now():
     return datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M:%S")
-
-
-def launch(command, log, cwd, environment=None):
-    """Runs one process to completion; returns its exit code and the CPU seconds of it and its children."""
-    with open(log, "w") as output:
-        process = subprocess.Popen(command, cwd=cwd, stdout=output, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, env=environment)
-        _, status, usage = os.wait4(process.pid, 0)
-    process.returncode = os.waitstatus_to_exitcode(status)
-    return process.returncode, usage.ru_utime + usage.ru_stime
 
 
 def rawfiles(deck):
@@ -320,22 +297,6 @@ def run_hand(bench, crossing, corner, work):
 
 def number(value):
     return f"{value:.4g}"
-
-
-def paragraph(text):
-    return textwrap.fill(" ".join(text.split()), 86, break_on_hyphens=False, break_long_words=False)
-
-
-def list_table(header, rows, widths):
-    lines = [".. list-table::", "   :header-rows: 1", f"   :widths: {' '.join(map(str, widths))}", ""]
-    for row in [header, *rows]:
-        lines += [f"   * - {row[0]}"] + [f"     - {entry}" for entry in row[1:]]
-    return "\n".join(lines)
-
-
-def section(number, title):
-    heading = f"{number}. {title}"
-    return f"{heading}\n{'=' * len(heading)}"
 
 
 def passives(corner):
@@ -488,16 +449,6 @@ def write_doc(path, corners, runs, limits, record):
 # ---------------------------------------------------------------------------
 # Main
 # ---------------------------------------------------------------------------
-
-def git(*words):
-    done = subprocess.run(["git", *words], cwd=ROOT, capture_output=True, text=True)
-    return done.stdout.rstrip() if done.returncode == 0 else ""
-
-
-def changes():
-    """Tracked files of circuits, rtl and benches that differ from the commit."""
-    lines = git("status", "--porcelain", "--untracked-files=no", "--", "circuits", "rtl", "benches").splitlines()
-    return sorted(line[3:] for line in lines)
 
 
 def snapshot():

@@ -276,3 +276,15 @@ outcome and the run that covers it. Figures are from schematic runs.
        worst crossing). The datasheet's description now gives the RF current as
        about 0.8 to 1.4 mA a side, from that estimate.
      - power bench at the locked corners; no run at that crossing
+
+5. Rules read in the sign-off DRC
+=================================
+
+The specification asks for the latch-up rule LU.b and the wide-metal spacing rules
+(M1.e, Mn.e and TopMetal2's) to be measured on the drawn blocks. The project writes no
+second copy of a check that signoff makes, so the logs of signoff's DRC runs on the
+core and the DAC (signoff run of slamixcal_core.toml and slamixcal_dac.toml, logs
+back.log and front.log under build/signoff/CELL/drc) were read for them. In both runs
+the kit's KLayout deck executed LU.b, M1.e, M2.e, M3.e, M4.e, M5.e and TM2.bR, and
+both runs reported no violation. Neither block draws TopMetal2, so TM2.bR had no shape
+to measure. These rules therefore have no script of the project's own.
