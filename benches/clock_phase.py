@@ -30,6 +30,7 @@ STEPS = 4
 SAMPLES = 5
 FIGURES = ("offset_pre_mv", "offset_mv", "done_ns", "code")
 GATES = ("offset_trimmed", "cal_time")
+WATCHED = ("circuits", "rtl", "benches", "mixer_measure", "build/rtl", "build/layout")
 
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
@@ -37,7 +38,7 @@ SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3, 
 def snapshot():
     """A hash of every file that the runs read from the tree."""
     found = {}
-    for folder in ("circuits", "rtl", "benches", "mixer_measure", "build/rtl"):
+    for folder in WATCHED:
         for path in sorted((ROOT / folder).rglob("*")):
             if path.is_file() and "__pycache__" not in path.parts:
                 found[str(path.relative_to(ROOT))] = hashlib.sha256(path.read_bytes()).hexdigest()
@@ -147,14 +148,23 @@ def judge(run, gates):
 # Runs
 # ---------------------------------------------------------------------------
 
+def delays_of(lo):
+    return [f"{step / STEPS / lo:.7g}" for step in range(STEPS)]
+
+
 def run_sweep(work, jobs, lo):
-    delays = [f"{step / STEPS / lo:.7g}" for step in range(STEPS)]
     out, log = work / "signoff", work / "signoff.log"
     shown = out.relative_to(ROOT) if out.is_relative_to(ROOT) else out
     command = ["signoff", "sim", CONFIG, "cal", "--corner", "tt", "--samples", str(SAMPLES),
-               "--at", "clk_delay=" + ",".join(delays), "-j", str(jobs), "--out", str(shown)]
+               "--at", "clk_delay=" + ",".join(delays_of(lo)), "-j", str(jobs), "--out", str(shown)]
     code, cpu = launch(command, log, ROOT)
-    text = log.read_text(errors="replace")
+    return code, cpu, command
+
+
+def read_sweep(work, lo):
+    """The runs, the rows and the netlists, as the run folder and the log of signoff sim give them."""
+    delays, out = delays_of(lo), work / "signoff"
+    text = (work / "signoff.log").read_text(errors="replace") if (work / "signoff.log").exists() else ""
 
     def step_of(word):
         return next((step for step, delay in enumerate(delays) if abs(float(word) - float(delay)) < 1e-15), None)
@@ -207,13 +217,20 @@ def run_sweep(work, jobs, lo):
         if not run["fault"] and not run["figures"]:
             run["fault"] = "no run was made" if not run["folder"] else "no figure was printed"
 
+    # signoff sim names the netlists last, as the schematics or as those configured
     rows = re.findall(r"(?m)^row (\w+), (.*)$", text)
-    schematic = re.search(r"Schematic of ([^;\n]+)", text)
-    if not schematic:
-        rows.append(("netlist", "signoff sim did not report a schematic run"))
+    said = re.search(r"(?m)^Not a sign-off\. (.+?); runs in ", text)
+    if not said:
+        rows.append(("netlist", "signoff sim did not say which netlists it simulated"))
         for run in runs.values():
-            run["fault"] = run["fault"] or "signoff sim did not report a schematic run"
-    return list(runs.values()), rows, code, cpu, command, schematic[1] if schematic else "none"
+            run["fault"] = run["fault"] or "signoff sim did not say which netlists it simulated"
+    made = next((out / "spec" / "cal" / run["folder"] / "cells.spice" for run in runs.values() if run["folder"]), None)
+    cells = {}
+    if made and made.exists():
+        cells = {name: how or "schematic" for name, how in re.findall(r"(?m)^\* (slamixcal\w*)(?:, (.+))?$", made.read_text())}
+    netlists = {"said": said[1] if said else "", "cells": cells,
+                "digest": hashlib.sha256(made.read_bytes()).hexdigest()[:12] if made and made.exists() else "none"}
+    return list(runs.values()), rows, netlists
 
 
 # ---------------------------------------------------------------------------
@@ -249,7 +266,7 @@ def phase_words(deck, runs):
     return first, last
 
 
-def write_doc(path, runs, rows, record, gates):
+def write_doc(path, runs, rows, netlists, record, gates):
     deck = record["deck"]
     lo = deck["flo_hz"]
     verdicts = [judge(run, gates) for run in runs]
@@ -275,8 +292,9 @@ def write_doc(path, runs, rows, record, gates):
             moves.append((max(codes) - min(codes), max(offsets) - min(offsets)))
     if moves:
         shifted = sum(code > 0 for code, _ in moves)
+        largest = max(code for code, _ in moves)
         finding = (f"Over the four delays, the final code of {shifted} of the {len(moves)} seeds changed, by at most "
-                   f"{max(code for code, _ in moves):.0f} codes, and the offset after trim of one seed moved by at most "
+                   f"{largest:.0f} code{'s' * (largest != 1)}, and the offset after trim of a seed moved by at most "
                    f"{max(offset for _, offset in moves):.3g} mV.")
     else:
         finding = "No seed gave figures at more than one delay, so the effect of the delay is not known."
@@ -315,19 +333,23 @@ def write_doc(path, runs, rows, record, gates):
             {len(runs) - met} of the {len(runs)} runs did not meet {limits}. Each is listed with
             its reason in the table of section 1.""")]
 
-    netlists = (f"signoff sim reported the schematics of {record['schematic']} as the netlists that it simulated."
-                if record.get("schematic", "none") != "none" else "signoff sim did not report which netlists it simulated.")
+    watched = record.get("watched", WATCHED[:5])
+    simulated = [f"{name} ({how})" for name, how in netlists["cells"].items()]
+    simulated = " and ".join(filter(None, [", ".join(simulated[:-1]), *simulated[-1:]])) or "no cell"
+    netlist_words = (f"""signoff sim printed "{netlists['said']}" for the netlists that it simulated. It
+        supplied {simulated} in cells.spice (SHA-256 {netlists['digest']}), and the blocks that
+        it does not list come from the circuit files that the deck includes.""" if netlists["said"] else
+                     "signoff sim did not say which netlists it simulated.")
     parts += [section(3, "Run"), paragraph(f"""
-        {netlists} The run was made on {record['date']} at commit {record['commit']}{record['dirty']},
+        {netlist_words} The run was made on {record['date']} at commit {record['commit']}{record['dirty']},
         by the command below, which ran signoff sim with at most {record['jobs']} simulations at a
         time. It took {record['wall_min']:.1f} minutes and {record['cpu_min']:.1f} CPU-minutes, and
         signoff sim ended with exit status {record['exit']}."""), f"::\n\n    {record['command']}",
               paragraph("The signoff sim command that it ran is given below."), f"::\n\n    {record['signoff']}",
               paragraph(f"""
         These files of the tree changed while the runs were made: {', '.join(record['moved'])}.
-        Each run folder keeps the deck that ngspice ran.""" if record.get("moved") else """
-        No file of circuits, rtl, benches, mixer_measure or build/rtl changed while the runs
-        were made.""")]
+        Each run folder keeps the deck that ngspice ran.""" if record.get("moved") else f"""
+        No file of {", ".join(watched[:-1])} or {watched[-1]} changed while the runs were made.""")]
     path.write_text("\n\n".join(parts) + "\n")
     return met == len(runs)
 
@@ -341,7 +363,7 @@ def main():
     parser.add_argument("--work", default="build/clock_phase", help="folder for the runs and their record")
     parser.add_argument("--jobs", type=int, default=2, help="simulations at a time")
     parser.add_argument("--doc", default="doc/clock_phase.rst")
-    parser.add_argument("--rewrite", action="store_true", help="write the document again from the record of the last run")
+    parser.add_argument("--rewrite", action="store_true", help="write the document again from the folder and record of the last run")
     args = parser.parse_args()
 
     work = (ROOT / args.work).resolve()
@@ -349,23 +371,23 @@ def main():
     stored = work / "runs.json"
     gates = read_gates()
     if args.rewrite:
-        saved = json.loads(stored.read_text())
-        runs, rows, record = saved["runs"], [tuple(row) for row in saved["rows"]], saved["record"]
+        record = json.loads(stored.read_text())["record"]
     else:
         deck = read_deck()
         started = time.monotonic()
         date = datetime.datetime.now(datetime.timezone.utc)
         before, changed, commit = snapshot(), changes(), git("rev-parse", "--short", "HEAD") or "unknown"
-        runs, rows, code, cpu, command, schematic = run_sweep(work, max(1, args.jobs), deck["flo_hz"])
+        code, cpu, command = run_sweep(work, max(1, args.jobs), deck["flo_hz"])
         after = snapshot()
         moved = sorted(name for name in before.keys() | after.keys() if before.get(name) != after.get(name))
-        record = {"date": date.strftime("%Y-%m-%d %H:%M UTC"), "commit": commit, "moved": moved, "schematic": schematic,
+        record = {"date": date.strftime("%Y-%m-%d %H:%M UTC"), "commit": commit, "moved": moved, "watched": WATCHED,
                   "dirty": f", with uncommitted changes in {', '.join(changed)}" if changed else "", "jobs": max(1, args.jobs),
                   "wall_min": (time.monotonic() - started) / 60, "cpu_min": cpu / 60, "exit": code, "deck": deck,
                   "command": shlex.join(["python3", "benches/clock_phase.py", *sys.argv[1:]]), "signoff": shlex.join(command)}
-        stored.write_text(json.dumps({"record": record, "runs": runs, "rows": rows}, indent=1))
+    runs, rows, netlists = read_sweep(work, record["deck"]["flo_hz"])
+    stored.write_text(json.dumps({"record": record, "runs": runs, "rows": rows, "netlists": netlists}, indent=1))
 
-    met = write_doc(ROOT / args.doc, runs, rows, record, gates)
+    met = write_doc(ROOT / args.doc, runs, rows, netlists, record, gates)
     failed = sum(bool(run["fault"]) for run in runs)
     print(f"{failed} of {len(runs)} runs failed; every run met {' and '.join(GATES)}: {'yes' if met else 'no'}; table in {args.doc}")
     return 0 if met else 1

@@ -845,16 +845,18 @@ No judged figure failed, and none of the 60 runs failed.
 =======
 
 Every run simulates the schematic netlists of circuits/, since benches/crossings.toml
-gives no block a layout and the hand-run decks read the circuit files. The whole set
-was run on 2026-12-25 03:32 UTC at commit ae592d9, by the command below. It ran at
-most 2 simulations at a time, one thread each, and took 47.9 minutes.
+gives no block a layout and the hand-run decks read the circuit files.
+signoff/slamixcal.toml simulates slamixcal_core and slamixcal_dac from their extracted
+layouts, so these figures leave out the parasitics of those blocks. The whole set was
+run on 2026-12-25 03:36 UTC at commit ae592d9, by the command below. It ran at most 2
+simulations at a time, one thread each, and took 30.9 minutes.
 
 ::
 
-    python3 benches/crossings.py --work build/crossings_final --doc build/crossings_final.rst --jobs 2
+    python3 benches/crossings.py
 
-These files of the tree changed while the runs were made: benches/clock_phase.py,
-benches/crossings.py. Each run folder keeps the deck that ngspice ran.
+No file of circuits, rtl, benches, mixer_measure or build/rtl changed while the runs
+were made.
 
 Each run is listed below with the command that made it, its start (UTC) and its CPU
 time in seconds. The netlist column holds the first 12 hex digits of the SHA-256 of
@@ -878,482 +880,482 @@ the configuration and the models.
    * - band2140
      - tt_hot_low
      - none
-     - 2026-12-25 03:52:20
-     - ``signoff sim benches/crossings.toml band2140 --corner tt_hot_low -j 1 --out build/crossings_final/tt_hot_low/band2140``
+     - 2026-12-25 03:53:27
+     - ``signoff sim benches/crossings.toml band2140 --corner tt_hot_low -j 1 --out build/crossings/tt_hot_low/band2140``
      - 8659740fe489
-     - 119.6
+     - 114.0
      - ran
    * - band2140
      - ss_wcs_hot_low
      - none
-     - 2026-12-25 03:52:29
-     - ``signoff sim benches/crossings.toml band2140 --corner ss_wcs_hot_low -j 1 --out build/crossings_final/ss_wcs_hot_low/band2140``
+     - 2026-12-25 03:53:33
+     - ``signoff sim benches/crossings.toml band2140 --corner ss_wcs_hot_low -j 1 --out build/crossings/ss_wcs_hot_low/band2140``
      - 8659740fe489
-     - 122.6
+     - 116.7
      - ran
    * - band2140
      - ff_bcs_cold_high
      - none
-     - 2026-12-25 03:56:16
-     - ``signoff sim benches/crossings.toml band2140 --corner ff_bcs_cold_high -j 1 --out build/crossings_final/ff_bcs_cold_high/band2140``
+     - 2026-12-25 03:55:21
+     - ``signoff sim benches/crossings.toml band2140 --corner ff_bcs_cold_high -j 1 --out build/crossings/ff_bcs_cold_high/band2140``
      - 8659740fe489
-     - 107.2
+     - 108.5
      - ran
    * - band2140
      - ss_bcs_cold_low
      - none
-     - 2026-12-25 03:56:40
-     - ``signoff sim benches/crossings.toml band2140 --corner ss_bcs_cold_low -j 1 --out build/crossings_final/ss_bcs_cold_low/band2140``
+     - 2026-12-25 03:55:30
+     - ``signoff sim benches/crossings.toml band2140 --corner ss_bcs_cold_low -j 1 --out build/crossings/ss_bcs_cold_low/band2140``
      - 8659740fe489
-     - 111.5
+     - 111.2
      - ran
    * - band2140
      - ff_bcs_hot_low
      - none
-     - 2026-12-25 03:59:54
-     - ``signoff sim benches/crossings.toml band2140 --corner ff_bcs_hot_low -j 1 --out build/crossings_final/ff_bcs_hot_low/band2140``
+     - 2026-12-25 03:57:10
+     - ``signoff sim benches/crossings.toml band2140 --corner ff_bcs_hot_low -j 1 --out build/crossings/ff_bcs_hot_low/band2140``
      - 8659740fe489
-     - 117.6
+     - 102.3
      - ran
    * - band2140
      - ff_wcs_hot_low
      - none
-     - 2026-12-25 04:00:25
-     - ``signoff sim benches/crossings.toml band2140 --corner ff_wcs_hot_low -j 1 --out build/crossings_final/ff_wcs_hot_low/band2140``
+     - 2026-12-25 03:57:21
+     - ``signoff sim benches/crossings.toml band2140 --corner ff_wcs_hot_low -j 1 --out build/crossings/ff_wcs_hot_low/band2140``
      - 8659740fe489
-     - 106.5
+     - 97.5
      - ran
    * - band960
      - tt_hot_low
      - none
-     - 2026-12-25 04:03:54
-     - ``signoff sim benches/crossings.toml band960 --corner tt_hot_low -j 1 --out build/crossings_final/tt_hot_low/band960``
+     - 2026-12-25 03:58:52
+     - ``signoff sim benches/crossings.toml band960 --corner tt_hot_low -j 1 --out build/crossings/tt_hot_low/band960``
      - dd41fd201199
-     - 74.3
+     - 60.3
      - ran
    * - band960
      - ss_wcs_hot_low
      - none
-     - 2026-12-25 04:03:58
-     - ``signoff sim benches/crossings.toml band960 --corner ss_wcs_hot_low -j 1 --out build/crossings_final/ss_wcs_hot_low/band960``
+     - 2026-12-25 03:58:58
+     - ``signoff sim benches/crossings.toml band960 --corner ss_wcs_hot_low -j 1 --out build/crossings/ss_wcs_hot_low/band960``
      - dd41fd201199
-     - 71.4
+     - 59.4
      - ran
    * - band960
      - ff_bcs_cold_high
      - none
-     - 2026-12-25 04:06:19
-     - ``signoff sim benches/crossings.toml band960 --corner ff_bcs_cold_high -j 1 --out build/crossings_final/ff_bcs_cold_high/band960``
+     - 2026-12-25 03:59:52
+     - ``signoff sim benches/crossings.toml band960 --corner ff_bcs_cold_high -j 1 --out build/crossings/ff_bcs_cold_high/band960``
      - dd41fd201199
-     - 62.8
+     - 56.2
      - ran
    * - band960
      - ss_bcs_cold_low
      - none
-     - 2026-12-25 04:06:24
-     - ``signoff sim benches/crossings.toml band960 --corner ss_bcs_cold_low -j 1 --out build/crossings_final/ss_bcs_cold_low/band960``
+     - 2026-12-25 03:59:58
+     - ``signoff sim benches/crossings.toml band960 --corner ss_bcs_cold_low -j 1 --out build/crossings/ss_bcs_cold_low/band960``
      - dd41fd201199
-     - 63.0
+     - 58.7
      - ran
    * - band960
      - ff_bcs_hot_low
      - none
-     - 2026-12-25 04:08:21
-     - ``signoff sim benches/crossings.toml band960 --corner ff_bcs_hot_low -j 1 --out build/crossings_final/ff_bcs_hot_low/band960``
+     - 2026-12-25 04:00:48
+     - ``signoff sim benches/crossings.toml band960 --corner ff_bcs_hot_low -j 1 --out build/crossings/ff_bcs_hot_low/band960``
      - dd41fd201199
-     - 70.5
+     - 66.8
      - ran
    * - band960
      - ff_wcs_hot_low
      - none
-     - 2026-12-25 04:08:24
-     - ``signoff sim benches/crossings.toml band960 --corner ff_wcs_hot_low -j 1 --out build/crossings_final/ff_wcs_hot_low/band960``
+     - 2026-12-25 04:00:56
+     - ``signoff sim benches/crossings.toml band960 --corner ff_wcs_hot_low -j 1 --out build/crossings/ff_wcs_hot_low/band960``
      - dd41fd201199
-     - 71.8
+     - 59.2
      - ran
    * - startup
      - tt_hot_low
      - none
-     - 2026-12-25 04:10:42
-     - ``signoff sim benches/crossings.toml startup --corner tt_hot_low -j 1 --out build/crossings_final/tt_hot_low/startup``
+     - 2026-12-25 04:01:55
+     - ``signoff sim benches/crossings.toml startup --corner tt_hot_low -j 1 --out build/crossings/tt_hot_low/startup``
      - 81b92908c65d
-     - 4.2
+     - 3.8
      - ran
    * - startup
      - ss_wcs_hot_low
      - none
-     - 2026-12-25 04:10:43
-     - ``signoff sim benches/crossings.toml startup --corner ss_wcs_hot_low -j 1 --out build/crossings_final/ss_wcs_hot_low/startup``
+     - 2026-12-25 04:01:55
+     - ``signoff sim benches/crossings.toml startup --corner ss_wcs_hot_low -j 1 --out build/crossings/ss_wcs_hot_low/startup``
      - 81b92908c65d
-     - 4.7
+     - 3.8
      - ran
    * - startup
      - ff_bcs_cold_high
      - none
-     - 2026-12-25 04:10:49
-     - ``signoff sim benches/crossings.toml startup --corner ff_bcs_cold_high -j 1 --out build/crossings_final/ff_bcs_cold_high/startup``
+     - 2026-12-25 04:01:59
+     - ``signoff sim benches/crossings.toml startup --corner ff_bcs_cold_high -j 1 --out build/crossings/ff_bcs_cold_high/startup``
      - 81b92908c65d
-     - 4.8
+     - 4.0
      - ran
    * - startup
      - ss_bcs_cold_low
      - none
-     - 2026-12-25 04:10:53
-     - ``signoff sim benches/crossings.toml startup --corner ss_bcs_cold_low -j 1 --out build/crossings_final/ss_bcs_cold_low/startup``
+     - 2026-12-25 04:01:59
+     - ``signoff sim benches/crossings.toml startup --corner ss_bcs_cold_low -j 1 --out build/crossings/ss_bcs_cold_low/startup``
      - 81b92908c65d
-     - 4.9
+     - 3.7
      - ran
    * - startup
      - ff_bcs_hot_low
      - none
-     - 2026-12-25 04:10:57
-     - ``signoff sim benches/crossings.toml startup --corner ff_bcs_hot_low -j 1 --out build/crossings_final/ff_bcs_hot_low/startup``
+     - 2026-12-25 04:02:03
+     - ``signoff sim benches/crossings.toml startup --corner ff_bcs_hot_low -j 1 --out build/crossings/ff_bcs_hot_low/startup``
      - 81b92908c65d
-     - 4.5
+     - 3.8
      - ran
    * - startup
      - ff_wcs_hot_low
      - none
-     - 2026-12-25 04:11:04
-     - ``signoff sim benches/crossings.toml startup --corner ff_wcs_hot_low -j 1 --out build/crossings_final/ff_wcs_hot_low/startup``
+     - 2026-12-25 04:02:03
+     - ``signoff sim benches/crossings.toml startup --corner ff_wcs_hot_low -j 1 --out build/crossings/ff_wcs_hot_low/startup``
      - 81b92908c65d
-     - 4.3
+     - 3.8
      - ran
    * - stability
      - tt_hot_low
      - none
-     - 2026-12-25 04:11:06
-     - ``signoff sim benches/crossings.toml stability --corner tt_hot_low -j 1 --out build/crossings_final/tt_hot_low/stability``
+     - 2026-12-25 04:02:06
+     - ``signoff sim benches/crossings.toml stability --corner tt_hot_low -j 1 --out build/crossings/tt_hot_low/stability``
      - e1a20b2340af
-     - 2.0
+     - 1.8
      - ran
    * - stability
      - ss_wcs_hot_low
      - none
-     - 2026-12-25 04:11:10
-     - ``signoff sim benches/crossings.toml stability --corner ss_wcs_hot_low -j 1 --out build/crossings_final/ss_wcs_hot_low/stability``
+     - 2026-12-25 04:02:07
+     - ``signoff sim benches/crossings.toml stability --corner ss_wcs_hot_low -j 1 --out build/crossings/ss_wcs_hot_low/stability``
      - e1a20b2340af
-     - 2.0
+     - 2.5
      - ran
    * - stability
      - ff_bcs_cold_high
      - none
-     - 2026-12-25 04:11:12
-     - ``signoff sim benches/crossings.toml stability --corner ff_bcs_cold_high -j 1 --out build/crossings_final/ff_bcs_cold_high/stability``
-     - e1a20b2340af
-     - 1.7
-     - ran
-   * - stability
-     - ss_bcs_cold_low
-     - none
-     - 2026-12-25 04:11:14
-     - ``signoff sim benches/crossings.toml stability --corner ss_bcs_cold_low -j 1 --out build/crossings_final/ss_bcs_cold_low/stability``
+     - 2026-12-25 04:02:08
+     - ``signoff sim benches/crossings.toml stability --corner ff_bcs_cold_high -j 1 --out build/crossings/ff_bcs_cold_high/stability``
      - e1a20b2340af
      - 2.2
      - ran
    * - stability
+     - ss_bcs_cold_low
+     - none
+     - 2026-12-25 04:02:09
+     - ``signoff sim benches/crossings.toml stability --corner ss_bcs_cold_low -j 1 --out build/crossings/ss_bcs_cold_low/stability``
+     - e1a20b2340af
+     - 2.1
+     - ran
+   * - stability
      - ff_bcs_hot_low
      - none
-     - 2026-12-25 04:11:14
-     - ``signoff sim benches/crossings.toml stability --corner ff_bcs_hot_low -j 1 --out build/crossings_final/ff_bcs_hot_low/stability``
+     - 2026-12-25 04:02:10
+     - ``signoff sim benches/crossings.toml stability --corner ff_bcs_hot_low -j 1 --out build/crossings/ff_bcs_hot_low/stability``
      - e1a20b2340af
-     - 1.9
+     - 2.1
      - ran
    * - stability
      - ff_wcs_hot_low
      - none
-     - 2026-12-25 04:11:17
-     - ``signoff sim benches/crossings.toml stability --corner ff_wcs_hot_low -j 1 --out build/crossings_final/ff_wcs_hot_low/stability``
+     - 2026-12-25 04:02:11
+     - ``signoff sim benches/crossings.toml stability --corner ff_wcs_hot_low -j 1 --out build/crossings/ff_wcs_hot_low/stability``
      - e1a20b2340af
-     - 1.8
+     - 2.5
      - ran
    * - ifbuf
      - tt_hot_low
      - none
-     - 2026-12-25 04:11:17
-     - ``ngspice -b ifbuf.sp (in build/crossings_final/tt_hot_low/ifbuf)``
+     - 2026-12-25 04:02:12
+     - ``ngspice -b ifbuf.sp (in build/crossings/tt_hot_low/ifbuf)``
      - fe0d1b3920a6
      - 0.7
      - ran
    * - ifbuf
      - ss_wcs_hot_low
      - none
-     - 2026-12-25 04:11:19
-     - ``ngspice -b ifbuf.sp (in build/crossings_final/ss_wcs_hot_low/ifbuf)``
+     - 2026-12-25 04:02:13
+     - ``ngspice -b ifbuf.sp (in build/crossings/ss_wcs_hot_low/ifbuf)``
      - 774796d051eb
      - 0.8
      - ran
    * - ifbuf
      - ff_bcs_cold_high
      - none
-     - 2026-12-25 04:11:21
-     - ``ngspice -b ifbuf.sp (in build/crossings_final/ff_bcs_cold_high/ifbuf)``
+     - 2026-12-25 04:02:13
+     - ``ngspice -b ifbuf.sp (in build/crossings/ff_bcs_cold_high/ifbuf)``
      - 78527c6b6392
-     - 0.8
+     - 1.6
      - ran
    * - ifbuf
      - ss_bcs_cold_low
      - none
-     - 2026-12-25 04:11:21
-     - ``ngspice -b ifbuf.sp (in build/crossings_final/ss_bcs_cold_low/ifbuf)``
+     - 2026-12-25 04:02:14
+     - ``ngspice -b ifbuf.sp (in build/crossings/ss_bcs_cold_low/ifbuf)``
      - 3ab1e1e81386
      - 0.9
      - ran
    * - ifbuf
      - ff_bcs_hot_low
      - none
-     - 2026-12-25 04:11:22
-     - ``ngspice -b ifbuf.sp (in build/crossings_final/ff_bcs_hot_low/ifbuf)``
+     - 2026-12-25 04:02:15
+     - ``ngspice -b ifbuf.sp (in build/crossings/ff_bcs_hot_low/ifbuf)``
      - 32fdd9d575d4
-     - 0.8
+     - 1.3
      - ran
    * - ifbuf
      - ff_wcs_hot_low
      - none
-     - 2026-12-25 04:11:23
-     - ``ngspice -b ifbuf.sp (in build/crossings_final/ff_wcs_hot_low/ifbuf)``
+     - 2026-12-25 04:02:15
+     - ``ngspice -b ifbuf.sp (in build/crossings/ff_wcs_hot_low/ifbuf)``
      - 52c73d7ecb4f
-     - 0.7
+     - 0.8
      - ran
    * - dac
      - tt_hot_low
      - none
-     - 2026-12-25 04:11:24
-     - ``ngspice -b dac.sp (in build/crossings_final/tt_hot_low/dac)``
+     - 2026-12-25 04:02:16
+     - ``ngspice -b dac.sp (in build/crossings/tt_hot_low/dac)``
      - 11cd79a86847
-     - 7.5
+     - 7.1
      - ran
    * - dac
      - ss_wcs_hot_low
      - none
-     - 2026-12-25 04:11:24
-     - ``ngspice -b dac.sp (in build/crossings_final/ss_wcs_hot_low/dac)``
+     - 2026-12-25 04:02:16
+     - ``ngspice -b dac.sp (in build/crossings/ss_wcs_hot_low/dac)``
      - b6f1ad0b9e01
-     - 7.0
+     - 8.7
      - ran
    * - dac
      - ff_bcs_cold_high
      - none
-     - 2026-12-25 04:11:37
-     - ``ngspice -b dac.sp (in build/crossings_final/ff_bcs_cold_high/dac)``
+     - 2026-12-25 04:02:23
+     - ``ngspice -b dac.sp (in build/crossings/ff_bcs_cold_high/dac)``
      - 8541a8abf368
-     - 8.5
+     - 9.2
      - ran
    * - dac
      - ss_bcs_cold_low
      - none
-     - 2026-12-25 04:11:40
-     - ``ngspice -b dac.sp (in build/crossings_final/ss_bcs_cold_low/dac)``
+     - 2026-12-25 04:02:25
+     - ``ngspice -b dac.sp (in build/crossings/ss_bcs_cold_low/dac)``
      - 80a949269890
-     - 8.7
+     - 7.5
      - ran
    * - dac
      - ff_bcs_hot_low
      - none
-     - 2026-12-25 04:11:54
-     - ``ngspice -b dac.sp (in build/crossings_final/ff_bcs_hot_low/dac)``
+     - 2026-12-25 04:02:32
+     - ``ngspice -b dac.sp (in build/crossings/ff_bcs_hot_low/dac)``
      - d790357499d1
-     - 8.1
+     - 6.8
      - ran
    * - dac
      - ff_wcs_hot_low
      - none
-     - 2026-12-25 04:11:57
-     - ``ngspice -b dac.sp (in build/crossings_final/ff_wcs_hot_low/dac)``
+     - 2026-12-25 04:02:32
+     - ``ngspice -b dac.sp (in build/crossings/ff_wcs_hot_low/dac)``
      - 579f3f995571
      - 7.3
      - ran
    * - comp
      - tt_hot_low
      - none
-     - 2026-12-25 04:12:10
-     - ``ngspice -b comp.sp (in build/crossings_final/tt_hot_low/comp)``
+     - 2026-12-25 04:02:39
+     - ``ngspice -b comp.sp (in build/crossings/tt_hot_low/comp)``
      - a1f8eba65659
-     - 76.5
+     - 78.5
      - ran
    * - comp
      - ss_wcs_hot_low
      - none
-     - 2026-12-25 04:12:12
-     - ``ngspice -b comp.sp (in build/crossings_final/ss_wcs_hot_low/comp)``
+     - 2026-12-25 04:02:40
+     - ``ngspice -b comp.sp (in build/crossings/ss_wcs_hot_low/comp)``
      - e40d986572ed
-     - 76.5
+     - 82.8
      - ran
    * - comp
      - ff_bcs_cold_high
      - none
-     - 2026-12-25 04:14:47
-     - ``ngspice -b comp.sp (in build/crossings_final/ff_bcs_cold_high/comp)``
+     - 2026-12-25 04:03:57
+     - ``ngspice -b comp.sp (in build/crossings/ff_bcs_cold_high/comp)``
      - 1be770bad733
-     - 76.5
+     - 84.5
      - ran
    * - comp
      - ss_bcs_cold_low
      - none
-     - 2026-12-25 04:14:50
-     - ``ngspice -b comp.sp (in build/crossings_final/ss_bcs_cold_low/comp)``
+     - 2026-12-25 04:04:02
+     - ``ngspice -b comp.sp (in build/crossings/ss_bcs_cold_low/comp)``
      - 3eb149a0fb0d
-     - 78.1
+     - 89.1
      - ran
    * - comp
      - ff_bcs_hot_low
      - none
-     - 2026-12-25 04:17:20
-     - ``ngspice -b comp.sp (in build/crossings_final/ff_bcs_hot_low/comp)``
+     - 2026-12-25 04:05:22
+     - ``ngspice -b comp.sp (in build/crossings/ff_bcs_hot_low/comp)``
      - 3283e511a418
-     - 75.6
+     - 86.2
      - ran
    * - comp
      - ff_wcs_hot_low
      - none
-     - 2026-12-25 04:17:29
-     - ``ngspice -b comp.sp (in build/crossings_final/ff_wcs_hot_low/comp)``
+     - 2026-12-25 04:05:32
+     - ``ngspice -b comp.sp (in build/crossings/ff_wcs_hot_low/comp)``
      - 1aa8e643f79a
-     - 76.4
+     - 81.1
      - ran
    * - cosim_sar
      - tt_hot_low
      - none
-     - 2026-12-25 04:19:55
-     - ``ngspice -b cosim_sar.sp (in build/crossings_final/tt_hot_low/cosim_sar)``
+     - 2026-12-25 04:06:49
+     - ``ngspice -b cosim_sar.sp (in build/crossings/tt_hot_low/cosim_sar)``
      - 2e247f1ec0fb
      - 0.2
      - ran
    * - cosim_sar
      - ss_wcs_hot_low
      - none
-     - 2026-12-25 04:19:55
-     - ``ngspice -b cosim_sar.sp (in build/crossings_final/ss_wcs_hot_low/cosim_sar)``
+     - 2026-12-25 04:06:49
+     - ``ngspice -b cosim_sar.sp (in build/crossings/ss_wcs_hot_low/cosim_sar)``
      - 2e247f1ec0fb
-     - 0.3
+     - 0.2
      - ran
    * - cosim_sar
      - ff_bcs_cold_high
      - none
-     - 2026-12-25 04:19:56
-     - ``ngspice -b cosim_sar.sp (in build/crossings_final/ff_bcs_cold_high/cosim_sar)``
+     - 2026-12-25 04:06:49
+     - ``ngspice -b cosim_sar.sp (in build/crossings/ff_bcs_cold_high/cosim_sar)``
      - d5393ff88751
-     - 0.2
+     - 0.4
      - ran
    * - cosim_sar
      - ss_bcs_cold_low
      - none
-     - 2026-12-25 04:19:56
-     - ``ngspice -b cosim_sar.sp (in build/crossings_final/ss_bcs_cold_low/cosim_sar)``
+     - 2026-12-25 04:06:49
+     - ``ngspice -b cosim_sar.sp (in build/crossings/ss_bcs_cold_low/cosim_sar)``
      - ae90f3babf05
      - 0.2
      - ran
    * - cosim_sar
      - ff_bcs_hot_low
      - none
-     - 2026-12-25 04:19:57
-     - ``ngspice -b cosim_sar.sp (in build/crossings_final/ff_bcs_hot_low/cosim_sar)``
+     - 2026-12-25 04:06:50
+     - ``ngspice -b cosim_sar.sp (in build/crossings/ff_bcs_hot_low/cosim_sar)``
      - 2e247f1ec0fb
-     - 0.2
+     - 0.4
      - ran
    * - cosim_sar
      - ff_wcs_hot_low
      - none
-     - 2026-12-25 04:19:57
-     - ``ngspice -b cosim_sar.sp (in build/crossings_final/ff_wcs_hot_low/cosim_sar)``
+     - 2026-12-25 04:06:50
+     - ``ngspice -b cosim_sar.sp (in build/crossings/ff_wcs_hot_low/cosim_sar)``
      - 2e247f1ec0fb
-     - 0.3
+     - 0.2
      - ran
    * - cal
      - tt_hot_low
      - 1
-     - 2026-12-25 03:32:05
-     - ``signoff sim benches/crossings.toml cal --corner tt_hot_low -j 1 --out build/crossings_final/tt_hot_low/cal --samples 2``
+     - 2026-12-25 03:36:02
+     - ``signoff sim benches/crossings.toml cal --corner tt_hot_low -j 1 --out build/crossings/tt_hot_low/cal --samples 2``
      - cfb5645ec446
-     - 173.9
+     - 167.0
      - ran
    * - cal
      - tt_hot_low
      - 2
-     - 2026-12-25 03:32:05
-     - ``signoff sim benches/crossings.toml cal --corner tt_hot_low -j 1 --out build/crossings_final/tt_hot_low/cal --samples 2``
+     - 2026-12-25 03:36:02
+     - ``signoff sim benches/crossings.toml cal --corner tt_hot_low -j 1 --out build/crossings/tt_hot_low/cal --samples 2``
      - cfb5645ec446
-     - 173.9
+     - 167.0
      - ran
    * - cal
      - ss_wcs_hot_low
      - 1
-     - 2026-12-25 03:32:05
-     - ``signoff sim benches/crossings.toml cal --corner ss_wcs_hot_low -j 1 --out build/crossings_final/ss_wcs_hot_low/cal --samples 2``
+     - 2026-12-25 03:36:02
+     - ``signoff sim benches/crossings.toml cal --corner ss_wcs_hot_low -j 1 --out build/crossings/ss_wcs_hot_low/cal --samples 2``
      - cfb5645ec446
-     - 172.2
+     - 166.7
      - ran
    * - cal
      - ss_wcs_hot_low
      - 2
-     - 2026-12-25 03:32:05
-     - ``signoff sim benches/crossings.toml cal --corner ss_wcs_hot_low -j 1 --out build/crossings_final/ss_wcs_hot_low/cal --samples 2``
+     - 2026-12-25 03:36:02
+     - ``signoff sim benches/crossings.toml cal --corner ss_wcs_hot_low -j 1 --out build/crossings/ss_wcs_hot_low/cal --samples 2``
      - cfb5645ec446
-     - 172.2
+     - 166.7
      - ran
    * - cal
      - ff_bcs_cold_high
      - 1
-     - 2026-12-25 03:38:21
-     - ``signoff sim benches/crossings.toml cal --corner ff_bcs_cold_high -j 1 --out build/crossings_final/ff_bcs_cold_high/cal --samples 2``
+     - 2026-12-25 03:41:44
+     - ``signoff sim benches/crossings.toml cal --corner ff_bcs_cold_high -j 1 --out build/crossings/ff_bcs_cold_high/cal --samples 2``
      - cfb5645ec446
-     - 158.6
+     - 161.8
      - ran
    * - cal
      - ff_bcs_cold_high
      - 2
-     - 2026-12-25 03:38:21
-     - ``signoff sim benches/crossings.toml cal --corner ff_bcs_cold_high -j 1 --out build/crossings_final/ff_bcs_cold_high/cal --samples 2``
+     - 2026-12-25 03:41:44
+     - ``signoff sim benches/crossings.toml cal --corner ff_bcs_cold_high -j 1 --out build/crossings/ff_bcs_cold_high/cal --samples 2``
      - cfb5645ec446
-     - 158.6
+     - 161.8
      - ran
    * - cal
      - ss_bcs_cold_low
      - 1
-     - 2026-12-25 03:38:25
-     - ``signoff sim benches/crossings.toml cal --corner ss_bcs_cold_low -j 1 --out build/crossings_final/ss_bcs_cold_low/cal --samples 2``
+     - 2026-12-25 03:41:45
+     - ``signoff sim benches/crossings.toml cal --corner ss_bcs_cold_low -j 1 --out build/crossings/ss_bcs_cold_low/cal --samples 2``
      - cfb5645ec446
-     - 167.6
+     - 168.3
      - ran
    * - cal
      - ss_bcs_cold_low
      - 2
-     - 2026-12-25 03:38:25
-     - ``signoff sim benches/crossings.toml cal --corner ss_bcs_cold_low -j 1 --out build/crossings_final/ss_bcs_cold_low/cal --samples 2``
+     - 2026-12-25 03:41:45
+     - ``signoff sim benches/crossings.toml cal --corner ss_bcs_cold_low -j 1 --out build/crossings/ss_bcs_cold_low/cal --samples 2``
      - cfb5645ec446
-     - 167.6
+     - 168.3
      - ran
    * - cal
      - ff_bcs_hot_low
      - 1
-     - 2026-12-25 03:44:31
-     - ``signoff sim benches/crossings.toml cal --corner ff_bcs_hot_low -j 1 --out build/crossings_final/ff_bcs_hot_low/cal --samples 2``
+     - 2026-12-25 03:47:18
+     - ``signoff sim benches/crossings.toml cal --corner ff_bcs_hot_low -j 1 --out build/crossings/ff_bcs_hot_low/cal --samples 2``
      - cfb5645ec446
-     - 178.0
+     - 181.6
      - ran
    * - cal
      - ff_bcs_hot_low
      - 2
-     - 2026-12-25 03:44:31
-     - ``signoff sim benches/crossings.toml cal --corner ff_bcs_hot_low -j 1 --out build/crossings_final/ff_bcs_hot_low/cal --samples 2``
+     - 2026-12-25 03:47:18
+     - ``signoff sim benches/crossings.toml cal --corner ff_bcs_hot_low -j 1 --out build/crossings/ff_bcs_hot_low/cal --samples 2``
      - cfb5645ec446
-     - 178.0
+     - 181.6
      - ran
    * - cal
      - ff_wcs_hot_low
      - 1
-     - 2026-12-25 03:44:51
-     - ``signoff sim benches/crossings.toml cal --corner ff_wcs_hot_low -j 1 --out build/crossings_final/ff_wcs_hot_low/cal --samples 2``
+     - 2026-12-25 03:47:27
+     - ``signoff sim benches/crossings.toml cal --corner ff_wcs_hot_low -j 1 --out build/crossings/ff_wcs_hot_low/cal --samples 2``
      - cfb5645ec446
-     - 175.1
+     - 172.1
      - ran
    * - cal
      - ff_wcs_hot_low
      - 2
-     - 2026-12-25 03:44:51
-     - ``signoff sim benches/crossings.toml cal --corner ff_wcs_hot_low -j 1 --out build/crossings_final/ff_wcs_hot_low/cal --samples 2``
+     - 2026-12-25 03:47:27
+     - ``signoff sim benches/crossings.toml cal --corner ff_wcs_hot_low -j 1 --out build/crossings/ff_wcs_hot_low/cal --samples 2``
      - cfb5645ec446
-     - 175.1
+     - 172.1
      - ran
 
 The CPU time of each bench over all crossings is given below.
@@ -1365,13 +1367,13 @@ The CPU time of each bench over all crossings is given below.
    * - Bench
      - CPU-minutes
    * - cal
-     - 34.2
+     - 33.9
    * - band2140
-     - 11.4
+     - 10.8
    * - band960
-     - 6.9
+     - 6.0
    * - startup
-     - 0.5
+     - 0.4
    * - stability
      - 0.2
    * - ifbuf
@@ -1379,8 +1381,8 @@ The CPU time of each bench over all crossings is given below.
    * - dac
      - 0.8
    * - comp
-     - 7.7
+     - 8.4
    * - cosim_sar
      - 0.0
    * - all
-     - 61.7
+     - 60.6
