@@ -23,30 +23,30 @@ an RC low-pass, then powers the comparator down and raises cal_done.
 
 ## 1. Results
 
-The table below gives the figures of the first transistor cut at the typical corner
-(tt, 1.2 V, 27 C). Every figure comes from a schematic run (no layout is drawn yet) of
-the named bench in the first whole run of `make test` on a fresh clone, recorded in
-section 4.
+The table below gives the figures at the typical corner (tt, 1.2 V, 27 C) from the
+whole run of `.ci/run` on a fresh clone of commit 86882de, recorded in section 4. In
+that run the core and the offset DAC are simulated from netlists extracted from their
+layouts, and the bias, the followers and the comparator from their schematics.
 
-| Row | Limit | tt, schematic | Bench |
+| Row | Limit | tt, core and DAC extracted | Bench |
 |---|---|---|---|
-| Conversion gain, 960 MHz | at least 10 dB | 12.78 dB | band960 |
-| Conversion gain, 1900 MHz | at least 10 dB | 12.24 dB | band1900 |
-| Conversion gain, 2140 MHz | at least 10 dB | 12.07 dB | band2140 |
-| Input IP3, 1900 and 1905 MHz | at least -9 dBm | -7.36 dBm (IM3 slope 3.20) | iip3 |
-| IF offset after calibration, 5 seeds | at most 5 mV | 0.18 to 1.08 mV | cal |
+| Conversion gain, 960 MHz | at least 10 dB | 12.79 dB | band960 |
+| Conversion gain, 1900 MHz | at least 10 dB | 11.99 dB | band1900 |
+| Conversion gain, 2140 MHz | at least 10 dB | 11.72 dB | band2140 |
+| Input IP3, 1900 and 1905 MHz | at least -9 dBm | -8.13 dBm (IM3 slope 2.80) | iip3 |
+| IF offset after calibration, 5 seeds | at most 5 mV | 0.24 to 1.22 mV | cal |
 | cal_done after reset release, 5 seeds | at most 600 ns | 487.7 ns | cal |
-| Supply power, LO running, RF quiet | at most 8 mW | 4.156 mW | power |
-| Whole IP: calibrates, then converts 960 MHz | at least 10 dB | 12.77 dB | function |
-| Phase margin of the common-mode loop | at least 60 deg | 67.8 deg | stability |
-| Start-up of the common-mode loop | at most 2000 ns | 711 ns | startup |
-| SSB noise figure, 1900 MHz (estimate from .noise) | at most 12 dB (stretch) | 8.70 dB | noise |
+| Supply power, LO running, RF quiet | at most 8 mW | 4.320 mW | power |
+| Whole IP: calibrates, then converts 960 MHz | at least 10 dB | 12.79 dB | function |
+| Phase margin of the common-mode loop | at least 60 deg | 68.9 deg | stability |
+| Start-up of the common-mode loop | at most 2000 ns | 731 ns | startup |
+| SSB noise figure, 1900 MHz (estimate from .noise) | at most 12 dB (stretch) | 8.75 dB | noise |
 
-The power bench also prints the operating point with the LO running: V1 0.516 V, RF
-pair 1.005 mA a side, I(Rd) 0.693 mA, quad 0.311 mA, IF level 0.448 V and a follower
-sink margin of 235 mV. The figures at the slow and fast corners are in section 4. The
-input IP3 is not met at ss_cold, and stands in signoff/pending with its best figure,
-as does every row whose bench is not built yet (the model, the rtl and flow commands).
+The power bench also prints V1 (0.435 V with the LO running), the IF level (0.458 V)
+and the follower sink margin (244 mV). The figures at the slow and fast corners are in
+section 4. The input IP3 is not met at ss_cold and stands in signoff/pending with its
+best figure, as does every row whose bench is not built yet (the model, the rtl and
+flow commands).
 
 ## 2. Running
 
@@ -117,56 +117,47 @@ if_p is above the filtered if_n.
 
 The sign-off runs every bench at tt, ss_cold (ss, 1.08 V, -20 C, wcs passives) and
 ff_hot (ff, 1.32 V, 85 C, bcs passives), and the cal rows with five mismatch seeds at
-each. The table below gives the figures of the first whole run of `make test` on a
-fresh clone, all from schematic runs. That run ended SIGNOFF FAIL, because the IIP3 row
-was not yet on the pending list, which now holds it.
+each. The table below gives the figures of the whole run of `.ci/run` on a fresh clone
+of commit 86882de with an empty HOME, with the core and the DAC extracted from their
+layouts. It ended SIGNOFF OPEN for slamixcal.toml (13 of 20 spec items met, the other
+seven on the pending list) and SIGNOFF PASS for slamixcal_core.toml and
+slamixcal_dac.toml, and `make test` ended without a failing step. The power row is
+judged at tt only.
 
 | Row | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|
-| gain_960 (dB) | 12.78 | 14.78 | 10.98 | band960 |
-| gain_1900 (dB) | 12.24 | 14.26 | 10.46 | band1900 |
-| gain_2140 (dB) | 12.07 | 14.09 | 10.28 | band2140 |
-| iip3 (dBm) | -7.36, slope 3.20 | -10.46, slope 2.93 | withheld, slope 2.67 | iip3 |
-| offset_trimmed, 5 seeds (mV) | 0.18 to 1.08 | 0.33 to 1.05 | 0.005 to 0.84 | cal |
-| offset_untrimmed, 5 seeds (mV) | 1.5 to 9.9 | 1.6 to 10.1 | 1.0 to 9.4 | cal |
+| gain_960 (dB) | 12.79 | 13.95 | 11.87 | band960 |
+| gain_1900 (dB) | 11.99 | 13.09 | 11.11 | band1900 |
+| gain_2140 (dB) | 11.72 | 12.82 | 10.85 | band2140 |
+| iip3 (dBm) | -8.13, slope 2.80 | -10.50, slope 2.87 | -6.43, slope 2.86 | iip3 |
+| offset_trimmed, 5 seeds (mV) | 0.24 to 1.22 | 0.14 to 1.07 | 0.22 to 1.86 | cal |
+| offset_untrimmed, 5 seeds (mV) | 0.68 to 6.40 | 0.77 to 6.33 | 0.70 to 6.43 | cal |
 | cal_time, 5 seeds (ns) | 487.7 | 487.7 | 487.7 | cal |
-| power (mW) | 4.156 | not run | not run | power |
-| function_corners (dB) | 12.77 | 14.77 | 10.99 | function |
-| loop_stability (deg) | 67.8 | 68.2 | 66.6 | stability |
-| loop_startup (ns) | 711 | 963 | 517 | startup |
-| noise_figure, estimate (dB) | 8.70 | 8.25 | 8.98 | noise |
-| loop_target (mV) | -1.6 | 1.6 | -5.5 | startup |
-| settled_1900 (mV) | -0.72 | -1.00 | -0.55 | band1900 |
-| powerup_offset (mV) | 0.008 | 0.012 | 0.007 | function |
+| function_corners (dB) | 12.79 | 13.95 | 11.87 | function |
+| loop_stability (deg) | 68.9 | 67.5 | 70.8 | stability |
+| loop_startup (ns) | 731 | 995 | 519 | startup |
+| noise_figure, estimate (dB) | 8.75 | 8.67 | 8.75 | noise |
+| loop_target (mV) | -0.3 | 0.3 | -0.7 | startup |
+| settled_1900 (mV) | -0.66 | -1.17 | -0.34 | band1900 |
+| powerup_offset (mV) | 0.010 | 0.006 | 0.011 | function |
+| power (mW) | 4.320 | not run | not run | power |
 
-At ff_hot the IIP3 bench withholds its figure, because the IM3 slope between -40 and
--36 dBm a tone is 2.67 against 3 +- 0.3. The products at -40 dBm alone give -7.5 dBm.
-The gain at ff_hot meets its row by 0.3 to 1 dB, less than the 0.5 dB that extraction
-may take, and at ss_cold the higher gain costs IIP3. Both are for the corner work.
+The drawn blocks' own configurations gave, in the same run, a 1900 MHz gain of 12.00,
+13.11 and 11.13 dB with the core extracted (gain_1900_drawn, at least 10 dB) and a
+trim span of 28.96, 29.24 and 28.90 mV with the DAC extracted (span, at least 24 mV),
+at tt, ss_cold and ff_hot. The planted bias fault (error amplifier inputs swapped)
+was caught by loop_target (305 to 324 mV against +-20 mV), and the core's missing-tie
+fault by LVS (the NMOS bodies on a net of their own).
 
-The CPU time of each bench in that run is given below. It was sampled from the process
-table every 2 s while the run went, so a short run (stability, noise, startup) reads
-near zero. The whole run, pytest and set-up included, took 145.9 CPU-minutes (2.43
-CPU-hours) and 25.5 minutes on the machine's cores.
+On the schematic (power bench, signoff sim with V1 at 0.35 V) the IF level is 0.292 V
+at ss_cold and 0.636 V at ff_hot, with follower sink margins of 101.6 and 394 mV, and
+the power is 3.23 and 5.71 mW.
 
-A second whole run of `.ci/run` on a fresh clone with an empty HOME, made after the
-IIP3 row was listed, ended SIGNOFF OPEN with exit status 0: 13 of 20 spec items met,
-the other seven on the pending list. It took 17.5 minutes and 106.8 CPU-minutes of user
-time, by the shell's `time`; it read the same figures as the table above.
-
-| Bench | Runs | CPU-minutes |
-|---|---|---|
-| band960 | 3 | 4.5 |
-| band1900 | 3 | 6.2 |
-| band2140 | 3 | 7.1 |
-| iip3 | 3 | 44.7 |
-| cal | 15 | 55.4 |
-| power | 1 | 1.5 |
-| function | 3 | 24.4 |
-| stability | 3 | under 0.1 |
-| startup | 3 | 0.1 |
-| noise | 3 | under 0.1 |
-| whole run | | 145.9 |
+The whole run took 67.7 minutes of wall time and 350.0 CPU-minutes of user time (5.8
+CPU-hours), by the shell's `time`, over the 2.5 CPU-hours aimed at. The iip3 bench on
+the extracted core took about 45 minutes of wall time a corner, and for the first half
+of the run four more simulations of the crossing and clock-phase records shared the
+machine's eight cores. The CPU time of each bench was not sampled in this run.
 
 ## 5. Layout
 
@@ -188,10 +179,10 @@ unit at the centre.
 The table below gives the sign-off checks of each drawn block, from the runs named in
 section 4.
 
-| Block | Size (um) | Area (um^2) | DRC | LVS |
-|---|---|---|---|---|
-| slamixcal_core | 157.7 by 140.7 | 22188 | no violation | match (92 MOS fingers, 24 rppd, 6 rsil, 6 MIM) |
-| slamixcal_dac | 121.9 by 61.6 | 7516 | no violation | match (32 devices, 11 ports) |
+| Block | Size (um) | Area (um^2) | Wiring (fF) | DRC | LVS |
+|---|---|---|---|---|---|
+| slamixcal_core | 157.7 by 140.7 | 22188 | 375 | no violation | 22 devices and 12 ports match |
+| slamixcal_dac | 121.9 by 61.6 | 7516 | 614 | no violation | 32 devices and 11 ports match |
 
 ![core layout](doc/layout_slamixcal_core.png)
 
