@@ -147,7 +147,9 @@ The drawn blocks' own configurations gave, in the same run, a 1900 MHz gain of 1
 trim span of 28.96, 29.24 and 28.90 mV with the DAC extracted (span, at least 24 mV),
 at tt, ss_cold and ff_hot. The planted bias fault (error amplifier inputs swapped)
 was caught by loop_target (305 to 324 mV against +-20 mV), and the core's missing-tie
-fault by LVS (the NMOS bodies on a net of their own).
+fault by LVS (the NMOS bodies on a net of their own). A third fault, the LO gates of
+one quad pair crossed in the core's layout script, was added after that run and was
+caught by LVS in `signoff run signoff/slamixcal_core.toml --only faults`.
 
 On the schematic (power bench, signoff sim with V1 at 0.35 V) the IF level is 0.292 V
 at ss_cold and 0.636 V at ff_hot, with follower sink margins of 101.6 and 394 mV, and
