@@ -13,7 +13,7 @@ IMAGE    := build/rtl/slamixcal_cal_cosim.vvp
 RTL      := rtl/slamixcal_cal.sv rtl/slamixcal_cal_cosim.sv
 RUN      := PATH="$(BIN):$$PATH"
 
-.PHONY: all setup rtl layout layout-plots gain cal budget crossings clock-phase pytest test clean
+.PHONY: all setup rtl layout layout-plots gain cal budget crossings crossings-drawn clock-phase pytest test clean
 
 all: rtl
 
@@ -57,12 +57,12 @@ layout-plots: setup layout
 # Main runs at the typical corner
 # ---------------------------------------------------------------------------
 
-gain: setup rtl
+gain: setup rtl layout
 	$(RUN) signoff sim $(CONFIG) band960 --corner tt
 	$(RUN) signoff sim $(CONFIG) band1900 --corner tt
 	$(RUN) signoff sim $(CONFIG) band2140 --corner tt
 
-cal: setup rtl
+cal: setup rtl layout
 	$(RUN) signoff sim $(CONFIG) cal --corner tt
 
 budget: setup
@@ -75,7 +75,10 @@ budget: setup
 crossings: setup rtl
 	$(RUN) python3 benches/crossings.py
 
-clock-phase: setup rtl
+crossings-drawn: setup rtl layout
+	$(RUN) python3 benches/crossings.py --drawn
+
+clock-phase: setup rtl layout
 	$(RUN) python3 benches/clock_phase.py
 
 # ---------------------------------------------------------------------------

@@ -3,7 +3,9 @@
 # crossings.py: shortest block benches at the crossing corners
 # ============================================================================
 """Runs each block's shortest bench once at every corner of benches/crossings.toml
-and writes the figures, judged where a row applies, to doc/crossings.rst."""
+and writes the figures, judged where a row applies, to doc/crossings.rst. With
+--drawn, the benches of the drawn core run on its extracted layout, through
+benches/crossings_drawn.toml, into doc/crossings_drawn.rst."""
 
 import argparse
 import datetime
@@ -26,6 +28,7 @@ from run_record import NGSPICE_ERROR, changes, figures_of, git, launch, list_tab
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "benches/crossings.toml"
+DRAWN_CONFIG = "benches/crossings_drawn.toml"
 SIGNOFF_CONFIG = "signoff/slamixcal.toml"
 LIMIT_FILES = ("signoff/slamixcal.limits.toml", SIGNOFF_CONFIG)
 KIT = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2/libs.tech/ngspice"
@@ -54,6 +57,9 @@ BENCHES = [
     Bench("SAR with comparator", "cosim_sar", "benches/blocks/cosim_sar.sp"),
     Bench("whole IP", "cal", samples=2),
 ]
+
+# benches of the drawn core, run again on its extracted layout
+DRAWN_BENCHES = ("band2140", "band960")
 
 # pass criteria that the block benches print
 OWN = {
@@ -104,9 +110,18 @@ def read_limits():
     return limits
 
 
+def configuration(path=None):
+    """CONFIG with the lists of its included file added, as signoff reads it."""
+    data = tomllib.loads((ROOT / (path or CONFIG)).read_text())
+    if "include" in data:
+        for key, value in configuration(data.pop("include")).items():
+            data[key] = value + data.get(key, []) if isinstance(value, list) else data.get(key, value)
+    return data
+
+
 def same_benches():
     """Why the bench entries of CONFIG differ from the sign-off configuration's, or ""."""
-    ours = {entry["name"]: entry for entry in tomllib.loads((ROOT / CONFIG).read_text()).get("bench", [])}
+    ours = {entry["name"]: entry for entry in configuration().get("bench", [])}
     theirs = {entry["name"]: entry for entry in tomllib.loads((ROOT / SIGNOFF_CONFIG).read_text()).get("bench", [])}
     differ = sorted(name for name in ours.keys() | theirs.keys() if ours.get(name) != theirs.get(name))
     return f"the bench entries {', '.join(differ)} of {CONFIG} differ from {SIGNOFF_CONFIG}" if differ else ""
@@ -158,7 +173,7 @@ def rawfiles(deck):
     return re.findall(r"(?im)^\s*write\s+(\S+\.raw)\b", text)
 
 
-def run_signoff(bench, crossing, work):
+def run_signoff(bench, crossing, work, netlists):
     out, log = work / crossing / bench.name, work / crossing / f"{bench.name}.log"
     log.parent.mkdir(parents=True, exist_ok=True)
     command = ["signoff", "sim", CONFIG, bench.name, "--corner", crossing, "-j", "1", "--out", shown(out)]
@@ -168,7 +183,7 @@ def run_signoff(bench, crossing, work):
     code, cpu = launch(command, log, ROOT)
     text = log.read_text(errors="replace")
     last = (text.strip().splitlines() or ["no output"])[-1]
-    entry = next(entry for entry in tomllib.loads((ROOT / CONFIG).read_text())["bench"] if entry["name"] == bench.name)
+    entry = next(entry for entry in configuration()["bench"] if entry["name"] == bench.name)
     written = rawfiles(entry["deck"])
 
     spec = out / "spec" / bench.name
@@ -218,9 +233,10 @@ def run_signoff(bench, crossing, work):
             if missing > 0 and not run.fault:
                 run.fail(f"signoff sim exit {code}: {reason}")
                 missing -= 1
-    if "Schematic of" not in text:
+    said = {"schematic": "Schematic of", "extracted": "Extracted netlists"}[netlists]
+    if said not in text:
         for run in runs:
-            run.fail("signoff sim did not report a schematic run")
+            run.fail(f"signoff sim did not report a run on {netlists} netlists")
     for run in runs:
         run.cpu_s = cpu / len(runs)
     return runs
@@ -371,16 +387,26 @@ def write_doc(path, corners, runs, limits, record):
         cpu[run.bench.name] = cpu.get(run.bench.name, 0.0) + run.cpu_s
     cpu_rows = [[name, f"{seconds / 60:.1f}"] for name, seconds in cpu.items()] + [["all", f"{sum(cpu.values()) / 60:.1f}"]]
 
+    extracted = record.get("netlists") == "extracted"
     drawn = record.get("drawn", [])
     drawn = (f" {SIGNOFF_CONFIG} simulates {' and '.join(drawn)} from their extracted layouts, so these figures"
-             " leave out the parasitics of those blocks." if drawn else "")
+             " leave out the parasitics of those blocks." if drawn and not extracted else "")
 
-    parts = ["======================================\nslamixcal crossing runs\n======================================", paragraph("""
+    folders = record.get("watched", WATCHED[:-1])
+    watched = ", ".join(folders[:-1]) + " or " + folders[-1]
+    title = "slamixcal crossing runs of the drawn core" if extracted else "slamixcal crossing runs"
+    rule = "=" * max(38, len(title))
+    parts = [f"{rule}\n{title}\n{rule}", paragraph("""
         The locked corners pair the slow process with cold and wcs passives, and the fast
         process with heat and bcs passives. The shortest bench of each block is also run once,
         outside CI, at the crossings below, where process, passives (res, cap and hbt
         together), temperature and supply are set apart. These runs are a record and gate
         nothing.""")]
+    if extracted:
+        parts += [paragraph(f"""
+            This record holds the core's benches {through} again, with the core and the DAC
+            simulated from their extracted layouts as {SIGNOFF_CONFIG} simulates them. The
+            schematic record of every block is doc/crossings.rst.""")]
 
     parts += [section(1, "Crossings"), f"The six crossings are the corners of {CONFIG}.",
               list_table(["Crossing", "Process", "Passives", "Temperature (C)", "VDD (V)"], crossing_rows, [22, 12, 14, 16, 12])]
@@ -388,11 +414,14 @@ def write_doc(path, corners, runs, limits, record):
     parts += [section(2, "Benches"), paragraph(f"""
         The benches {through} are run by ``signoff sim`` on {CONFIG}, one crossing a run.
         Its bench entries are those of {SIGNOFF_CONFIG}, and signoff loads the crossing's models
-        for every block. The block benches {hand} are hand-run decks with model lines of their
-        own. Each is copied into the run folder with the crossing's model sections, temperature
-        and supply, and with its project files read in, and is run by ngspice with the kit's
-        start-up file. cosim_sar holds no kit device, so only its supply and temperature follow
-        the crossing.""")]
+        for every block.""")]
+    if hand:
+        parts += [paragraph(f"""
+            The block benches {hand} are hand-run decks with model lines of their
+            own. Each is copied into the run folder with the crossing's model sections, temperature
+            and supply, and with its project files read in, and is run by ngspice with the kit's
+            start-up file. cosim_sar holds no kit device, so only its supply and temperature follow
+            the crossing.""")]
     parts += [paragraph(f"""
         The {bench.name} bench draws mismatch, and signoff sim takes no fewer than two samples,
         so it ran with seeds {" and ".join(map(str, range(1, bench.samples + 1)))} at each crossing.""") for bench in BENCHES if bench.samples]
@@ -420,17 +449,20 @@ def write_doc(path, corners, runs, limits, record):
     else:
         parts += [f"No judged figure failed, and none of the {len(runs)} runs failed."]
 
-    parts += [section(6, "Runs"), paragraph(f"""
+    netlists = (f"""
+        Every run simulates the core and the DAC from the netlists that signoff extracts from
+        their layouts in build/layout, as {CONFIG} gives them, and the other blocks from their
+        schematics.""" if extracted else f"""
         Every run simulates the schematic netlists of circuits/, since {CONFIG} gives no block
-        a layout and the hand-run decks read the circuit files.{drawn} The whole set was
+        a layout and the hand-run decks read the circuit files.{drawn}""")
+    parts += [section(6, "Runs"), paragraph(f"""{netlists} The whole set was
         run on {record['date']} at commit {record['commit']}{record['dirty']}, by the command
         below. It ran at most {record['jobs']} simulations at a time, one thread each, and took
         {record['wall_min']:.1f} minutes."""), f"::\n\n    {record['command']}",
               paragraph(f"""
         These files of the tree changed while the runs were made: {', '.join(record['moved'])}.
-        Each run folder keeps the deck that ngspice ran.""" if record.get("moved") else """
-        No file of circuits, rtl, benches, mixer_measure or build/rtl changed while the runs
-        were made."""),
+        Each run folder keeps the deck that ngspice ran.""" if record.get("moved") else f"""
+        No file of {watched} changed while the runs were made."""),
               paragraph("""
         Each run is listed below with the command that made it, its start (UTC) and its CPU
         time in seconds. The netlist column holds the first 12 hex digits of the SHA-256 of
@@ -451,24 +483,27 @@ def write_doc(path, corners, runs, limits, record):
 # ---------------------------------------------------------------------------
 
 
+WATCHED = ("circuits", "rtl", "benches", "mixer_measure", "build/rtl", "build/layout")
+
+
 def snapshot():
     """A hash of every file that the runs read from the tree."""
     found = {}
-    for folder in ("circuits", "rtl", "benches", "mixer_measure", "build/rtl"):
+    for folder in WATCHED:
         for path in sorted((ROOT / folder).rglob("*")):
             if path.is_file() and "__pycache__" not in path.parts:
                 found[shown(path)] = digest(path)
     return found
 
 
-def run_all(corners, work, jobs):
+def run_all(corners, work, jobs, netlists):
     # longest first
     order = sorted(BENCHES, key=lambda bench: (bench.name != "cal", bench.deck != ""))
     tasks = [(bench, corner) for bench in order for corner in corners]
     runs = []
     with ThreadPoolExecutor(max(1, jobs)) as pool:
         futures = [pool.submit(run_hand, bench, corner["name"], corner, work) if bench.deck else
-                   pool.submit(run_signoff, bench, corner["name"], work) for bench, corner in tasks]
+                   pool.submit(run_signoff, bench, corner["name"], work, netlists) for bench, corner in tasks]
         for future, (bench, corner) in zip(futures, tasks):
             try:
                 found = future.result()
@@ -485,16 +520,24 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--work", default="build/crossings", help="folder for the runs and their record")
     parser.add_argument("--jobs", type=int, default=2, help="simulations at a time")
-    parser.add_argument("--doc", default="doc/crossings.rst")
+    parser.add_argument("--doc", help="default doc/crossings.rst, or doc/crossings_drawn.rst with --drawn")
+    parser.add_argument("--drawn", action="store_true", help="the core's benches on its extracted layout")
     parser.add_argument("--rewrite", action="store_true", help="write the document again from the record of the last run")
     args = parser.parse_args()
+    global CONFIG, BENCHES
+    netlists = "schematic"
+    if args.drawn:
+        CONFIG, netlists = DRAWN_CONFIG, "extracted"
+        BENCHES = [bench for bench in BENCHES if bench.name in DRAWN_BENCHES]
+        args.work = "build/crossings_drawn" if args.work == "build/crossings" else args.work
+    args.doc = args.doc or ("doc/crossings_drawn.rst" if args.drawn else "doc/crossings.rst")
 
     if differ := same_benches():
         print(f"crossings.py: {differ}; copy them again before running", file=sys.stderr)
         return 2
     work = (ROOT / args.work).resolve()
     work.mkdir(parents=True, exist_ok=True)
-    corners = tomllib.loads((ROOT / CONFIG).read_text())["corner"]
+    corners = configuration()["corner"]
     limits = read_limits()
     stored = work / "runs.json"
 
@@ -506,11 +549,11 @@ def main():
     else:
         started = time.monotonic()
         before, changed, commit, date = snapshot(), changes(), git("rev-parse", "--short", "HEAD") or "unknown", now()[:16] + " UTC"
-        runs = run_all(corners, work, max(1, args.jobs))
+        runs = run_all(corners, work, max(1, args.jobs), netlists)
         after = snapshot()
         moved = sorted(name for name in before.keys() | after.keys() if before.get(name) != after.get(name))
         drawn = [cell["name"] for cell in tomllib.loads((ROOT / SIGNOFF_CONFIG).read_text()).get("cell", []) if "layout" in cell]
-        record = {"date": date, "commit": commit, "jobs": max(1, args.jobs), "moved": moved, "drawn": drawn,
+        record = {"date": date, "commit": commit, "watched": list(WATCHED), "jobs": max(1, args.jobs), "moved": moved, "drawn": drawn, "netlists": netlists,
                   "dirty": f", with uncommitted changes in {', '.join(changed)}" if changed else "",
                   "wall_min": (time.monotonic() - started) / 60,
                   "command": shlex.join(["python3", "benches/crossings.py", *sys.argv[1:]])}

@@ -12,6 +12,8 @@
 .param supply_start=0 ramp=0.2u release=2212.5n
 .param flo=915e6 frf=960e6 rf_amp=4.472m rf_start=2850n
 
+* 20 ps although the LO is at 915 MHz: at 40 ps the gain read 0.04 dB lower and the
+* run took only 6% less time
 .control
 set num_threads=1
 save v(vdd) v(if_p) v(if_n) v(xip.out_cm) v(rst_n) v(cal_done) v(ghz_rf) v(ghz_lo) v(mv_rf) v(ns_rf)

@@ -21,9 +21,11 @@ XMdac   vb_dac vb_dac VSS VSS sg13_lv_nmos w=1u l=10u ng=1 m=16  $ 16 DAC units
 * ---------------------------------------------------------------------------
 * LO gate bias, V1 fixed at 0.35 V
 * ---------------------------------------------------------------------------
-XMpv1   v1rep pbias VDD VDD sg13_lv_pmos w=4u l=1u ng=1 m=1      $ 12.5 uA, with the replica's 25 uA in XRv1
-XRv1    v1rep VSS   VSS rppd w=0.5u l=26.8u b=0                  $ 14 kOhm, 0.35 V at 25 uA
-XMplo   vb_lo pbias VDD VDD sg13_lv_pmos w=4u l=1u ng=1 m=1      $ 12.5 uA
+XMpv1   v1rep pbias VDD VDD sg13_lv_pmos w=4u l=1u ng=1 m=1      $ 12.5 uA; XRv1 carries it and the replica's current
+XRv1    v1rep VSS   VSS rppd w=0.5u l=25.9u b=0                  $ 13.5 kOhm, 0.35 V at the 26 uA that the two mirrors give at tt
+XMnlo   pblo  iref  VSS VSS sg13_lv_nmos w=4u l=2u ng=1 m=1      $ 12.5 uA into a PMOS diode of its own
+XMpdlo  pblo  pblo  VDD VDD sg13_lv_pmos w=64u l=1u ng=8 m=1    $ weak inversion: VDSAT near 0.1 V for the mirror below
+XMplo   vb_lo pblo  VDD VDD sg13_lv_pmos w=64u l=1u ng=8 m=1    $ 12.5 uA with 0.13 V across it at ss_cold
 XMqrep  vb_lo vb_lo v1rep VSS sg13_lv_nmos w=2.5u l=0.13u ng=1   $ quad device at its own density
 XClo    vb_lo VSS cap_cmim w=26u l=26u                           $ 1 pF
 

@@ -310,3 +310,17 @@ supply, whichever is lower, which keeps 0.73 V at 1.2 and 1.32 V. At ss with wcs
 passives, 85 C and 1.08 V (0.53 V) the bench then made none of its 48 decisions
 wrongly (hand run of comp.sp with that crossing's models), and none at any of the six
 crossings in the crossing run of the final design (doc/crossings.rst).
+
+4.5 LO bias mirror out of saturation
+------------------------------------
+The 12.5 uA PMOS mirror that feeds the quad replica shared the reference diode, whose
+density gives a VDSAT of about 0.22 V. vb_lo is v1rep plus a quad VGS, which at
+ss_cold leaves the mirror 0.15 V, so it ran in triode and gave 10.3 uA instead of 12.5
+uA (budget bench, schematic, margin -70 mV). The mirror now has a PMOS diode of its
+own, fed by a further 12.5 uA leg of the reference mirror, and both are 64 um wide, so
+they run in weak inversion with a VDSAT of 0.11 to 0.14 V. The budget bench reads a
+margin of 19, 193 and 389 mV at ss_cold, tt and ff_hot, with 12.1 to 14.5 uA in the
+mirror. A hand run of the same bench with the crossing corners added read at least 21
+mV at every 1.08 V crossing. Because the mirror now delivers its
+current, XRv1 was shortened from 26.8 to 25.9 um, which keeps v1rep at 344 to 356 mV
+at the three corners.

@@ -239,17 +239,18 @@ outcome and the run that covers it. Figures are from schematic runs.
      - moderate
      - held in part. The budget bench reads v1rep at 0.396 V at ss_cold against
        0.45 V planned, because the mirror that feeds the quad replica ran short of
-       headroom (BR-2). After the change of BR-3, v1rep reads 355, 340 and 344 mV
-       at tt, ss_cold and ff_hot, within 15 mV of its 0.35 V target.
+       headroom (BR-2). After the changes of BR-3 and BR-2, v1rep reads 356, 355
+       and 344 mV at tt, ss_cold and ff_hot, within 7 mV of its 0.35 V target.
      - budget bench (v1rep_mv) at the three corners
    * - BR-2
      - vb_lo is v1rep plus a quad VGS, about 1.0 V at ss_cold, which leaves the
        12.5 uA PMOS mirror that feeds the replica about 70 mV
      - serious
-     - confirmed. VDD less vb_lo less the mirror's VDSAT read -120 mV at ss_cold and
-       -22 mV at tt. With V1 at 0.35 V it reads 73 mV at tt and 257 mV at ff_hot but
-       still -70 mV at ss_cold, where v1rep nevertheless sits 10 mV under its
-       target. The margin at ss_cold stays in the pending list.
+     - confirmed and fixed. VDD less vb_lo less the mirror's VDSAT read -120 mV at
+       ss_cold and -22 mV at tt, and -70 mV at ss_cold with V1 at 0.35 V. The
+       mirror now has a weak-inversion PMOS diode of its own (design notes 4.5),
+       and the margin reads 19, 193 and 389 mV at ss_cold, tt and ff_hot, and at
+       least 21 mV at the 1.08 V crossings in a hand run.
      - budget bench (lo_mirror_margin_mv) at the three corners
    * - BR-3
      - at ss and ff with wcs passives, 85 C, 1.08 V, the rsil reference drop grows
@@ -288,3 +289,32 @@ back.log and front.log under build/signoff/CELL/drc) were read for them. In both
 the kit's KLayout deck executed LU.b, M1.e, M2.e, M3.e, M4.e, M5.e and TM2.bR, and
 both runs reported no violation. Neither block draws TopMetal2, so TM2.bR had no shape
 to measure. These rules therefore have no script of the project's own.
+
+6. Findings of the crossing runs
+================================
+
+The crossing runs (doc/crossings.rst on the schematic, doc/crossings_drawn.rst with
+the core and DAC extracted) showed the cases below. The table keeps each one with its
+severity, the outcome and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 34 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Outcome
+     - Covered by
+   * - XR-1
+     - the comparator bench made 8 to 12 wrong decisions of 48 with a 0.73 V input
+       common mode at 1.08 V (tt 85 C, ss wcs 85 C, ss bcs -20 C), because its
+       PMOS input pair has no headroom there
+     - minor
+     - held, no change to the comparator. At 1.08 V the followers put the IF pins
+       at 322 to 474 mV over the five 1.08 V crossings (ifbuf bench), so the
+       comparator never meets 0.73 V there. The bench drives its high common mode
+       at 0.73 V or 0.55 V under the supply, whichever is lower (0.53 V at 1.08 V,
+       56 mV over the highest IF level), and keeps 0.73 V at 1.2 and 1.32 V
+       (design notes 4.4).
+     - comp bench at the six crossings, ifbuf bench (if_level_mv) at the crossings

@@ -66,9 +66,10 @@ install the Python packages that the measurements import (numpy, scipy, pytest,
 matplotlib) into build/venv, and compile the SAR for d_cosim with Icarus. ngspice,
 Icarus Verilog and the IHP SG13G2 kit under PDK_ROOT are taken from the machine.
 
-Three more targets make the records in doc/ and run outside CI: `make crossings` runs
+Four more targets make the records in doc/ and run outside CI: `make crossings` runs
 each block's shortest bench at six crossings of process, passives, temperature and
-supply (doc/crossings.rst), `make clock-phase` runs the calibration at tt with the
+supply (doc/crossings.rst), `make crossings-drawn` runs the core's two gain benches
+there again with the core and DAC extracted (doc/crossings_drawn.rst), `make clock-phase` runs the calibration at tt with the
 clock delayed in four steps across one LO period and five seeds (doc/clock_phase.rst),
 and `make budget` runs the gain budget of the schematic core at the three corners.
 `make layout-plots` redraws the layout pictures in doc/.
