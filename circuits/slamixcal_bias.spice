@@ -19,10 +19,10 @@ XMpdac  vb_dac pbias VDD VDD sg13_lv_pmos w=2.9u l=1u ng=1 m=1   $ 9 uA
 XMdac   vb_dac vb_dac VSS VSS sg13_lv_nmos w=1u l=10u ng=1 m=16  $ 16 DAC units
 
 * ---------------------------------------------------------------------------
-* LO gate bias, V1 fixed at 0.35 V
+* LO gate bias, V1 fixed at 0.22 V
 * ---------------------------------------------------------------------------
 XMpv1   v1rep pbias VDD VDD sg13_lv_pmos w=4u l=1u ng=1 m=1      $ 12.5 uA; XRv1 carries it and the replica's current
-XRv1    v1rep VSS   VSS rppd w=0.5u l=25.9u b=0                  $ 13.5 kOhm, 0.35 V at the 26 uA that the two mirrors give at tt
+XRv1    v1rep VSS   VSS rppd w=0.5u l=16.3u b=0                  $ 8.5 kOhm, 0.22 V at the 26 uA that the two mirrors give at tt
 XMnlo   pblo  iref  VSS VSS sg13_lv_nmos w=4u l=2u ng=1 m=1      $ 12.5 uA into a PMOS diode of its own
 XMpdlo  pblo  pblo  VDD VDD sg13_lv_pmos w=64u l=1u ng=8 m=1    $ weak inversion: VDSAT near 0.1 V for the mirror below
 XMplo   vb_lo pblo  VDD VDD sg13_lv_pmos w=64u l=1u ng=8 m=1    $ 12.5 uA with 0.13 V across it at ss_cold
@@ -33,8 +33,8 @@ XClo    vb_lo VSS cap_cmim w=26u l=26u                           $ 1 pF
 * Common-mode loop
 * ---------------------------------------------------------------------------
 
-* reference, VDD less 0.33 mA through RL
-XRref   VDD   ref   VSS rsil w=0.5u l=1000u b=0                  $ 14 kOhm rsil, so the quad current follows rsil over rppd
+* reference, VDD less 0.36 mA through RL
+XRref   VDD   ref   VSS rsil w=0.5u l=1100u b=0                  $ 15.4 kOhm rsil, so the quad current follows rsil over rppd
 XMcref  ref   vcas  nref VSS sg13_lv_nmos w=4u l=0.5u ng=1 m=2
 XMnref  nref  iref  VSS VSS sg13_lv_nmos w=4u l=2u ng=1 m=2
 
@@ -43,7 +43,7 @@ XMpcas  vcas  pbias VDD VDD sg13_lv_pmos w=4u l=1u ng=1 m=1      $ 12.5 uA
 XMcas2  vcas  vcas  ncas VSS sg13_lv_nmos w=4u l=0.5u ng=1
 XMcas1  ncas  ncas  VSS VSS sg13_lv_nmos w=4u l=2u ng=1
 
-* error amplifier, inputs 0.29 V below VDD
+* error amplifier, inputs 0.385 V below VDD
 XMtail  tail  iref  VSS VSS sg13_lv_nmos w=4u l=2u ng=1 m=1      $ 12.5 uA
 XRdga   tail  srca  VSS rppd w=0.5u l=19u b=0                    $ 10 kOhm, lowers gm so that 15 pF holds the pole
 XRdgb   tail  srcb  VSS rppd w=0.5u l=19u b=0

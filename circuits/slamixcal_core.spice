@@ -9,12 +9,12 @@ XCrfn rf_n grf_n cap_cmim w=73u l=73u
 XRbrp vb_rf grf_p VSS rppd w=0.5u l=3.6u b=0                $ 2 kOhm, holds the loop's gate pole near 7 MHz
 XRbrn vb_rf grf_n VSS rppd w=0.5u l=3.6u b=0
 
-* RF pair, 0.9 mA a side
-XM1 v1p grf_p VSS VSS sg13_lv_nmos w=160u l=0.13u ng=32     $ gm/ID about 14, 12 mS at 0.95 mA
+* RF pair, 1.0 to 1.3 mA a side over the corners
+XM1 v1p grf_p VSS VSS sg13_lv_nmos w=160u l=0.13u ng=32     $ gm/ID about 14, 16.8 mS at 1.17 mA
 XM2 v1n grf_n VSS VSS sg13_lv_nmos w=160u l=0.13u ng=32
 
 * charge injection, two thirds of the RF current
-XRdp VDD v1p VSS rsil w=0.5u l=72u b=0                      $ 1 kOhm, 0.68 mA with the LO on
+XRdp VDD v1p VSS rsil w=0.5u l=72u b=0                      $ 1 kOhm, 0.84 mA at tt
 XRdn VDD v1n VSS rsil w=0.5u l=72u b=0
 
 * LO coupling and split gate bias
@@ -23,13 +23,13 @@ XClon lo_n glo_n cap_cmim w=36.5u l=36.5u
 XRblp vb_lop glo_p VSS rppd w=0.5u l=19u b=0                $ 10 kOhm
 XRbln vb_lon glo_n VSS rppd w=0.5u l=19u b=0
 
-* switching quad, 0.16 mA a device with the LO off
+* switching quad, 0.29 to 0.37 mA a side over the corners
 XM3 out_p glo_p v1p VSS sg13_lv_nmos w=30u l=0.13u ng=6     $ gm/ID about 16, narrower for IM3
 XM4 out_n glo_n v1p VSS sg13_lv_nmos w=30u l=0.13u ng=6
 XM5 out_p glo_n v1n VSS sg13_lv_nmos w=30u l=0.13u ng=6
 XM6 out_n glo_p v1n VSS sg13_lv_nmos w=30u l=0.13u ng=6
 
-* loads, 0.35 V drop at 0.33 mA
+* loads, 0.385 V drop at 0.36 mA
 XRLp VDD out_p VSS rppd w=2u l=7.92u b=0                    $ 1.06 kOhm
 XRLn VDD out_n VSS rppd w=2u l=7.92u b=0
 

@@ -145,9 +145,9 @@ reference drop grows while V1 does not, and the quad is left under 0.15 V of VDS
 the 2140 MHz gain at ff, 85 C, 1.08 V with wcs passives read 8.83 dB (crossing run).
 The replica is now 14 kOhm, which holds V1 at 0.35 V with the LO off. That crossing
 then read 10.33 dB, and the band1900 bench gives 13.72 dB at ss_cold, 12.60 dB at tt
-and 11.72 dB at ff_hot, a spread of 2.00 dB, for 4.35 mW at tt. The mirror's margin at ss_cold is still
--70 mV, although v1rep sits at 340 mV there, 10 mV under its target, so the mirror
-still delivers nearly its current. That margin stands in the pending list.
+and 11.72 dB at ff_hot, a spread of 2.00 dB, for 4.35 mW at tt. The mirror's margin
+at ss_cold was still -70 mV. Note 4.5 gives its fix, and note 2.6 the later change of
+V1 and of the quad current.
 
 2.5 Gain budget at 1900 MHz
 ---------------------------
@@ -214,6 +214,128 @@ follows RL in rppd, and from the commutation, which falls short of 2/pi by 0.5 d
 ss_cold, 0.6 dB at tt and 0.8 dB at ff_hot. A longer RF pair would lower gds but adds
 gate capacitance at the RF, so the channel stays at 0.13 um. The table comes from the
 budget bench (make budget, schematic) and the band1900 bench, with V1 at 0.35 V.
+
+2.6 Gain at ff, 85 C, 1.08 V with bcs passives
+-----------------------------------------------
+At this crossing the 2140 MHz gain read 10.23 dB on the schematic (crossing run) and
+9.54 dB with the core and DAC extracted (band2140 through benches/crossings_drawn.toml,
+one run). V1 is fixed above VSS, so I(Rd) = (VDD - V1)/Rd falls with the
+supply while the loop holds the quad current, and the RF pair's gm fell from 15.4 mS at
+ff_hot to 13.5 mS at the crossing. Two changes in the bias block raise the RF current
+without touching the core. The V1 replica was lowered from 0.35 V to 0.22 V (8.5 kOhm),
+which adds about 0.13 mA a side of bleed current at every corner and is the larger
+share at 1.08 V, where VDD - V1 is smallest. It also gives the quad about 0.1 V more
+VDS. The loop's reference drop was raised from 0.35 V to 0.385 V (15.4 kOhm rsil), so
+the quad and loads carry 10% more, which raises both the RF current and the quad's
+input conductance.
+
+The table gives the budget terms at the crossing for each step (budget bench with the
+crossing corners added, hand runs, schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 14 14
+
+   * - Term
+     - V1 0.35 V, drop 0.35 V
+     - V1 0.22 V, drop 0.35 V
+     - V1 0.22 V, drop 0.385 V
+   * - V1 with the LO held (mV)
+     - 454
+     - 348
+     - 339
+   * - RF pair gm (mS)
+     - 13.46
+     - 14.57
+     - 15.02
+   * - RF pair gds (mS)
+     - 1.02
+     - 1.24
+     - 1.29
+   * - quad input conductance (mS)
+     - 4.78
+     - 4.67
+     - 5.03
+   * - share reaching the quad
+     - 0.704
+     - 0.676
+     - 0.687
+   * - load at 45 MHz (kOhm)
+     - 0.832
+     - 0.842
+     - 0.837
+   * - follower
+     - 0.806
+     - 0.806
+     - 0.805
+   * - budget with 2/pi (dB)
+     - 11.25
+     - 11.64
+     - 11.99
+   * - band2140 gain (dB)
+     - 10.23
+     - 10.68
+     - 10.94
+
+The RF pair's output conductance rises as V1 falls and takes back about half of what
+the added gm gives. V1 at 0.19 V added only 0.07 dB more at the crossing (budget 12.06
+dB, band2140 11.00 dB) for 30 mV less VDS on the RF pair, so 0.22 V is kept. The quad
+current cannot rise much further, because the load nodes, and with them the IF pins,
+sit lowest at ss_cold, where the follower's sink keeps 76.5 mV of margin.
+
+The results of the new bias are given below (schematic unless marked).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Figure
+     - before
+     - after
+   * - band2140 at ff, 85 C, 1.08 V, bcs (dB)
+     - 10.23
+     - 10.94
+   * - same, core and DAC extracted (dB)
+     - 9.54
+     - 10.27
+   * - band2140 at ff, 85 C, 1.08 V, wcs (dB)
+     - 10.33
+     - 11.50
+   * - band2140 at tt, ss_cold, ff_hot (dB)
+     - not rerun, 11.55 at ff_hot
+     - 13.21, 14.28, 12.20
+   * - band1900, band960 at ff_hot (dB)
+     - 11.72, not rerun
+     - 12.36, 12.83
+   * - iip3 at tt (dBm)
+     - not rerun
+     - -8.04 (slope 2.99)
+   * - power at tt (mW)
+     - 4.35
+     - 4.69
+   * - IF level and sink margin at ss_cold
+     - 0.292 V, 101.6 mV
+     - 0.268 V, 76.5 mV
+   * - loop_stability at tt, ss_cold, ff_hot (deg)
+     - not rerun
+     - 71.1, 69.1, 73.0
+   * - loop_startup at tt, ss_cold, ff_hot (ns)
+     - not rerun
+     - 599, 985, 423
+   * - loop_target at tt, ss_cold, ff_hot (mV)
+     - not rerun
+     - 2.72, 2.61, 2.67
+   * - LO mirror margin at ss_cold (mV)
+     - 19
+     - 152
+
+The loop's static error grew to about 2.7 mV, because the correction source must now
+feed a larger replica current. band960 and band1900 at tt and ss_cold were not rerun.
+Their margins there exceed those at ff_hot, and both bias changes raise the gain at
+every corner. With the LO off, V1 now sits at 0.21 to 0.23 V at 1.08 V, under the 0.25 V
+of the bias plan (slamixcal architecture, section 3), and the quad carries 0.36 mA a
+side at tt against 0.3 mA there. The review of this change is section 7 of the design
+review record.
 
 3. Benches and tools
 ====================
