@@ -376,7 +376,8 @@ def write_doc(path, corners, runs, limits, record):
     crashed = [run for run in runs if run.fault]
 
     crossing_rows = [[corner["name"], corner["process"], passives(corner), f"{corner['temp']:g}", f"{corner['vdd']:g}"] for corner in corners]
-    through = ", ".join(bench.name for bench in BENCHES if not bench.deck)
+    names_run = [bench.name for bench in BENCHES if not bench.deck]
+    through = ", ".join(names_run[:-1]) + " and " + names_run[-1] if len(names_run) > 1 else "".join(names_run)
     hand = ", ".join(f"{bench.name} ({bench.block})" for bench in BENCHES if bench.deck)
     order = {bench.name: index for index, bench in enumerate(BENCHES)}
     run_rows = [[run.bench.name, run.crossing, run.sample or "none", run.started or "not started", f"``{run.command}``" if run.command else "none",

@@ -56,8 +56,8 @@ XMlb    mir   mir   slb VDD sg13_lv_pmos w=8u l=1u ng=2
 XCcomp  ota   VDD   cap_cmim w=100u l=100u                       $ 15 pF, dominant pole
 
 * RF-pair replica, fed by the correction source alone
-XRcorr  VDD   scorr VSS rppd w=0.5u l=1.5u b=0                   $ 860 Ohm, 75 mV as in the loads
-XMcorr  vb_rf ota   scorr VDD sg13_lv_pmos w=112u l=1u ng=28     $ 14 loads, 87 uA at zero offset
+XRcorr  VDD   scorr VSS rppd w=0.5u l=1.05u b=0                  $ 600 Ohm, 75 mV as in the loads
+XMcorr  vb_rf ota   scorr VDD sg13_lv_pmos w=160u l=1u ng=40     $ 20 loads, 125 uA at zero offset
 XMrrep  vb_rf vb_rf VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2      $ two RF-pair fingers, 1/16
 
 .ends slamixcal_bias

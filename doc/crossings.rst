@@ -58,8 +58,9 @@ The six crossings are the corners of benches/crossings.toml.
 
 The benches band2140, band960, startup, stability, cal are run by ``signoff sim`` on
 benches/crossings.toml, one crossing a run. Its bench entries are those of
-signoff/slamixcal.toml, and signoff loads the crossing's models for every block. The
-block benches ifbuf (follower), dac (DAC), comp (comparator), cosim_sar (SAR with
+signoff/slamixcal.toml, and signoff loads the crossing's models for every block.
+
+The block benches ifbuf (follower), dac (DAC), comp (comparator), cosim_sar (SAR with
 comparator) are hand-run decks with model lines of their own. Each is copied into the
 run folder with the crossing's model sections, temperature and supply, and with its
 project files read in, and is run by ngspice with the kit's start-up file. cosim_sar
@@ -94,52 +95,52 @@ number, or came from a run that failed is a failure. A stretch row gates nothing
      - band2140
      - gain_db
      - at least 10 dB (gain_2140)
-     - 10.56
-     - 11.23
-     - 13.2
-     - 12.66
-     - 10.23
-     - 10.33
+     - 11.3
+     - 11.98
+     - 13.92
+     - 13.31
+     - 10.94
+     - 11.5
    * - core
      - band960
      - gain_db
      - at least 10 dB (gain_960)
-     - 11.24
-     - 11.96
-     - 13.95
-     - 13.33
-     - 10.88
-     - 11.13
+     - 11.86
+     - 12.56
+     - 14.59
+     - 13.92
+     - 11.49
+     - 12.12
    * - bias
      - startup
      - settle_ns
      - at most 2000 ns (loop_startup)
-     - 707
-     - 909
-     - 553
-     - 899
-     - 529
-     - 685
+     - 549
+     - 881
+     - 633
+     - not printed, fail
+     - 443
+     - 679
    * - bias
      - startup
      - target_error_mv
      - within +-20 mV (loop_target)
-     - -1.089
-     - 0.016
-     - 2.727
-     - 9.937
-     - -1.27
-     - -2.93
+     - 1.953
+     - 3.154
+     - 8.925
+     - 21.39, run failed
+     - 1.858
+     - 0.137
    * - bias
      - stability
      - phase_margin_deg
      - at least 60 deg (loop_stability)
-     - 71.67
-     - 72.33
-     - 69.54
-     - 73.12
-     - 71.94
-     - 70.07
+     - 73.38
+     - 73.78
+     - 71.32
+     - 75.12
+     - 73.67
+     - 71.26
    * - comparator
      - comp
      - wrong_decisions
@@ -164,61 +165,61 @@ number, or came from a run that failed is a failure. A stretch row gates nothing
      - cal
      - offset_mv (seed 1)
      - at most 5 mV (offset_trimmed)
-     - 0.2978
-     - 0.9258
-     - 0.9997
-     - 0.7712
-     - 0.4914
-     - 0.6358
+     - 0.6858
+     - 1.264
+     - 0.9078
+     - 0.5882
+     - 0.6976
+     - 1.162
    * - whole IP
      - cal
      - offset_pre_mv (seed 1)
      - at most 24 mV (offset_untrimmed, stretch)
-     - 5.77
-     - 6.088
-     - 5.263
-     - 5.094
-     - 5.465
-     - 5.703
+     - 0.6852
+     - 0.4108
+     - 1.639
+     - 0.5869
+     - 0.6963
+     - 1.16
    * - whole IP
      - cal
      - done_ns (seed 1)
      - at most 600 ns (cal_time)
      - 487.7
-     - 487.6
      - 487.7
      - 487.7
      - 487.7
-     - 487.6
+     - 487.7
+     - 487.7
    * - whole IP
      - cal
      - offset_mv (seed 2)
      - at most 5 mV (offset_trimmed)
-     - 0.0516
-     - 0.5655
-     - 1.162
-     - 1.112
-     - 0.6442
-     - 0.4653
+     - 1.083
+     - 1.485
+     - 0.4557
+     - 0.9798
+     - 0.7359
+     - 1.411
    * - whole IP
      - cal
      - offset_pre_mv (seed 2)
      - at most 24 mV (offset_untrimmed, stretch)
-     - 3.409
-     - 3.687
-     - 2.194
-     - 2.732
-     - 3.127
-     - 3.046
+     - 5.317
+     - 5.766
+     - 3.536
+     - 4.265
+     - 4.904
+     - 5.064
    * - whole IP
      - cal
      - done_ns (seed 2)
      - at most 600 ns (cal_time)
-     - 487.6
-     - 487.6
      - 487.7
-     - 487.6
-     - 487.6
+     - 487.7
+     - 487.7
+     - 487.7
+     - 487.7
      - 487.7
 
 4. Other figures
@@ -244,111 +245,111 @@ offsets while the loop still moves.
    * - core
      - band2140
      - out_cm_drift_mv
-     - -0.2401
-     - 0.4743
-     - -0.1893
-     - -0.1584
-     - -0.2572
-     - -0.5792
+     - 0.2658
+     - 1.418
+     - -0.1732
+     - 0.0109
+     - 0.0003
+     - -0.0906
    * - core
      - band2140
      - if_amplitude_mv
-     - 30.17
-     - 32.6
-     - 40.89
-     - 38.42
-     - 29.04
-     - 29.38
+     - 32.86
+     - 35.53
+     - 44.41
+     - 41.39
+     - 31.5
+     - 33.62
    * - core
      - band960
      - out_cm_drift_mv
-     - -0.2669
-     - 0.4081
-     - -0.1791
-     - -0.1639
-     - -0.2678
-     - -0.6147
+     - 0.2238
+     - 1.317
+     - -0.1675
+     - 0.0027
+     - -0.0144
+     - -0.1309
    * - core
      - band960
      - if_amplitude_mv
-     - 32.61
-     - 35.42
-     - 44.56
-     - 41.52
-     - 31.32
-     - 32.21
+     - 35.05
+     - 37.98
+     - 47.96
+     - 44.39
+     - 33.57
+     - 36.1
    * - bias
      - startup
      - final_mean_v
-     - 0.6819
-     - 0.6299
-     - 1.073
-     - 0.8439
-     - 0.7358
-     - 0.6234
+     - 0.6455
+     - 0.5885
+     - 1.054
+     - 0.8308, run failed
+     - 0.7048
+     - 0.5815
    * - bias
      - startup
      - final_drift_mv
      - 0
+     - -0
      - 0
-     - 0
-     - 0
-     - 0
+     - -0, run failed
+     - -0
      - -0
    * - bias
      - stability
      - ugf_off
-     - 1.432e+06
-     - 1.267e+06
-     - 2.142e+06
-     - 1.541e+06
-     - 1.631e+06
-     - 1.369e+06
+     - 1.364e+06
+     - 1.194e+06
+     - 1.88e+06
+     - 1.245e+06
+     - 1.549e+06
+     - 1.31e+06
    * - bias
      - stability
      - phase_off
-     - -107.1
-     - -107.1
-     - -107.9
-     - -98.26
-     - -106.5
-     - -109.9
+     - -104.9
+     - -105
+     - -102.7
+     - -89.97
+     - -104.4
+     - -107.3
    * - bias
      - stability
      - margin_off
-     - 72.94
-     - 72.89
-     - 72.09
-     - 81.74
-     - 73.45
-     - 70.07
+     - 75.09
+     - 75
+     - 77.3
+     - 90.03
+     - 75.63
+     - 72.66
    * - bias
      - stability
      - ugf_held
-     - 1.408e+06
-     - 1.21e+06
-     - 2.177e+06
-     - 1.864e+06
-     - 1.614e+06
-     - 1.248e+06
+     - 1.401e+06
+     - 1.202e+06
+     - 2.145e+06
+     - 1.827e+06
+     - 1.605e+06
+     - 1.31e+06
    * - bias
      - stability
      - phase_held
-     - -108.3
-     - -107.7
-     - -110.5
-     - -106.9
-     - -108.1
-     - -109.8
+     - -106.6
+     - -106.2
+     - -108.7
+     - -104.9
+     - -106.3
+     - -108.7
    * - bias
      - stability
      - margin_held
-     - 71.67
-     - 72.33
-     - 69.54
-     - 73.12
-     - 71.94
-     - 70.16
+     - 73.38
+     - 73.78
+     - 71.32
+     - 75.12
+     - 73.67
+     - 71.26
    * - follower
      - ifbuf
      - if_level_mv
@@ -802,44 +803,57 @@ offsets while the loop still moves.
    * - whole IP
      - cal
      - out_cm_drift_mv (seed 1)
-     - -0.077
-     - -0.1069
-     - -0.0018
-     - -0.0137
-     - -0.0306
-     - -0.1914
+     - 0.5426
+     - 1.614
+     - -0.2259
+     - -0.0014
+     - 0.1323
+     - 0.5665
    * - whole IP
      - cal
      - code (seed 1)
-     - 25
-     - 24
-     - 26
-     - 25
-     - 25
-     - 25
+     - 32
+     - 33
+     - 31
+     - 32
+     - 32
+     - 32
    * - whole IP
      - cal
      - out_cm_drift_mv (seed 2)
-     - -0.0822
-     - -0.1228
-     - 0.0022
-     - -0.0067
-     - -0.0309
-     - -0.2041
+     - 0.4932
+     - 1.589
+     - -0.2156
+     - -0.038
+     - 0.0949
+     - 0.5914
    * - whole IP
      - cal
      - code (seed 2)
+     - 37
+     - 37
+     - 35
      - 36
      - 37
-     - 33
-     - 34
-     - 35
-     - 35
+     - 36
 
 5. Failures
 ===========
 
-No judged figure failed, and none of the 60 runs failed.
+1 of 60 runs failed, and 2 failures were found in all. Each judged figure that missed
+its limit, was not measured or came from a failed run is listed below, with each
+failed run of a bench that has no judged figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Run
+     - Failure
+   * - startup at ss_bcs_cold_low
+     - settle_ns not printed (settle_ns withheld: the loop settled away from its reference)
+   * - startup at ss_bcs_cold_low
+     - target_error_mv = 21.39 from a failed run (settle_ns withheld: the loop settled away from its reference)
 
 6. Runs
 =======
@@ -848,15 +862,15 @@ Every run simulates the schematic netlists of circuits/, since benches/crossings
 gives no block a layout and the hand-run decks read the circuit files.
 signoff/slamixcal.toml simulates slamixcal_core and slamixcal_dac from their extracted
 layouts, so these figures leave out the parasitics of those blocks. The whole set was
-run on 2026-12-25 03:36 UTC at commit ae592d9, by the command below. It ran at most 2
-simulations at a time, one thread each, and took 30.9 minutes.
+run on 2026-12-25 08:59 UTC at commit 0650218, by the command below. It ran at most 2
+simulations at a time, one thread each, and took 24.4 minutes.
 
 ::
 
     python3 benches/crossings.py
 
-No file of circuits, rtl, benches, mixer_measure or build/rtl changed while the runs
-were made.
+These files of the tree changed while the runs were made: benches/crossings.py. Each
+run folder keeps the deck that ngspice ran.
 
 Each run is listed below with the command that made it, its start (UTC) and its CPU
 time in seconds. The netlist column holds the first 12 hex digits of the SHA-256 of
@@ -880,199 +894,199 @@ the configuration and the models.
    * - band2140
      - tt_hot_low
      - none
-     - 2026-12-25 03:53:27
+     - 2026-12-25 09:12:36
      - ``signoff sim benches/crossings.toml band2140 --corner tt_hot_low -j 1 --out build/crossings/tt_hot_low/band2140``
-     - 8659740fe489
-     - 114.0
+     - 86407173ca47
+     - 104.1
      - ran
    * - band2140
      - ss_wcs_hot_low
      - none
-     - 2026-12-25 03:53:33
+     - 2026-12-25 09:13:03
      - ``signoff sim benches/crossings.toml band2140 --corner ss_wcs_hot_low -j 1 --out build/crossings/ss_wcs_hot_low/band2140``
-     - 8659740fe489
-     - 116.7
+     - 86407173ca47
+     - 105.7
      - ran
    * - band2140
      - ff_bcs_cold_high
      - none
-     - 2026-12-25 03:55:21
+     - 2026-12-25 09:14:20
      - ``signoff sim benches/crossings.toml band2140 --corner ff_bcs_cold_high -j 1 --out build/crossings/ff_bcs_cold_high/band2140``
-     - 8659740fe489
-     - 108.5
+     - 86407173ca47
+     - 94.2
      - ran
    * - band2140
      - ss_bcs_cold_low
      - none
-     - 2026-12-25 03:55:30
+     - 2026-12-25 09:14:49
      - ``signoff sim benches/crossings.toml band2140 --corner ss_bcs_cold_low -j 1 --out build/crossings/ss_bcs_cold_low/band2140``
-     - 8659740fe489
-     - 111.2
+     - 86407173ca47
+     - 85.1
      - ran
    * - band2140
      - ff_bcs_hot_low
      - none
-     - 2026-12-25 03:57:10
+     - 2026-12-25 09:15:55
      - ``signoff sim benches/crossings.toml band2140 --corner ff_bcs_hot_low -j 1 --out build/crossings/ff_bcs_hot_low/band2140``
-     - 8659740fe489
-     - 102.3
+     - 86407173ca47
+     - 97.6
      - ran
    * - band2140
      - ff_wcs_hot_low
      - none
-     - 2026-12-25 03:57:21
+     - 2026-12-25 09:16:14
      - ``signoff sim benches/crossings.toml band2140 --corner ff_wcs_hot_low -j 1 --out build/crossings/ff_wcs_hot_low/band2140``
-     - 8659740fe489
-     - 97.5
+     - 86407173ca47
+     - 103.8
      - ran
    * - band960
      - tt_hot_low
      - none
-     - 2026-12-25 03:58:52
+     - 2026-12-25 09:17:32
      - ``signoff sim benches/crossings.toml band960 --corner tt_hot_low -j 1 --out build/crossings/tt_hot_low/band960``
-     - dd41fd201199
-     - 60.3
+     - 5ee130c7d010
+     - 45.8
      - ran
    * - band960
      - ss_wcs_hot_low
      - none
-     - 2026-12-25 03:58:58
+     - 2026-12-25 09:17:57
      - ``signoff sim benches/crossings.toml band960 --corner ss_wcs_hot_low -j 1 --out build/crossings/ss_wcs_hot_low/band960``
-     - dd41fd201199
-     - 59.4
+     - 5ee130c7d010
+     - 46.0
      - ran
    * - band960
      - ff_bcs_cold_high
      - none
-     - 2026-12-25 03:59:52
+     - 2026-12-25 09:18:18
      - ``signoff sim benches/crossings.toml band960 --corner ff_bcs_cold_high -j 1 --out build/crossings/ff_bcs_cold_high/band960``
-     - dd41fd201199
-     - 56.2
+     - 5ee130c7d010
+     - 45.0
      - ran
    * - band960
      - ss_bcs_cold_low
      - none
-     - 2026-12-25 03:59:58
+     - 2026-12-25 09:18:43
      - ``signoff sim benches/crossings.toml band960 --corner ss_bcs_cold_low -j 1 --out build/crossings/ss_bcs_cold_low/band960``
-     - dd41fd201199
-     - 58.7
+     - 5ee130c7d010
+     - 40.8
      - ran
    * - band960
      - ff_bcs_hot_low
      - none
-     - 2026-12-25 04:00:48
+     - 2026-12-25 09:19:02
      - ``signoff sim benches/crossings.toml band960 --corner ff_bcs_hot_low -j 1 --out build/crossings/ff_bcs_hot_low/band960``
-     - dd41fd201199
-     - 66.8
+     - 5ee130c7d010
+     - 45.5
      - ran
    * - band960
      - ff_wcs_hot_low
      - none
-     - 2026-12-25 04:00:56
+     - 2026-12-25 09:19:23
      - ``signoff sim benches/crossings.toml band960 --corner ff_wcs_hot_low -j 1 --out build/crossings/ff_wcs_hot_low/band960``
-     - dd41fd201199
-     - 59.2
+     - 5ee130c7d010
+     - 48.9
      - ran
    * - startup
      - tt_hot_low
      - none
-     - 2026-12-25 04:01:55
+     - 2026-12-25 09:19:47
      - ``signoff sim benches/crossings.toml startup --corner tt_hot_low -j 1 --out build/crossings/tt_hot_low/startup``
-     - 81b92908c65d
-     - 3.8
+     - b42079da589a
+     - 3.6
      - ran
    * - startup
      - ss_wcs_hot_low
      - none
-     - 2026-12-25 04:01:55
+     - 2026-12-25 09:19:51
      - ``signoff sim benches/crossings.toml startup --corner ss_wcs_hot_low -j 1 --out build/crossings/ss_wcs_hot_low/startup``
-     - 81b92908c65d
-     - 3.8
+     - b42079da589a
+     - 3.9
      - ran
    * - startup
      - ff_bcs_cold_high
      - none
-     - 2026-12-25 04:01:59
+     - 2026-12-25 09:19:54
      - ``signoff sim benches/crossings.toml startup --corner ff_bcs_cold_high -j 1 --out build/crossings/ff_bcs_cold_high/startup``
-     - 81b92908c65d
-     - 4.0
-     - ran
-   * - startup
-     - ss_bcs_cold_low
-     - none
-     - 2026-12-25 04:01:59
-     - ``signoff sim benches/crossings.toml startup --corner ss_bcs_cold_low -j 1 --out build/crossings/ss_bcs_cold_low/startup``
-     - 81b92908c65d
+     - b42079da589a
      - 3.7
      - ran
    * - startup
+     - ss_bcs_cold_low
+     - none
+     - 2026-12-25 09:19:58
+     - ``signoff sim benches/crossings.toml startup --corner ss_bcs_cold_low -j 1 --out build/crossings/ss_bcs_cold_low/startup``
+     - b42079da589a
+     - 4.6
+     - settle_ns withheld: the loop settled away from its reference
+   * - startup
      - ff_bcs_hot_low
      - none
-     - 2026-12-25 04:02:03
+     - 2026-12-25 09:20:02
      - ``signoff sim benches/crossings.toml startup --corner ff_bcs_hot_low -j 1 --out build/crossings/ff_bcs_hot_low/startup``
-     - 81b92908c65d
-     - 3.8
+     - b42079da589a
+     - 3.9
      - ran
    * - startup
      - ff_wcs_hot_low
      - none
-     - 2026-12-25 04:02:03
+     - 2026-12-25 09:20:06
      - ``signoff sim benches/crossings.toml startup --corner ff_wcs_hot_low -j 1 --out build/crossings/ff_wcs_hot_low/startup``
-     - 81b92908c65d
-     - 3.8
+     - b42079da589a
+     - 3.7
      - ran
    * - stability
      - tt_hot_low
      - none
-     - 2026-12-25 04:02:06
+     - 2026-12-25 09:20:09
      - ``signoff sim benches/crossings.toml stability --corner tt_hot_low -j 1 --out build/crossings/tt_hot_low/stability``
-     - e1a20b2340af
-     - 1.8
+     - 69d2b433ea2b
+     - 1.7
      - ran
    * - stability
      - ss_wcs_hot_low
      - none
-     - 2026-12-25 04:02:07
+     - 2026-12-25 09:20:11
      - ``signoff sim benches/crossings.toml stability --corner ss_wcs_hot_low -j 1 --out build/crossings/ss_wcs_hot_low/stability``
-     - e1a20b2340af
-     - 2.5
+     - 69d2b433ea2b
+     - 1.8
      - ran
    * - stability
      - ff_bcs_cold_high
      - none
-     - 2026-12-25 04:02:08
+     - 2026-12-25 09:20:12
      - ``signoff sim benches/crossings.toml stability --corner ff_bcs_cold_high -j 1 --out build/crossings/ff_bcs_cold_high/stability``
-     - e1a20b2340af
-     - 2.2
+     - 69d2b433ea2b
+     - 1.8
      - ran
    * - stability
      - ss_bcs_cold_low
      - none
-     - 2026-12-25 04:02:09
+     - 2026-12-25 09:20:12
      - ``signoff sim benches/crossings.toml stability --corner ss_bcs_cold_low -j 1 --out build/crossings/ss_bcs_cold_low/stability``
-     - e1a20b2340af
-     - 2.1
+     - 69d2b433ea2b
+     - 1.7
      - ran
    * - stability
      - ff_bcs_hot_low
      - none
-     - 2026-12-25 04:02:10
+     - 2026-12-25 09:20:13
      - ``signoff sim benches/crossings.toml stability --corner ff_bcs_hot_low -j 1 --out build/crossings/ff_bcs_hot_low/stability``
-     - e1a20b2340af
-     - 2.1
+     - 69d2b433ea2b
+     - 1.6
      - ran
    * - stability
      - ff_wcs_hot_low
      - none
-     - 2026-12-25 04:02:11
+     - 2026-12-25 09:20:13
      - ``signoff sim benches/crossings.toml stability --corner ff_wcs_hot_low -j 1 --out build/crossings/ff_wcs_hot_low/stability``
-     - e1a20b2340af
-     - 2.5
+     - 69d2b433ea2b
+     - 1.7
      - ran
    * - ifbuf
      - tt_hot_low
      - none
-     - 2026-12-25 04:02:12
+     - 2026-12-25 09:20:15
      - ``ngspice -b ifbuf.sp (in build/crossings/tt_hot_low/ifbuf)``
      - fe0d1b3920a6
      - 0.7
@@ -1080,143 +1094,143 @@ the configuration and the models.
    * - ifbuf
      - ss_wcs_hot_low
      - none
-     - 2026-12-25 04:02:13
+     - 2026-12-25 09:20:15
      - ``ngspice -b ifbuf.sp (in build/crossings/ss_wcs_hot_low/ifbuf)``
      - 774796d051eb
-     - 0.8
+     - 0.7
      - ran
    * - ifbuf
      - ff_bcs_cold_high
      - none
-     - 2026-12-25 04:02:13
+     - 2026-12-25 09:20:15
      - ``ngspice -b ifbuf.sp (in build/crossings/ff_bcs_cold_high/ifbuf)``
      - 78527c6b6392
-     - 1.6
+     - 0.7
      - ran
    * - ifbuf
      - ss_bcs_cold_low
      - none
-     - 2026-12-25 04:02:14
+     - 2026-12-25 09:20:16
      - ``ngspice -b ifbuf.sp (in build/crossings/ss_bcs_cold_low/ifbuf)``
      - 3ab1e1e81386
-     - 0.9
+     - 0.7
      - ran
    * - ifbuf
      - ff_bcs_hot_low
      - none
-     - 2026-12-25 04:02:15
+     - 2026-12-25 09:20:16
      - ``ngspice -b ifbuf.sp (in build/crossings/ff_bcs_hot_low/ifbuf)``
      - 32fdd9d575d4
-     - 1.3
+     - 0.7
      - ran
    * - ifbuf
      - ff_wcs_hot_low
      - none
-     - 2026-12-25 04:02:15
+     - 2026-12-25 09:20:16
      - ``ngspice -b ifbuf.sp (in build/crossings/ff_wcs_hot_low/ifbuf)``
      - 52c73d7ecb4f
-     - 0.8
+     - 0.7
      - ran
    * - dac
      - tt_hot_low
      - none
-     - 2026-12-25 04:02:16
+     - 2026-12-25 09:20:17
      - ``ngspice -b dac.sp (in build/crossings/tt_hot_low/dac)``
      - 11cd79a86847
-     - 7.1
+     - 6.4
      - ran
    * - dac
      - ss_wcs_hot_low
      - none
-     - 2026-12-25 04:02:16
+     - 2026-12-25 09:20:17
      - ``ngspice -b dac.sp (in build/crossings/ss_wcs_hot_low/dac)``
      - b6f1ad0b9e01
-     - 8.7
+     - 6.4
      - ran
    * - dac
      - ff_bcs_cold_high
      - none
-     - 2026-12-25 04:02:23
+     - 2026-12-25 09:20:23
      - ``ngspice -b dac.sp (in build/crossings/ff_bcs_cold_high/dac)``
      - 8541a8abf368
-     - 9.2
+     - 6.5
      - ran
    * - dac
      - ss_bcs_cold_low
      - none
-     - 2026-12-25 04:02:25
+     - 2026-12-25 09:20:23
      - ``ngspice -b dac.sp (in build/crossings/ss_bcs_cold_low/dac)``
      - 80a949269890
-     - 7.5
+     - 6.4
      - ran
    * - dac
      - ff_bcs_hot_low
      - none
-     - 2026-12-25 04:02:32
+     - 2026-12-25 09:20:30
      - ``ngspice -b dac.sp (in build/crossings/ff_bcs_hot_low/dac)``
      - d790357499d1
-     - 6.8
+     - 6.4
      - ran
    * - dac
      - ff_wcs_hot_low
      - none
-     - 2026-12-25 04:02:32
+     - 2026-12-25 09:20:30
      - ``ngspice -b dac.sp (in build/crossings/ff_wcs_hot_low/dac)``
      - 579f3f995571
-     - 7.3
+     - 6.4
      - ran
    * - comp
      - tt_hot_low
      - none
-     - 2026-12-25 04:02:39
+     - 2026-12-25 09:20:36
      - ``ngspice -b comp.sp (in build/crossings/tt_hot_low/comp)``
      - a1f8eba65659
-     - 78.5
+     - 66.8
      - ran
    * - comp
      - ss_wcs_hot_low
      - none
-     - 2026-12-25 04:02:40
+     - 2026-12-25 09:20:36
      - ``ngspice -b comp.sp (in build/crossings/ss_wcs_hot_low/comp)``
      - e40d986572ed
-     - 82.8
+     - 67.7
      - ran
    * - comp
      - ff_bcs_cold_high
      - none
-     - 2026-12-25 04:03:57
+     - 2026-12-25 09:21:43
      - ``ngspice -b comp.sp (in build/crossings/ff_bcs_cold_high/comp)``
      - 1be770bad733
-     - 84.5
+     - 65.7
      - ran
    * - comp
      - ss_bcs_cold_low
      - none
-     - 2026-12-25 04:04:02
+     - 2026-12-25 09:21:44
      - ``ngspice -b comp.sp (in build/crossings/ss_bcs_cold_low/comp)``
      - 3eb149a0fb0d
-     - 89.1
+     - 64.9
      - ran
    * - comp
      - ff_bcs_hot_low
      - none
-     - 2026-12-25 04:05:22
+     - 2026-12-25 09:22:49
      - ``ngspice -b comp.sp (in build/crossings/ff_bcs_hot_low/comp)``
      - 3283e511a418
-     - 86.2
+     - 70.0
      - ran
    * - comp
      - ff_wcs_hot_low
      - none
-     - 2026-12-25 04:05:32
+     - 2026-12-25 09:22:49
      - ``ngspice -b comp.sp (in build/crossings/ff_wcs_hot_low/comp)``
      - 1aa8e643f79a
-     - 81.1
+     - 69.8
      - ran
    * - cosim_sar
      - tt_hot_low
      - none
-     - 2026-12-25 04:06:49
+     - 2026-12-25 09:23:59
      - ``ngspice -b cosim_sar.sp (in build/crossings/tt_hot_low/cosim_sar)``
      - 2e247f1ec0fb
      - 0.2
@@ -1224,7 +1238,7 @@ the configuration and the models.
    * - cosim_sar
      - ss_wcs_hot_low
      - none
-     - 2026-12-25 04:06:49
+     - 2026-12-25 09:23:59
      - ``ngspice -b cosim_sar.sp (in build/crossings/ss_wcs_hot_low/cosim_sar)``
      - 2e247f1ec0fb
      - 0.2
@@ -1232,15 +1246,15 @@ the configuration and the models.
    * - cosim_sar
      - ff_bcs_cold_high
      - none
-     - 2026-12-25 04:06:49
+     - 2026-12-25 09:23:59
      - ``ngspice -b cosim_sar.sp (in build/crossings/ff_bcs_cold_high/cosim_sar)``
      - d5393ff88751
-     - 0.4
+     - 0.2
      - ran
    * - cosim_sar
      - ss_bcs_cold_low
      - none
-     - 2026-12-25 04:06:49
+     - 2026-12-25 09:23:59
      - ``ngspice -b cosim_sar.sp (in build/crossings/ss_bcs_cold_low/cosim_sar)``
      - ae90f3babf05
      - 0.2
@@ -1248,15 +1262,15 @@ the configuration and the models.
    * - cosim_sar
      - ff_bcs_hot_low
      - none
-     - 2026-12-25 04:06:50
+     - 2026-12-25 09:23:59
      - ``ngspice -b cosim_sar.sp (in build/crossings/ff_bcs_hot_low/cosim_sar)``
      - 2e247f1ec0fb
-     - 0.4
+     - 0.2
      - ran
    * - cosim_sar
      - ff_wcs_hot_low
      - none
-     - 2026-12-25 04:06:50
+     - 2026-12-25 09:23:59
      - ``ngspice -b cosim_sar.sp (in build/crossings/ff_wcs_hot_low/cosim_sar)``
      - 2e247f1ec0fb
      - 0.2
@@ -1264,98 +1278,98 @@ the configuration and the models.
    * - cal
      - tt_hot_low
      - 1
-     - 2026-12-25 03:36:02
+     - 2026-12-25 08:59:33
      - ``signoff sim benches/crossings.toml cal --corner tt_hot_low -j 1 --out build/crossings/tt_hot_low/cal --samples 2``
-     - cfb5645ec446
-     - 167.0
+     - 37df117e9455
+     - 132.2
      - ran
    * - cal
      - tt_hot_low
      - 2
-     - 2026-12-25 03:36:02
+     - 2026-12-25 08:59:33
      - ``signoff sim benches/crossings.toml cal --corner tt_hot_low -j 1 --out build/crossings/tt_hot_low/cal --samples 2``
-     - cfb5645ec446
-     - 167.0
+     - 37df117e9455
+     - 132.2
      - ran
    * - cal
      - ss_wcs_hot_low
      - 1
-     - 2026-12-25 03:36:02
+     - 2026-12-25 08:59:33
      - ``signoff sim benches/crossings.toml cal --corner ss_wcs_hot_low -j 1 --out build/crossings/ss_wcs_hot_low/cal --samples 2``
-     - cfb5645ec446
-     - 166.7
+     - 37df117e9455
+     - 134.4
      - ran
    * - cal
      - ss_wcs_hot_low
      - 2
-     - 2026-12-25 03:36:02
+     - 2026-12-25 08:59:33
      - ``signoff sim benches/crossings.toml cal --corner ss_wcs_hot_low -j 1 --out build/crossings/ss_wcs_hot_low/cal --samples 2``
-     - cfb5645ec446
-     - 166.7
+     - 37df117e9455
+     - 134.4
      - ran
    * - cal
      - ff_bcs_cold_high
      - 1
-     - 2026-12-25 03:41:44
+     - 2026-12-25 09:03:57
      - ``signoff sim benches/crossings.toml cal --corner ff_bcs_cold_high -j 1 --out build/crossings/ff_bcs_cold_high/cal --samples 2``
-     - cfb5645ec446
-     - 161.8
+     - 37df117e9455
+     - 139.0
      - ran
    * - cal
      - ff_bcs_cold_high
      - 2
-     - 2026-12-25 03:41:44
+     - 2026-12-25 09:03:57
      - ``signoff sim benches/crossings.toml cal --corner ff_bcs_cold_high -j 1 --out build/crossings/ff_bcs_cold_high/cal --samples 2``
-     - cfb5645ec446
-     - 161.8
+     - 37df117e9455
+     - 139.0
      - ran
    * - cal
      - ss_bcs_cold_low
      - 1
-     - 2026-12-25 03:41:45
+     - 2026-12-25 09:04:02
      - ``signoff sim benches/crossings.toml cal --corner ss_bcs_cold_low -j 1 --out build/crossings/ss_bcs_cold_low/cal --samples 2``
-     - cfb5645ec446
-     - 168.3
+     - 37df117e9455
+     - 125.9
      - ran
    * - cal
      - ss_bcs_cold_low
      - 2
-     - 2026-12-25 03:41:45
+     - 2026-12-25 09:04:02
      - ``signoff sim benches/crossings.toml cal --corner ss_bcs_cold_low -j 1 --out build/crossings/ss_bcs_cold_low/cal --samples 2``
-     - cfb5645ec446
-     - 168.3
+     - 37df117e9455
+     - 125.9
      - ran
    * - cal
      - ff_bcs_hot_low
      - 1
-     - 2026-12-25 03:47:18
+     - 2026-12-25 09:08:15
      - ``signoff sim benches/crossings.toml cal --corner ff_bcs_hot_low -j 1 --out build/crossings/ff_bcs_hot_low/cal --samples 2``
-     - cfb5645ec446
-     - 181.6
+     - 37df117e9455
+     - 130.7
      - ran
    * - cal
      - ff_bcs_hot_low
      - 2
-     - 2026-12-25 03:47:18
+     - 2026-12-25 09:08:15
      - ``signoff sim benches/crossings.toml cal --corner ff_bcs_hot_low -j 1 --out build/crossings/ff_bcs_hot_low/cal --samples 2``
-     - cfb5645ec446
-     - 181.6
+     - 37df117e9455
+     - 130.7
      - ran
    * - cal
      - ff_wcs_hot_low
      - 1
-     - 2026-12-25 03:47:27
+     - 2026-12-25 09:08:36
      - ``signoff sim benches/crossings.toml cal --corner ff_wcs_hot_low -j 1 --out build/crossings/ff_wcs_hot_low/cal --samples 2``
-     - cfb5645ec446
-     - 172.1
+     - 37df117e9455
+     - 133.0
      - ran
    * - cal
      - ff_wcs_hot_low
      - 2
-     - 2026-12-25 03:47:27
+     - 2026-12-25 09:08:36
      - ``signoff sim benches/crossings.toml cal --corner ff_wcs_hot_low -j 1 --out build/crossings/ff_wcs_hot_low/cal --samples 2``
-     - cfb5645ec446
-     - 172.1
+     - 37df117e9455
+     - 133.0
      - ran
 
 The CPU time of each bench over all crossings is given below.
@@ -1367,11 +1381,11 @@ The CPU time of each bench over all crossings is given below.
    * - Bench
      - CPU-minutes
    * - cal
-     - 33.9
+     - 26.5
    * - band2140
-     - 10.8
+     - 9.8
    * - band960
-     - 6.0
+     - 4.5
    * - startup
      - 0.4
    * - stability
@@ -1379,10 +1393,10 @@ The CPU time of each bench over all crossings is given below.
    * - ifbuf
      - 0.1
    * - dac
-     - 0.8
+     - 0.6
    * - comp
-     - 8.4
+     - 6.7
    * - cosim_sar
      - 0.0
    * - all
-     - 60.6
+     - 48.9

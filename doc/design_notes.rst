@@ -43,6 +43,17 @@ pole at 1.7 MHz in the loop, and the phase margin fell to 45 degrees. Rb went ba
 The margin is 66.6 to 68.2 degrees at the three corners, the LO held in one state
 included (stability bench).
 
+1.5 Correction range at the crossings
+-------------------------------------
+After the bias change of note 2.6 the RF pair needs 1.0 to 1.6 mA a side over the
+corners and crossings, while the correction source was sized as 14 load devices for
+87 uA into the replica at the earlier ss_cold point. At ss with bcs passives, -20 C and
+1.08 V, with the LO off, the loop then settled 21.4 mV from its reference (startup
+bench, crossing run), and at ff with bcs passives, -20 C and 1.32 V it read 8.9 mV. The
+source is now 20 load devices (160 um, 600 Ohm of degeneration), which brings the error
+to 2.4 and 0.9 mV there and to at most 2.6 mV at every corner and crossing, with a
+phase margin of 64.9 to 70.5 degrees (startup and stability benches, schematic).
+
 2. Gain and linearity
 =====================
 
@@ -392,6 +403,29 @@ dBm a tone, where the products stand at least ten times above that error, and ke
 floor and slope tests. Moving the levels costs no CPU time, where a 5 ps step would
 take four times as long.
 
+3.8 CPU time of the sign-off run
+--------------------------------
+The clean-clone run of commit f563565 took 295.6 CPU-minutes of user time against the
+2.5 CPU-hours aimed at. Read from the file times of its run folders (one thread a
+run), the benches of slamixcal.toml took 110 CPU-minutes in cal (15 runs), 84 in
+iip3, 45 in function, 38 in the three bands and 3 in power, and the drawn blocks'
+configurations took 5 (core) and 9 (DAC). The iip3 bench keeps its 20 ps step and
+reltol 1e-5 (notes 3.3 and 3.7) and its 700 ns: read over the window that ends at
+600 ns, the same rawfiles gave -8.82 dBm at tt instead of -8.13 dBm and a floor 15 dB
+higher, so the products have not settled before then. The gain benches would hold
+their figures to 0.003 dB at 600 ns, but the drift of out_cm then reads up to 1.3 mV
+at ss_cold against the 2 mV allowed, and 1.9 mV at 550 ns, while the drawn core
+already reads 1.4 mV at 700 ns at ss with wcs passives, 85 C and 1.08 V, so they
+stay at 700 ns as well. The benches whose LO is at
+960 MHz (band960, power and cal) now take a 40 ps step, which keeps about 26 steps
+in an LO period as 20 ps does at 1900 MHz. band960 then read 0.011 dB less and ran in
+under half the time, while cal gave the same codes and offsets within 3 uV at tt (seeds 1
+and 2) but only about 7% less time, because the simulator's own error control held its step
+near 25 ps. The function bench stays at 20 ps (its gain read 0.04 dB lower at 40 ps
+for 6% less time). The cal bench now releases the reset at 412.5 ns instead of 612.5
+ns, since the loop is within 2 mV of its end point after about 300 ns from the
+operating point, and the offsets moved by under 4 uV at tt.
+
 4. Blocks
 =========
 
@@ -446,3 +480,15 @@ mirror. A hand run of the same bench with the crossing corners added read at lea
 mV at every 1.08 V crossing. Because the mirror now delivers its
 current, XRv1 was shortened from 26.8 to 25.9 um, which keeps v1rep at 344 to 356 mV
 at the three corners.
+
+4.6 Follower sink at ss, wcs, 85 C, 1.08 V (open)
+-------------------------------------------------
+The loop's reference is 25 uA through rsil, so its drop, and the load drop with it,
+grows with rsil's wcs corner and its temperature coefficient to about 0.52 V at 85 C.
+At ss with wcs passives, 85 C and 1.08 V the load nodes then sit near 0.59 V, the IF
+pins at 0.220 V, and the follower's sink is left -12.8 mV of VDS over its VDSAT at
+the trough of a 60 mV swing (power bench, core and DAC extracted). At ff with wcs
+passives at the same temperature and supply the margin is 69 mV. A reference partly
+in rppd would bound the drop, but it also lowers the quad current at ff with bcs
+passives, 85 C and 1.08 V, where the 2140 MHz gain of the drawn core keeps only 0.27
+dB over its limit. No change has been made yet.

@@ -318,3 +318,91 @@ severity, the outcome and the run that covers it.
        56 mV over the highest IF level), and keeps 0.73 V at 1.2 and 1.32 V
        (design notes 4.4).
      - comp bench at the six crossings, ifbuf bench (if_level_mv) at the crossings
+   * - XR-2
+     - at ff, bcs, 85 C, 1.08 V the 2140 MHz gain read 10.23 dB on the schematic,
+       and 9.54 dB with the core and DAC extracted, against 10 dB
+     - serious
+     - fixed by the bias change of design notes 2.6 (V1's replica at 0.22 V, the
+       loop's reference drop at 0.385 V), reviewed in section 7. The drawn core
+       then reads 10.27 dB there and at least 10.63 dB at the other crossings.
+     - crossing runs of the drawn core (doc/crossings_drawn.rst)
+
+7. Review of the second bias change
+===================================
+
+The bias change of design notes 2.6 (V1's replica at 0.22 V, the loop's reference
+drop at 0.385 V) was read by one reviewer, who had only the specification and the
+changed plan (the bias section with its measured figures and gain budget), ran
+nothing, and reported the faults below with worked cases. Each finding was then
+checked by runs where one applied. The table keeps the finding, its severity, the
+outcome and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 34 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Outcome
+     - Covered by
+   * - RV-1
+     - the reference drop follows rsil and reaches about 0.52 V at wcs, 85 C and
+       1.08 V, which puts out_cm near 0.56 V and leaves the quad, the error
+       amplifier and the follower's sink little headroom at ss and ff with wcs
+       passives, 85 C, 1.08 V
+     - serious
+     - confirmed in part. At ss wcs and ff wcs, 85 C, 1.08 V, out_cm reads 586
+       and 579 mV with the LO held, the quad's VDS less VDSAT 55 and 21 mV, and
+       the error amplifier's tail is in triode (-105 and -45 mV). With the correction
+       source of RV-6 the loop still settles (825 and 593 ns), holds its target to
+       0.1 and 2.6 mV and keeps 70.5 and 67.8 degrees of phase margin, and the drawn core's 2140 MHz gain is
+       11.30 and 10.74 dB there. The follower's sink margin at the lowest IF
+       level with 60 mV of swing is -12.8 mV at ss wcs, 85 C, 1.08 V (IF level
+       0.220 V) and 69 mV at ff wcs. Bounding the drop with rppd would lower
+       the quad current at ff, bcs, 85 C, 1.08 V as well, where the 2140 MHz gain
+       keeps only 0.27 dB, so the sink margin at ss wcs stays in the pending list.
+     - budget bench with the crossing corners (hand runs), startup and stability
+       at those crossings (signoff sim on benches/crossings.toml), power bench with
+       the core and DAC extracted (signoff sim on benches/crossings_drawn.toml),
+       crossing runs of the drawn core
+   * - RV-2
+     - the IIP3 at ss_cold was not shown after the change, and the higher gain
+       there suggests -9.0 to -9.1 dBm at best
+     - serious
+     - the iip3 row was already not met at ss_cold and stays in the pending list
+       with its figure from the sign-off run.
+     - iip3 bench at the three corners, sign-off run
+   * - RV-3
+     - the loop takes up to 985 ns to start at ss_cold, so a reset released with
+       the supply would trim an offset that is still moving
+     - moderate
+     - held. The datasheet's start-up procedure asks for rst_n to stay low 2 us
+       after VDD reaches 90%, and the function bench releases it 2.03 us after
+       that point at every corner. The startup bench runs at the six crossings
+       as well.
+     - function bench (powerup_offset) at the three corners, startup bench at the
+       crossings
+   * - RV-4
+     - v1rep's readings imply 24.7 to 28.6 uA in its resistor, a 16% spread
+     - minor
+     - held. The spread is the two mirrors' own. The weak-inversion leg that
+       feeds the replica gives 12.1 to 14.5 uA over the corners (design notes
+       4.5). V1 follows the replica, so the spread moves V1 by its share only.
+     - budget bench (v1rep_mv) at the three corners
+   * - RV-5
+     - the design point leaves the specification's outline (RF pair 1.19 mA a
+       side at tt against about 0.9 mA, load drop 0.385 V against about 0.28 V)
+     - minor
+     - held. The datasheet's description gives the IP's own point and its reason.
+     - budget bench at the three corners
+   * - RV-6
+     - the correction source was sized for the earlier ss_cold current, and the
+       new bias needs 1.08 to 1.77 times that
+     - minor
+     - confirmed, and more serious than rated. The crossing run found the loop 21.4 mV from its target at ss,
+       bcs, -20 C, 1.08 V with the LO off (limit +-20 mV), and 8.9 mV at ff, bcs,
+       -20 C, 1.32 V. The source is now 20 load devices (design notes 1.5), and the
+       error is at most 2.6 mV at every corner and crossing, with 64.9 to 70.5
+       degrees of phase margin.
+     - startup and stability benches at the corners and crossings

@@ -1,0 +1,317 @@
+=========================================
+slamixcal crossing runs of the drawn core
+=========================================
+
+The locked corners pair the slow process with cold and wcs passives, and the fast
+process with heat and bcs passives. The shortest bench of each block is also run once,
+outside CI, at the crossings below, where process, passives (res, cap and hbt
+together), temperature and supply are set apart. These runs are a record and gate
+nothing.
+
+This record holds the core's benches band2140 and band960 again, with the core and the
+DAC simulated from their extracted layouts as signoff/slamixcal.toml simulates them.
+The schematic record of every block is doc/crossings.rst.
+
+1. Crossings
+============
+
+The six crossings are the corners of benches/crossings_drawn.toml.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 14 16 12
+
+   * - Crossing
+     - Process
+     - Passives
+     - Temperature (C)
+     - VDD (V)
+   * - tt_hot_low
+     - tt
+     - typical
+     - 85
+     - 1.08
+   * - ss_wcs_hot_low
+     - ss
+     - wcs
+     - 85
+     - 1.08
+   * - ff_bcs_cold_high
+     - ff
+     - bcs
+     - -20
+     - 1.32
+   * - ss_bcs_cold_low
+     - ss
+     - bcs
+     - -20
+     - 1.08
+   * - ff_bcs_hot_low
+     - ff
+     - bcs
+     - 85
+     - 1.08
+   * - ff_wcs_hot_low
+     - ff
+     - wcs
+     - 85
+     - 1.08
+
+2. Benches
+==========
+
+The benches band2140 and band960 are run by ``signoff sim`` on
+benches/crossings_drawn.toml, one crossing a run. Its bench entries are those of
+signoff/slamixcal.toml, and signoff loads the crossing's models for every block.
+
+3. Judged figures
+=================
+
+Each figure below is held to the limit of the row whose figure it is, as
+signoff/slamixcal.limits.toml and signoff/slamixcal.toml give it, or to the pass
+criterion that the block bench prints. A figure that was not printed, was not a
+number, or came from a run that failed is a failure. A stretch row gates nothing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 8 12 14 8 8 8 8 8 8
+
+   * - Block
+     - Bench
+     - Figure
+     - Limit
+     - tt_hot_low
+     - ss_wcs_hot_low
+     - ff_bcs_cold_high
+     - ss_bcs_cold_low
+     - ff_bcs_hot_low
+     - ff_wcs_hot_low
+   * - core
+     - band2140
+     - gain_db
+     - at least 10 dB (gain_2140)
+     - 10.63
+     - 11.29
+     - 13.26
+     - 12.63
+     - 10.27
+     - 10.74
+   * - core
+     - band960
+     - gain_db
+     - at least 10 dB (gain_960)
+     - 11.56
+     - 12.25
+     - 14.3
+     - 13.62
+     - 11.18
+     - 11.71
+
+4. Other figures
+================
+
+The benches print the figures below as well. No row applies to them. The drift of
+out_cm is gated by gain.py and cal.py themselves, which withhold the gain and the
+offsets while the loop still moves.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 8 14 9 9 9 9 9 9
+
+   * - Block
+     - Bench
+     - Figure
+     - tt_hot_low
+     - ss_wcs_hot_low
+     - ff_bcs_cold_high
+     - ss_bcs_cold_low
+     - ff_bcs_hot_low
+     - ff_wcs_hot_low
+   * - core
+     - band2140
+     - out_cm_drift_mv
+     - 0.2143
+     - 1.395
+     - -0.187
+     - -0.0473
+     - -0.0419
+     - -0.1112
+   * - core
+     - band2140
+     - if_amplitude_mv
+     - 30.41
+     - 32.83
+     - 41.16
+     - 38.3
+     - 29.18
+     - 30.81
+   * - core
+     - band960
+     - out_cm_drift_mv
+     - 0.1942
+     - 1.301
+     - -0.1798
+     - -0.0506
+     - -0.0497
+     - -0.1686
+   * - core
+     - band960
+     - if_amplitude_mv
+     - 33.84
+     - 36.63
+     - 46.41
+     - 42.88
+     - 32.4
+     - 34.45
+
+5. Failures
+===========
+
+No judged figure failed, and none of the 12 runs failed.
+
+6. Runs
+=======
+
+Every run simulates the core and the DAC from the netlists that signoff extracts from
+their layouts in build/layout, as benches/crossings_drawn.toml gives them, and the
+other blocks from their schematics. The whole set was run on 2026-12-25 08:59 UTC at
+commit 0650218, by the command below. It ran at most 3 simulations at a time, one
+thread each, and took 14.1 minutes.
+
+::
+
+    python3 benches/crossings.py --drawn --jobs 3
+
+No file of circuits, rtl, benches, mixer_measure, build/rtl or build/layout changed
+while the runs were made.
+
+Each run is listed below with the command that made it, its start (UTC) and its CPU
+time in seconds. The netlist column holds the first 12 hex digits of the SHA-256 of
+the netlist simulated: cells.spice in the signoff sim run folder, or the hand-run deck
+with the circuit files read in. The two seeds of cal share one signoff sim run, whose
+CPU time is split evenly between them, and a signoff sim run counts its own reading of
+the configuration and the models.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 10 4 10 34 9 6 19
+
+   * - Bench
+     - Crossing
+     - Seed
+     - Started
+     - Command
+     - Netlist
+     - CPU (s)
+     - Result
+   * - band2140
+     - tt_hot_low
+     - none
+     - 2026-12-25 08:59:34
+     - ``signoff sim benches/crossings_drawn.toml band2140 --corner tt_hot_low -j 1 --out build/crossings_drawn/tt_hot_low/band2140``
+     - 6d94cb61262b
+     - 235.9
+     - ran
+   * - band2140
+     - ss_wcs_hot_low
+     - none
+     - 2026-12-25 08:59:34
+     - ``signoff sim benches/crossings_drawn.toml band2140 --corner ss_wcs_hot_low -j 1 --out build/crossings_drawn/ss_wcs_hot_low/band2140``
+     - 6d94cb61262b
+     - 244.5
+     - ran
+   * - band2140
+     - ff_bcs_cold_high
+     - none
+     - 2026-12-25 08:59:34
+     - ``signoff sim benches/crossings_drawn.toml band2140 --corner ff_bcs_cold_high -j 1 --out build/crossings_drawn/ff_bcs_cold_high/band2140``
+     - 6d94cb61262b
+     - 220.0
+     - ran
+   * - band2140
+     - ss_bcs_cold_low
+     - none
+     - 2026-12-25 09:03:15
+     - ``signoff sim benches/crossings_drawn.toml band2140 --corner ss_bcs_cold_low -j 1 --out build/crossings_drawn/ss_bcs_cold_low/band2140``
+     - 6d94cb61262b
+     - 227.9
+     - ran
+   * - band2140
+     - ff_bcs_hot_low
+     - none
+     - 2026-12-25 09:03:30
+     - ``signoff sim benches/crossings_drawn.toml band2140 --corner ff_bcs_hot_low -j 1 --out build/crossings_drawn/ff_bcs_hot_low/band2140``
+     - 6d94cb61262b
+     - 232.2
+     - ran
+   * - band2140
+     - ff_wcs_hot_low
+     - none
+     - 2026-12-25 09:03:39
+     - ``signoff sim benches/crossings_drawn.toml band2140 --corner ff_wcs_hot_low -j 1 --out build/crossings_drawn/ff_wcs_hot_low/band2140``
+     - 6d94cb61262b
+     - 344.7
+     - ran
+   * - band960
+     - tt_hot_low
+     - none
+     - 2026-12-25 09:07:04
+     - ``signoff sim benches/crossings_drawn.toml band960 --corner tt_hot_low -j 1 --out build/crossings_drawn/tt_hot_low/band960``
+     - 769850b127b7
+     - 118.8
+     - ran
+   * - band960
+     - ss_wcs_hot_low
+     - none
+     - 2026-12-25 09:07:23
+     - ``signoff sim benches/crossings_drawn.toml band960 --corner ss_wcs_hot_low -j 1 --out build/crossings_drawn/ss_wcs_hot_low/band960``
+     - 769850b127b7
+     - 126.0
+     - ran
+   * - band960
+     - ff_bcs_cold_high
+     - none
+     - 2026-12-25 09:09:02
+     - ``signoff sim benches/crossings_drawn.toml band960 --corner ff_bcs_cold_high -j 1 --out build/crossings_drawn/ff_bcs_cold_high/band960``
+     - 769850b127b7
+     - 108.2
+     - ran
+   * - band960
+     - ss_bcs_cold_low
+     - none
+     - 2026-12-25 09:09:25
+     - ``signoff sim benches/crossings_drawn.toml band960 --corner ss_bcs_cold_low -j 1 --out build/crossings_drawn/ss_bcs_cold_low/band960``
+     - 769850b127b7
+     - 111.5
+     - ran
+   * - band960
+     - ff_bcs_hot_low
+     - none
+     - 2026-12-25 09:09:30
+     - ``signoff sim benches/crossings_drawn.toml band960 --corner ff_bcs_hot_low -j 1 --out build/crossings_drawn/ff_bcs_hot_low/band960``
+     - 769850b127b7
+     - 112.6
+     - ran
+   * - band960
+     - ff_wcs_hot_low
+     - none
+     - 2026-12-25 09:10:51
+     - ``signoff sim benches/crossings_drawn.toml band960 --corner ff_wcs_hot_low -j 1 --out build/crossings_drawn/ff_wcs_hot_low/band960``
+     - 769850b127b7
+     - 171.7
+     - ran
+
+The CPU time of each bench over all crossings is given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20
+
+   * - Bench
+     - CPU-minutes
+   * - band2140
+     - 25.1
+   * - band960
+     - 12.5
+   * - all
+     - 37.6
