@@ -426,6 +426,17 @@ for 6% less time). The cal bench now releases the reset at 412.5 ns instead of 6
 ns, since the loop is within 2 mV of its end point after about 300 ns from the
 operating point, and the offsets moved by under 4 uV at tt.
 
+3.9 A mismatch sample that crawled
+----------------------------------
+In the clean-clone run of commit 9b53e42 the cal bench at ff_hot, seed 1, was still
+running after 38 minutes, where the other 14 samples took 6 to 9. The same deck cut to
+10 ns took 54 s against 12 s for seed 2, with about the same step, so each step took
+many more Newton iterations. Its operating point needed dynamic gmin stepping after a
+singular matrix at the node between the two rsil segments of Rd, and its node voltages
+lay within 25 mV of seed 2's. With rshunt=1e12 (1 TOhm from every node to VSS, 1 pA a
+volt) the 10 ns deck ran in 7.6 s with no singular matrix. Every configuration now sets
+it in its simulator options.
+
 4. Blocks
 =========
 
