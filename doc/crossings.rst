@@ -56,8 +56,8 @@ The six crossings are the corners of benches/crossings.toml.
 2. Benches
 ==========
 
-The benches band2140, band960, startup, stability, cal are run by ``signoff sim`` on
-benches/crossings.toml, one crossing a run. Its bench entries are those of
+The benches band2140, band960, startup, stability and cal are run by ``signoff sim``
+on benches/crossings.toml, one crossing a run. Its bench entries are those of
 signoff/slamixcal.toml, and signoff loads the crossing's models for every block.
 
 The block benches ifbuf (follower), dac (DAC), comp (comparator), cosim_sar (SAR with
@@ -95,52 +95,52 @@ number, or came from a run that failed is a failure. A stretch row gates nothing
      - band2140
      - gain_db
      - at least 10 dB (gain_2140)
-     - 11.3
+     - 11.31
      - 11.98
-     - 13.92
-     - 13.31
-     - 10.94
-     - 11.5
+     - 13.97
+     - 13.39
+     - 10.96
+     - 11.51
    * - core
      - band960
      - gain_db
      - at least 10 dB (gain_960)
-     - 11.86
+     - 11.87
      - 12.56
-     - 14.59
-     - 13.92
-     - 11.49
+     - 14.63
+     - 13.99
+     - 11.51
      - 12.12
    * - bias
      - startup
      - settle_ns
      - at most 2000 ns (loop_startup)
-     - 549
-     - 881
-     - 633
-     - not printed, fail
-     - 443
-     - 679
+     - 621
+     - 825
+     - 545
+     - 709
+     - 451
+     - 593
    * - bias
      - startup
      - target_error_mv
      - within +-20 mV (loop_target)
-     - 1.953
-     - 3.154
-     - 8.925
-     - 21.39, run failed
-     - 1.858
-     - 0.137
+     - -1.264
+     - 0.061
+     - 0.931
+     - 2.432
+     - -1.561
+     - -2.604
    * - bias
      - stability
      - phase_margin_deg
      - at least 60 deg (loop_stability)
-     - 73.38
-     - 73.78
-     - 71.32
-     - 75.12
-     - 73.67
-     - 71.26
+     - 70.07
+     - 70.47
+     - 66.72
+     - 68.94
+     - 70.45
+     - 67.81
    * - comparator
      - comp
      - wrong_decisions
@@ -165,22 +165,22 @@ number, or came from a run that failed is a failure. A stretch row gates nothing
      - cal
      - offset_mv (seed 1)
      - at most 5 mV (offset_trimmed)
-     - 0.6858
-     - 1.264
-     - 0.9078
-     - 0.5882
      - 0.6976
-     - 1.162
+     - 1.268
+     - 0.9385
+     - 0.6358
+     - 0.7123
+     - 1.167
    * - whole IP
      - cal
      - offset_pre_mv (seed 1)
      - at most 24 mV (offset_untrimmed, stretch)
-     - 0.6852
-     - 0.4108
-     - 1.639
-     - 0.5869
-     - 0.6963
-     - 1.16
+     - 0.6946
+     - 0.413
+     - 1.671
+     - 0.6355
+     - 0.7108
+     - 1.163
    * - whole IP
      - cal
      - done_ns (seed 1)
@@ -195,22 +195,22 @@ number, or came from a run that failed is a failure. A stretch row gates nothing
      - cal
      - offset_mv (seed 2)
      - at most 5 mV (offset_trimmed)
-     - 1.083
-     - 1.485
-     - 0.4557
-     - 0.9798
-     - 0.7359
-     - 1.411
+     - 1.104
+     - 1.503
+     - 0.4869
+     - 1.03
+     - 0.7589
+     - 1.427
    * - whole IP
      - cal
      - offset_pre_mv (seed 2)
      - at most 24 mV (offset_untrimmed, stretch)
-     - 5.317
-     - 5.766
-     - 3.536
-     - 4.265
-     - 4.904
-     - 5.064
+     - 5.328
+     - 5.769
+     - 3.565
+     - 4.309
+     - 4.921
+     - 5.071
    * - whole IP
      - cal
      - done_ns (seed 2)
@@ -245,111 +245,111 @@ offsets while the loop still moves.
    * - core
      - band2140
      - out_cm_drift_mv
-     - 0.2658
-     - 1.418
-     - -0.1732
-     - 0.0109
-     - 0.0003
-     - -0.0906
+     - -0.547
+     - -0.5482
+     - 0.0012
+     - -0.1074
+     - -0.2845
+     - -1.178
    * - core
      - band2140
      - if_amplitude_mv
-     - 32.86
-     - 35.53
-     - 44.41
-     - 41.39
-     - 31.5
-     - 33.62
+     - 32.9
+     - 35.54
+     - 44.68
+     - 41.81
+     - 31.57
+     - 33.63
    * - core
      - band960
      - out_cm_drift_mv
-     - 0.2238
-     - 1.317
-     - -0.1675
-     - 0.0027
-     - -0.0144
-     - -0.1309
+     - -0.5441
+     - -0.5762
+     - 0.0048
+     - -0.0981
+     - -0.2769
+     - -1.162
    * - core
      - band960
      - if_amplitude_mv
-     - 35.05
+     - 35.09
      - 37.98
-     - 47.96
-     - 44.39
-     - 33.57
-     - 36.1
+     - 48.22
+     - 44.8
+     - 33.63
+     - 36.11
    * - bias
      - startup
      - final_mean_v
-     - 0.6455
-     - 0.5885
-     - 1.054
-     - 0.8308, run failed
-     - 0.7048
-     - 0.5815
+     - 0.6423
+     - 0.5854
+     - 1.046
+     - 0.8119
+     - 0.7014
+     - 0.5787
    * - bias
      - startup
      - final_drift_mv
      - 0
+     - 0
      - -0
      - 0
-     - -0, run failed
      - -0
      - -0
    * - bias
      - stability
      - ugf_off
-     - 1.364e+06
-     - 1.194e+06
-     - 1.88e+06
-     - 1.245e+06
-     - 1.549e+06
-     - 1.31e+06
+     - 1.646e+06
+     - 1.446e+06
+     - 2.647e+06
+     - 2.249e+06
+     - 1.866e+06
+     - 1.571e+06
    * - bias
      - stability
      - phase_off
-     - -104.9
-     - -105
-     - -102.7
-     - -89.97
-     - -104.4
-     - -107.3
+     - -108.2
+     - -108.4
+     - -112
+     - -108.2
+     - -107.7
+     - -110.9
    * - bias
      - stability
      - margin_off
-     - 75.09
-     - 75
-     - 77.3
-     - 90.03
-     - 75.63
-     - 72.66
+     - 71.75
+     - 71.65
+     - 68.01
+     - 71.82
+     - 72.32
+     - 69.13
    * - bias
      - stability
      - ugf_held
-     - 1.401e+06
-     - 1.202e+06
-     - 2.145e+06
-     - 1.827e+06
-     - 1.605e+06
-     - 1.31e+06
+     - 1.669e+06
+     - 1.439e+06
+     - 2.628e+06
+     - 2.358e+06
+     - 1.902e+06
+     - 1.551e+06
    * - bias
      - stability
      - phase_held
-     - -106.6
-     - -106.2
-     - -108.7
-     - -104.9
-     - -106.3
-     - -108.7
+     - -109.9
+     - -109.5
+     - -113.3
+     - -111.1
+     - -109.6
+     - -112.2
    * - bias
      - stability
      - margin_held
-     - 73.38
-     - 73.78
-     - 71.32
-     - 75.12
-     - 73.67
-     - 71.26
+     - 70.07
+     - 70.47
+     - 66.72
+     - 68.94
+     - 70.45
+     - 67.81
    * - follower
      - ifbuf
      - if_level_mv
@@ -803,12 +803,12 @@ offsets while the loop still moves.
    * - whole IP
      - cal
      - out_cm_drift_mv (seed 1)
-     - 0.5426
-     - 1.614
-     - -0.2259
-     - -0.0014
-     - 0.1323
-     - 0.5665
+     - -0.4035
+     - 0.0708
+     - -0.0349
+     - -0.1984
+     - -0.3256
+     - -0.7468
    * - whole IP
      - cal
      - code (seed 1)
@@ -821,12 +821,12 @@ offsets while the loop still moves.
    * - whole IP
      - cal
      - out_cm_drift_mv (seed 2)
-     - 0.4932
-     - 1.589
-     - -0.2156
-     - -0.038
-     - 0.0949
-     - 0.5914
+     - -0.4121
+     - 0.0683
+     - -0.0029
+     - -0.1696
+     - -0.3161
+     - -0.679
    * - whole IP
      - cal
      - code (seed 2)
@@ -840,20 +840,7 @@ offsets while the loop still moves.
 5. Failures
 ===========
 
-1 of 60 runs failed, and 2 failures were found in all. Each judged figure that missed
-its limit, was not measured or came from a failed run is listed below, with each
-failed run of a bench that has no judged figure.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 30 70
-
-   * - Run
-     - Failure
-   * - startup at ss_bcs_cold_low
-     - settle_ns not printed (settle_ns withheld: the loop settled away from its reference)
-   * - startup at ss_bcs_cold_low
-     - target_error_mv = 21.39 from a failed run (settle_ns withheld: the loop settled away from its reference)
+No judged figure failed, and none of the 60 runs failed.
 
 6. Runs
 =======
@@ -862,15 +849,15 @@ Every run simulates the schematic netlists of circuits/, since benches/crossings
 gives no block a layout and the hand-run decks read the circuit files.
 signoff/slamixcal.toml simulates slamixcal_core and slamixcal_dac from their extracted
 layouts, so these figures leave out the parasitics of those blocks. The whole set was
-run on 2026-12-25 08:59 UTC at commit 0650218, by the command below. It ran at most 2
-simulations at a time, one thread each, and took 24.4 minutes.
+run on 2026-12-25 10:29 UTC at commit 217d839, by the command below. It ran at most 2
+simulations at a time, one thread each, and took 37.6 minutes.
 
 ::
 
     python3 benches/crossings.py
 
-These files of the tree changed while the runs were made: benches/crossings.py. Each
-run folder keeps the deck that ngspice ran.
+No file of circuits, rtl, benches, mixer_measure, build/rtl or build/layout changed
+while the runs were made.
 
 Each run is listed below with the command that made it, its start (UTC) and its CPU
 time in seconds. The netlist column holds the first 12 hex digits of the SHA-256 of
@@ -894,223 +881,223 @@ the configuration and the models.
    * - band2140
      - tt_hot_low
      - none
-     - 2026-12-25 09:12:36
+     - 2026-12-25 10:49:34
      - ``signoff sim benches/crossings.toml band2140 --corner tt_hot_low -j 1 --out build/crossings/tt_hot_low/band2140``
-     - 86407173ca47
-     - 104.1
+     - aab234a70109
+     - 117.3
      - ran
    * - band2140
      - ss_wcs_hot_low
      - none
-     - 2026-12-25 09:13:03
+     - 2026-12-25 10:50:33
      - ``signoff sim benches/crossings.toml band2140 --corner ss_wcs_hot_low -j 1 --out build/crossings/ss_wcs_hot_low/band2140``
-     - 86407173ca47
-     - 105.7
+     - aab234a70109
+     - 119.9
      - ran
    * - band2140
      - ff_bcs_cold_high
      - none
-     - 2026-12-25 09:14:20
+     - 2026-12-25 10:52:02
      - ``signoff sim benches/crossings.toml band2140 --corner ff_bcs_cold_high -j 1 --out build/crossings/ff_bcs_cold_high/band2140``
-     - 86407173ca47
-     - 94.2
+     - aab234a70109
+     - 117.4
      - ran
    * - band2140
      - ss_bcs_cold_low
      - none
-     - 2026-12-25 09:14:49
+     - 2026-12-25 10:52:57
      - ``signoff sim benches/crossings.toml band2140 --corner ss_bcs_cold_low -j 1 --out build/crossings/ss_bcs_cold_low/band2140``
-     - 86407173ca47
-     - 85.1
+     - aab234a70109
+     - 117.2
      - ran
    * - band2140
      - ff_bcs_hot_low
      - none
-     - 2026-12-25 09:15:55
+     - 2026-12-25 10:54:17
      - ``signoff sim benches/crossings.toml band2140 --corner ff_bcs_hot_low -j 1 --out build/crossings/ff_bcs_hot_low/band2140``
-     - 86407173ca47
-     - 97.6
+     - aab234a70109
+     - 123.4
      - ran
    * - band2140
      - ff_wcs_hot_low
      - none
-     - 2026-12-25 09:16:14
+     - 2026-12-25 10:55:40
      - ``signoff sim benches/crossings.toml band2140 --corner ff_wcs_hot_low -j 1 --out build/crossings/ff_wcs_hot_low/band2140``
-     - 86407173ca47
-     - 103.8
+     - aab234a70109
+     - 124.7
      - ran
    * - band960
      - tt_hot_low
      - none
-     - 2026-12-25 09:17:32
+     - 2026-12-25 10:56:50
      - ``signoff sim benches/crossings.toml band960 --corner tt_hot_low -j 1 --out build/crossings/tt_hot_low/band960``
-     - 5ee130c7d010
-     - 45.8
+     - b00c54a1ea3b
+     - 53.8
      - ran
    * - band960
      - ss_wcs_hot_low
      - none
-     - 2026-12-25 09:17:57
+     - 2026-12-25 10:57:58
      - ``signoff sim benches/crossings.toml band960 --corner ss_wcs_hot_low -j 1 --out build/crossings/ss_wcs_hot_low/band960``
-     - 5ee130c7d010
-     - 46.0
+     - b00c54a1ea3b
+     - 56.5
      - ran
    * - band960
      - ff_bcs_cold_high
      - none
-     - 2026-12-25 09:18:18
+     - 2026-12-25 10:58:23
      - ``signoff sim benches/crossings.toml band960 --corner ff_bcs_cold_high -j 1 --out build/crossings/ff_bcs_cold_high/band960``
-     - 5ee130c7d010
-     - 45.0
+     - b00c54a1ea3b
+     - 54.4
      - ran
    * - band960
      - ss_bcs_cold_low
      - none
-     - 2026-12-25 09:18:43
+     - 2026-12-25 10:59:16
      - ``signoff sim benches/crossings.toml band960 --corner ss_bcs_cold_low -j 1 --out build/crossings/ss_bcs_cold_low/band960``
-     - 5ee130c7d010
-     - 40.8
+     - b00c54a1ea3b
+     - 45.8
      - ran
    * - band960
      - ff_bcs_hot_low
      - none
-     - 2026-12-25 09:19:02
+     - 2026-12-25 10:59:30
      - ``signoff sim benches/crossings.toml band960 --corner ff_bcs_hot_low -j 1 --out build/crossings/ff_bcs_hot_low/band960``
-     - 5ee130c7d010
-     - 45.5
+     - b00c54a1ea3b
+     - 49.1
      - ran
    * - band960
      - ff_wcs_hot_low
      - none
-     - 2026-12-25 09:19:23
+     - 2026-12-25 11:00:15
      - ``signoff sim benches/crossings.toml band960 --corner ff_wcs_hot_low -j 1 --out build/crossings/ff_wcs_hot_low/band960``
-     - 5ee130c7d010
-     - 48.9
+     - b00c54a1ea3b
+     - 52.7
      - ran
    * - startup
      - tt_hot_low
      - none
-     - 2026-12-25 09:19:47
+     - 2026-12-25 11:00:28
      - ``signoff sim benches/crossings.toml startup --corner tt_hot_low -j 1 --out build/crossings/tt_hot_low/startup``
-     - b42079da589a
+     - 765cd12ad434
      - 3.6
      - ran
    * - startup
      - ss_wcs_hot_low
      - none
-     - 2026-12-25 09:19:51
+     - 2026-12-25 11:00:32
      - ``signoff sim benches/crossings.toml startup --corner ss_wcs_hot_low -j 1 --out build/crossings/ss_wcs_hot_low/startup``
-     - b42079da589a
-     - 3.9
+     - 765cd12ad434
+     - 3.7
      - ran
    * - startup
      - ff_bcs_cold_high
      - none
-     - 2026-12-25 09:19:54
+     - 2026-12-25 11:00:38
      - ``signoff sim benches/crossings.toml startup --corner ff_bcs_cold_high -j 1 --out build/crossings/ff_bcs_cold_high/startup``
-     - b42079da589a
-     - 3.7
+     - 765cd12ad434
+     - 3.8
      - ran
    * - startup
      - ss_bcs_cold_low
      - none
-     - 2026-12-25 09:19:58
+     - 2026-12-25 11:00:43
      - ``signoff sim benches/crossings.toml startup --corner ss_bcs_cold_low -j 1 --out build/crossings/ss_bcs_cold_low/startup``
-     - b42079da589a
-     - 4.6
-     - settle_ns withheld: the loop settled away from its reference
+     - 765cd12ad434
+     - 3.9
+     - ran
    * - startup
      - ff_bcs_hot_low
      - none
-     - 2026-12-25 09:20:02
+     - 2026-12-25 11:00:48
      - ``signoff sim benches/crossings.toml startup --corner ff_bcs_hot_low -j 1 --out build/crossings/ff_bcs_hot_low/startup``
-     - b42079da589a
-     - 3.9
+     - 765cd12ad434
+     - 3.8
      - ran
    * - startup
      - ff_wcs_hot_low
      - none
-     - 2026-12-25 09:20:06
+     - 2026-12-25 11:00:53
      - ``signoff sim benches/crossings.toml startup --corner ff_wcs_hot_low -j 1 --out build/crossings/ff_wcs_hot_low/startup``
-     - b42079da589a
-     - 3.7
+     - 765cd12ad434
+     - 3.9
      - ran
    * - stability
      - tt_hot_low
      - none
-     - 2026-12-25 09:20:09
+     - 2026-12-25 11:00:58
      - ``signoff sim benches/crossings.toml stability --corner tt_hot_low -j 1 --out build/crossings/tt_hot_low/stability``
-     - 69d2b433ea2b
-     - 1.7
+     - 003aa62ae65c
+     - 1.9
      - ran
    * - stability
      - ss_wcs_hot_low
      - none
-     - 2026-12-25 09:20:11
+     - 2026-12-25 11:01:01
      - ``signoff sim benches/crossings.toml stability --corner ss_wcs_hot_low -j 1 --out build/crossings/ss_wcs_hot_low/stability``
-     - 69d2b433ea2b
-     - 1.8
+     - 003aa62ae65c
+     - 1.9
      - ran
    * - stability
      - ff_bcs_cold_high
      - none
-     - 2026-12-25 09:20:12
+     - 2026-12-25 11:01:04
      - ``signoff sim benches/crossings.toml stability --corner ff_bcs_cold_high -j 1 --out build/crossings/ff_bcs_cold_high/stability``
-     - 69d2b433ea2b
-     - 1.8
+     - 003aa62ae65c
+     - 1.9
      - ran
    * - stability
      - ss_bcs_cold_low
      - none
-     - 2026-12-25 09:20:12
+     - 2026-12-25 11:01:07
      - ``signoff sim benches/crossings.toml stability --corner ss_bcs_cold_low -j 1 --out build/crossings/ss_bcs_cold_low/stability``
-     - 69d2b433ea2b
-     - 1.7
+     - 003aa62ae65c
+     - 2.0
      - ran
    * - stability
      - ff_bcs_hot_low
      - none
-     - 2026-12-25 09:20:13
+     - 2026-12-25 11:01:10
      - ``signoff sim benches/crossings.toml stability --corner ff_bcs_hot_low -j 1 --out build/crossings/ff_bcs_hot_low/stability``
-     - 69d2b433ea2b
-     - 1.6
+     - 003aa62ae65c
+     - 1.8
      - ran
    * - stability
      - ff_wcs_hot_low
      - none
-     - 2026-12-25 09:20:13
+     - 2026-12-25 11:01:12
      - ``signoff sim benches/crossings.toml stability --corner ff_wcs_hot_low -j 1 --out build/crossings/ff_wcs_hot_low/stability``
-     - 69d2b433ea2b
-     - 1.7
+     - 003aa62ae65c
+     - 2.0
      - ran
    * - ifbuf
      - tt_hot_low
      - none
-     - 2026-12-25 09:20:15
+     - 2026-12-25 11:01:16
      - ``ngspice -b ifbuf.sp (in build/crossings/tt_hot_low/ifbuf)``
      - fe0d1b3920a6
-     - 0.7
+     - 0.9
      - ran
    * - ifbuf
      - ss_wcs_hot_low
      - none
-     - 2026-12-25 09:20:15
+     - 2026-12-25 11:01:17
      - ``ngspice -b ifbuf.sp (in build/crossings/ss_wcs_hot_low/ifbuf)``
      - 774796d051eb
-     - 0.7
+     - 0.8
      - ran
    * - ifbuf
      - ff_bcs_cold_high
      - none
-     - 2026-12-25 09:20:15
+     - 2026-12-25 11:01:18
      - ``ngspice -b ifbuf.sp (in build/crossings/ff_bcs_cold_high/ifbuf)``
      - 78527c6b6392
-     - 0.7
+     - 0.8
      - ran
    * - ifbuf
      - ss_bcs_cold_low
      - none
-     - 2026-12-25 09:20:16
+     - 2026-12-25 11:01:19
      - ``ngspice -b ifbuf.sp (in build/crossings/ss_bcs_cold_low/ifbuf)``
      - 3ab1e1e81386
      - 0.7
@@ -1118,23 +1105,23 @@ the configuration and the models.
    * - ifbuf
      - ff_bcs_hot_low
      - none
-     - 2026-12-25 09:20:16
+     - 2026-12-25 11:01:20
      - ``ngspice -b ifbuf.sp (in build/crossings/ff_bcs_hot_low/ifbuf)``
      - 32fdd9d575d4
-     - 0.7
+     - 0.8
      - ran
    * - ifbuf
      - ff_wcs_hot_low
      - none
-     - 2026-12-25 09:20:16
+     - 2026-12-25 11:01:20
      - ``ngspice -b ifbuf.sp (in build/crossings/ff_wcs_hot_low/ifbuf)``
      - 52c73d7ecb4f
-     - 0.7
+     - 0.9
      - ran
    * - dac
      - tt_hot_low
      - none
-     - 2026-12-25 09:20:17
+     - 2026-12-25 11:01:21
      - ``ngspice -b dac.sp (in build/crossings/tt_hot_low/dac)``
      - 11cd79a86847
      - 6.4
@@ -1142,95 +1129,95 @@ the configuration and the models.
    * - dac
      - ss_wcs_hot_low
      - none
-     - 2026-12-25 09:20:17
+     - 2026-12-25 11:01:21
      - ``ngspice -b dac.sp (in build/crossings/ss_wcs_hot_low/dac)``
      - b6f1ad0b9e01
-     - 6.4
+     - 6.7
      - ran
    * - dac
      - ff_bcs_cold_high
      - none
-     - 2026-12-25 09:20:23
+     - 2026-12-25 11:01:28
      - ``ngspice -b dac.sp (in build/crossings/ff_bcs_cold_high/dac)``
      - 8541a8abf368
-     - 6.5
+     - 7.2
      - ran
    * - dac
      - ss_bcs_cold_low
      - none
-     - 2026-12-25 09:20:23
+     - 2026-12-25 11:01:30
      - ``ngspice -b dac.sp (in build/crossings/ss_bcs_cold_low/dac)``
      - 80a949269890
-     - 6.4
+     - 6.7
      - ran
    * - dac
      - ff_bcs_hot_low
      - none
-     - 2026-12-25 09:20:30
+     - 2026-12-25 11:01:37
      - ``ngspice -b dac.sp (in build/crossings/ff_bcs_hot_low/dac)``
      - d790357499d1
-     - 6.4
+     - 8.0
      - ran
    * - dac
      - ff_wcs_hot_low
      - none
-     - 2026-12-25 09:20:30
+     - 2026-12-25 11:01:38
      - ``ngspice -b dac.sp (in build/crossings/ff_wcs_hot_low/dac)``
      - 579f3f995571
-     - 6.4
+     - 8.1
      - ran
    * - comp
      - tt_hot_low
      - none
-     - 2026-12-25 09:20:36
+     - 2026-12-25 11:01:46
      - ``ngspice -b comp.sp (in build/crossings/tt_hot_low/comp)``
      - a1f8eba65659
-     - 66.8
+     - 79.3
      - ran
    * - comp
      - ss_wcs_hot_low
      - none
-     - 2026-12-25 09:20:36
+     - 2026-12-25 11:01:47
      - ``ngspice -b comp.sp (in build/crossings/ss_wcs_hot_low/comp)``
      - e40d986572ed
-     - 67.7
+     - 76.7
      - ran
    * - comp
      - ff_bcs_cold_high
      - none
-     - 2026-12-25 09:21:43
+     - 2026-12-25 11:03:17
      - ``ngspice -b comp.sp (in build/crossings/ff_bcs_cold_high/comp)``
      - 1be770bad733
-     - 65.7
+     - 81.1
      - ran
    * - comp
      - ss_bcs_cold_low
      - none
-     - 2026-12-25 09:21:44
+     - 2026-12-25 11:03:24
      - ``ngspice -b comp.sp (in build/crossings/ss_bcs_cold_low/comp)``
      - 3eb149a0fb0d
-     - 64.9
+     - 77.3
      - ran
    * - comp
      - ff_bcs_hot_low
      - none
-     - 2026-12-25 09:22:49
+     - 2026-12-25 11:05:00
      - ``ngspice -b comp.sp (in build/crossings/ff_bcs_hot_low/comp)``
      - 3283e511a418
-     - 70.0
+     - 74.7
      - ran
    * - comp
      - ff_wcs_hot_low
      - none
-     - 2026-12-25 09:22:49
+     - 2026-12-25 11:05:06
      - ``ngspice -b comp.sp (in build/crossings/ff_wcs_hot_low/comp)``
      - 1aa8e643f79a
-     - 69.8
+     - 77.2
      - ran
    * - cosim_sar
      - tt_hot_low
      - none
-     - 2026-12-25 09:23:59
+     - 2026-12-25 11:06:36
      - ``ngspice -b cosim_sar.sp (in build/crossings/tt_hot_low/cosim_sar)``
      - 2e247f1ec0fb
      - 0.2
@@ -1238,138 +1225,138 @@ the configuration and the models.
    * - cosim_sar
      - ss_wcs_hot_low
      - none
-     - 2026-12-25 09:23:59
+     - 2026-12-25 11:06:36
      - ``ngspice -b cosim_sar.sp (in build/crossings/ss_wcs_hot_low/cosim_sar)``
      - 2e247f1ec0fb
-     - 0.2
+     - 0.3
      - ran
    * - cosim_sar
      - ff_bcs_cold_high
      - none
-     - 2026-12-25 09:23:59
+     - 2026-12-25 11:06:37
      - ``ngspice -b cosim_sar.sp (in build/crossings/ff_bcs_cold_high/cosim_sar)``
      - d5393ff88751
-     - 0.2
+     - 0.3
      - ran
    * - cosim_sar
      - ss_bcs_cold_low
      - none
-     - 2026-12-25 09:23:59
+     - 2026-12-25 11:06:37
      - ``ngspice -b cosim_sar.sp (in build/crossings/ss_bcs_cold_low/cosim_sar)``
      - ae90f3babf05
-     - 0.2
+     - 0.3
      - ran
    * - cosim_sar
      - ff_bcs_hot_low
      - none
-     - 2026-12-25 09:23:59
+     - 2026-12-25 11:06:38
      - ``ngspice -b cosim_sar.sp (in build/crossings/ff_bcs_hot_low/cosim_sar)``
      - 2e247f1ec0fb
-     - 0.2
+     - 0.3
      - ran
    * - cosim_sar
      - ff_wcs_hot_low
      - none
-     - 2026-12-25 09:23:59
+     - 2026-12-25 11:06:38
      - ``ngspice -b cosim_sar.sp (in build/crossings/ff_wcs_hot_low/cosim_sar)``
      - 2e247f1ec0fb
-     - 0.2
+     - 0.3
      - ran
    * - cal
      - tt_hot_low
      - 1
-     - 2026-12-25 08:59:33
+     - 2026-12-25 10:29:01
      - ``signoff sim benches/crossings.toml cal --corner tt_hot_low -j 1 --out build/crossings/tt_hot_low/cal --samples 2``
-     - 37df117e9455
-     - 132.2
+     - f1f51326da57
+     - 170.8
      - ran
    * - cal
      - tt_hot_low
      - 2
-     - 2026-12-25 08:59:33
+     - 2026-12-25 10:29:01
      - ``signoff sim benches/crossings.toml cal --corner tt_hot_low -j 1 --out build/crossings/tt_hot_low/cal --samples 2``
-     - 37df117e9455
-     - 132.2
+     - f1f51326da57
+     - 170.8
      - ran
    * - cal
      - ss_wcs_hot_low
      - 1
-     - 2026-12-25 08:59:33
+     - 2026-12-25 10:29:01
      - ``signoff sim benches/crossings.toml cal --corner ss_wcs_hot_low -j 1 --out build/crossings/ss_wcs_hot_low/cal --samples 2``
-     - 37df117e9455
-     - 134.4
+     - f1f51326da57
+     - 171.2
      - ran
    * - cal
      - ss_wcs_hot_low
      - 2
-     - 2026-12-25 08:59:33
+     - 2026-12-25 10:29:01
      - ``signoff sim benches/crossings.toml cal --corner ss_wcs_hot_low -j 1 --out build/crossings/ss_wcs_hot_low/cal --samples 2``
-     - 37df117e9455
-     - 134.4
+     - f1f51326da57
+     - 171.2
      - ran
    * - cal
      - ff_bcs_cold_high
      - 1
-     - 2026-12-25 09:03:57
+     - 2026-12-25 10:36:45
      - ``signoff sim benches/crossings.toml cal --corner ff_bcs_cold_high -j 1 --out build/crossings/ff_bcs_cold_high/cal --samples 2``
-     - 37df117e9455
-     - 139.0
+     - f1f51326da57
+     - 167.4
      - ran
    * - cal
      - ff_bcs_cold_high
      - 2
-     - 2026-12-25 09:03:57
+     - 2026-12-25 10:36:45
      - ``signoff sim benches/crossings.toml cal --corner ff_bcs_cold_high -j 1 --out build/crossings/ff_bcs_cold_high/cal --samples 2``
-     - 37df117e9455
-     - 139.0
+     - f1f51326da57
+     - 167.4
      - ran
    * - cal
      - ss_bcs_cold_low
      - 1
-     - 2026-12-25 09:04:02
+     - 2026-12-25 10:36:46
      - ``signoff sim benches/crossings.toml cal --corner ss_bcs_cold_low -j 1 --out build/crossings/ss_bcs_cold_low/cal --samples 2``
-     - 37df117e9455
-     - 125.9
+     - f1f51326da57
+     - 148.4
      - ran
    * - cal
      - ss_bcs_cold_low
      - 2
-     - 2026-12-25 09:04:02
+     - 2026-12-25 10:36:46
      - ``signoff sim benches/crossings.toml cal --corner ss_bcs_cold_low -j 1 --out build/crossings/ss_bcs_cold_low/cal --samples 2``
-     - 37df117e9455
-     - 125.9
+     - f1f51326da57
+     - 148.4
      - ran
    * - cal
      - ff_bcs_hot_low
      - 1
-     - 2026-12-25 09:08:15
+     - 2026-12-25 10:43:14
      - ``signoff sim benches/crossings.toml cal --corner ff_bcs_hot_low -j 1 --out build/crossings/ff_bcs_hot_low/cal --samples 2``
-     - 37df117e9455
-     - 130.7
+     - f1f51326da57
+     - 148.1
      - ran
    * - cal
      - ff_bcs_hot_low
      - 2
-     - 2026-12-25 09:08:15
+     - 2026-12-25 10:43:14
      - ``signoff sim benches/crossings.toml cal --corner ff_bcs_hot_low -j 1 --out build/crossings/ff_bcs_hot_low/cal --samples 2``
-     - 37df117e9455
-     - 130.7
+     - f1f51326da57
+     - 148.1
      - ran
    * - cal
      - ff_wcs_hot_low
      - 1
-     - 2026-12-25 09:08:36
+     - 2026-12-25 10:44:04
      - ``signoff sim benches/crossings.toml cal --corner ff_wcs_hot_low -j 1 --out build/crossings/ff_wcs_hot_low/cal --samples 2``
-     - 37df117e9455
-     - 133.0
+     - f1f51326da57
+     - 148.3
      - ran
    * - cal
      - ff_wcs_hot_low
      - 2
-     - 2026-12-25 09:08:36
+     - 2026-12-25 10:44:04
      - ``signoff sim benches/crossings.toml cal --corner ff_wcs_hot_low -j 1 --out build/crossings/ff_wcs_hot_low/cal --samples 2``
-     - 37df117e9455
-     - 133.0
+     - f1f51326da57
+     - 148.3
      - ran
 
 The CPU time of each bench over all crossings is given below.
@@ -1381,11 +1368,11 @@ The CPU time of each bench over all crossings is given below.
    * - Bench
      - CPU-minutes
    * - cal
-     - 26.5
+     - 31.8
    * - band2140
-     - 9.8
+     - 12.0
    * - band960
-     - 4.5
+     - 5.2
    * - startup
      - 0.4
    * - stability
@@ -1393,10 +1380,10 @@ The CPU time of each bench over all crossings is given below.
    * - ifbuf
      - 0.1
    * - dac
-     - 0.6
+     - 0.7
    * - comp
-     - 6.7
+     - 7.8
    * - cosim_sar
      - 0.0
    * - all
-     - 48.9
+     - 58.2

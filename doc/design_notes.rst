@@ -130,7 +130,10 @@ at the gate, and a narrower pair raises the overdrive. Both levers cost gain at 
 and the best attempt (-9.10 dBm, still short of the row) left the 2140 MHz gain at
 10.56 dB, under the 11 dB that the schematic must keep for extraction. The design
 therefore keeps the sizes of 2.4. With V1 at 0.35 V the iip3 bench reads -10.06 dBm at
-ss_cold (slope 3.01, schematic), and the row stands in the pending list.
+ss_cold (slope 3.01, schematic), and the row stands in the pending list. The bias
+change of 2.6, made for the 2140 MHz gain at low supply and heat, raised the gain at
+ss_cold by about 0.8 dB, and the sign-off run of commit 217d839 reads -10.95 dBm there
+(slope 2.71, core and DAC extracted) and -8.37 dBm at tt.
 
 2.4 Gain spread over corners
 ----------------------------
@@ -424,7 +427,11 @@ and 2) but only about 7% less time, because the simulator's own error control he
 near 25 ps. The function bench stays at 20 ps (its gain read 0.04 dB lower at 40 ps
 for 6% less time). The cal bench now releases the reset at 412.5 ns instead of 612.5
 ns, since the loop is within 2 mV of its end point after about 300 ns from the
-operating point, and the offsets moved by under 4 uV at tt.
+operating point, and the offsets moved by under 4 uV at tt. The clean-clone run of
+commit 217d839 then took 333.8 CPU-minutes, with the schematic crossing record and two
+power runs sharing the machine for its first 28 minutes, so these changes do not
+bring the run near 2.5 CPU-hours. Five seeds a corner of the cal bench and three
+two-tone runs a corner on the extracted core remain the bulk of it.
 
 3.9 A mismatch sample that crawled
 ----------------------------------

@@ -27,29 +27,29 @@ an RC low-pass, then powers the comparator down and raises cal_done.
 ## 1. Results
 
 The table below gives the figures at the typical corner (tt, 1.2 V, 27 C) from the
-whole run of `.ci/run` on a fresh clone of commit 86882de, recorded in section 4. In
+whole run of `.ci/run` on a fresh clone of commit 217d839, recorded in section 4. In
 that run the core and the offset DAC are simulated from netlists extracted from their
 layouts, and the bias, the followers and the comparator from their schematics.
 
 | Row | Limit | tt, core and DAC extracted | Bench |
 |---|---|---|---|
-| Conversion gain, 960 MHz | at least 10 dB | 12.79 dB | band960 |
-| Conversion gain, 1900 MHz | at least 10 dB | 11.99 dB | band1900 |
-| Conversion gain, 2140 MHz | at least 10 dB | 11.72 dB | band2140 |
-| Input IP3, 1900 and 1905 MHz | at least -9 dBm | -8.13 dBm (IM3 slope 2.80) | iip3 |
-| IF offset after calibration, 5 seeds | at most 5 mV | 0.24 to 1.22 mV | cal |
+| Conversion gain, 960 MHz | at least 10 dB | 13.56 dB | band960 |
+| Conversion gain, 1900 MHz | at least 10 dB | 12.82 dB | band1900 |
+| Conversion gain, 2140 MHz | at least 10 dB | 12.57 dB | band2140 |
+| Input IP3, 1900 and 1905 MHz | at least -9 dBm | -8.37 dBm (IM3 slope 2.88) | iip3 |
+| IF offset after calibration, 5 seeds | at most 5 mV | 0.29 to 1.20 mV | cal |
 | cal_done after reset release, 5 seeds | at most 600 ns | 487.7 ns | cal |
-| Supply power, LO running, RF quiet | at most 8 mW | 4.320 mW | power |
-| Whole IP: calibrates, then converts 960 MHz | at least 10 dB | 12.79 dB | function |
-| Phase margin of the common-mode loop | at least 60 deg | 68.9 deg | stability |
-| Start-up of the common-mode loop | at most 2000 ns | 731 ns | startup |
-| SSB noise figure, 1900 MHz (estimate from .noise) | at most 12 dB (stretch) | 8.75 dB | noise |
+| Supply power, LO running, RF quiet | at most 8 mW | 4.662 mW | power |
+| Whole IP: calibrates, then converts 960 MHz | at least 10 dB | 13.56 dB | function |
+| Phase margin of the common-mode loop | at least 60 deg | 66.8 deg | stability |
+| Start-up of the common-mode loop | at most 2000 ns | 643 ns | startup |
+| SSB noise figure, 1900 MHz (estimate from .noise) | at most 12 dB (stretch) | 8.41 dB | noise |
 
-The power bench also prints V1 (0.435 V with the LO running), the IF level (0.458 V)
-and the follower sink margin (244 mV). The figures at the slow and fast corners are in
+The power bench also prints V1 (0.312 V with the LO running), the IF level (0.430 V)
+and the follower sink margin (216 mV). The figures at the slow and fast corners are in
 section 4. The input IP3 is not met at ss_cold and stands in signoff/pending with its
 best figure, as does every row whose bench is not built yet (the model, the rtl and
-flow commands).
+flow commands), and the follower's sink margin at one crossing (section 4).
 
 ## 2. Running
 
@@ -72,10 +72,15 @@ Icarus Verilog and the IHP SG13G2 kit under PDK_ROOT are taken from the machine.
 Four more targets make the records in doc/ and run outside CI: `make crossings` runs
 each block's shortest bench at six crossings of process, passives, temperature and
 supply (doc/crossings.rst), `make crossings-drawn` runs the core's two gain benches
-there again with the core and DAC extracted (doc/crossings_drawn.rst), `make clock-phase` runs the calibration at tt with the
-clock delayed in four steps across one LO period and five seeds (doc/clock_phase.rst),
-and `make budget` runs the gain budget of the schematic core at the three corners.
-`make layout-plots` redraws the layout pictures in doc/.
+there again with the core and DAC extracted (doc/crossings_drawn.rst), `make
+clock-phase` runs the calibration at tt with the clock delayed in four steps across
+one LO period and five seeds (doc/clock_phase.rst), and `make budget` runs the gain
+budget of the schematic core at the three corners. `make layout-plots` redraws the
+layout pictures in doc/. Each record names the commit that it ran at. The
+clock-phase record (commit 33f7777) was made before the bias changes of design notes
+4.5, 2.6 and 1.5, and the record of the drawn core's crossings (commit 0650218) before
+the change of note 1.5. Neither has been run again since, nor with the simulator
+option of note 3.9.
 
 `signoff` is a tool that this project needs and does not contain. Its last line is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that
@@ -92,7 +97,7 @@ The IP's pins are listed below.
 | VDD, VSS | supply | 1.2 V nominal, 1.08 to 1.32 V |
 | rf_p, rf_n | input | RF, AC-coupled on chip, 100 ohm differential source |
 | lo_p, lo_n | input | LO, 0.8 V p-p differential sine, AC-coupled on chip |
-| if_p, if_n | output | IF at 45 MHz, for 1 kohm and 1 pF on each side; DC level 0.29 V at ss_cold, 0.46 V at tt, 0.64 V at ff_hot (power bench, schematic) |
+| if_p, if_n | output | IF at 45 MHz, for 1 kohm and 1 pF on each side; DC level 0.27 V at ss_cold, 0.43 V at tt, 0.61 V at ff_hot (power bench, core and DAC extracted) |
 | iref | input | 50 uA reference current drawn from VDD |
 | clk | input | 20 MHz calibration clock |
 | rst_n | input | asynchronous reset, active low |
@@ -122,7 +127,7 @@ if_p is above the filtered if_n.
 The sign-off runs every bench at tt, ss_cold (ss, 1.08 V, -20 C, wcs passives) and
 ff_hot (ff, 1.32 V, 85 C, bcs passives), and the cal rows with five mismatch seeds at
 each. The table below gives the figures of the whole run of `.ci/run` on a fresh clone
-of commit 86882de with an empty HOME, with the core and the DAC extracted from their
+of commit 217d839 with an empty HOME, with the core and the DAC extracted from their
 layouts. It ended SIGNOFF OPEN for slamixcal.toml (13 of 20 spec items met, the other
 seven on the pending list) and SIGNOFF PASS for slamixcal_core.toml and
 slamixcal_dac.toml, and `make test` ended without a failing step. The power row is
@@ -130,40 +135,43 @@ judged at tt only.
 
 | Row | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|
-| gain_960 (dB) | 12.79 | 13.95 | 11.87 | band960 |
-| gain_1900 (dB) | 11.99 | 13.09 | 11.11 | band1900 |
-| gain_2140 (dB) | 11.72 | 12.82 | 10.85 | band2140 |
-| iip3 (dBm) | -8.13, slope 2.80 | -10.50, slope 2.87 | -6.43, slope 2.86 | iip3 |
-| offset_trimmed, 5 seeds (mV) | 0.24 to 1.22 | 0.14 to 1.07 | 0.22 to 1.86 | cal |
-| offset_untrimmed, 5 seeds (mV) | 0.68 to 6.40 | 0.77 to 6.33 | 0.70 to 6.43 | cal |
+| gain_960 (dB) | 13.56 | 14.67 | 12.49 | band960 |
+| gain_1900 (dB) | 12.82 | 13.88 | 11.80 | band1900 |
+| gain_2140 (dB) | 12.57 | 13.62 | 11.55 | band2140 |
+| iip3 (dBm) | -8.37, slope 2.88 | -10.95, slope 2.71 | -7.35, slope 2.89 | iip3 |
+| offset_trimmed, 5 seeds (mV) | 0.29 to 1.20 | 0.38 to 1.27 | 0.19 to 1.17 | cal |
+| offset_untrimmed, 5 seeds (mV) | 0.03 to 8.85 | 0.07 to 8.75 | 0.12 to 8.87 | cal |
 | cal_time, 5 seeds (ns) | 487.7 | 487.7 | 487.7 | cal |
-| function_corners (dB) | 12.79 | 13.95 | 11.87 | function |
-| loop_stability (deg) | 68.9 | 67.5 | 70.8 | stability |
-| loop_startup (ns) | 731 | 995 | 519 | startup |
-| noise_figure, estimate (dB) | 8.75 | 8.67 | 8.75 | noise |
-| loop_target (mV) | -0.3 | 0.3 | -0.7 | startup |
-| settled_1900 (mV) | -0.66 | -1.17 | -0.34 | band1900 |
-| powerup_offset (mV) | 0.010 | 0.006 | 0.011 | function |
-| power (mW) | 4.320 | not run | not run | power |
+| function_corners (dB) | 13.56 | 14.67 | 12.50 | function |
+| loop_stability (deg) | 66.8 | 64.5 | 69.2 | stability |
+| loop_startup (ns) | 643 | 889 | 439 | startup |
+| noise_figure, estimate (dB) | 8.41 | 8.33 | 8.47 | noise |
+| loop_target (mV) | -0.8 | -0.5 | -1.2 | startup |
+| settled_1900 (mV) | -0.36 | -0.60 | -0.22 | band1900 |
+| powerup_offset (mV) | 0.004 | -0.001 | 0.006 | function |
+| power (mW) | 4.662 | not run | not run | power |
 
-The drawn blocks' own configurations gave, in the same run, a 1900 MHz gain of 12.00,
-13.11 and 11.13 dB with the core extracted (gain_1900_drawn, at least 10 dB) and a
-trim span of 28.96, 29.24 and 28.90 mV with the DAC extracted (span, at least 24 mV),
+The drawn blocks' own configurations gave, in the same run, a 1900 MHz gain of 12.84,
+13.90 and 11.82 dB with the core extracted (gain_1900_drawn, at least 10 dB) and a
+trim span of 29.31, 28.86 and 29.00 mV with the DAC extracted (span, at least 24 mV),
 at tt, ss_cold and ff_hot. The planted bias fault (error amplifier inputs swapped)
-was caught by loop_target (305 to 324 mV against +-20 mV), and the core's missing-tie
-fault by LVS (the NMOS bodies on a net of their own). A third fault, the LO gates of
-one quad pair crossed in the core's layout script, was added after that run and was
-caught by LVS in `signoff run signoff/slamixcal_core.toml --only faults`.
+was caught by loop_target (337 to 358 mV against +-20 mV), and the core's two layout
+faults (a missing tie, and the LO gates of one quad pair crossed) by LVS.
 
-On the schematic (power bench, signoff sim with V1 at 0.35 V) the IF level is 0.292 V
-at ss_cold and 0.636 V at ff_hot, with follower sink margins of 101.6 and 394 mV, and
-the power is 3.23 and 5.71 mW.
+Separate runs of the power bench on the same netlists (signoff sim, core and DAC
+extracted) give an IF level of 0.265 V at ss_cold and 0.607 V at ff_hot, with follower
+sink margins of 74.9 and 365 mV, for 3.47 and 6.05 mW. At the crossings (records in
+doc/) the 2140 MHz gain of the drawn core is at least 10.27 dB, at ff with bcs
+passives, 85 C and 1.08 V. At ss with wcs passives, 85 C and 1.08 V the follower's
+sink margin is -12.8 mV (IF level 0.220 V), which stands in signoff/pending (design
+notes 4.6).
 
-The whole run took 67.7 minutes of wall time and 350.0 CPU-minutes of user time (5.8
-CPU-hours), by the shell's `time`, over the 2.5 CPU-hours aimed at. The iip3 bench on
-the extracted core took about 45 minutes of wall time a corner, and for the first half
-of the run four more simulations of the crossing and clock-phase records shared the
-machine's eight cores. The CPU time of each bench was not sampled in this run.
+The whole run took 64.2 minutes of wall time and 333.8 CPU-minutes of user time (5.6
+CPU-hours), by the shell's `time`, over the 2.5 CPU-hours aimed at. For its first 28
+minutes the schematic crossing record (two simulations at a time) and two power runs
+shared the machine's eight cores, which slows every simulation. The cal bench (15
+runs), the iip3 bench (three runs of three transients on the extracted core at
+reltol 1e-5) and the function bench take most of it (design notes 3.8).
 
 ## 5. Layout
 
