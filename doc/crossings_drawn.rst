@@ -90,21 +90,21 @@ number, or came from a run that failed is a failure. A stretch row gates nothing
      - band2140
      - gain_db
      - at least 10 dB (gain_2140)
-     - 10.63
-     - 11.29
-     - 13.26
-     - 12.63
-     - 10.27
+     - 10.64
+     - 11.3
+     - 13.31
+     - 12.72
+     - 10.29
      - 10.74
    * - core
      - band960
      - gain_db
      - at least 10 dB (gain_960)
      - 11.56
-     - 12.25
-     - 14.3
-     - 13.62
-     - 11.18
+     - 12.24
+     - 14.35
+     - 13.69
+     - 11.2
      - 11.71
 
 4. Other figures
@@ -130,39 +130,39 @@ offsets while the loop still moves.
    * - core
      - band2140
      - out_cm_drift_mv
-     - 0.2143
-     - 1.395
-     - -0.187
-     - -0.0473
-     - -0.0419
-     - -0.1112
+     - -0.5911
+     - -0.5909
+     - 0.0069
+     - -0.1103
+     - -0.3067
+     - -1.232
    * - core
      - band2140
      - if_amplitude_mv
-     - 30.41
-     - 32.83
-     - 41.16
-     - 38.3
-     - 29.18
+     - 30.45
+     - 32.84
+     - 41.42
+     - 38.69
+     - 29.25
      - 30.81
    * - core
      - band960
      - out_cm_drift_mv
-     - 0.1942
-     - 1.301
-     - -0.1798
-     - -0.0506
-     - -0.0497
-     - -0.1686
+     - -0.5802
+     - -0.6051
+     - 0.0107
+     - -0.1005
+     - -0.2992
+     - -1.212
    * - core
      - band960
      - if_amplitude_mv
-     - 33.84
-     - 36.63
-     - 46.41
-     - 42.88
-     - 32.4
-     - 34.45
+     - 33.86
+     - 36.62
+     - 46.66
+     - 43.26
+     - 32.46
+     - 34.46
 
 5. Failures
 ===========
@@ -174,13 +174,13 @@ No judged figure failed, and none of the 12 runs failed.
 
 Every run simulates the core and the DAC from the netlists that signoff extracts from
 their layouts in build/layout, as benches/crossings_drawn.toml gives them, and the
-other blocks from their schematics. The whole set was run on 2026-12-25 08:59 UTC at
-commit 0650218, by the command below. It ran at most 3 simulations at a time, one
-thread each, and took 14.1 minutes.
+other blocks from their schematics. The whole set was run on 2026-12-25 11:34 UTC at
+commit b7ed667, by the command below. It ran at most 4 simulations at a time, one
+thread each, and took 16.3 minutes.
 
 ::
 
-    python3 benches/crossings.py --drawn --jobs 3
+    python3 benches/crossings.py --drawn --jobs 4
 
 No file of circuits, rtl, benches, mixer_measure, build/rtl or build/layout changed
 while the runs were made.
@@ -207,98 +207,98 @@ the configuration and the models.
    * - band2140
      - tt_hot_low
      - none
-     - 2026-12-25 08:59:34
+     - 2026-12-25 11:34:23
      - ``signoff sim benches/crossings_drawn.toml band2140 --corner tt_hot_low -j 1 --out build/crossings_drawn/tt_hot_low/band2140``
      - 6d94cb61262b
-     - 235.9
+     - 341.6
      - ran
    * - band2140
      - ss_wcs_hot_low
      - none
-     - 2026-12-25 08:59:34
+     - 2026-12-25 11:34:23
      - ``signoff sim benches/crossings_drawn.toml band2140 --corner ss_wcs_hot_low -j 1 --out build/crossings_drawn/ss_wcs_hot_low/band2140``
      - 6d94cb61262b
-     - 244.5
+     - 358.3
      - ran
    * - band2140
      - ff_bcs_cold_high
      - none
-     - 2026-12-25 08:59:34
+     - 2026-12-25 11:34:23
      - ``signoff sim benches/crossings_drawn.toml band2140 --corner ff_bcs_cold_high -j 1 --out build/crossings_drawn/ff_bcs_cold_high/band2140``
      - 6d94cb61262b
-     - 220.0
+     - 316.6
      - ran
    * - band2140
      - ss_bcs_cold_low
      - none
-     - 2026-12-25 09:03:15
+     - 2026-12-25 11:34:23
      - ``signoff sim benches/crossings_drawn.toml band2140 --corner ss_bcs_cold_low -j 1 --out build/crossings_drawn/ss_bcs_cold_low/band2140``
      - 6d94cb61262b
-     - 227.9
+     - 339.8
      - ran
    * - band2140
      - ff_bcs_hot_low
      - none
-     - 2026-12-25 09:03:30
+     - 2026-12-25 11:39:41
      - ``signoff sim benches/crossings_drawn.toml band2140 --corner ff_bcs_hot_low -j 1 --out build/crossings_drawn/ff_bcs_hot_low/band2140``
      - 6d94cb61262b
-     - 232.2
+     - 397.2
      - ran
    * - band2140
      - ff_wcs_hot_low
      - none
-     - 2026-12-25 09:03:39
+     - 2026-12-25 11:40:04
      - ``signoff sim benches/crossings_drawn.toml band2140 --corner ff_wcs_hot_low -j 1 --out build/crossings_drawn/ff_wcs_hot_low/band2140``
      - 6d94cb61262b
-     - 344.7
+     - 588.3
      - ran
    * - band960
      - tt_hot_low
      - none
-     - 2026-12-25 09:07:04
+     - 2026-12-25 11:40:07
      - ``signoff sim benches/crossings_drawn.toml band960 --corner tt_hot_low -j 1 --out build/crossings_drawn/tt_hot_low/band960``
      - 769850b127b7
-     - 118.8
+     - 206.2
      - ran
    * - band960
      - ss_wcs_hot_low
      - none
-     - 2026-12-25 09:07:23
+     - 2026-12-25 11:40:23
      - ``signoff sim benches/crossings_drawn.toml band960 --corner ss_wcs_hot_low -j 1 --out build/crossings_drawn/ss_wcs_hot_low/band960``
      - 769850b127b7
-     - 126.0
+     - 225.5
      - ran
    * - band960
      - ff_bcs_cold_high
      - none
-     - 2026-12-25 09:09:02
+     - 2026-12-25 11:43:34
      - ``signoff sim benches/crossings_drawn.toml band960 --corner ff_bcs_cold_high -j 1 --out build/crossings_drawn/ff_bcs_cold_high/band960``
      - 769850b127b7
-     - 108.2
+     - 193.8
      - ran
    * - band960
      - ss_bcs_cold_low
      - none
-     - 2026-12-25 09:09:25
+     - 2026-12-25 11:44:08
      - ``signoff sim benches/crossings_drawn.toml band960 --corner ss_bcs_cold_low -j 1 --out build/crossings_drawn/ss_bcs_cold_low/band960``
      - 769850b127b7
-     - 111.5
+     - 195.0
      - ran
    * - band960
      - ff_bcs_hot_low
      - none
-     - 2026-12-25 09:09:30
+     - 2026-12-25 11:46:20
      - ``signoff sim benches/crossings_drawn.toml band960 --corner ff_bcs_hot_low -j 1 --out build/crossings_drawn/ff_bcs_hot_low/band960``
      - 769850b127b7
-     - 112.6
+     - 179.2
      - ran
    * - band960
      - ff_wcs_hot_low
      - none
-     - 2026-12-25 09:10:51
+     - 2026-12-25 11:46:48
      - ``signoff sim benches/crossings_drawn.toml band960 --corner ff_wcs_hot_low -j 1 --out build/crossings_drawn/ff_wcs_hot_low/band960``
      - 769850b127b7
-     - 171.7
+     - 234.3
      - ran
 
 The CPU time of each bench over all crossings is given below.
@@ -310,8 +310,8 @@ The CPU time of each bench over all crossings is given below.
    * - Bench
      - CPU-minutes
    * - band2140
-     - 25.1
+     - 39.0
    * - band960
-     - 12.5
+     - 20.6
    * - all
-     - 37.6
+     - 59.6

@@ -508,5 +508,5 @@ pins at 0.220 V, and the follower's sink is left -12.8 mV of VDS over its VDSAT 
 the trough of a 60 mV swing (power bench, core and DAC extracted). At ff with wcs
 passives at the same temperature and supply the margin is 69 mV. A reference partly
 in rppd would bound the drop, but it also lowers the quad current at ff with bcs
-passives, 85 C and 1.08 V, where the 2140 MHz gain of the drawn core keeps only 0.27
+passives, 85 C and 1.08 V, where the 2140 MHz gain of the drawn core keeps only 0.29
 dB over its limit. No change has been made yet.

@@ -324,7 +324,8 @@ severity, the outcome and the run that covers it.
      - serious
      - fixed by the bias change of design notes 2.6 (V1's replica at 0.22 V, the
        loop's reference drop at 0.385 V), reviewed in section 7. The drawn core
-       then reads 10.27 dB there and at least 10.63 dB at the other crossings.
+       then reads 10.29 dB there and at least 10.64 dB at the other crossings
+       (record at commit b7ed667).
      - crossing runs of the drawn core (doc/crossings_drawn.rst)
 
 7. Review of the second bias change
@@ -361,7 +362,7 @@ outcome and the run that covers it.
        level with 60 mV of swing is -12.8 mV at ss wcs, 85 C, 1.08 V (IF level
        0.220 V) and 69 mV at ff wcs. Bounding the drop with rppd would lower
        the quad current at ff, bcs, 85 C, 1.08 V as well, where the 2140 MHz gain
-       keeps only 0.27 dB, so the sink margin at ss wcs stays in the pending list.
+       keeps only 0.29 dB, so the sink margin at ss wcs stays in the pending list.
      - budget bench with the crossing corners (hand runs), startup and stability
        at those crossings (signoff sim on benches/crossings.toml), power bench with
        the core and DAC extracted (signoff sim on benches/crossings_drawn.toml),

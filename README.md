@@ -76,11 +76,10 @@ there again with the core and DAC extracted (doc/crossings_drawn.rst), `make
 clock-phase` runs the calibration at tt with the clock delayed in four steps across
 one LO period and five seeds (doc/clock_phase.rst), and `make budget` runs the gain
 budget of the schematic core at the three corners. `make layout-plots` redraws the
-layout pictures in doc/. Each record names the commit that it ran at. The
-clock-phase record (commit 33f7777) was made before the bias changes of design notes
-4.5, 2.6 and 1.5, and the record of the drawn core's crossings (commit 0650218) before
-the change of note 1.5. Neither has been run again since, nor with the simulator
-option of note 3.9.
+layout pictures in doc/. Each record names the commit that it ran at. Both crossing
+records ran on the final circuits (commits 217d839 and b7ed667). The clock-phase
+record (commit 33f7777) was made before the bias changes of design notes 4.5, 2.6 and
+1.5.
 
 `signoff` is a tool that this project needs and does not contain. Its last line is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that
@@ -161,7 +160,7 @@ faults (a missing tie, and the LO gates of one quad pair crossed) by LVS.
 Separate runs of the power bench on the same netlists (signoff sim, core and DAC
 extracted) give an IF level of 0.265 V at ss_cold and 0.607 V at ff_hot, with follower
 sink margins of 74.9 and 365 mV, for 3.47 and 6.05 mW. At the crossings (records in
-doc/) the 2140 MHz gain of the drawn core is at least 10.27 dB, at ff with bcs
+doc/) the 2140 MHz gain of the drawn core is at least 10.29 dB, at ff with bcs
 passives, 85 C and 1.08 V. At ss with wcs passives, 85 C and 1.08 V the follower's
 sink margin is -12.8 mV (IF level 0.220 V), which stands in signoff/pending (design
 notes 4.6).
