@@ -14,7 +14,7 @@ XMpd    pbias pbias VDD VDD sg13_lv_pmos w=4u l=1u ng=1 m=2
 * Follower and DAC sink bias
 * ---------------------------------------------------------------------------
 XMpfol  vb_fol pbias VDD VDD sg13_lv_pmos w=4u l=1u ng=1 m=4     $ 50 uA
-XMfol   vb_fol vb_fol VSS VSS sg13_lv_nmos w=32u l=1u ng=4 m=1  $ half a follower sink
+XMfol   vb_fol vb_fol VSS VSS sg13_lv_nmos w=32u l=1u ng=4 m=2  $ half a follower sink
 XMpdac  vb_dac pbias VDD VDD sg13_lv_pmos w=2.9u l=1u ng=1 m=1   $ 9 uA
 XMdac   vb_dac vb_dac VSS VSS sg13_lv_nmos w=1u l=10u ng=1 m=16  $ 16 DAC units
 

@@ -4,12 +4,12 @@
 .subckt slamixcal_ifbuf VDD VSS in_p in_n out_p out_n vb_fol
 
 * followers
-XMfp VDD in_p out_p VSS sg13_lv_nmos w=320u l=0.13u ng=10   $ gm/ID 22 to 27, Af 0.82 at 45 MHz
-XMfn VDD in_n out_n VSS sg13_lv_nmos w=320u l=0.13u ng=10   $ 32 um fingers sit 20 mV higher than 10 um
+XMfp VDD in_p out_p VSS sg13_lv_nmos w=640u l=0.13u ng=20   $ weak inversion, Af 0.82 at 45 MHz; 640 um sits
+XMfn VDD in_n out_n VSS sg13_lv_nmos w=640u l=0.13u ng=20   $ about 25 mV higher than 320 um, for the sink's VDS
 
-* Sinks mirror the bias block's diode, one device of w=32u l=1u ng=4 m=1 at
-* 50 uA, so each sink carries 100 uA.
-XMsp out_p vb_fol VSS VSS sg13_lv_nmos w=32u l=1u ng=4 m=2  $ VDSAT 0.12 V at ss_cold
-XMsn out_n vb_fol VSS VSS sg13_lv_nmos w=32u l=1u ng=4 m=2
+* Sinks mirror the bias block's diode, two devices of w=32u l=1u ng=4 at 50 uA,
+* so each sink carries 100 uA.
+XMsp out_p vb_fol VSS VSS sg13_lv_nmos w=32u l=1u ng=4 m=4  $ VDSAT 0.148 V at ss, 85 C (0.165 V at m=2)
+XMsn out_n vb_fol VSS VSS sg13_lv_nmos w=32u l=1u ng=4 m=4
 
 .ends slamixcal_ifbuf

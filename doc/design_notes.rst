@@ -431,7 +431,11 @@ operating point, and the offsets moved by under 4 uV at tt. The clean-clone run 
 commit 217d839 then took 333.8 CPU-minutes, with the schematic crossing record and two
 power runs sharing the machine for its first 28 minutes, so these changes do not
 bring the run near 2.5 CPU-hours. Five seeds a corner of the cal bench and three
-two-tone runs a corner on the extracted core remain the bulk of it.
+two-tone runs a corner on the extracted core remain the bulk of it. A third attempt
+tried ngspice's KLU solver (``klu`` in the simulator options) on band1900 at tt with
+the core and DAC extracted: both runs, side by side on an idle machine, took 4 min 25 s
+of user time, so the time goes into the device models and not the matrix solution, and
+the options stay as they were. The aim stays open in the pending list with its figure.
 
 3.9 A mismatch sample that crawled
 ----------------------------------
@@ -452,7 +456,8 @@ it in its simulator options.
 With 160 um followers and 150 uA sinks, Af was 0.797 at ss_cold, because the body
 effect, the output conductance and the 1 kOhm, 1 pF load together took about 20% of
 gm. The followers are 320 um with 32 um fingers and the sinks carry 100 uA, which gives
-Af of 0.825 to 0.827 at the three corners (ifbuf block bench).
+Af of 0.825 to 0.827 at the three corners (ifbuf block bench). They were later widened
+to 640 um for the sink's headroom (4.6).
 
 4.2 Stimulus offset in the follower bench
 -----------------------------------------
@@ -499,14 +504,23 @@ mV at every 1.08 V crossing. Because the mirror now delivers its
 current, XRv1 was shortened from 26.8 to 25.9 um, which keeps v1rep at 344 to 356 mV
 at the three corners.
 
-4.6 Follower sink at ss, wcs, 85 C, 1.08 V (open)
--------------------------------------------------
+4.6 Follower sink at ss, wcs, 85 C, 1.08 V
+------------------------------------------
 The loop's reference is 25 uA through rsil, so its drop, and the load drop with it,
 grows with rsil's wcs corner and its temperature coefficient to about 0.52 V at 85 C.
 At ss with wcs passives, 85 C and 1.08 V the load nodes then sit near 0.59 V, the IF
-pins at 0.220 V, and the follower's sink is left -12.8 mV of VDS over its VDSAT at
-the trough of a 60 mV swing (power bench, core and DAC extracted). At ff with wcs
-passives at the same temperature and supply the margin is 69 mV. A reference partly
+pins at 0.220 V, and the follower's sink was left -12.8 mV of VDS over its VDSAT at
+the trough of a 60 mV swing (power bench, core and DAC extracted). A reference partly
 in rppd would bound the drop, but it also lowers the quad current at ff with bcs
-passives, 85 C and 1.08 V, where the 2140 MHz gain of the drawn core keeps only 0.29
-dB over its limit. No change has been made yet.
+passives, 85 C and 1.08 V, where the 2140 MHz gain of the drawn core kept only 0.29
+dB over its limit, so the fix is in the follower instead. The followers are now 640
+um (20 fingers of 32 um), which in weak inversion lowers VGS by about n VT ln 2 at the
+same 100 uA, and each sink is four devices of 32 um by 1 um instead of two, mirrored
+from a diode of two devices (still 50 uA), which lowers the sink's VDSAT from 0.165 V
+to 0.148 V at ss and 85 C (a single-device op run of one sink). At tt the ifbuf block
+bench reads an IF level 24.6 mV higher (523 mV), a VDSAT 14 mV lower, Af 0.837
+instead of 0.827, and an input capacitance of 335 fF instead of 174 fF, which at 45
+MHz is 10 kOhm, ten times the loads. With the core and DAC extracted (signoff sim on
+benches/crossings_drawn.toml, one run each), the power bench at ss, wcs, 85 C, 1.08 V
+reads a sink margin of 25.3 mV at an IF level of 0.240 V, and band2140 at ff, bcs,
+85 C, 1.08 V reads 10.38 dB, 0.09 dB more than before.

@@ -359,10 +359,13 @@ outcome and the run that covers it.
        source of RV-6 the loop still settles (825 and 593 ns), holds its target to
        0.1 and 2.6 mV and keeps 70.5 and 67.8 degrees of phase margin, and the drawn core's 2140 MHz gain is
        11.30 and 10.74 dB there. The follower's sink margin at the lowest IF
-       level with 60 mV of swing is -12.8 mV at ss wcs, 85 C, 1.08 V (IF level
+       level with 60 mV of swing was -12.8 mV at ss wcs, 85 C, 1.08 V (IF level
        0.220 V) and 69 mV at ff wcs. Bounding the drop with rppd would lower
        the quad current at ff, bcs, 85 C, 1.08 V as well, where the 2140 MHz gain
-       keeps only 0.29 dB, so the sink margin at ss wcs stays in the pending list.
+       kept only 0.29 dB, so the followers were widened to 640 um and the sinks
+       doubled in width at the same current (design notes 4.6): the sink margin at
+       ss wcs is then 25.3 mV (IF level 0.240 V) and the 2140 MHz gain at ff, bcs
+       10.38 dB.
      - budget bench with the crossing corners (hand runs), startup and stability
        at those crossings (signoff sim on benches/crossings.toml), power bench with
        the core and DAC extracted (signoff sim on benches/crossings_drawn.toml),

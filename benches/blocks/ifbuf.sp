@@ -16,7 +16,7 @@ slamixcal_ifbuf testbench
 Vdd    VDD    0  {vdd}
 Vss    VSS    0  0
 Iref   VDD    vb_fol  50u
-XMref  vb_fol vb_fol VSS VSS sg13_lv_nmos w=32u l=1u ng=4 m=1
+XMref  vb_fol vb_fol VSS VSS sg13_lv_nmos w=32u l=1u ng=4 m=2
 
 * ----------------------------------------------------------------------------
 * Load nodes, 0.29 V below VDD through the 930 Ohm loads
