@@ -95,32 +95,32 @@ number, or came from a run that failed is a failure. A stretch row gates nothing
      - band2140
      - gain_db
      - at least 10 dB (gain_2140)
-     - 11.31
-     - 11.98
-     - 13.97
-     - 13.39
-     - 10.96
-     - 11.51
+     - 11.42
+     - 12.11
+     - 14.06
+     - 13.52
+     - 11.05
+     - 11.59
    * - core
      - band960
      - gain_db
      - at least 10 dB (gain_960)
-     - 11.87
-     - 12.56
-     - 14.63
-     - 13.99
-     - 11.51
-     - 12.12
+     - 12.01
+     - 12.72
+     - 14.74
+     - 14.16
+     - 11.63
+     - 12.23
    * - bias
      - startup
      - settle_ns
      - at most 2000 ns (loop_startup)
-     - 621
+     - 622.6
      - 825
-     - 545
+     - 544.9
      - 709
-     - 451
-     - 593
+     - 450.6
+     - 592.6
    * - bias
      - startup
      - target_error_mv
@@ -135,12 +135,12 @@ number, or came from a run that failed is a failure. A stretch row gates nothing
      - stability
      - phase_margin_deg
      - at least 60 deg (loop_stability)
-     - 70.07
-     - 70.47
-     - 66.72
-     - 68.94
-     - 70.45
-     - 67.81
+     - 69.97
+     - 70.39
+     - 66.58
+     - 68.82
+     - 70.35
+     - 67.72
    * - comparator
      - comp
      - wrong_decisions
@@ -165,22 +165,22 @@ number, or came from a run that failed is a failure. A stretch row gates nothing
      - cal
      - offset_mv (seed 1)
      - at most 5 mV (offset_trimmed)
-     - 0.6976
-     - 1.268
-     - 0.9385
-     - 0.6358
-     - 0.7123
-     - 1.167
+     - 1.362
+     - 1.031
+     - 0.8757
+     - 1.29
+     - 0.5317
+     - 1.009
    * - whole IP
      - cal
      - offset_pre_mv (seed 1)
      - at most 24 mV (offset_untrimmed, stretch)
-     - 0.6946
-     - 0.413
-     - 1.671
-     - 0.6355
-     - 0.7108
-     - 1.163
+     - 0.5082
+     - 0.1624
+     - 1.616
+     - 0.476
+     - 0.5302
+     - 1.005
    * - whole IP
      - cal
      - done_ns (seed 1)
@@ -195,22 +195,22 @@ number, or came from a run that failed is a failure. A stretch row gates nothing
      - cal
      - offset_mv (seed 2)
      - at most 5 mV (offset_trimmed)
-     - 1.104
-     - 1.503
-     - 0.4869
-     - 1.03
-     - 0.7589
-     - 1.427
+     - 1.172
+     - 1.627
+     - 0.4755
+     - 1.105
+     - 0.818
+     - 1.488
    * - whole IP
      - cal
      - offset_pre_mv (seed 2)
      - at most 24 mV (offset_untrimmed, stretch)
-     - 5.328
-     - 5.769
-     - 3.565
-     - 4.309
-     - 4.921
-     - 5.071
+     - 5.448
+     - 5.962
+     - 3.59
+     - 4.432
+     - 5.024
+     - 5.171
    * - whole IP
      - cal
      - done_ns (seed 2)
@@ -245,39 +245,39 @@ offsets while the loop still moves.
    * - core
      - band2140
      - out_cm_drift_mv
-     - -0.547
-     - -0.5482
-     - 0.0012
-     - -0.1074
-     - -0.2845
-     - -1.178
+     - -0.5549
+     - -0.5658
+     - -0.0009
+     - -0.1054
+     - -0.2863
+     - -1.205
    * - core
      - band2140
      - if_amplitude_mv
-     - 32.9
-     - 35.54
-     - 44.68
-     - 41.81
-     - 31.57
-     - 33.63
+     - 33.29
+     - 36.05
+     - 45.14
+     - 42.41
+     - 31.91
+     - 33.97
    * - core
      - band960
      - out_cm_drift_mv
-     - -0.5441
-     - -0.5762
-     - 0.0048
-     - -0.0981
-     - -0.2769
-     - -1.162
+     - -0.5519
+     - -0.5972
+     - 0.0061
+     - -0.0954
+     - -0.2828
+     - -1.193
    * - core
      - band960
      - if_amplitude_mv
-     - 35.09
-     - 37.98
-     - 48.22
-     - 44.8
-     - 33.63
-     - 36.11
+     - 35.65
+     - 38.7
+     - 48.82
+     - 45.67
+     - 34.13
+     - 36.57
    * - bias
      - startup
      - final_mean_v
@@ -292,10 +292,10 @@ offsets while the loop still moves.
      - final_drift_mv
      - 0
      - 0
-     - -0
      - 0
      - -0
      - -0
+     - 0
    * - bias
      - stability
      - ugf_off
@@ -308,21 +308,21 @@ offsets while the loop still moves.
    * - bias
      - stability
      - phase_off
-     - -108.2
+     - -108.3
      - -108.4
-     - -112
-     - -108.2
-     - -107.7
-     - -110.9
+     - -112.1
+     - -108.3
+     - -107.8
+     - -111
    * - bias
      - stability
      - margin_off
-     - 71.75
-     - 71.65
-     - 68.01
-     - 71.82
-     - 72.32
-     - 69.13
+     - 71.66
+     - 71.56
+     - 67.87
+     - 71.71
+     - 72.22
+     - 69.04
    * - bias
      - stability
      - ugf_held
@@ -335,102 +335,102 @@ offsets while the loop still moves.
    * - bias
      - stability
      - phase_held
-     - -109.9
-     - -109.5
-     - -113.3
-     - -111.1
+     - -110
      - -109.6
-     - -112.2
+     - -113.4
+     - -111.2
+     - -109.7
+     - -112.3
    * - bias
      - stability
      - margin_held
-     - 70.07
-     - 70.47
-     - 66.72
-     - 68.94
-     - 70.45
-     - 67.81
+     - 69.97
+     - 70.39
+     - 66.58
+     - 68.82
+     - 70.35
+     - 67.72
    * - follower
      - ifbuf
      - if_level_mv
-     - 430
-     - 382
-     - 622.3
-     - 321.8
-     - 473.8
-     - 473.8
+     - 456.3
+     - 406.6
+     - 646.7
+     - 341.6
+     - 500.8
+     - 500.8
    * - follower
      - ifbuf
      - sink_vdsat_mv
-     - 165.4
-     - 164.6
-     - 121.3
-     - 120.3
-     - 165.5
-     - 165.5
+     - 149.3
+     - 148.2
+     - 109.2
+     - 107.8
+     - 149.6
+     - 149.6
    * - follower
      - ifbuf
      - sink_margin_mv
-     - 204.6
-     - 157.4
-     - 440.9
-     - 141.6
-     - 248.3
-     - 248.3
+     - 247
+     - 198.4
+     - 477.5
+     - 173.9
+     - 291.2
+     - 291.2
    * - follower
      - ifbuf
      - side_current_ma
-     - 0.5388
-     - 0.4855
-     - 0.7434
-     - 0.4186
-     - 0.5875
-     - 0.5875
+     - 0.5727
+     - 0.5162
+     - 0.7772
+     - 0.442
+     - 0.6234
+     - 0.6234
    * - follower
      - ifbuf
      - af
-     - 0.8066
-     - 0.8099
-     - 0.8408
-     - 0.8246
-     - 0.8078
-     - 0.8078
+     - 0.8156
+     - 0.8197
+     - 0.8512
+     - 0.8366
+     - 0.8163
+     - 0.8163
    * - follower
      - ifbuf
      - cin_ff
-     - 175.8
-     - 169.9
-     - 178.6
-     - 170.5
-     - 181.1
-     - 181.1
+     - 339.4
+     - 327.5
+     - 343.5
+     - 327.5
+     - 349.9
+     - 349.9
    * - follower
      - ifbuf
      - tone_out_mv
-     - 48.37
-     - 48.58
-     - 50.43
-     - 49.46
-     - 48.45
-     - 48.45
+     - 48.8
+     - 49.07
+     - 50.92
+     - 50.07
+     - 48.84
+     - 48.84
    * - follower
      - ifbuf
      - im3_dbc
-     - -82.96
-     - -81.73
-     - -90.61
-     - -80.92
+     - -83.22
+     - -82.13
+     - -89.22
+     - -81.08
      - -84.17
      - -84.17
    * - follower
      - ifbuf
      - if_low_mv
-     - 381.9
-     - 333.7
-     - 572
-     - 272.7
-     - 425.6
-     - 425.6
+     - 407.7
+     - 357.9
+     - 596
+     - 291.9
+     - 452.2
+     - 452.2
    * - DAC
      - dac
      - ip_0_ua
@@ -803,30 +803,30 @@ offsets while the loop still moves.
    * - whole IP
      - cal
      - out_cm_drift_mv (seed 1)
-     - -0.4035
-     - 0.0708
-     - -0.0349
-     - -0.1984
-     - -0.3256
-     - -0.7468
+     - -0.4102
+     - 0.0607
+     - -0.0385
+     - -0.194
+     - -0.3332
+     - -0.7741
    * - whole IP
      - cal
      - code (seed 1)
-     - 32
+     - 33
      - 33
      - 31
-     - 32
+     - 33
      - 32
      - 32
    * - whole IP
      - cal
      - out_cm_drift_mv (seed 2)
-     - -0.4121
-     - 0.0683
-     - -0.0029
-     - -0.1696
-     - -0.3161
-     - -0.679
+     - -0.4252
+     - 0.052
+     - -0.0013
+     - -0.1613
+     - -0.3243
+     - -0.7141
    * - whole IP
      - cal
      - code (seed 2)
@@ -849,12 +849,12 @@ Every run simulates the schematic netlists of circuits/, since benches/crossings
 gives no block a layout and the hand-run decks read the circuit files.
 signoff/slamixcal.toml simulates slamixcal_core and slamixcal_dac from their extracted
 layouts, so these figures leave out the parasitics of those blocks. The whole set was
-run on 2026-12-25 10:29 UTC at commit 217d839, by the command below. It ran at most 2
-simulations at a time, one thread each, and took 37.6 minutes.
+run on 2026-12-25 12:23 UTC at commit 4f4e42e, by the command below. It ran at most 2
+simulations at a time, one thread each, and took 30.9 minutes.
 
 ::
 
-    python3 benches/crossings.py
+    python3 benches/crossings.py --jobs 2
 
 No file of circuits, rtl, benches, mixer_measure, build/rtl or build/layout changed
 while the runs were made.
@@ -881,343 +881,343 @@ the configuration and the models.
    * - band2140
      - tt_hot_low
      - none
-     - 2026-12-25 10:49:34
+     - 2026-12-25 12:39:50
      - ``signoff sim benches/crossings.toml band2140 --corner tt_hot_low -j 1 --out build/crossings/tt_hot_low/band2140``
-     - aab234a70109
-     - 117.3
+     - 2aff82107d0c
+     - 133.5
      - ran
    * - band2140
      - ss_wcs_hot_low
      - none
-     - 2026-12-25 10:50:33
+     - 2026-12-25 12:39:57
      - ``signoff sim benches/crossings.toml band2140 --corner ss_wcs_hot_low -j 1 --out build/crossings/ss_wcs_hot_low/band2140``
-     - aab234a70109
-     - 119.9
+     - 2aff82107d0c
+     - 126.4
      - ran
    * - band2140
      - ff_bcs_cold_high
      - none
-     - 2026-12-25 10:52:02
+     - 2026-12-25 12:42:03
      - ``signoff sim benches/crossings.toml band2140 --corner ff_bcs_cold_high -j 1 --out build/crossings/ff_bcs_cold_high/band2140``
-     - aab234a70109
-     - 117.4
+     - 2aff82107d0c
+     - 122.3
      - ran
    * - band2140
      - ss_bcs_cold_low
      - none
-     - 2026-12-25 10:52:57
+     - 2026-12-25 12:42:03
      - ``signoff sim benches/crossings.toml band2140 --corner ss_bcs_cold_low -j 1 --out build/crossings/ss_bcs_cold_low/band2140``
-     - aab234a70109
-     - 117.2
+     - 2aff82107d0c
+     - 128.2
      - ran
    * - band2140
      - ff_bcs_hot_low
      - none
-     - 2026-12-25 10:54:17
+     - 2026-12-25 12:44:05
      - ``signoff sim benches/crossings.toml band2140 --corner ff_bcs_hot_low -j 1 --out build/crossings/ff_bcs_hot_low/band2140``
-     - aab234a70109
-     - 123.4
-     - ran
-   * - band2140
-     - ff_wcs_hot_low
-     - none
-     - 2026-12-25 10:55:40
-     - ``signoff sim benches/crossings.toml band2140 --corner ff_wcs_hot_low -j 1 --out build/crossings/ff_wcs_hot_low/band2140``
-     - aab234a70109
+     - 2aff82107d0c
      - 124.7
      - ran
+   * - band2140
+     - ff_wcs_hot_low
+     - none
+     - 2026-12-25 12:44:11
+     - ``signoff sim benches/crossings.toml band2140 --corner ff_wcs_hot_low -j 1 --out build/crossings/ff_wcs_hot_low/band2140``
+     - 2aff82107d0c
+     - 149.2
+     - ran
    * - band960
      - tt_hot_low
      - none
-     - 2026-12-25 10:56:50
+     - 2026-12-25 12:46:09
      - ``signoff sim benches/crossings.toml band960 --corner tt_hot_low -j 1 --out build/crossings/tt_hot_low/band960``
-     - b00c54a1ea3b
-     - 53.8
+     - abe34371b48c
+     - 65.5
      - ran
    * - band960
      - ss_wcs_hot_low
      - none
-     - 2026-12-25 10:57:58
+     - 2026-12-25 12:46:40
      - ``signoff sim benches/crossings.toml band960 --corner ss_wcs_hot_low -j 1 --out build/crossings/ss_wcs_hot_low/band960``
-     - b00c54a1ea3b
-     - 56.5
+     - abe34371b48c
+     - 60.0
      - ran
    * - band960
      - ff_bcs_cold_high
      - none
-     - 2026-12-25 10:58:23
+     - 2026-12-25 12:47:14
      - ``signoff sim benches/crossings.toml band960 --corner ff_bcs_cold_high -j 1 --out build/crossings/ff_bcs_cold_high/band960``
-     - b00c54a1ea3b
-     - 54.4
+     - abe34371b48c
+     - 67.9
      - ran
    * - band960
      - ss_bcs_cold_low
      - none
-     - 2026-12-25 10:59:16
+     - 2026-12-25 12:47:40
      - ``signoff sim benches/crossings.toml band960 --corner ss_bcs_cold_low -j 1 --out build/crossings/ss_bcs_cold_low/band960``
-     - b00c54a1ea3b
-     - 45.8
+     - abe34371b48c
+     - 52.4
      - ran
    * - band960
      - ff_bcs_hot_low
      - none
-     - 2026-12-25 10:59:30
+     - 2026-12-25 12:48:22
      - ``signoff sim benches/crossings.toml band960 --corner ff_bcs_hot_low -j 1 --out build/crossings/ff_bcs_hot_low/band960``
-     - b00c54a1ea3b
-     - 49.1
+     - abe34371b48c
+     - 55.7
      - ran
    * - band960
      - ff_wcs_hot_low
      - none
-     - 2026-12-25 11:00:15
+     - 2026-12-25 12:48:32
      - ``signoff sim benches/crossings.toml band960 --corner ff_wcs_hot_low -j 1 --out build/crossings/ff_wcs_hot_low/band960``
-     - b00c54a1ea3b
-     - 52.7
+     - abe34371b48c
+     - 60.4
      - ran
    * - startup
      - tt_hot_low
      - none
-     - 2026-12-25 11:00:28
+     - 2026-12-25 12:49:17
      - ``signoff sim benches/crossings.toml startup --corner tt_hot_low -j 1 --out build/crossings/tt_hot_low/startup``
-     - 765cd12ad434
-     - 3.6
+     - e0334dbad83e
+     - 4.8
      - ran
    * - startup
      - ss_wcs_hot_low
      - none
-     - 2026-12-25 11:00:32
+     - 2026-12-25 12:49:22
      - ``signoff sim benches/crossings.toml startup --corner ss_wcs_hot_low -j 1 --out build/crossings/ss_wcs_hot_low/startup``
-     - 765cd12ad434
-     - 3.7
+     - e0334dbad83e
+     - 5.1
      - ran
    * - startup
      - ff_bcs_cold_high
      - none
-     - 2026-12-25 11:00:38
+     - 2026-12-25 12:49:27
      - ``signoff sim benches/crossings.toml startup --corner ff_bcs_cold_high -j 1 --out build/crossings/ff_bcs_cold_high/startup``
-     - 765cd12ad434
-     - 3.8
+     - e0334dbad83e
+     - 6.2
      - ran
    * - startup
      - ss_bcs_cold_low
      - none
-     - 2026-12-25 11:00:43
+     - 2026-12-25 12:49:32
      - ``signoff sim benches/crossings.toml startup --corner ss_bcs_cold_low -j 1 --out build/crossings/ss_bcs_cold_low/startup``
-     - 765cd12ad434
+     - e0334dbad83e
      - 3.9
      - ran
    * - startup
      - ff_bcs_hot_low
      - none
-     - 2026-12-25 11:00:48
+     - 2026-12-25 12:49:33
      - ``signoff sim benches/crossings.toml startup --corner ff_bcs_hot_low -j 1 --out build/crossings/ff_bcs_hot_low/startup``
-     - 765cd12ad434
+     - e0334dbad83e
      - 3.8
      - ran
    * - startup
      - ff_wcs_hot_low
      - none
-     - 2026-12-25 11:00:53
+     - 2026-12-25 12:49:35
      - ``signoff sim benches/crossings.toml startup --corner ff_wcs_hot_low -j 1 --out build/crossings/ff_wcs_hot_low/startup``
-     - 765cd12ad434
-     - 3.9
+     - e0334dbad83e
+     - 4.2
      - ran
    * - stability
      - tt_hot_low
      - none
-     - 2026-12-25 11:00:58
+     - 2026-12-25 12:49:36
      - ``signoff sim benches/crossings.toml stability --corner tt_hot_low -j 1 --out build/crossings/tt_hot_low/stability``
-     - 003aa62ae65c
-     - 1.9
+     - 6ea7e62c5ae0
+     - 2.6
      - ran
    * - stability
      - ss_wcs_hot_low
      - none
-     - 2026-12-25 11:01:01
+     - 2026-12-25 12:49:38
      - ``signoff sim benches/crossings.toml stability --corner ss_wcs_hot_low -j 1 --out build/crossings/ss_wcs_hot_low/stability``
-     - 003aa62ae65c
-     - 1.9
+     - 6ea7e62c5ae0
+     - 2.6
      - ran
    * - stability
      - ff_bcs_cold_high
      - none
-     - 2026-12-25 11:01:04
+     - 2026-12-25 12:49:39
      - ``signoff sim benches/crossings.toml stability --corner ff_bcs_cold_high -j 1 --out build/crossings/ff_bcs_cold_high/stability``
-     - 003aa62ae65c
-     - 1.9
-     - ran
-   * - stability
-     - ss_bcs_cold_low
-     - none
-     - 2026-12-25 11:01:07
-     - ``signoff sim benches/crossings.toml stability --corner ss_bcs_cold_low -j 1 --out build/crossings/ss_bcs_cold_low/stability``
-     - 003aa62ae65c
-     - 2.0
-     - ran
-   * - stability
-     - ff_bcs_hot_low
-     - none
-     - 2026-12-25 11:01:10
-     - ``signoff sim benches/crossings.toml stability --corner ff_bcs_hot_low -j 1 --out build/crossings/ff_bcs_hot_low/stability``
-     - 003aa62ae65c
+     - 6ea7e62c5ae0
      - 1.8
      - ran
    * - stability
+     - ss_bcs_cold_low
+     - none
+     - 2026-12-25 12:49:41
+     - ``signoff sim benches/crossings.toml stability --corner ss_bcs_cold_low -j 1 --out build/crossings/ss_bcs_cold_low/stability``
+     - 6ea7e62c5ae0
+     - 2.3
+     - ran
+   * - stability
+     - ff_bcs_hot_low
+     - none
+     - 2026-12-25 12:49:41
+     - ``signoff sim benches/crossings.toml stability --corner ff_bcs_hot_low -j 1 --out build/crossings/ff_bcs_hot_low/stability``
+     - 6ea7e62c5ae0
+     - 2.4
+     - ran
+   * - stability
      - ff_wcs_hot_low
      - none
-     - 2026-12-25 11:01:12
+     - 2026-12-25 12:49:43
      - ``signoff sim benches/crossings.toml stability --corner ff_wcs_hot_low -j 1 --out build/crossings/ff_wcs_hot_low/stability``
-     - 003aa62ae65c
-     - 2.0
+     - 6ea7e62c5ae0
+     - 1.9
      - ran
    * - ifbuf
      - tt_hot_low
      - none
-     - 2026-12-25 11:01:16
+     - 2026-12-25 12:49:43
      - ``ngspice -b ifbuf.sp (in build/crossings/tt_hot_low/ifbuf)``
-     - fe0d1b3920a6
-     - 0.9
+     - 0cb87bb664c4
+     - 0.8
      - ran
    * - ifbuf
      - ss_wcs_hot_low
      - none
-     - 2026-12-25 11:01:17
+     - 2026-12-25 12:49:44
      - ``ngspice -b ifbuf.sp (in build/crossings/ss_wcs_hot_low/ifbuf)``
-     - 774796d051eb
-     - 0.8
+     - eff46f7427fc
+     - 0.7
      - ran
    * - ifbuf
      - ff_bcs_cold_high
      - none
-     - 2026-12-25 11:01:18
+     - 2026-12-25 12:49:44
      - ``ngspice -b ifbuf.sp (in build/crossings/ff_bcs_cold_high/ifbuf)``
-     - 78527c6b6392
+     - 050601e2ba46
      - 0.8
      - ran
    * - ifbuf
      - ss_bcs_cold_low
      - none
-     - 2026-12-25 11:01:19
+     - 2026-12-25 12:49:44
      - ``ngspice -b ifbuf.sp (in build/crossings/ss_bcs_cold_low/ifbuf)``
-     - 3ab1e1e81386
+     - 6bb6370d5651
      - 0.7
      - ran
    * - ifbuf
      - ff_bcs_hot_low
      - none
-     - 2026-12-25 11:01:20
+     - 2026-12-25 12:49:45
      - ``ngspice -b ifbuf.sp (in build/crossings/ff_bcs_hot_low/ifbuf)``
-     - 32fdd9d575d4
-     - 0.8
+     - 7a6e71118799
+     - 1.1
      - ran
    * - ifbuf
      - ff_wcs_hot_low
      - none
-     - 2026-12-25 11:01:20
+     - 2026-12-25 12:49:45
      - ``ngspice -b ifbuf.sp (in build/crossings/ff_wcs_hot_low/ifbuf)``
-     - 52c73d7ecb4f
-     - 0.9
+     - 6ae117368da2
+     - 0.8
      - ran
    * - dac
      - tt_hot_low
      - none
-     - 2026-12-25 11:01:21
+     - 2026-12-25 12:49:46
      - ``ngspice -b dac.sp (in build/crossings/tt_hot_low/dac)``
      - 11cd79a86847
-     - 6.4
+     - 6.8
      - ran
    * - dac
      - ss_wcs_hot_low
      - none
-     - 2026-12-25 11:01:21
+     - 2026-12-25 12:49:46
      - ``ngspice -b dac.sp (in build/crossings/ss_wcs_hot_low/dac)``
      - b6f1ad0b9e01
-     - 6.7
+     - 6.9
      - ran
    * - dac
      - ff_bcs_cold_high
      - none
-     - 2026-12-25 11:01:28
+     - 2026-12-25 12:49:53
      - ``ngspice -b dac.sp (in build/crossings/ff_bcs_cold_high/dac)``
      - 8541a8abf368
-     - 7.2
+     - 7.9
      - ran
    * - dac
      - ss_bcs_cold_low
      - none
-     - 2026-12-25 11:01:30
+     - 2026-12-25 12:49:53
      - ``ngspice -b dac.sp (in build/crossings/ss_bcs_cold_low/dac)``
      - 80a949269890
-     - 6.7
+     - 8.5
      - ran
    * - dac
      - ff_bcs_hot_low
      - none
-     - 2026-12-25 11:01:37
+     - 2026-12-25 12:50:01
      - ``ngspice -b dac.sp (in build/crossings/ff_bcs_hot_low/dac)``
      - d790357499d1
-     - 8.0
+     - 10.2
      - ran
    * - dac
      - ff_wcs_hot_low
      - none
-     - 2026-12-25 11:01:38
+     - 2026-12-25 12:50:01
      - ``ngspice -b dac.sp (in build/crossings/ff_wcs_hot_low/dac)``
      - 579f3f995571
-     - 8.1
+     - 8.0
      - ran
    * - comp
      - tt_hot_low
      - none
-     - 2026-12-25 11:01:46
+     - 2026-12-25 12:50:09
      - ``ngspice -b comp.sp (in build/crossings/tt_hot_low/comp)``
      - a1f8eba65659
-     - 79.3
+     - 71.8
      - ran
    * - comp
      - ss_wcs_hot_low
      - none
-     - 2026-12-25 11:01:47
+     - 2026-12-25 12:50:11
      - ``ngspice -b comp.sp (in build/crossings/ss_wcs_hot_low/comp)``
      - e40d986572ed
-     - 76.7
+     - 78.7
      - ran
    * - comp
      - ff_bcs_cold_high
      - none
-     - 2026-12-25 11:03:17
+     - 2026-12-25 12:51:21
      - ``ngspice -b comp.sp (in build/crossings/ff_bcs_cold_high/comp)``
      - 1be770bad733
-     - 81.1
+     - 72.8
      - ran
    * - comp
      - ss_bcs_cold_low
      - none
-     - 2026-12-25 11:03:24
+     - 2026-12-25 12:51:30
      - ``ngspice -b comp.sp (in build/crossings/ss_bcs_cold_low/comp)``
      - 3eb149a0fb0d
-     - 77.3
+     - 74.5
      - ran
    * - comp
      - ff_bcs_hot_low
      - none
-     - 2026-12-25 11:05:00
+     - 2026-12-25 12:52:34
      - ``ngspice -b comp.sp (in build/crossings/ff_bcs_hot_low/comp)``
      - 3283e511a418
-     - 74.7
+     - 70.0
      - ran
    * - comp
      - ff_wcs_hot_low
      - none
-     - 2026-12-25 11:05:06
+     - 2026-12-25 12:52:44
      - ``ngspice -b comp.sp (in build/crossings/ff_wcs_hot_low/comp)``
      - 1aa8e643f79a
-     - 77.2
+     - 76.3
      - ran
    * - cosim_sar
      - tt_hot_low
      - none
-     - 2026-12-25 11:06:36
+     - 2026-12-25 12:53:44
      - ``ngspice -b cosim_sar.sp (in build/crossings/tt_hot_low/cosim_sar)``
      - 2e247f1ec0fb
      - 0.2
@@ -1225,15 +1225,15 @@ the configuration and the models.
    * - cosim_sar
      - ss_wcs_hot_low
      - none
-     - 2026-12-25 11:06:36
+     - 2026-12-25 12:53:44
      - ``ngspice -b cosim_sar.sp (in build/crossings/ss_wcs_hot_low/cosim_sar)``
      - 2e247f1ec0fb
-     - 0.3
+     - 0.2
      - ran
    * - cosim_sar
      - ff_bcs_cold_high
      - none
-     - 2026-12-25 11:06:37
+     - 2026-12-25 12:53:44
      - ``ngspice -b cosim_sar.sp (in build/crossings/ff_bcs_cold_high/cosim_sar)``
      - d5393ff88751
      - 0.3
@@ -1241,15 +1241,15 @@ the configuration and the models.
    * - cosim_sar
      - ss_bcs_cold_low
      - none
-     - 2026-12-25 11:06:37
+     - 2026-12-25 12:53:45
      - ``ngspice -b cosim_sar.sp (in build/crossings/ss_bcs_cold_low/cosim_sar)``
      - ae90f3babf05
-     - 0.3
+     - 0.2
      - ran
    * - cosim_sar
      - ff_bcs_hot_low
      - none
-     - 2026-12-25 11:06:38
+     - 2026-12-25 12:53:45
      - ``ngspice -b cosim_sar.sp (in build/crossings/ff_bcs_hot_low/cosim_sar)``
      - 2e247f1ec0fb
      - 0.3
@@ -1257,106 +1257,106 @@ the configuration and the models.
    * - cosim_sar
      - ff_wcs_hot_low
      - none
-     - 2026-12-25 11:06:38
+     - 2026-12-25 12:53:45
      - ``ngspice -b cosim_sar.sp (in build/crossings/ff_wcs_hot_low/cosim_sar)``
      - 2e247f1ec0fb
-     - 0.3
+     - 0.2
      - ran
    * - cal
      - tt_hot_low
      - 1
-     - 2026-12-25 10:29:01
+     - 2026-12-25 12:23:09
      - ``signoff sim benches/crossings.toml cal --corner tt_hot_low -j 1 --out build/crossings/tt_hot_low/cal --samples 2``
-     - f1f51326da57
-     - 170.8
+     - 5277c7723d92
+     - 161.0
      - ran
    * - cal
      - tt_hot_low
      - 2
-     - 2026-12-25 10:29:01
+     - 2026-12-25 12:23:09
      - ``signoff sim benches/crossings.toml cal --corner tt_hot_low -j 1 --out build/crossings/tt_hot_low/cal --samples 2``
-     - f1f51326da57
-     - 170.8
+     - 5277c7723d92
+     - 161.0
      - ran
    * - cal
      - ss_wcs_hot_low
      - 1
-     - 2026-12-25 10:29:01
+     - 2026-12-25 12:23:09
      - ``signoff sim benches/crossings.toml cal --corner ss_wcs_hot_low -j 1 --out build/crossings/ss_wcs_hot_low/cal --samples 2``
-     - f1f51326da57
-     - 171.2
+     - 5277c7723d92
+     - 158.2
      - ran
    * - cal
      - ss_wcs_hot_low
      - 2
-     - 2026-12-25 10:29:01
+     - 2026-12-25 12:23:09
      - ``signoff sim benches/crossings.toml cal --corner ss_wcs_hot_low -j 1 --out build/crossings/ss_wcs_hot_low/cal --samples 2``
-     - f1f51326da57
-     - 171.2
+     - 5277c7723d92
+     - 158.2
      - ran
    * - cal
      - ff_bcs_cold_high
      - 1
-     - 2026-12-25 10:36:45
+     - 2026-12-25 12:28:25
      - ``signoff sim benches/crossings.toml cal --corner ff_bcs_cold_high -j 1 --out build/crossings/ff_bcs_cold_high/cal --samples 2``
-     - f1f51326da57
-     - 167.4
+     - 5277c7723d92
+     - 158.0
      - ran
    * - cal
      - ff_bcs_cold_high
      - 2
-     - 2026-12-25 10:36:45
+     - 2026-12-25 12:28:25
      - ``signoff sim benches/crossings.toml cal --corner ff_bcs_cold_high -j 1 --out build/crossings/ff_bcs_cold_high/cal --samples 2``
-     - f1f51326da57
-     - 167.4
+     - 5277c7723d92
+     - 158.0
      - ran
    * - cal
      - ss_bcs_cold_low
      - 1
-     - 2026-12-25 10:36:46
+     - 2026-12-25 12:28:31
      - ``signoff sim benches/crossings.toml cal --corner ss_bcs_cold_low -j 1 --out build/crossings/ss_bcs_cold_low/cal --samples 2``
-     - f1f51326da57
-     - 148.4
+     - 5277c7723d92
+     - 148.2
      - ran
    * - cal
      - ss_bcs_cold_low
      - 2
-     - 2026-12-25 10:36:46
+     - 2026-12-25 12:28:31
      - ``signoff sim benches/crossings.toml cal --corner ss_bcs_cold_low -j 1 --out build/crossings/ss_bcs_cold_low/cal --samples 2``
-     - f1f51326da57
-     - 148.4
+     - 5277c7723d92
+     - 148.2
      - ran
    * - cal
      - ff_bcs_hot_low
      - 1
-     - 2026-12-25 10:43:14
+     - 2026-12-25 12:33:29
      - ``signoff sim benches/crossings.toml cal --corner ff_bcs_hot_low -j 1 --out build/crossings/ff_bcs_hot_low/cal --samples 2``
-     - f1f51326da57
-     - 148.1
+     - 5277c7723d92
+     - 189.7
      - ran
    * - cal
      - ff_bcs_hot_low
      - 2
-     - 2026-12-25 10:43:14
+     - 2026-12-25 12:33:29
      - ``signoff sim benches/crossings.toml cal --corner ff_bcs_hot_low -j 1 --out build/crossings/ff_bcs_hot_low/cal --samples 2``
-     - f1f51326da57
-     - 148.1
+     - 5277c7723d92
+     - 189.7
      - ran
    * - cal
      - ff_wcs_hot_low
      - 1
-     - 2026-12-25 10:44:04
+     - 2026-12-25 12:33:43
      - ``signoff sim benches/crossings.toml cal --corner ff_wcs_hot_low -j 1 --out build/crossings/ff_wcs_hot_low/cal --samples 2``
-     - f1f51326da57
-     - 148.3
+     - 5277c7723d92
+     - 186.2
      - ran
    * - cal
      - ff_wcs_hot_low
      - 2
-     - 2026-12-25 10:44:04
+     - 2026-12-25 12:33:43
      - ``signoff sim benches/crossings.toml cal --corner ff_wcs_hot_low -j 1 --out build/crossings/ff_wcs_hot_low/cal --samples 2``
-     - f1f51326da57
-     - 148.3
+     - 5277c7723d92
+     - 186.2
      - ran
 
 The CPU time of each bench over all crossings is given below.
@@ -1368,22 +1368,22 @@ The CPU time of each bench over all crossings is given below.
    * - Bench
      - CPU-minutes
    * - cal
-     - 31.8
+     - 33.4
    * - band2140
-     - 12.0
+     - 13.1
    * - band960
-     - 5.2
+     - 6.0
    * - startup
-     - 0.4
+     - 0.5
    * - stability
      - 0.2
    * - ifbuf
      - 0.1
    * - dac
-     - 0.7
+     - 0.8
    * - comp
-     - 7.8
+     - 7.4
    * - cosim_sar
      - 0.0
    * - all
-     - 58.2
+     - 61.5

@@ -90,22 +90,22 @@ number, or came from a run that failed is a failure. A stretch row gates nothing
      - band2140
      - gain_db
      - at least 10 dB (gain_2140)
-     - 10.64
-     - 11.3
-     - 13.31
-     - 12.72
-     - 10.29
      - 10.74
+     - 11.42
+     - 13.4
+     - 12.84
+     - 10.38
+     - 10.82
    * - core
      - band960
      - gain_db
      - at least 10 dB (gain_960)
-     - 11.56
-     - 12.24
-     - 14.35
-     - 13.69
-     - 11.2
-     - 11.71
+     - 11.7
+     - 12.43
+     - 14.45
+     - 13.85
+     - 11.31
+     - 11.8
 
 4. Other figures
 ================
@@ -130,39 +130,39 @@ offsets while the loop still moves.
    * - core
      - band2140
      - out_cm_drift_mv
-     - -0.5911
-     - -0.5909
-     - 0.0069
-     - -0.1103
-     - -0.3067
-     - -1.232
+     - -0.6035
+     - -0.6228
+     - 0.0092
+     - -0.1096
+     - -0.3101
+     - -1.245
    * - core
      - band2140
      - if_amplitude_mv
-     - 30.45
-     - 32.84
-     - 41.42
-     - 38.69
-     - 29.25
-     - 30.81
+     - 30.78
+     - 33.3
+     - 41.82
+     - 39.22
+     - 29.54
+     - 31.07
    * - core
      - band960
      - out_cm_drift_mv
-     - -0.5802
-     - -0.6051
-     - 0.0107
-     - -0.1005
-     - -0.2992
-     - -1.212
+     - -0.5954
+     - -0.6242
+     - 0.013
+     - -0.0997
+     - -0.303
+     - -1.24
    * - core
      - band960
      - if_amplitude_mv
-     - 33.86
-     - 36.62
-     - 46.66
-     - 43.26
-     - 32.46
-     - 34.46
+     - 34.4
+     - 37.39
+     - 47.2
+     - 44.04
+     - 32.9
+     - 34.8
 
 5. Failures
 ===========
@@ -174,13 +174,13 @@ No judged figure failed, and none of the 12 runs failed.
 
 Every run simulates the core and the DAC from the netlists that signoff extracts from
 their layouts in build/layout, as benches/crossings_drawn.toml gives them, and the
-other blocks from their schematics. The whole set was run on 2026-12-25 11:34 UTC at
-commit b7ed667, by the command below. It ran at most 4 simulations at a time, one
-thread each, and took 16.3 minutes.
+other blocks from their schematics. The whole set was run on 2026-12-25 12:23 UTC at
+commit 4f4e42e, by the command below. It ran at most 2 simulations at a time, one
+thread each, and took 24.4 minutes.
 
 ::
 
-    python3 benches/crossings.py --drawn --jobs 4
+    python3 benches/crossings.py --drawn --jobs 2 --work build/crossings_drawn
 
 No file of circuits, rtl, benches, mixer_measure, build/rtl or build/layout changed
 while the runs were made.
@@ -207,98 +207,98 @@ the configuration and the models.
    * - band2140
      - tt_hot_low
      - none
-     - 2026-12-25 11:34:23
+     - 2026-12-25 12:23:09
      - ``signoff sim benches/crossings_drawn.toml band2140 --corner tt_hot_low -j 1 --out build/crossings_drawn/tt_hot_low/band2140``
      - 6d94cb61262b
-     - 341.6
+     - 268.1
      - ran
    * - band2140
      - ss_wcs_hot_low
      - none
-     - 2026-12-25 11:34:23
+     - 2026-12-25 12:23:09
      - ``signoff sim benches/crossings_drawn.toml band2140 --corner ss_wcs_hot_low -j 1 --out build/crossings_drawn/ss_wcs_hot_low/band2140``
      - 6d94cb61262b
-     - 358.3
+     - 291.6
      - ran
    * - band2140
      - ff_bcs_cold_high
      - none
-     - 2026-12-25 11:34:23
+     - 2026-12-25 12:27:39
      - ``signoff sim benches/crossings_drawn.toml band2140 --corner ff_bcs_cold_high -j 1 --out build/crossings_drawn/ff_bcs_cold_high/band2140``
      - 6d94cb61262b
-     - 316.6
+     - 255.0
      - ran
    * - band2140
      - ss_bcs_cold_low
      - none
-     - 2026-12-25 11:34:23
+     - 2026-12-25 12:28:01
      - ``signoff sim benches/crossings_drawn.toml band2140 --corner ss_bcs_cold_low -j 1 --out build/crossings_drawn/ss_bcs_cold_low/band2140``
      - 6d94cb61262b
-     - 339.8
+     - 265.2
      - ran
    * - band2140
      - ff_bcs_hot_low
      - none
-     - 2026-12-25 11:39:41
+     - 2026-12-25 12:31:53
      - ``signoff sim benches/crossings_drawn.toml band2140 --corner ff_bcs_hot_low -j 1 --out build/crossings_drawn/ff_bcs_hot_low/band2140``
      - 6d94cb61262b
-     - 397.2
+     - 275.0
      - ran
    * - band2140
      - ff_wcs_hot_low
      - none
-     - 2026-12-25 11:40:04
+     - 2026-12-25 12:32:26
      - ``signoff sim benches/crossings_drawn.toml band2140 --corner ff_wcs_hot_low -j 1 --out build/crossings_drawn/ff_wcs_hot_low/band2140``
      - 6d94cb61262b
-     - 588.3
+     - 418.8
      - ran
    * - band960
      - tt_hot_low
      - none
-     - 2026-12-25 11:40:07
+     - 2026-12-25 12:36:28
      - ``signoff sim benches/crossings_drawn.toml band960 --corner tt_hot_low -j 1 --out build/crossings_drawn/tt_hot_low/band960``
      - 769850b127b7
-     - 206.2
+     - 134.1
      - ran
    * - band960
      - ss_wcs_hot_low
      - none
-     - 2026-12-25 11:40:23
+     - 2026-12-25 12:38:42
      - ``signoff sim benches/crossings_drawn.toml band960 --corner ss_wcs_hot_low -j 1 --out build/crossings_drawn/ss_wcs_hot_low/band960``
      - 769850b127b7
-     - 225.5
+     - 158.7
      - ran
    * - band960
      - ff_bcs_cold_high
      - none
-     - 2026-12-25 11:43:34
+     - 2026-12-25 12:39:24
      - ``signoff sim benches/crossings_drawn.toml band960 --corner ff_bcs_cold_high -j 1 --out build/crossings_drawn/ff_bcs_cold_high/band960``
      - 769850b127b7
-     - 193.8
+     - 151.4
      - ran
    * - band960
      - ss_bcs_cold_low
      - none
-     - 2026-12-25 11:44:08
+     - 2026-12-25 12:41:21
      - ``signoff sim benches/crossings_drawn.toml band960 --corner ss_bcs_cold_low -j 1 --out build/crossings_drawn/ss_bcs_cold_low/band960``
      - 769850b127b7
-     - 195.0
+     - 162.9
      - ran
    * - band960
      - ff_bcs_hot_low
      - none
-     - 2026-12-25 11:46:20
+     - 2026-12-25 12:41:56
      - ``signoff sim benches/crossings_drawn.toml band960 --corner ff_bcs_hot_low -j 1 --out build/crossings_drawn/ff_bcs_hot_low/band960``
      - 769850b127b7
-     - 179.2
+     - 158.7
      - ran
    * - band960
      - ff_wcs_hot_low
      - none
-     - 2026-12-25 11:46:48
+     - 2026-12-25 12:44:03
      - ``signoff sim benches/crossings_drawn.toml band960 --corner ff_wcs_hot_low -j 1 --out build/crossings_drawn/ff_wcs_hot_low/band960``
      - 769850b127b7
-     - 234.3
+     - 206.7
      - ran
 
 The CPU time of each bench over all crossings is given below.
@@ -310,8 +310,8 @@ The CPU time of each bench over all crossings is given below.
    * - Bench
      - CPU-minutes
    * - band2140
-     - 39.0
+     - 29.6
    * - band960
-     - 20.6
+     - 16.2
    * - all
-     - 59.6
+     - 45.8

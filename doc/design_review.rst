@@ -312,10 +312,11 @@ severity, the outcome and the run that covers it.
        PMOS input pair has no headroom there
      - minor
      - held, no change to the comparator. At 1.08 V the followers put the IF pins
-       at 322 to 474 mV over the five 1.08 V crossings (ifbuf bench), so the
+       at 342 to 501 mV over the five 1.08 V crossings (ifbuf bench, record at
+       commit 4f4e42e, with the 640 um followers of design notes 4.6), so the
        comparator never meets 0.73 V there. The bench drives its high common mode
        at 0.73 V or 0.55 V under the supply, whichever is lower (0.53 V at 1.08 V,
-       56 mV over the highest IF level), and keeps 0.73 V at 1.2 and 1.32 V
+       29 mV over the highest IF level), and keeps 0.73 V at 1.2 and 1.32 V
        (design notes 4.4).
      - comp bench at the six crossings, ifbuf bench (if_level_mv) at the crossings
    * - XR-2
@@ -324,8 +325,9 @@ severity, the outcome and the run that covers it.
      - serious
      - fixed by the bias change of design notes 2.6 (V1's replica at 0.22 V, the
        loop's reference drop at 0.385 V), reviewed in section 7. The drawn core
-       then reads 10.29 dB there and at least 10.64 dB at the other crossings
-       (record at commit b7ed667).
+       then read 10.29 dB there and at least 10.64 dB at the other crossings
+       (record at commit b7ed667), and 10.38 and at least 10.74 dB after the
+       followers were widened (design notes 4.6; record at commit 4f4e42e).
      - crossing runs of the drawn core (doc/crossings_drawn.rst)
 
 7. Review of the second bias change
