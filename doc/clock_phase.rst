@@ -8,7 +8,7 @@ IF pins is kept out of the decision by the comparator's two-section RC low-pass.
 cal bench was run at tt with the calibration clock delayed by 0, 1/4, 1/2 and 3/4 of
 the LO period (1041.7 ps), each with the 5 mismatch seeds of the offset rows, to find
 whether the trimmed offset depends on the LO phase at which the comparator decides.
-The reset release stays at 612.5 ns, inside the clock's high phase at every delay.
+The reset release stays at 412.5 ns, inside the clock's high phase at every delay.
 
 The LO frequency and the clock's timing are read from benches/cal.sp and the bench
 files that it includes, and the delay is set through the deck's .param clk_delay by
@@ -38,168 +38,168 @@ printed or was not a number, is a miss.
      - Run folder
    * - 0.0
      - 1
-     - 6.401
-     - 1.022
-     - 487.65
-     - 24
+     - 3.49
+     - 0.4017
+     - 487.66
+     - 28
      - met
      - tt_clk_delay_0.0_sample_1
    * - 0.0
      - 2
-     - 0.6815
-     - 0.2394
+     - 3.195
+     - 0.5371
      - 487.66
-     - 33
+     - 36
      - met
      - tt_clk_delay_0.0_sample_2
    * - 0.0
      - 3
-     - 3.938
-     - 1.05
+     - 0.0912
+     - 1.001
      - 487.66
-     - 29
+     - 33
      - met
      - tt_clk_delay_0.0_sample_3
    * - 0.0
      - 4
-     - 4.267
-     - 1.222
+     - 0.8411
+     - 1.229
      - 487.66
-     - 26
+     - 30
      - met
      - tt_clk_delay_0.0_sample_4
    * - 0.0
      - 5
-     - 4.474
-     - 0.5153
+     - 8.854
+     - 1.022
      - 487.66
-     - 27
+     - 22
      - met
      - tt_clk_delay_0.0_sample_5
    * - 260.4
      - 1
-     - 6.401
-     - 1.98
-     - 487.85
-     - 23
+     - 3.49
+     - 0.4015
+     - 487.86
+     - 28
      - met
      - tt_clk_delay_2.604167e-10_sample_1
    * - 260.4
      - 2
-     - 0.6814
-     - 0.2395
+     - 3.195
+     - 0.5374
      - 487.85
-     - 33
+     - 36
      - met
      - tt_clk_delay_2.604167e-10_sample_2
    * - 260.4
      - 3
-     - 3.938
-     - 1.05
+     - 0.0909
+     - 1
      - 487.85
-     - 29
+     - 33
      - met
      - tt_clk_delay_2.604167e-10_sample_3
    * - 260.4
      - 4
-     - 4.267
-     - 1.222
+     - 0.8411
+     - 1.23
      - 487.85
-     - 26
+     - 30
      - met
      - tt_clk_delay_2.604167e-10_sample_4
    * - 260.4
      - 5
-     - 4.474
-     - 0.5154
-     - 487.86
-     - 27
+     - 8.854
+     - 1.022
+     - 487.85
+     - 22
      - met
      - tt_clk_delay_2.604167e-10_sample_5
    * - 520.8
      - 1
-     - 6.401
-     - 1.98
+     - 3.49
+     - 0.402
      - 488.16
-     - 23
+     - 28
      - met
      - tt_clk_delay_5.208333e-10_sample_1
    * - 520.8
      - 2
-     - 0.6815
-     - 0.2394
-     - 488.15
-     - 33
+     - 3.195
+     - 0.5372
+     - 488.16
+     - 36
      - met
      - tt_clk_delay_5.208333e-10_sample_2
    * - 520.8
      - 3
-     - 3.938
-     - 1.05
-     - 488.16
-     - 29
+     - 0.0912
+     - 1.001
+     - 488.15
+     - 33
      - met
      - tt_clk_delay_5.208333e-10_sample_3
    * - 520.8
      - 4
-     - 4.267
-     - 1.222
+     - 0.8415
+     - 1.229
      - 488.16
-     - 26
+     - 30
      - met
      - tt_clk_delay_5.208333e-10_sample_4
    * - 520.8
      - 5
-     - 4.474
-     - 0.5151
-     - 488.15
-     - 27
+     - 8.854
+     - 1.022
+     - 488.16
+     - 22
      - met
      - tt_clk_delay_5.208333e-10_sample_5
    * - 781.2
      - 1
-     - 6.401
-     - 1.98
+     - 3.49
+     - 0.4025
      - 488.46
-     - 23
+     - 28
      - met
      - tt_clk_delay_7.8125e-10_sample_1
    * - 781.2
      - 2
-     - 0.6816
-     - 0.2394
-     - 488.46
-     - 33
+     - 3.195
+     - 0.5371
+     - 488.36
+     - 36
      - met
      - tt_clk_delay_7.8125e-10_sample_2
    * - 781.2
      - 3
-     - 3.938
-     - 1.05
+     - 0.0911
+     - 1.001
      - 488.46
-     - 29
+     - 33
      - met
      - tt_clk_delay_7.8125e-10_sample_3
    * - 781.2
      - 4
-     - 4.267
-     - 1.223
+     - 0.8406
+     - 1.23
      - 488.46
-     - 26
+     - 30
      - met
      - tt_clk_delay_7.8125e-10_sample_4
    * - 781.2
      - 5
-     - 4.473
-     - 0.5158
+     - 8.853
+     - 1.023
      - 488.36
-     - 27
+     - 22
      - met
      - tt_clk_delay_7.8125e-10_sample_5
 
 The range over the seeds at each delay is given below, from the runs that did not
-fail. Over the four delays, the final code of 1 of the 5 seeds changed, by at most 1
-code, and the offset after trim of a seed moved by at most 0.958 mV.
+fail. Over the four delays, the final code of 0 of the 5 seeds changed, by at most 0
+codes, and the offset after trim of a seed moved by at most 0.0013 mV.
 
 .. list-table::
    :header-rows: 1
@@ -211,23 +211,23 @@ code, and the offset after trim of a seed moved by at most 0.958 mV.
      - done_ns
      - Runs that met
    * - 0.0
-     - 0.2394 to 1.222
-     - 0.6815 to 6.401
-     - 487.65 to 487.66
+     - 0.4017 to 1.229
+     - 0.0912 to 8.854
+     - 487.66 to 487.66
      - 5 of 5
    * - 260.4
-     - 0.2395 to 1.98
-     - 0.6814 to 6.401
+     - 0.4015 to 1.23
+     - 0.0909 to 8.854
      - 487.85 to 487.86
      - 5 of 5
    * - 520.8
-     - 0.2394 to 1.98
-     - 0.6815 to 6.401
+     - 0.402 to 1.229
+     - 0.0912 to 8.854
      - 488.15 to 488.16
      - 5 of 5
    * - 781.2
-     - 0.2394 to 1.98
-     - 0.6816 to 6.401
+     - 0.4025 to 1.23
+     - 0.0911 to 8.853
      - 488.36 to 488.46
      - 5 of 5
 
@@ -243,11 +243,11 @@ signoff sim judged the rows of the cal bench over all of these runs, as printed 
    * - Row
      - signoff sim
    * - offset_trimmed
-     - met: 1.9801 mV (at most 5) at tt clk_delay=7.8125e-10 sample 1; 20 values from 0.2394 to 1.9801
+     - met: 1.23 mV (at most 5) at tt clk_delay=7.8125e-10 sample 4; 20 values from 0.4015 to 1.23
    * - offset_untrimmed
-     - met: 6.401 mV (at most 24) at tt clk_delay=2.604167e-10 sample 1; 20 values from 0.6814 to 6.401
+     - met: 8.8545 mV (at most 24) at tt clk_delay=0.0 sample 5; 20 values from 0.0909 to 8.8545
    * - cal_time
-     - met: 488.46 ns (at most 600) at tt clk_delay=7.8125e-10 sample 1; 20 values from 487.65 to 488.46
+     - met: 488.46 ns (at most 600) at tt clk_delay=7.8125e-10 sample 1; 20 values from 487.66 to 488.46
 
 Every one of the 20 runs met offset_mv at most 5 mV (offset_trimmed) and done_ns at
 most 600 ns (cal_time).
@@ -258,20 +258,20 @@ most 600 ns (cal_time).
 signoff sim printed "Configured netlists" for the netlists that it simulated. It
 supplied slamixcal_core (extracted by Magic) and slamixcal_dac (extracted by Magic) in
 cells.spice (SHA-256 1e6ab99fc85e), and the blocks that it does not list come from the
-circuit files that the deck includes. The run was made on 2026-12-25 04:07 UTC at
-commit 33f7777, by the command below, which ran signoff sim with at most 2 simulations
-at a time. It took 78.4 minutes and 151.9 CPU-minutes, and signoff sim ended with exit
+circuit files that the deck includes. The run was made on 2026-12-25 12:23 UTC at
+commit 4f4e42e, by the command below, which ran signoff sim with at most 3 simulations
+at a time. It took 43.8 minutes and 125.3 CPU-minutes, and signoff sim ended with exit
 status 0.
 
 ::
 
-    python3 benches/clock_phase.py --work build/crossings_clock_phase
+    python3 benches/clock_phase.py --jobs 3
 
 The signoff sim command that it ran is given below.
 
 ::
 
-    signoff sim signoff/slamixcal.toml cal --corner tt --samples 5 --at clk_delay=0,2.604167e-10,5.208333e-10,7.8125e-10 -j 2 --out build/crossings_clock_phase/signoff
+    signoff sim signoff/slamixcal.toml cal --corner tt --samples 5 --at clk_delay=0,2.604167e-10,5.208333e-10,7.8125e-10 -j 3 --out build/clock_phase/signoff
 
-No file of circuits, rtl, benches, mixer_measure or build/rtl changed while the runs
-were made.
+No file of circuits, rtl, benches, mixer_measure, build/rtl or build/layout changed
+while the runs were made.

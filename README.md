@@ -77,9 +77,7 @@ clock-phase` runs the calibration at tt with the clock delayed in four steps acr
 one LO period and five seeds (doc/clock_phase.rst), and `make budget` runs the gain
 budget of the schematic core at the three corners. `make layout-plots` redraws the
 layout pictures in doc/. Each record names the commit that it ran at. Both crossing
-records ran on the final circuits (commit 4f4e42e). The clock-phase
-record (commit 33f7777) was made before the bias changes of design notes 4.5, 2.6 and
-1.5.
+records and the clock-phase record ran on the final circuits (commit 4f4e42e).
 
 `signoff` is a tool that this project needs and does not contain. Its last line is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that
