@@ -448,6 +448,25 @@ lay within 25 mV of seed 2's. With rshunt=1e12 (1 TOhm from every node to VSS, 1
 volt) the 10 ns deck ran in 7.6 s with no singular matrix. Every configuration now sets
 it in its simulator options.
 
+3.10 IM3 slope bent at tt by the time step
+-----------------------------------------
+The clean-clone run of commit 148a717, the first with the 640 um followers of 4.6,
+withheld the IIP3 at tt: the products read -9.01 dBm at -36 dBm a tone and -8.19 dBm
+at -32 dBm, a slope of 2.57, where the run of commit 217d839 read -8.37 dBm with a slope
+of 2.88. Its fifth-order products at 35 and 60 MHz stood at 17 and 19 uV at -36 dBm
+(under 1 uV at ff_hot), so the error of note 3.7 had come back at tt, about 20 uV at
+the product frequencies, which the single-tone floor run (1.7 and 4.8 uV at 40 and 55
+MHz) does not show. Two hand runs of that run folder at tt told the causes apart: with
+the earlier followers and the 20 ps step the bench read -8.37 dBm and a slope of 2.88
+again, and with the 640 um followers and a 10 ps step it read -8.14 dBm, a slope of
+3.00 and a floor 44.6 dB under the products, with the fifth-order products at 1.0 and
+0.4 uV. The followers do not add IM3; the 20 ps step does, by an amount that moves with
+the circuit. The bench now takes a 10 ps step. That run took 21.0 minutes, against 21.6
+minutes for the 20 ps run of the sign-off run folder, which shared the machine with
+seven other simulations. A 10 ps step did not pay in the other benches: band1900 at tt
+took 6 min 3 s against 3 min 24 s at 20 ps, and the cal bench at 20 ps took 5 min 3 s
+against 4 min 40 s at 40 ps (tt, seed 1, hand runs side by side).
+
 4. Blocks
 =========
 
