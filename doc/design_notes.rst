@@ -133,7 +133,9 @@ therefore keeps the sizes of 2.4. With V1 at 0.35 V the iip3 bench reads -10.06 
 ss_cold (slope 3.01, schematic), and the row stands in the pending list. The bias
 change of 2.6, made for the 2140 MHz gain at low supply and heat, raised the gain at
 ss_cold by about 0.8 dB, and the sign-off run of commit 217d839 reads -10.95 dBm there
-(slope 2.71, core and DAC extracted) and -8.37 dBm at tt.
+(slope 2.71, core and DAC extracted) and -8.37 dBm at tt. With the 640 um followers of
+4.6 and the 10 ps step of 3.10, the sign-off run of commit 3dac0c5 reads -10.05 dBm at
+ss_cold (slope 2.99), -8.14 dBm at tt and -7.65 dBm at ff_hot.
 
 2.4 Gain spread over corners
 ----------------------------
@@ -412,8 +414,8 @@ The clean-clone run of commit f563565 took 295.6 CPU-minutes of user time agains
 2.5 CPU-hours aimed at. Read from the file times of its run folders (one thread a
 run), the benches of slamixcal.toml took 110 CPU-minutes in cal (15 runs), 84 in
 iip3, 45 in function, 38 in the three bands and 3 in power, and the drawn blocks'
-configurations took 5 (core) and 9 (DAC). The iip3 bench keeps its 20 ps step and
-reltol 1e-5 (notes 3.3 and 3.7) and its 700 ns: read over the window that ends at
+configurations took 5 (core) and 9 (DAC). The iip3 bench kept its 20 ps step (10 ps
+since note 3.10) and reltol 1e-5 (notes 3.3 and 3.7) and its 700 ns: read over the window that ends at
 600 ns, the same rawfiles gave -8.82 dBm at tt instead of -8.13 dBm and a floor 15 dB
 higher, so the products have not settled before then. The gain benches would hold
 their figures to 0.003 dB at 600 ns, but the drift of out_cm then reads up to 1.3 mV
@@ -435,7 +437,11 @@ two-tone runs a corner on the extracted core remain the bulk of it. A third atte
 tried ngspice's KLU solver (``klu`` in the simulator options) on band1900 at tt with
 the core and DAC extracted: both runs, side by side on an idle machine, took 4 min 25 s
 of user time, so the time goes into the device models and not the matrix solution, and
-the options stay as they were. The aim stays open in the pending list with its figure.
+the options stay as they were. The clean-clone run of commit 3dac0c5, alone on the
+machine, took 263.1 CPU-minutes (4.4 CPU-hours), of which the file times of its run
+folders give 91 to the cal bench, 69 to iip3 (at the 10 ps step of note 3.10), 51 to
+function and 33 to the three bands. The aim stays open in the pending list with its
+figure.
 
 3.9 A mismatch sample that crawled
 ----------------------------------

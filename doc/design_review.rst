@@ -180,7 +180,9 @@ from schematic runs.
        uV at the product frequencies that the single-tone floor run does not show.
        A 5 ps step or reltol 1e-6 at -44 dBm moved the intercept from -8.9 to -6.1
        dBm. The bench now drives -36 and -32 dBm a tone and keeps the 3 +- 0.3
-       slope test and the 20 dB floor test (design notes 3.7).
+       slope test and the 20 dB floor test (design notes 3.7). After the followers
+       were widened the same error bent the slope at tt (2.57), and the bench now
+       takes a 10 ps step (design notes 3.10).
      - iip3 at the three corners
    * - TC-3
      - the RF pair's output conductance (0.88 mS at tt) takes about as much signal
@@ -199,8 +201,10 @@ from schematic runs.
      - kept. The level follows the follower's VGS over the corners, 0.29 V at
        ss_cold, 0.46 V at tt and 0.64 V at ff_hot (power bench, V1 at 0.35 V). Placed at 0.2 V at tt it would
        fall near 0.04 V at ss_cold, under the sink's saturation voltage, where the
-       sink margin is now 101.6 mV. The levels are given in the pin table of the
-       datasheet.
+       sink margin is now 101.6 mV. With the final bias and the 640 um followers
+       of design notes 4.6 the level reads 0.28 V at ss_cold, 0.45 V at tt and
+       0.64 V at ff_hot (power bench, core and DAC extracted, commits 4f4e42e and
+       3dac0c5). The levels are given in the pin table of the README.
      - power bench (if_level_v and sink_margin_mv), run at the three corners
    * - TC-5
      - about 650 kB of synthetic rawfiles are committed, and the posts type the

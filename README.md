@@ -27,29 +27,29 @@ an RC low-pass, then powers the comparator down and raises cal_done.
 ## 1. Results
 
 The table below gives the figures at the typical corner (tt, 1.2 V, 27 C) from the
-whole run of `.ci/run` on a fresh clone of commit 217d839, recorded in section 4. In
+whole run of `.ci/run` on a fresh clone of commit 3dac0c5, recorded in section 4. In
 that run the core and the offset DAC are simulated from netlists extracted from their
 layouts, and the bias, the followers and the comparator from their schematics.
 
 | Row | Limit | tt, core and DAC extracted | Bench |
 |---|---|---|---|
-| Conversion gain, 960 MHz | at least 10 dB | 13.56 dB | band960 |
-| Conversion gain, 1900 MHz | at least 10 dB | 12.82 dB | band1900 |
-| Conversion gain, 2140 MHz | at least 10 dB | 12.57 dB | band2140 |
-| Input IP3, 1900 and 1905 MHz | at least -9 dBm | -8.37 dBm (IM3 slope 2.88) | iip3 |
-| IF offset after calibration, 5 seeds | at most 5 mV | 0.29 to 1.20 mV | cal |
+| Conversion gain, 960 MHz | at least 10 dB | 13.66 dB | band960 |
+| Conversion gain, 1900 MHz | at least 10 dB | 12.91 dB | band1900 |
+| Conversion gain, 2140 MHz | at least 10 dB | 12.65 dB | band2140 |
+| Input IP3, 1900 and 1905 MHz | at least -9 dBm | -8.14 dBm (IM3 slope 3.00) | iip3 |
+| IF offset after calibration, 5 seeds | at most 5 mV | 0.40 to 1.23 mV | cal |
 | cal_done after reset release, 5 seeds | at most 600 ns | 487.7 ns | cal |
-| Supply power, LO running, RF quiet | at most 8 mW | 4.662 mW | power |
-| Whole IP: calibrates, then converts 960 MHz | at least 10 dB | 13.56 dB | function |
-| Phase margin of the common-mode loop | at least 60 deg | 66.8 deg | stability |
+| Supply power, LO running, RF quiet | at most 8 mW | 4.736 mW | power |
+| Whole IP: calibrates, then converts 960 MHz | at least 10 dB | 13.67 dB | function |
+| Phase margin of the common-mode loop | at least 60 deg | 66.7 deg | stability |
 | Start-up of the common-mode loop | at most 2000 ns | 643 ns | startup |
-| SSB noise figure, 1900 MHz (estimate from .noise) | at most 12 dB (stretch) | 8.41 dB | noise |
+| SSB noise figure, 1900 MHz (estimate from .noise) | at most 12 dB (stretch) | 8.40 dB | noise |
 
-The power bench also prints V1 (0.312 V with the LO running), the IF level (0.430 V)
-and the follower sink margin (216 mV). The figures at the slow and fast corners are in
+The power bench also prints V1 (0.312 V with the LO running), the IF level (0.454 V)
+and the follower sink margin (257 mV). The figures at the slow and fast corners are in
 section 4. The input IP3 is not met at ss_cold and stands in signoff/pending with its
 best figure, as does every row whose bench is not built yet (the model, the rtl and
-flow commands), and the follower's sink margin at one crossing (section 4).
+flow commands), and the CPU time that the whole run aims at (section 4).
 
 ## 2. Running
 
@@ -94,7 +94,7 @@ The IP's pins are listed below.
 | VDD, VSS | supply | 1.2 V nominal, 1.08 to 1.32 V |
 | rf_p, rf_n | input | RF, AC-coupled on chip, 100 ohm differential source |
 | lo_p, lo_n | input | LO, 0.8 V p-p differential sine, AC-coupled on chip |
-| if_p, if_n | output | IF at 45 MHz, for 1 kohm and 1 pF on each side; DC level 0.27 V at ss_cold, 0.43 V at tt, 0.61 V at ff_hot (power bench, core and DAC extracted) |
+| if_p, if_n | output | IF at 45 MHz, for 1 kohm and 1 pF on each side; DC level 0.28 V at ss_cold, 0.45 V at tt, 0.64 V at ff_hot (power bench, core and DAC extracted) |
 | iref | input | 50 uA reference current drawn from VDD |
 | clk | input | 20 MHz calibration clock |
 | rst_n | input | asynchronous reset, active low |
@@ -124,7 +124,7 @@ if_p is above the filtered if_n.
 The sign-off runs every bench at tt, ss_cold (ss, 1.08 V, -20 C, wcs passives) and
 ff_hot (ff, 1.32 V, 85 C, bcs passives), and the cal rows with five mismatch seeds at
 each. The table below gives the figures of the whole run of `.ci/run` on a fresh clone
-of commit 217d839 with an empty HOME, with the core and the DAC extracted from their
+of commit 3dac0c5 with an empty HOME, with the core and the DAC extracted from their
 layouts. It ended SIGNOFF OPEN for slamixcal.toml (13 of 20 spec items met, the other
 seven on the pending list) and SIGNOFF PASS for slamixcal_core.toml and
 slamixcal_dac.toml, and `make test` ended without a failing step. The power row is
@@ -132,43 +132,43 @@ judged at tt only.
 
 | Row | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|
-| gain_960 (dB) | 13.56 | 14.67 | 12.49 | band960 |
-| gain_1900 (dB) | 12.82 | 13.88 | 11.80 | band1900 |
-| gain_2140 (dB) | 12.57 | 13.62 | 11.55 | band2140 |
-| iip3 (dBm) | -8.37, slope 2.88 | -10.95, slope 2.71 | -7.35, slope 2.89 | iip3 |
-| offset_trimmed, 5 seeds (mV) | 0.29 to 1.20 | 0.38 to 1.27 | 0.19 to 1.17 | cal |
-| offset_untrimmed, 5 seeds (mV) | 0.03 to 8.85 | 0.07 to 8.75 | 0.12 to 8.87 | cal |
+| gain_960 (dB) | 13.66 | 14.80 | 12.56 | band960 |
+| gain_1900 (dB) | 12.91 | 13.99 | 11.87 | band1900 |
+| gain_2140 (dB) | 12.65 | 13.73 | 11.63 | band2140 |
+| iip3 (dBm) | -8.14, slope 3.00 | -10.05, slope 2.99 | -7.65, slope 2.84 | iip3 |
+| offset_trimmed, 5 seeds (mV) | 0.40 to 1.23 | 0.34 to 1.32 | 0.28 to 1.25 | cal |
+| offset_untrimmed, 5 seeds (mV) | 0.09 to 8.85 | 0.10 to 8.78 | 0.07 to 8.88 | cal |
 | cal_time, 5 seeds (ns) | 487.7 | 487.7 | 487.7 | cal |
-| function_corners (dB) | 13.56 | 14.67 | 12.50 | function |
-| loop_stability (deg) | 66.8 | 64.5 | 69.2 | stability |
+| function_corners (dB) | 13.67 | 14.81 | 12.58 | function |
+| loop_stability (deg) | 66.7 | 64.4 | 69.1 | stability |
 | loop_startup (ns) | 643 | 889 | 439 | startup |
-| noise_figure, estimate (dB) | 8.41 | 8.33 | 8.47 | noise |
+| noise_figure, estimate (dB) | 8.40 | 8.32 | 8.46 | noise |
 | loop_target (mV) | -0.8 | -0.5 | -1.2 | startup |
 | settled_1900 (mV) | -0.36 | -0.60 | -0.22 | band1900 |
-| powerup_offset (mV) | 0.004 | -0.001 | 0.006 | function |
-| power (mW) | 4.662 | not run | not run | power |
+| powerup_offset (mV) | 0.015 | 0.016 | 0.014 | function |
+| power (mW) | 4.736 | not run | not run | power |
 
-The drawn blocks' own configurations gave, in the same run, a 1900 MHz gain of 12.84,
-13.90 and 11.82 dB with the core extracted (gain_1900_drawn, at least 10 dB) and a
-trim span of 29.31, 28.86 and 29.00 mV with the DAC extracted (span, at least 24 mV),
+The drawn blocks' own configurations gave, in the same run, a 1900 MHz gain of 12.93,
+14.01 and 11.90 dB with the core extracted (gain_1900_drawn, at least 10 dB) and a
+trim span of 29.66, 29.30 and 29.28 mV with the DAC extracted (span, at least 24 mV),
 at tt, ss_cold and ff_hot. The planted bias fault (error amplifier inputs swapped)
 was caught by loop_target (337 to 358 mV against +-20 mV), and the core's two layout
 faults (a missing tie, and the LO gates of one quad pair crossed) by LVS.
 
-Separate runs of the power bench on the same netlists (signoff sim, core and DAC
-extracted) give an IF level of 0.265 V at ss_cold and 0.607 V at ff_hot, with follower
-sink margins of 74.9 and 365 mV, for 3.47 and 6.05 mW. At the crossings (records in
-doc/) the 2140 MHz gain of the drawn core is at least 10.29 dB, at ff with bcs
-passives, 85 C and 1.08 V. At ss with wcs passives, 85 C and 1.08 V the follower's
-sink margin is -12.8 mV (IF level 0.220 V), which stands in signoff/pending (design
-notes 4.6).
+Separate runs of the power bench on the same circuits (signoff sim at commit 4f4e42e,
+core and DAC extracted) give an IF level of 0.284 V at ss_cold and 0.635 V at ff_hot,
+with follower sink margins of 108 and 413 mV, for 3.52 and 6.16 mW. At the crossings
+(records in doc/) the 2140 MHz gain of the drawn core is at least 10.38 dB, at ff with
+bcs passives, 85 C and 1.08 V. At ss with wcs passives, 85 C and 1.08 V the follower's
+sink margin is 25.3 mV at an IF level of 0.240 V (power bench, signoff sim on
+benches/crossings_drawn.toml at commit 4f4e42e; design notes 4.6).
 
-The whole run took 64.2 minutes of wall time and 333.8 CPU-minutes of user time (5.6
-CPU-hours), by the shell's `time`, over the 2.5 CPU-hours aimed at. For its first 28
-minutes the schematic crossing record (two simulations at a time) and two power runs
-shared the machine's eight cores, which slows every simulation. The cal bench (15
-runs), the iip3 bench (three runs of three transients on the extracted core at
-reltol 1e-5) and the function bench take most of it (design notes 3.8).
+The whole run took 46.8 minutes of wall time and 263.1 CPU-minutes of user time (4.4
+CPU-hours), by the shell's `time`, with nothing else running on the machine's eight
+cores, over the 2.5 CPU-hours aimed at, an aim that stands in signoff/pending. Read
+from the file times of the run folders, the cal bench (15 runs) took 91 CPU-minutes,
+the iip3 bench (three runs of three transients on the extracted core at reltol 1e-5)
+69, the function bench 51 and the three bands 33 (design notes 3.8).
 
 ## 5. Layout
 
