@@ -4,7 +4,7 @@
 .subckt slamixcal_ifbuf VDD VSS in_p in_n out_p out_n vb_fol
 
 * followers
-XMfp VDD in_p out_p VSS sg13_lv_nmos w=640u l=0.13u ng=20   $ weak inversion, Af 0.82 at 45 MHz; 640 um sits
+XMfp VDD in_p out_p VSS sg13_lv_nmos w=640u l=0.13u ng=20   $ weak inversion, Af 0.83 to 0.84 at 45 MHz; 640 um sits
 XMfn VDD in_n out_n VSS sg13_lv_nmos w=640u l=0.13u ng=20   $ about 25 mV higher than 320 um, for the sink's VDS
 
 * Sinks mirror the bias block's diode, two devices of w=32u l=1u ng=4 at 50 uA,

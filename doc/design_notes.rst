@@ -415,8 +415,8 @@ The clean-clone run of commit f563565 took 295.6 CPU-minutes of user time agains
 run), the benches of slamixcal.toml took 110 CPU-minutes in cal (15 runs), 84 in
 iip3, 45 in function, 38 in the three bands and 3 in power, and the drawn blocks'
 configurations took 5 (core) and 9 (DAC). The iip3 bench kept its 20 ps step (10 ps
-since note 3.10) and reltol 1e-5 (notes 3.3 and 3.7) and its 700 ns: read over the window that ends at
-600 ns, the same rawfiles gave -8.82 dBm at tt instead of -8.13 dBm and a floor 15 dB
+since note 3.10), reltol 1e-5 (notes 3.3 and 3.7) and its 700 ns: read over the window
+that ends at 600 ns, the same rawfiles gave -8.82 dBm at tt instead of -8.13 dBm and a floor 15 dB
 higher, so the products have not settled before then. The gain benches would hold
 their figures to 0.003 dB at 600 ns, but the drift of out_cm then reads up to 1.3 mV
 at ss_cold against the 2 mV allowed, and 1.9 mV at 550 ns, while the drawn core
@@ -462,7 +462,8 @@ at -32 dBm, a slope of 2.57, where the run of commit 217d839 read -8.37 dBm with
 of 2.88. Its fifth-order products at 35 and 60 MHz stood at 17 and 19 uV at -36 dBm
 (under 1 uV at ff_hot), so the error of note 3.7 had come back at tt, about 20 uV at
 the product frequencies, which the single-tone floor run (1.7 and 4.8 uV at 40 and 55
-MHz) does not show. Two hand runs of that run folder at tt told the causes apart: with
+MHz) does not show. Two hand runs of that run folder at tt (core and DAC extracted)
+told the causes apart: with
 the earlier followers and the 20 ps step the bench read -8.37 dBm and a slope of 2.88
 again, and with the 640 um followers and a 10 ps step it read -8.14 dBm, a slope of
 3.00 and a floor 44.6 dB under the products, with the fifth-order products at 1.0 and
@@ -542,8 +543,8 @@ dB over its limit, so the fix is in the follower instead. The followers are now 
 um (20 fingers of 32 um), which in weak inversion lowers VGS by about n VT ln 2 at the
 same 100 uA, and each sink is four devices of 32 um by 1 um instead of two, mirrored
 from a diode of two devices (still 50 uA), which lowers the sink's VDSAT from 0.165 V
-to 0.148 V at ss and 85 C (a single-device op run of one sink). At tt the ifbuf block
-bench reads an IF level 24.6 mV higher (523 mV), a VDSAT 14 mV lower, Af 0.837
+to 0.148 V at ss and 85 C (a single-device op run of one sink, schematic). At tt a hand
+run of the ifbuf block bench (schematic) reads an IF level 24.6 mV higher (523 mV), a VDSAT 14 mV lower, Af 0.837
 instead of 0.827, and an input capacitance of 335 fF instead of 174 fF, which at 45
 MHz is 10 kOhm, ten times the loads. With the core and DAC extracted (signoff sim on
 benches/crossings_drawn.toml, one run each), the power bench at ss, wcs, 85 C, 1.08 V

@@ -16,6 +16,7 @@ slamixcal_ifbuf testbench
 Vdd    VDD    0  {vdd}
 Vss    VSS    0  0
 Iref   VDD    vb_fol  50u
+* the bias block's XMfol, two devices at 50 uA; keep the two alike
 XMref  vb_fol vb_fol VSS VSS sg13_lv_nmos w=32u l=1u ng=4 m=2
 
 * ----------------------------------------------------------------------------
