@@ -11,11 +11,12 @@ MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/mag
 LAYOUTS  := build/layout/slamixcal_core.gds build/layout/slamixcal_dac.gds
 IMAGE    := build/rtl/slamixcal_cal_cosim.vvp
 RTL      := rtl/slamixcal_cal.sv rtl/slamixcal_cal_cosim.sv
+OSDI     := build/model/slamixcal.osdi
 RUN      := PATH="$(BIN):$$PATH"
 
-.PHONY: all setup rtl layout layout-plots gain cal budget crossings crossings-drawn clock-phase pytest test clean
+.PHONY: all setup rtl model layout layout-plots gain cal budget crossings crossings-drawn clock-phase pytest test clean
 
-all: rtl
+all: rtl model
 
 # ---------------------------------------------------------------------------
 # Set-up
@@ -38,6 +39,16 @@ rtl: $(IMAGE)
 $(IMAGE): $(RTL)
 	mkdir -p $(dir $@)
 	iverilog -g2012 -s slamixcal_cal_cosim -o $@ $(RTL)
+
+# ---------------------------------------------------------------------------
+# Verilog-A model of the analog path
+# ---------------------------------------------------------------------------
+
+model: $(OSDI)
+
+$(OSDI): model/slamixcal.va
+	mkdir -p $(dir $@)
+	openvaf $< -o $@
 
 # ---------------------------------------------------------------------------
 # Layouts from the Magic scripts
