@@ -13,7 +13,7 @@ IMAGE    := build/rtl/slamixcal_cal_cosim.vvp
 RTL      := rtl/slamixcal_cal.sv rtl/slamixcal_cal_cosim.sv
 RUN      := PATH="$(BIN):$$PATH"
 
-.PHONY: all setup rtl layout layout-plots gain cal budget crossings crossings-drawn clock-phase pytest test clean
+.PHONY: all setup rtl layout layout-plots gain cal budget crossings crossings-drawn clock-phase flow pytest test clean
 
 all: rtl
 
@@ -38,6 +38,13 @@ rtl: $(IMAGE)
 $(IMAGE): $(RTL)
 	mkdir -p $(dir $@)
 	iverilog -g2012 -s slamixcal_cal_cosim -o $@ $(RTL)
+
+# ---------------------------------------------------------------------------
+# Calibration logic through the OpenROAD flow
+# ---------------------------------------------------------------------------
+
+flow:
+	python3 benches/flow.py build/flow
 
 # ---------------------------------------------------------------------------
 # Layouts from the Magic scripts
