@@ -14,7 +14,7 @@ RTL      := rtl/slamixcal_cal.sv rtl/slamixcal_cal_cosim.sv
 OSDI     := build/model/slamixcal.osdi
 RUN      := PATH="$(BIN):$$PATH"
 
-.PHONY: all setup rtl model layout layout-plots gain cal budget crossings crossings-drawn clock-phase pytest test clean
+.PHONY: all setup rtl model layout layout-plots gain cal budget crossings crossings-drawn clock-phase flow pytest test clean
 
 all: rtl model
 
@@ -49,6 +49,13 @@ model: $(OSDI)
 $(OSDI): model/slamixcal.va
 	mkdir -p $(dir $@)
 	openvaf $< -o $@
+
+# ---------------------------------------------------------------------------
+# Calibration logic through the OpenROAD flow
+# ---------------------------------------------------------------------------
+
+flow:
+	python3 benches/flow.py build/flow
 
 # ---------------------------------------------------------------------------
 # Layouts from the Magic scripts
