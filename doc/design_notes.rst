@@ -550,3 +550,16 @@ MHz is 10 kOhm, ten times the loads. With the core and DAC extracted (signoff si
 benches/crossings_drawn.toml, one run each), the power bench at ss, wcs, 85 C, 1.08 V
 reads a sink margin of 25.3 mV at an IF level of 0.240 V, and band2140 at ff, bcs,
 85 C, 1.08 V reads 10.38 dB, 0.09 dB more than before.
+
+5. Logic and model
+==================
+
+5.1 Core snapped under the power ring's size
+--------------------------------------------
+With a 140 um square die and the core asked from 20 to 120 um, the flow snapped the
+core to 99.84 by 94.50 um, under the 100 um that the kit's power ring needs. Both
+boxes are now given on the 0.48 by 3.78 um site grid (core 100.80 by 102.06 um at
+20.16, 22.68 in a die of 141.12 by 147.42 um), so nothing snaps. The flow bench then
+routed the SAR's 78 cells with no violation, with a worst setup slack of 21.50 ns and
+a worst hold slack of 0.119 ns over the slow and fast corners with the 5% derate
+(``make flow``, routed layout with the flow's own parasitics).
