@@ -14,7 +14,7 @@ RTL      := rtl/slamixcal_cal.sv rtl/slamixcal_cal_cosim.sv
 OSDI     := build/model/slamixcal.osdi
 RUN      := PATH="$(BIN):$$PATH"
 
-.PHONY: all setup rtl model layout layout-plots gain cal budget crossings crossings-drawn clock-phase flow pytest test clean
+.PHONY: all setup rtl model layout layout-plots gain cal budget crossings crossings-drawn clock-phase flow plots pytest test clean
 
 all: rtl model
 
@@ -98,6 +98,12 @@ crossings-drawn: setup rtl layout
 
 clock-phase: setup rtl layout
 	$(RUN) python3 benches/clock_phase.py
+
+# datasheet curves, each from its generator beside it
+plots: setup rtl layout
+	cd doc/figures && $(RUN) python3 gain_bands.py
+	cd doc/figures && $(RUN) python3 im3_levels.py
+	cd doc/figures && $(RUN) python3 calibration_trace.py
 
 # ---------------------------------------------------------------------------
 # Tests and sign-off
