@@ -10,12 +10,15 @@ import subprocess
 import sys
 from pathlib import Path
 
+ROOT = Path(__file__).resolve().parent.parent
+
+# A patched copy of the project must measure with its own package.
+sys.path.insert(0, str(ROOT))
+
 from mixer_measure import (LOOP_SETTLED_MV, RawFileError, common_grid, gain_db, read_raw, setting, source_power_dbm,
                            tone, whole_periods, window_drift)
 from mixer_measure import blocks
-from mixer_measure.figures import source_amplitude
 
-ROOT = Path(__file__).resolve().parent.parent
 MODEL = ROOT / "model" / "slamixcal.va"
 WINDOW = 200e-9
 
@@ -36,7 +39,7 @@ def conversion_deck(start, provided, settings, vectors, control_before=()):
     names = " ".join(vectors)
     return "\n".join([
         start,
-        blocks.flatten(ROOT / "benches" / "band.inc", provided),
+        blocks.flatten(Path(settings.root) / "benches" / "band.inc", provided),
         f".param frf={settings.rf_hz} flo={settings.rf_hz - settings.if_hz}",
         ".control",
         blocks.CONTROL_START,
@@ -109,7 +112,7 @@ def conversion(path, loads=True):
 # Parameters
 # ---------------------------------------------------------------------------
 
-def model_parameters(core_gain, points, follower, cubic, comparator, settings):
+def model_parameters(core_gain, points, follower, cubic, comparator):
     """Every model parameter, from the core's gain in the IP and the block runs."""
     frequency, open_gain, _, loaded = follower["transfer"][1]
     high_frequency, high_gain = follower["transfer"][2][:2]
@@ -126,9 +129,7 @@ def model_parameters(core_gain, points, follower, cubic, comparator, settings):
     off_p = points[32]["if_p"] - if_level
     off_n = points[32]["if_n"] - if_level
 
-    a1 = (cubic["plus"][0] - cubic["minus"][0]) / 2
-    a3 = (cubic["plus"][1] - cubic["minus"][1]) / 2
-    iip3 = source_power_dbm(blocks.intercept_amplitude(a1, a3) / cubic["gate_transfer"])
+    iip3 = source_power_dbm(blocks.intercept_amplitude(cubic["a1"], cubic["a3"]) / cubic["gate_transfer"])
 
     path = {"gain": gain, "iip3_dbm": iip3, "f_pole": pole, "if_level": if_level, "i_level": i_level,
             "off_p": off_p / divider, "off_n": off_n / divider, "r_out": r_out,
@@ -149,16 +150,13 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
-    settings = blocks.Settings(vdd=vdd)
+    settings = blocks.Settings(root=ROOT, vdd=vdd)
 
     # transistor run beside the block runs
     start, provided = blocks.deck_start("whole IP at 1900 MHz, transistors", header, netlist)
     transistors = run_in_background(folder, "transistors", conversion_deck(start, provided, settings, SAVED + SAVED_CORE))
     try:
-        points = blocks.ip_operating_points(header, netlist, folder, settings)
-        follower = blocks.follower(header, netlist, folder, settings, points[32])
-        cubic = blocks.core_cubic(header, netlist, folder, settings)
-        comparator = blocks.comparator_offset(header, netlist, folder, settings, follower["if_level"])
+        found = blocks.block_parameters(header, netlist, folder, settings)
     finally:
         finish(transistors, folder, "transistors")
     measured = conversion(folder / "conversion.raw")
@@ -169,7 +167,8 @@ def main():
     built = subprocess.run(["openvaf", str(MODEL), "-o", str(osdi)], capture_output=True, text=True)
     if built.returncode != 0 or not osdi.is_file():
         raise blocks.BlockRunError(f"openvaf failed on {MODEL}: {(built.stdout + built.stderr).strip()[-400:]}")
-    parameters = model_parameters(measured["core"], points, follower, cubic, comparator, settings)
+    points, cubic, comparator = found["points"], found["cubic"], found["comparator"]
+    parameters = model_parameters(measured["core"], points, found["follower"], cubic, comparator)
     start, _ = blocks.deck_start("whole IP at 1900 MHz, Verilog-A model", header)
     wrapper = model_wrapper(parameters, vdd)
     codes = {32: (1, 0, 0, 0, 0, 0), 0: (0, 0, 0, 0, 0, 0), 63: (1, 1, 1, 1, 1, 1)}

@@ -20,10 +20,6 @@ import numpy as np
 from .rawfile import RawFileError, read_raw
 from .signal import crossing
 
-ROOT = Path(__file__).resolve().parent.parent
-CIRCUITS = ROOT / "circuits"
-BENCHES = ROOT / "benches"
-
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 ERRORS = re.compile(r"^\s*(error|fatal)\b|^\s*error:|simulation\(s\) aborted|interrupted due to error|timestep too small|"
                     r"no such command|unable to open|undefined parameter|too (few|many) parameters for subcircuit|"
@@ -38,11 +34,13 @@ class BlockRunError(Exception):
 class Settings:
     """What the block runs need besides the header and netlist."""
 
+    root: Path                    # project whose circuits/ and benches/ are run
     vdd: float
     if_hz: float = 45e6
     rf_hz: float = 1900e6
     low_hz: float = 1e6
-    hold: float = 0.2             # V, LO gate bias step of the held states
+    hold: float = 0.2             # V, LO gate step of the held states, the LO's peak
+    lo_phases: int = 17           # held states over half an LO period
     cubic_span: float = 40e-3     # V, half the differential gate sweep
     cubic_points: int = 81
     comparator_span: float = 4e-3    # V, largest differential input of the ramp
@@ -96,11 +94,11 @@ def deck_start(title, header, netlist=None):
     return "\n".join(lines), provided
 
 
-def circuit(name, provided):
+def circuit(root, name, provided):
     """A block of circuits/, unless the netlist holds it."""
     if name.lower() in provided:
         return f"* {name}: taken from the netlist"
-    return flatten(CIRCUITS / f"{name}.spice", provided)
+    return flatten(Path(root) / "circuits" / f"{name}.spice", provided)
 
 
 def run(folder, name, text):
@@ -157,6 +155,20 @@ def intercept_amplitude(a1, a3):
     if a1 == 0 or a3 == 0 or a1 * a3 > 0:
         raise BlockRunError(f"a1 = {a1:g} and a3 = {a3:g} do not describe a compressing stage")
     return math.sqrt(4.0 / 3.0 * abs(a1 / a3))
+
+
+def commutated(values, angles):
+    """IF coefficient of a quantity held at LO phases from 0 to pi: (1/pi) times its integral against cos(phase).
+
+    A hard switch (+a, then -a) gives 2a/pi.
+    """
+    values, angles = np.asarray(values, float), np.asarray(angles, float)
+    if values.shape != angles.shape or values.size < 3:
+        raise BlockRunError("each LO phase needs one value, three phases or more")
+    if abs(angles[0]) > 1e-12 or abs(angles[-1] - math.pi) > 1e-12 or np.any(np.diff(angles) <= 0):
+        raise BlockRunError("the LO phases must rise from 0 to pi")
+    weighted = values * np.cos(angles)
+    return float(np.sum((weighted[1:] + weighted[:-1]) * np.diff(angles)) / 2 / math.pi)
 
 
 def decision_threshold(levels, decisions):
@@ -255,7 +267,7 @@ def ip_operating_points(header, netlist, folder, settings):
             control.append(f"let {name}_{code} = {vector}")
             control.append(f"print {name}_{code}")
             names.append(f"{name}_{code}")
-    text = "\n".join([start, flatten(BENCHES / "band.inc", provided), f".param lo_amp=0 rf_amp=0 frf={settings.rf_hz} flo={settings.rf_hz - settings.if_hz}",
+    text = "\n".join([start, flatten(Path(settings.root) / "benches" / "band.inc", provided), f".param lo_amp=0 rf_amp=0 frf={settings.rf_hz} flo={settings.rf_hz - settings.if_hz}",
                       ".control", *control, ".endc"])
     values = printed(run(folder, "ip_op", text), names, "ip_op")
     return {code: {name: values[f"{name}_{code}"] for name in nodes} for code in codes}
@@ -269,9 +281,9 @@ def follower(header, netlist, folder, settings, inputs):
     start, provided = deck_start("IF followers with their bias", header, netlist)
     frequencies = (settings.low_hz, settings.if_hz, 10 * settings.if_hz)
     body = f"""\
-{circuit("slamixcal_bias", provided)}
-{circuit("slamixcal_ifbuf", provided)}
-{circuit("slamixcal_comp", provided)}
+{circuit(settings.root, "slamixcal_bias", provided)}
+{circuit(settings.root, "slamixcal_ifbuf", provided)}
+{circuit(settings.root, "slamixcal_comp", provided)}
 Vdd   VDD 0 {settings.vdd}
 Iref  VDD iref 50u
 Vcm   out_cm 0 dc {inputs['out_cm']}
@@ -324,19 +336,22 @@ Ipn   0 fol_n dc 0 ac 0 180
 
 
 def core_cubic(header, netlist, folder, settings):
-    """First- and third-order coefficients of the core with the LO held in each state, and the RF gate transfer.
+    """Conversion coefficients of first and third order of the core, and its RF gate transfer.
 
-    The common-mode loop is closed for each state's operating point and then held
-    there, so that the sweep sees the loop as a 45 MHz signal does.
+    The LO is held at phases over half a period (vb_lop and vb_lon at vb_lo plus
+    and minus hold cos(phase)), and a differential sweep of the RF gates at each
+    gives the coefficients of that phase. The common-mode loop is closed for each
+    phase's operating point and then held there, as a 45 MHz signal sees it.
+    Capacitances are left out, so the result is a quasi-static estimate.
     """
     start, provided = deck_start("core and bias, LO held, differential gate sweep", header, netlist)
     # Rb is 2 kOhm, so this current swings the gate difference by about the span
     current = settings.cubic_span / 4e3
     step = 2 * current / (settings.cubic_points - 1)
     body = f"""\
-{circuit("slamixcal_bias", provided)}
-{circuit("slamixcal_core", provided)}
-{circuit("slamixcal_dac", provided)}
+{circuit(settings.root, "slamixcal_bias", provided)}
+{circuit(settings.root, "slamixcal_core", provided)}
+{circuit(settings.root, "slamixcal_dac", provided)}
 Vdd   VDD 0 {settings.vdd}
 Iref  VDD iref 50u
 
@@ -376,7 +391,9 @@ Iinj  xcore.grf_n xcore.grf_p dc 0
 """
     control = [CONTROL_START]
     names = []
-    for state, hold in (("plus", settings.hold), ("minus", -settings.hold)):
+    angles = np.linspace(0, math.pi, settings.lo_phases)
+    holds = {f"phase{index}": settings.hold * math.cos(angle) for index, angle in enumerate(angles)}
+    for state, hold in holds.items():
         control += [
             f"alter vhp dc = {hold}", f"alter vhn dc = {-hold}",
             "alter rlink = 1", "alter rfix = 1e15", "op",
@@ -393,14 +410,15 @@ Iinj  xcore.grf_n xcore.grf_p dc 0
     text = "\n".join([start, body, ".control", *control, ".endc"])
     values = printed(run(folder, "core_cubic", text), names, "core_cubic")
 
-    result = {"gate_transfer": values["gate_mag"]}
-    for state in ("plus", "minus"):
+    phases = []
+    for state in holds:
         try:
             plot = read_raw(Path(folder) / f"cubic_{state}.raw")[-1]
-            result[state] = cubic_fit(plot["x"], plot["y"])
+            phases.append(cubic_fit(plot["x"], plot["y"]))
         except RawFileError as error:
             raise BlockRunError(f"core_cubic: {error}") from None
-    return result
+    a1, a3 = (commutated([phase[order] for phase in phases], angles) for order in (0, 1))
+    return {"gate_transfer": values["gate_mag"], "a1": a1, "a3": a3, "phases": phases, "angles": angles}
 
 
 def comparator_offset(header, netlist, folder, settings, level):
@@ -411,7 +429,7 @@ def comparator_offset(header, netlist, folder, settings, level):
     turn = first + settings.comparator_decisions * period
     stop = first + 2 * settings.comparator_decisions * period
     body = f"""\
-{circuit("slamixcal_comp", provided)}
+{circuit(settings.root, "slamixcal_comp", provided)}
 Vdd   VDD 0 {settings.vdd}
 Vclk  clk 0 pulse({settings.vdd} 0 24.9n 0.2n 0.2n 24.8n {period})
 Ven   en  0 pwl(0 0 52n 0 52.2n {settings.vdd})
@@ -425,10 +443,10 @@ Rsn   sn inn 300
 Xdut  VDD 0 inp inn clk en q slamixcal_comp
 Cq    q 0 5f
 """
-    control = [CONTROL_START, "save v(q) v(xdut.gp) v(xdut.gn) v(clk)",
+    control = [CONTROL_START, "save v(q) v(xdut.gp) v(xdut.gn)",
                f"tran 20p {stop + 30e-9} 0 0.2n",
                "let gates = v(xdut.gp) - v(xdut.gn)",
-               "write comparator.raw v(q) gates v(clk)"]
+               "write comparator.raw v(q) gates"]
     text = "\n".join([start, body, ".control", *control, ".endc"])
     run(folder, "comparator", text)
     try:
@@ -448,3 +466,12 @@ Cq    q 0 5f
         decisions.append(int(decided > settings.vdd / 2))
     offset, hysteresis = decision_threshold(levels, decisions)
     return {"offset": offset, "hysteresis": hysteresis}
+
+
+def block_parameters(header, netlist, folder, settings):
+    """Every block run in turn: IP operating points, followers, core with the LO held, comparator."""
+    points = ip_operating_points(header, netlist, folder, settings)
+    follower_result = follower(header, netlist, folder, settings, points[32])
+    cubic = core_cubic(header, netlist, folder, settings)
+    comparator = comparator_offset(header, netlist, folder, settings, follower_result["if_level"])
+    return {"points": points, "follower": follower_result, "cubic": cubic, "comparator": comparator}

@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from mixer_measure import RawFileError, source_power_dbm
-from mixer_measure.blocks import (BlockRunError, cubic_fit, dac_line, decision_threshold, flatten, intercept_amplitude,
+from mixer_measure.blocks import (BlockRunError, commutated, cubic_fit, dac_line, decision_threshold, flatten, intercept_amplitude,
                                   printed, single_pole, thevenin)
 from mixer_measure.figures import source_amplitude
 
@@ -216,3 +216,22 @@ def test_conversion_withheld_while_the_loop_moves(tmp_path):
 def test_conversion_of_a_truncated_run_fails():
     with pytest.raises(RawFileError):
         model_bench.conversion(TESTS / "cases" / "truncated.raw")
+
+
+# ---------------------------------------------------------------------------
+# Commutation over the LO phases
+# ---------------------------------------------------------------------------
+
+def test_commutated_hard_switch_and_cosine():
+    angles = np.linspace(0, math.pi, 2001)
+    square = np.where(angles < math.pi / 2, 3.0, -3.0)
+    assert commutated(square, angles) == pytest.approx(6.0 / math.pi, rel=2e-3)
+    assert commutated(-square, angles) == pytest.approx(-6.0 / math.pi, rel=2e-3)
+    assert commutated(np.cos(angles), angles) == pytest.approx(0.5, rel=1e-5)
+
+
+def test_commutated_needs_phases_from_zero_to_pi():
+    with pytest.raises(BlockRunError, match="rise from 0 to pi"):
+        commutated([1.0, 0.0, -1.0], [0.0, 1.0, 2.0])
+    with pytest.raises(BlockRunError, match="one value"):
+        commutated([1.0, 0.0], [0.0, math.pi / 2, math.pi])
