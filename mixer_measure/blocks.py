@@ -18,7 +18,6 @@ from pathlib import Path
 import numpy as np
 
 from .rawfile import RawFileError, read_raw
-from .signal import crossing
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 ERRORS = re.compile(r"^\s*(error|fatal)\b|^\s*error:|simulation\(s\) aborted|interrupted due to error|timestep too small|"
@@ -34,16 +33,16 @@ class BlockRunError(Exception):
 class Settings:
     """What the block runs need besides the header and netlist."""
 
-    root: Path                    # project whose circuits/ and benches/ are run
+    root: Path                        # project whose circuits/ and benches/ are run
     vdd: float
     if_hz: float = 45e6
     rf_hz: float = 1900e6
     low_hz: float = 1e6
-    hold: float = 0.2             # V, LO gate step of the held states, the LO's peak
-    lo_phases: int = 17           # held states over half an LO period
-    cubic_span: float = 40e-3     # V, half the differential gate sweep
+    hold: float = 0.2                 # V, LO gate step of the held states, the LO's peak
+    lo_phases: int = 17               # held states over half an LO period
+    cubic_span: float = 40e-3         # V, half the differential gate sweep
     cubic_points: int = 81
-    comparator_span: float = 4e-3    # V, largest differential input of the ramp
+    comparator_span: float = 4e-3     # V, largest differential input of the ramp
     comparator_decisions: int = 80
 
 
@@ -267,8 +266,9 @@ def ip_operating_points(header, netlist, folder, settings):
             control.append(f"let {name}_{code} = {vector}")
             control.append(f"print {name}_{code}")
             names.append(f"{name}_{code}")
-    text = "\n".join([start, flatten(Path(settings.root) / "benches" / "band.inc", provided), f".param lo_amp=0 rf_amp=0 frf={settings.rf_hz} flo={settings.rf_hz - settings.if_hz}",
-                      ".control", *control, ".endc"])
+    quiet = f".param lo_amp=0 rf_amp=0 frf={settings.rf_hz} flo={settings.rf_hz - settings.if_hz}"
+    bench = flatten(Path(settings.root) / "benches" / "band.inc", provided)
+    text = "\n".join([start, bench, quiet, ".control", *control, ".endc"])
     values = printed(run(folder, "ip_op", text), names, "ip_op")
     return {code: {name: values[f"{name}_{code}"] for name in nodes} for code in codes}
 
