@@ -157,8 +157,11 @@ def main():
     transistors = run_in_background(folder, "transistors", conversion_deck(start, provided, settings, SAVED + SAVED_CORE))
     try:
         found = blocks.block_parameters(header, netlist, folder, settings)
-    finally:
-        finish(transistors, folder, "transistors")
+    except BaseException:
+        transistors.kill()
+        transistors.wait()
+        raise
+    finish(transistors, folder, "transistors")
     measured = conversion(folder / "conversion.raw")
     (folder / "conversion.raw").rename(folder / "transistors.raw")
 
