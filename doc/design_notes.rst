@@ -563,3 +563,53 @@ boxes are now given on the 0.48 by 3.78 um site grid (core 100.80 by 102.06 um a
 routed the SAR's 78 cells with no violation, with a worst setup slack of 21.50 ns and
 a worst hold slack of 0.119 ns over the slow and fast corners with the 5% derate
 (``make flow``, routed layout with the flow's own parasitics).
+
+5.2 Model bench
+---------------
+The first operating-point deck of the model bench reused the band bench's body,
+which reads frf and flo from the deck, and ngspice stopped. The block deck now sets
+both. ngspice also drops ``let`` vectors when a new ``ac`` plot is made, so each AC
+figure is printed straight after its own analysis.
+
+With each code bit read as 0.5 + 0.5 tanh(), the OpenVAF-compiled model summed the six
+levels to the true code less one, while each bit alone read correctly. At tt this
+happened to cancel the mid-code offset, so the model's offset read 0. The logistic
+form 1 / (1 + exp()) gives codes 0 to 63 exactly, and the comparator's enable uses it
+too.
+
+A patched copy of the project must run its own circuits. The venv's editable install
+pointed at the working copy, so the model bench puts its own root first on the module
+path and names the circuits from there.
+
+The first IIP3 fit held the LO at its two peaks (vb_lop and vb_lon at vb_lo +- 0.2 V)
+and read -2.6 dBm at tt, far above the two-tone bench's -8.14 dBm. The quad spends a
+large share of each period commutating, where the RF pair's signal current divides
+between both sides, and that share dominates the third-order term. The bench now sums
+the fitted a1 and a3 over 17 LO phases across half a period, which gives -5.96 dBm at
+tt (9 phases gave -6.21, 33 gave -5.95). The model is quasi-static and has no
+capacitances, so its IIP3 stays about 2 to 3 dB above the transistors'.
+
+With every parameter from its block runs the model's gain lies within 0.044 dB of the
+transistors' at 1900 MHz at the three corners (model bench, signoff sim, core and DAC
+extracted).
+
+5.3 Faults for the model's gain
+-------------------------------
+The plan's fault for the model's own gain row made the follower's sinks ten times too
+wide. On a patched copy the model bench read 13.09 dB at tt and 14.24 dB at ss_cold,
+0.23 and 0.29 dB above the clean design. The tenfold current lowers the followers'
+output resistance from 61 to 16 Ohm into the 1 kOhm loads, so the gain rises. A second
+slip, the second follower's gate left on in_p, nulls the differential IF, and the
+model bench withholds its figures because the followers' transfer has no roll-off to
+fit a pole to. Neither is caught, and both stay as listed misses. Block runs of the
+follower (ifbuf bench at ff, bcs, 85 C, 1.32 V) with a follower length of 1.3 um, a
+width of 64 um or one sink's gate on VDD lowered Af only from 0.835 to 0.824, 0.768
+and 0.808, because a follower's gain is set by its body effect and the 1 kOhm load's
+current dominates the sink's.
+
+The gain is held by the core's current, which the bias block sets. With the loop's
+reference resistor drawn a tenth of its length (l=110u), the loop holds the loads'
+drop at a tenth of its design value and starves the quad. On a patched copy the model
+bench read a model gain of 9.18 dB at tt and 7.82 dB at ff_hot, 0.06 dB from the
+transistors', so model_gain_floor catches it. That slip is the fault entry
+bias_reference_short.
