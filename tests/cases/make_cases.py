@@ -99,6 +99,36 @@ def startup(path, stuck):
               [time, supply, load, load, reference])
 
 
+def sar_run(path, untrimmed, code, residual, done_ns=487.5, noises=(0.0,) * 6, comparator_offset=0.0):
+    """One run of the rtl bench: reset released at 112.5 ns, the final code and
+    residual from cal_done on, and one comparator noise value a clock period."""
+    supply, step = 1.2, 0.857e-3
+    time = np.arange(0, 900e-9, 0.1e-9)
+    release = 112.5e-9
+    clock = np.where((time % 50e-9) < 25e-9, supply, 0.0)
+    reset = np.where(time < release, 0.0, supply)
+    done = release + done_ns * 1e-9
+    finished = time >= done
+    codes = np.where(finished, code, 32).astype(int)
+    difference = np.where(finished, residual, untrimmed)
+    # each value from the falling edge before the rising edge that registers it
+    rising = 100e-9 + 50e-9 * np.arange(4, 10)
+    noise = np.zeros_like(time)
+    for edge, value in zip(rising, noises):
+        noise[(time >= edge - 25e-9) & (time < edge + 25e-9)] = value
+    names = ["time", "v(clk)", "v(rst_n)", "v(cal_done)", "v(cmp_p)", "v(if_p)", "v(if_n)"]
+    columns = [time, clock, reset, np.where(finished, supply, 0.0), 0.45 + difference / 2 + noise,
+               0.45 + difference / 2, 0.45 - difference / 2]
+    for bit in range(6):
+        names.append(f"v(d{bit})")
+        columns.append(supply * ((codes >> bit) & 1))
+    settings = {"v(mv_step)": 1e3 * step, "v(mv_cmp_offset)": 1e3 * comparator_offset, "v(mv_noise)": 0.26,
+                "v(mv_offset)": 1e3 * untrimmed, "v(ghz_lo)": 0.96}
+    names += list(settings)
+    columns += [np.full_like(time, value) for value in settings.values()]
+    write_raw(path, "sar run", names, columns)
+
+
 def damaged(truncated, garbled):
     """A short, sound plot cut in the middle of its data, and one whose point count is a word."""
     time = np.linspace(0, 10e-9, 101)

@@ -1,0 +1,170 @@
+#!/usr/bin/env python3
+# ============================================================================
+# rtl.py: SAR bench around the model, and the Icarus reset test
+# ============================================================================
+"""Compiles the SAR and the model into the run folder, sweeps the IF offset in
+ngspice with the SAR in d_cosim, checks every run, and runs the SAR's own
+testbench. Prints failures and unknown_outputs."""
+
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import rtl_check  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+BODY = ROOT / "benches/rtl/sar_path.inc"
+RTL = ["rtl/slamixcal_cal.sv", "rtl/slamixcal_cal_cosim.sv"]
+TESTBENCH = ["rtl/tb/slamixcal_cal_tb.sv", "rtl/slamixcal_cal.sv"]
+MODEL = "model/slamixcal.va"
+
+# ---------------------------------------------------------------------------
+# Sweep
+# ---------------------------------------------------------------------------
+
+# The comparator offset cycles through four values about its 1 mV sigma. The sweep
+# steps what the comparator sees, the untrimmed offset less the comparator's own,
+# from -35 to +35 mV in 0.35 mV, under half a code at the pins, so that every code
+# is reached.
+COMPARATOR_OFFSETS_MV = (-1.5, -0.5, 0.5, 1.5)
+SEEN_MV = [-35.0 + 0.35 * index for index in range(201)]
+STOP = "900n"
+PARALLEL = 2
+RUN_SECONDS = 600
+PRINTED = 40
+
+SAVED = "v(clk) v(rst_n) v(cal_done) v(cmp_p) v(if_p) v(if_n) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) " \
+        "v(mv_step) v(mv_cmp_offset) v(mv_noise) v(mv_offset) v(ghz_lo)"
+
+
+def deck(index, offset_mv, comparator_mv):
+    return f"""rtl sweep {index:03d}: untrimmed {offset_mv:+.2f} mV, comparator {comparator_mv:+.1f} mV
+.param offset={offset_mv:.4f}m cmp_offset={comparator_mv:.4f}m noise_sigma=0.26m
+.control
+pre_osdi slamixcal.osdi
+.endc
+.include {BODY}
+.control
+set num_threads=1
+set rndseed={index + 1}
+save {SAVED}
+tran 10p {STOP} 0 40p
+write run_{index:03d}.raw {SAVED}
+.endc
+.end
+"""
+
+
+def run(command, folder, log, timeout):
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    with open(folder / log, "w") as handle:
+        try:
+            result = subprocess.run(command, cwd=folder, stdout=handle, stderr=subprocess.STDOUT,
+                                    env=environment, timeout=timeout)
+        except subprocess.TimeoutExpired:
+            return f"{log}: timed out after {timeout} s"
+    return "" if result.returncode == 0 else f"{log}: exit status {result.returncode}"
+
+
+def simulate(folder, index):
+    name = f"run_{index:03d}"
+    problem = run(["ngspice", "-b", f"{name}.sp"], folder, f"{name}.log", RUN_SECONDS)
+    if problem:
+        return problem
+    text = (folder / f"{name}.log").read_text(errors="replace")
+    # d_cosim reports a lost logic image as a warning and exits 0
+    bad = [line for line in text.splitlines() if re.search(r"error|already run|vvp.*fail", line, re.I)]
+    if bad:
+        return f"{name}.log: {bad[0].strip()}"
+    if not (folder / f"{name}.raw").is_file():
+        return f"{name}: no rawfile"
+    return ""
+
+
+# ---------------------------------------------------------------------------
+# Icarus reset test
+# ---------------------------------------------------------------------------
+
+def testbench(folder):
+    """(failures, unknown_outputs) of the SAR's own testbench."""
+    image = folder / "slamixcal_cal_tb.vvp"
+    problem = run(["iverilog", "-g2012", "-o", str(image), *[str(ROOT / source) for source in TESTBENCH]],
+                  folder, "testbench_compile.log", 120)
+    if problem:
+        raise RuntimeError(problem)
+    run(["vvp", "-n", str(image)], folder, "testbench.log", 300)
+    text = (folder / "testbench.log").read_text(errors="replace")
+    figures = {}
+    for name in ("failures", "unknown_outputs", "runs"):
+        found = re.findall(rf"^{name} = (\d+)$", text, re.M)
+        if len(found) != 1:
+            raise RuntimeError(f"testbench.log: no single '{name} = N' line")
+        figures[name] = int(found[0])
+    if figures["runs"] < 500:
+        raise RuntimeError(f"testbench.log: only {figures['runs']} calibrations ran")
+    lines = [line for line in text.splitlines() if line.startswith("FAIL")]
+    return figures["failures"], figures["unknown_outputs"], lines
+
+
+# ---------------------------------------------------------------------------
+# Bench
+# ---------------------------------------------------------------------------
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build/rtl_bench").resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    for stale in list(folder.glob("run_*")):
+        stale.unlink()
+
+    # images from the sources of this copy
+    steps = [
+        (["iverilog", "-g2012", "-s", "slamixcal_cal_cosim", "-o", "slamixcal_cal_cosim.vvp",
+          *[str(ROOT / source) for source in RTL]], "rtl_compile.log"),
+        (["openvaf", str(ROOT / MODEL), "-o", "slamixcal.osdi"], "model_compile.log"),
+    ]
+    for command, log in steps:
+        problem = run(command, folder, log, 120)
+        if problem:
+            print(f"bench stopped: {problem}")
+            return 1
+
+    for index, seen in enumerate(SEEN_MV):
+        comparator = COMPARATOR_OFFSETS_MV[index % len(COMPARATOR_OFFSETS_MV)]
+        (folder / f"run_{index:03d}.sp").write_text(deck(index, seen + comparator, comparator))
+    with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
+        problems = [problem for problem in pool.map(lambda index: simulate(folder, index), range(len(SEEN_MV)))
+                    if problem]
+    if problems:
+        for problem in problems[:10]:
+            print(f"simulation failed: {problem}")
+        print(f"bench stopped: {len(problems)} of {len(SEEN_MV)} sweep runs failed")
+        return 1
+
+    try:
+        figures, sweep_failures = rtl_check.check_folder(folder)
+        bench_failures, unknown_outputs, bench_lines = testbench(folder)
+    except (rtl_check.CheckError, RuntimeError) as error:
+        print(f"bench stopped: {error}")
+        return 1
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+    for line in sweep_failures[:PRINTED]:
+        print(f"FAIL {line}")
+    if len(sweep_failures) > PRINTED:
+        print(f"FAIL and {len(sweep_failures) - PRINTED} more sweep failures")
+    for line in bench_lines[:PRINTED]:
+        print(f"FAIL testbench: {line[5:]}")
+    print(f"sweep_failures = {len(sweep_failures)}")
+    print(f"testbench_failures = {bench_failures}")
+    print(f"failures = {len(sweep_failures) + bench_failures}")
+    print(f"unknown_outputs = {unknown_outputs}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
