@@ -38,12 +38,13 @@ RUN_SECONDS = 600
 PRINTED = 40
 
 SAVED = "v(clk) v(rst_n) v(cal_done) v(cmp_p) v(if_p) v(if_n) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) " \
-        "v(mv_step) v(mv_cmp_offset) v(mv_noise) v(mv_offset) v(ghz_lo)"
+        "v(mv_step) v(mv_cmp_offset) v(mv_noise) v(ghz_lo)"
 
 
 def deck(index, offset_mv, comparator_mv):
     return f"""rtl sweep {index:03d}: untrimmed {offset_mv:+.2f} mV, comparator {comparator_mv:+.1f} mV
-.param offset={offset_mv:.4f}m cmp_offset={comparator_mv:.4f}m noise_sigma=0.26m
+.param off_p={offset_mv / 2:.5f}m off_n={-offset_mv / 2:.5f}m if_level=0.45 dac_step=0.9m dac_center=31.5
+.param cmp_offset={comparator_mv:.4f}m noise_sigma=0.26m
 .control
 pre_osdi slamixcal.osdi
 .endc

@@ -1,8 +1,11 @@
 * ============================================================================
 * sar_path.inc: SAR in d_cosim around the model of the analog path
 * ============================================================================
+* The including deck sets off_p, off_n, if_level, dac_step and dac_center of the
+* path, which are source values before the divider of r_out and the load, and
+* cmp_offset and noise_sigma of the comparator.
 .param vdd=1.2 flo=960e6 lo_amp=0.2 release=112.5n
-.param dac_step=0.9m r_out=50 r_load=1k
+.param r_out=50 r_load=1k
 
 * ----------------------------------------------------------------------------
 * Supply, LO, clock and reset
@@ -27,8 +30,8 @@ Vrst  rst_n 0 pwl(0 0 {release} 0 {release+0.2n} {vdd})
 * ----------------------------------------------------------------------------
 * Analog path and IF load
 * ----------------------------------------------------------------------------
-.model path slamixcal_path gain=4 if_level=0.45 off_p={offset/2} off_n={-offset/2}
-+ r_out={r_out} dac_step={dac_step} dac_center=31.5 vdd={vdd}
+.model path slamixcal_path gain=4 if_level={if_level} off_p={off_p} off_n={off_n}
++ r_out={r_out} dac_step={dac_step} dac_center={dac_center} vdd={vdd}
 Npath rf_p rf_n lo_p lo_n d5 d4 d3 d2 d1 d0 if_p if_n path
 
 Rifp  if_p 0 {r_load}
@@ -77,5 +80,4 @@ abridge_out [d0_d d1_d d2_d d3_d d4_d d5_d cmp_en_d cal_done_d]
 Vmv_step        mv_step        0 {1e3 * dac_step * r_load / (r_load + r_out)}
 Vmv_cmp_offset  mv_cmp_offset  0 {1e3 * cmp_offset}
 Vmv_noise       mv_noise       0 {1e3 * noise_sigma}
-Vmv_offset      mv_offset      0 {1e3 * offset}
 Vghz_lo         ghz_lo         0 {flo/1e9}

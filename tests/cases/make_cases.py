@@ -123,7 +123,7 @@ def sar_run(path, untrimmed, code, residual, done_ns=487.5, noises=(0.0,) * 6, c
         names.append(f"v(d{bit})")
         columns.append(supply * ((codes >> bit) & 1))
     settings = {"v(mv_step)": 1e3 * step, "v(mv_cmp_offset)": 1e3 * comparator_offset, "v(mv_noise)": 0.26,
-                "v(mv_offset)": 1e3 * untrimmed, "v(ghz_lo)": 0.96}
+                "v(ghz_lo)": 0.96}
     names += list(settings)
     columns += [np.full_like(time, value) for value in settings.values()]
     write_raw(path, "sar run", names, columns)
