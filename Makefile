@@ -14,7 +14,7 @@ RTL      := rtl/slamixcal_cal.sv rtl/slamixcal_cal_cosim.sv
 OSDI     := build/model/slamixcal.osdi
 RUN      := PATH="$(BIN):$$PATH"
 
-.PHONY: all setup rtl model layout layout-plots gain cal budget crossings crossings-drawn clock-phase pytest test clean
+.PHONY: all setup rtl model layout layout-plots gain cal budget crossings crossings-drawn clock-phase cal200 pytest test clean
 
 all: rtl model
 
@@ -91,6 +91,12 @@ crossings-drawn: setup rtl layout
 
 clock-phase: setup rtl layout
 	$(RUN) python3 benches/clock_phase.py
+
+# A seed that fails is recorded, so the simulation's status is left to the record,
+# which fails when a seed left no log.
+cal200: setup
+	-$(RUN) signoff sim benches/cal200.toml cal200 --corner tt --samples 200 -j 2
+	$(RUN) python3 benches/cal200_record.py
 
 # ---------------------------------------------------------------------------
 # Tests and sign-off
