@@ -2,9 +2,8 @@
 # ============================================================================
 # rtl.py: SAR bench around the model, and the Icarus reset test
 # ============================================================================
-"""Compiles the SAR and the model into the run folder, sweeps the IF offset in
-ngspice with the SAR in d_cosim, checks every run, and runs the SAR's own
-testbench. Prints failures and unknown_outputs."""
+"""Prints failures and unknown_outputs of the SAR, from an offset sweep in ngspice
+around the model of the analog path and from its own testbench in Icarus."""
 
 import os
 import re

@@ -1,5 +1,5 @@
 * ============================================================================
-* sar_path.inc: SAR in d_cosim around the model of the analog path
+* sar_path.inc: SAR in d_cosim around the analog path model
 * ============================================================================
 * The including deck sets off_p, off_n, if_level, dac_step and dac_center of the
 * path, which are source values before the divider of r_out and the load, and
