@@ -82,10 +82,11 @@ def deck(parameters, comparator_offset, seed):
 .control
 pre_osdi slamixcal.osdi
 .endc
+* The seed must be an option, because trrandom draws before a .control 'set rndseed' runs.
+.option seed={seed}
 .include {BODY}
 .control
 set num_threads=1
-set rndseed={seed}
 save {SAVED}
 tran 10p 900n 0 40p
 write cal.raw {SAVED}

@@ -27,10 +27,10 @@ MODEL = "model/slamixcal.va"
 
 # The comparator offset cycles through four values about its 1 mV sigma. The sweep
 # steps what the comparator sees, the untrimmed offset less the comparator's own,
-# from -35 to +35 mV in 0.35 mV, under half a code at the pins, so that every code
-# is reached.
+# from -35 to +35 mV in 0.25 mV, under a third of a code at the pins, so that every
+# code is the target of a run.
 COMPARATOR_OFFSETS_MV = (-1.5, -0.5, 0.5, 1.5)
-SEEN_MV = [-35.0 + 0.35 * index for index in range(201)]
+SEEN_MV = [-35.0 + 0.25 * index for index in range(281)]
 STOP = "900n"
 PARALLEL = 2
 RUN_SECONDS = 600
@@ -47,10 +47,11 @@ def deck(index, offset_mv, comparator_mv):
 .control
 pre_osdi slamixcal.osdi
 .endc
+* The seed must be an option, because trrandom draws before a .control 'set rndseed' runs.
+.option seed={index + 1}
 .include {BODY}
 .control
 set num_threads=1
-set rndseed={index + 1}
 save {SAVED}
 tran 10p {STOP} 0 40p
 write run_{index:03d}.raw {SAVED}
