@@ -128,3 +128,15 @@ def test_damaged_or_missing_run_stops_the_check(tmp_path, case):
                          env=environment, cwd=ROOT)
     assert run.returncode != 0
     assert "sweep_failures" not in run.stdout
+
+
+def test_sweep_without_noise_or_every_code_fails(tmp_path):
+    for index, (untrimmed, code) in enumerate([(5.3 * MV, 38), (-5.3 * MV, 25)] * 3):
+        (tmp_path / f"run_{index:03d}.sp").write_text("deck\n")
+        residual = untrimmed + 0.857 * MV * (32 - code)
+        make_cases.sar_run(tmp_path / f"run_{index:03d}.raw", untrimmed, code, residual)
+    figures, failures = rtl_check.check_folder(tmp_path)
+    assert figures["codes_aimed_at"] == 2
+    assert any("no run aims at: 0, 1," in line for line in failures)
+    assert any("comparator noise 0.000 mV" in line for line in failures)
+    assert not any(line.startswith("run_") for line in failures)
