@@ -119,6 +119,7 @@ def record(samples, runs, document, picture):
     results = []
     for seed in range(1, samples + 1):
         figures, withheld = read_sample(runs / f"tt_sample_{seed}" / "command.log")
+        withheld = withheld.replace(f"{runs.resolve()}/", "").replace(f"{ROOT}/", "")
         results.append((seed, figures, withheld, failure(figures, withheld)))
 
     measured = [(seed, figures) for seed, figures, withheld, _ in results if not withheld]
@@ -145,8 +146,9 @@ def record(samples, runs, document, picture):
         "1. Run",
         "======",
         "",
-        f"The record was made at commit {commit()} by `signoff sim benches/cal200.toml cal200 --corner tt",
-        f"--samples {samples} -j 2`, at the typical corner (tt, 1.2 V, 27 C), seeds 1 to {samples}.",
+        f"The record was written at commit {commit()} from the runs of `signoff sim benches/cal200.toml",
+        f"cal200 --corner tt --samples {samples} -j 2`, at the typical corner (tt, 1.2 V, 27 C), seeds 1",
+        f"to {samples}.",
         "Each seed runs an operating point of the whole IP on the schematic blocks with mismatch, at",
         "codes 32, 0 and 63 with the LO and RF quiet, for the IF offset of each side and the DAC line, and",
         "a slow ramp of the comparator schematic for its offset. The calibration then runs on the",
