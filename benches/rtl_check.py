@@ -6,6 +6,7 @@
 and prints the sweep's figures and one line per failure. A deck without its
 rawfile, or a rawfile that can't be read, stops the check with exit status 1."""
 
+import math
 import os
 import sys
 from pathlib import Path
@@ -173,7 +174,10 @@ def main(folder):
     except CheckError as error:
         print(f"check stopped: {error}")
         return 1
+    # a sweep that trims no run has no residual to print
     for name, value in figures.items():
+        if isinstance(value, float) and math.isnan(value):
+            continue
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
     for line in failures:
         print(f"FAIL {line}")
