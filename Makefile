@@ -109,7 +109,7 @@ plots: setup rtl layout
 # which fails when a seed left no log.
 cal200: setup
 	-$(RUN) signoff sim benches/cal200.toml cal200 --corner tt --samples 200 -j 2
-	$(RUN) python3 benches/cal200_record.py
+	$(RUN) python3 doc/cal200_record.py
 
 # ---------------------------------------------------------------------------
 # Tests and sign-off

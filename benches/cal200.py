@@ -154,7 +154,7 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     seed = int(os.environ["SIGNOFF_SEED"])
-    settings = blocks.Settings(vdd=float(os.environ["SIGNOFF_VDD"]))
+    settings = blocks.Settings(root=ROOT, vdd=float(os.environ["SIGNOFF_VDD"]))
     try:
         points = blocks.ip_operating_points(header, netlist, folder, settings)
         parameters, block_offset, expected, line, level = path_parameters(points)

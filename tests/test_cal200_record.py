@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-spec = importlib.util.spec_from_file_location("cal200_record", ROOT / "benches/cal200_record.py")
+spec = importlib.util.spec_from_file_location("cal200_record", ROOT / "doc/cal200_record.py")
 record = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(record)
 
