@@ -613,3 +613,25 @@ drop at a tenth of its design value and starves the quad. On a patched copy the 
 bench read a model gain of 9.18 dB at tt and 7.82 dB at ff_hot, 0.06 dB from the
 transistors', so model_gain_floor catches it. That slip is the fault entry
 bias_reference_short.
+
+5.4 Logic bench around the model
+--------------------------------
+``set rndseed`` in a control block does not seed trrandom, and two identical runs drew
+different comparator noise. ``.option seed`` in the deck does, and the rtl and cal200
+decks use it.
+
+The first offset sweep cycled the comparator's offset over a sweep of the untrimmed
+offset, which left code 24 with no run, and with noise added code 44 moved off as
+well. The sweep now steps the offset that the comparator sees, from -35 to +35 mV in
+0.25 mV steps (281 runs), and is judged against the codes of the noiseless search.
+All 64 codes are reached. The comparator's noise is 0.26 mV rms: a .noise run of the
+comparator schematic at tt gives 0.18 mV rms between the input pair's gates, and the
+latch is taken to add as much, because its balanced evaluating point is metastable
+and has no .noise of its own.
+
+5.5 Calibration over 200 seeds
+------------------------------
+The model's DAC is the straight line through codes 0 and 63, so its offset at code 32
+differs from the operating point's by the DAC's own error there, about 0.1 mV. The
+record lists both. Seed 15 gave no figures, because the comparator's ramp stopped
+with a time step too small at 2.53 us, and it stands in the record as a failure.

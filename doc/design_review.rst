@@ -28,8 +28,8 @@ runs at the typical corner unless the entry names another.
        replica at the quad's density, so V1 sits about 0.75 V below VDD with the LO
        off whatever rsil does. The RF current floats as I(Rd) plus the quad current.
      - power bench (V1 0.516 V with the LO on); one run at ff, 85 C, 1.08 V with bcs
-       and with wcs passives (V1 0.464 V and 0.372 V). The four crossing runs of each
-       block's shortest bench are not run yet and stand in the pending list.
+       and with wcs passives (V1 0.464 V and 0.372 V); the crossing runs of each
+       block's shortest bench (doc/crossings.rst, doc/crossings_drawn.rst)
    * - DR-2
      - the SAR nulls the LO ripple at its one sampling phase
      - serious
@@ -38,7 +38,7 @@ runs at the typical corner unless the entry names another.
      - offset_trimmed row (0.18 to 1.08 mV over five seeds at tt) and the
        comparator bench (0.15 mV of a 10 mV LO ripple left at the input pair's
        gates); the recorded run with the clock delayed in four steps across one LO
-       period is not run yet (pending)
+       period (doc/clock_phase.rst, 0 of 20 runs failed)
    * - DR-3
      - the quad current is the small difference of two large ones
      - serious
@@ -74,14 +74,17 @@ runs at the typical corner unless the entry names another.
      - the DAC span falls short at ff_hot
      - moderate
      - unit sink w=1u l=10u at 0.59 uA, span +-25.9 mV at the IF pins at ff_hot
-     - dac block bench at the three corners; the DAC's own row waits for its layout
+     - dac block bench at the three corners; the span row of the DAC's own
+       configuration, DAC extracted (29.28 to 29.66 mV at the three corners)
    * - DR-8
      - a binary search leaves a one-sided residual
      - moderate
      - one unit fixed on out_p, half a step, centres the residual; the logic makes
        six decisions
      - the SAR testbench in Icarus, which sweeps offsets in eighth steps and checks
-       every final code (pytest)
+       every final code (pytest); the logic_bench row, whose rtl bench checks the
+       final code and residual of the SAR in d_cosim around the model over an
+       offset sweep in both signs
    * - DR-9
      - the noise bench cannot hold the LO and overstates Rb
      - moderate
@@ -92,9 +95,11 @@ runs at the typical corner unless the entry names another.
    * - DR-10
      - the CPU budget does not add up
      - moderate
-     - the cal bench runs at a 20 ps largest step, the faults are not built yet
+     - the cal bench runs at a 20 ps largest step, the model bench takes its
+       transistor reference and the core's gain from one 1900 MHz run a corner, and
+       the faults aim at short benches where one can catch them
      - CPU time of each bench and of the whole run, recorded in the README (145.9
-       CPU-minutes for the first whole run, faults not yet built)
+       CPU-minutes for the first whole run, faults not yet built; @CPU@)
 
 2. Second review of the plan
 ============================
@@ -138,8 +143,8 @@ by the shortest run that shows it.
        wcs passives, within the plan's range, but the gain at 2140 MHz reads 9.6 dB
        with bcs. Both crossings join the list of crossing runs.
      - crossing runs of the final design (schematic): 10.23 dB with bcs and 10.33 dB
-       with wcs passives at 2140 MHz. The drawn IP at that crossing is not run yet
-       and stands in the pending list.
+       with wcs passives at 2140 MHz; the drawn core's crossing run
+       (doc/crossings_drawn.rst, 10.38 dB at 2140 MHz with bcs)
 
 3. Review of the first transistor cut
 =====================================
