@@ -1,0 +1,821 @@
+======================================================
+slamixcal: self-trimming down-conversion mixer datasheet
+======================================================
+
+1. Description
+==============
+
+slamixcal is a double-balanced down-conversion mixer for a GSM, DECT and UMTS receiver
+on IHP SG13G2. It converts 960, 1900 and 2140 MHz to an IF of 45 MHz with at least
+10 dB of conversion gain at every corner, the core extracted from its layout. A
+pseudo-differential NMOS RF pair drives an NMOS switching quad into rppd loads, and
+rsil bleed resistors from VDD inject about two thirds of each RF transistor's current
+into the quad's sources (charge injection). The quad and the loads then carry only
+about a third of the current, so the load drop stays small and the source followers
+that drive the IF pins keep their headroom at 1.08 V. A common-mode loop holds the
+quad's current against rsil's spread and the LO's rectified swing.
+
+At start-up a SAR trims the IF offset with a 6-bit current-steering DAC on the load
+nodes. A PMOS-input StrongARM comparator behind an RC low-pass at the IF pins decides
+each bit, and the SAR then powers the comparator down and raises cal_done. The block
+diagram is shown below.
+
+::
+
+  rf_p/rf_n --Cc--+--Rb-- vb_rf          VDD ---+--------+---- VDD
+                  |                             RL       RL
+             [RF pair] <- Rd (rsil) <- VDD      |        |
+                  |  V1                 out_p --+--Rs-+--+-- out_n --> [followers] --> if_p/if_n
+             [quad] <--Cc-- lo_p/lo_n            \____|_/                     |
+                  ^  vb_lop, vb_lon             out_cm|  [DAC] <-- code[5:0]   v
+  iref --> [bias: mirrors, replica, CM loop] <--------+          [RC, comparator] --> q
+              -> vb_rf vb_lo vb_fol vb_dac            clk, rst_n --> [SAR] --> code, cmp_en, cal_done
+
+The blocks are hand-written SPICE subcircuits in circuits/, the SAR is SystemVerilog
+in rtl/, and the core and the DAC are drawn by Magic scripts in layout/. A Verilog-A
+model of the analog path (model/slamixcal.va) serves the records that are too long
+for transistors.
+
+2. Pins
+=======
+
+The IP's pins are listed below. The IF pins' DC level is the common mode that a
+following stage sees, from the power bench with the core and DAC extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 72
+
+   * - Pin
+     - Direction
+     - Function
+   * - VDD, VSS
+     - supply
+     - 1.2 V nominal
+   * - rf_p, rf_n
+     - input
+     - RF, AC-coupled on chip (4 pF), driven from a 100 Ohm differential source
+   * - lo_p, lo_n
+     - input
+     - LO, 0.8 V p-p differential sine, AC-coupled on chip (2 pF), low-side (915, 1855
+       and 2095 MHz)
+   * - if_p, if_n
+     - output
+     - IF at 45 MHz into 1 kOhm and 1 pF on each side. DC level 0.454 V at tt, 0.284 V
+       at ss_cold and 0.635 V at ff_hot
+   * - iref
+     - input
+     - 50 uA reference current drawn from VDD
+   * - clk
+     - input
+     - 20 MHz calibration clock
+   * - rst_n
+     - input
+     - asynchronous reset, active low, released through two flip-flops
+   * - cal_done
+     - output
+     - high once the trim code is stored
+
+3. Operating conditions
+=======================
+
+The IP is specified over the conditions below. The sign-off corners are tt (tt, 1.2 V,
+27 C, typical passives), ss_cold (ss, 1.08 V, -20 C, wcs passives) and ff_hot (ff,
+1.32 V, 85 C, bcs passives).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Condition
+     - Minimum
+     - Typical
+     - Maximum
+   * - Supply VDD (V)
+     - 1.08
+     - 1.2
+     - 1.32
+   * - Temperature (C)
+     - -20
+     - 27
+     - 85
+   * - Reference current iref (uA)
+     -
+     - 50
+     -
+   * - LO level, differential open circuit (V p-p)
+     -
+     - 0.8
+     -
+   * - RF source, differential (Ohm)
+     -
+     - 100
+     -
+   * - RF level for the gain figures (dBm, available)
+     -
+     - -40
+     -
+   * - Calibration clock (MHz)
+     -
+     - 20
+     -
+   * - IF load on each pin
+     -
+     - 1 kOhm and 1 pF
+     -
+
+4. Start-up
+===========
+
+The IP must be started in the order below.
+
+1. Ramp VDD and apply iref. The common-mode loop settles within 0.9 us of the supply
+   ramp at every corner (loop_startup in section 5).
+2. Start the LO and the 20 MHz clock with the RF input quiet, and hold rst_n low. The
+   loop settles again when the LO starts, because the LO lifts the quad's source node.
+3. Release rst_n no earlier than 2 us after VDD has reached 90% of its value. A
+   calibration before that would trim an offset that is not the final one. The reset
+   must be held low for at least one clock period so that both synchroniser
+   flip-flops are cleared.
+4. The SAR enables the comparator, makes six decisions from mid-code, stores the code,
+   powers the comparator down and raises cal_done, ten clock cycles after the release
+   (487.7 ns at every corner, cal bench).
+5. Apply RF once cal_done is high. The code holds until rst_n is asserted again.
+
+The function bench ramps VDD from 0 V, releases rst_n 2.03 us after VDD reaches 90%,
+and converts 960 MHz after cal_done (function rows in section 5).
+
+5. Electrical characteristics
+=============================
+
+The tables below give every row of the specification and of the project's own at
+each corner. Unless a row says otherwise, the figures come from the whole sign-off run
+of commit 2895423 (.ci/run on a fresh clone with an empty HOME), in which the core and the DAC are simulated from netlists extracted from
+their layouts and the bias, the followers and the comparator from their schematics
+(marked extracted). A row marked at tt only is judged there alone.
+
+5.1 Conversion and linearity
+----------------------------
+
+Conversion gain is the differential IF amplitude at 45 MHz over the differential
+open-circuit amplitude of the RF source at -40 dBm. Input power is the available power
+of the 100 Ohm differential source. The IIP3 comes from two tones at 1900 and 1905 MHz
+at -36 and -32 dBm a tone, and stands only with an IM3 slope of 3 +- 0.3 dB/dB.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 18 13 13 13 13
+
+   * - Row (bench)
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Source
+   * - gain_960, dB (band960)
+     - at least 10
+     - 13.66
+     - 14.80
+     - 12.56
+     - extracted
+   * - gain_1900, dB (band1900)
+     - at least 10
+     - 12.91
+     - 13.99
+     - 11.87
+     - extracted
+   * - gain_2140, dB (band2140)
+     - at least 10
+     - 12.65
+     - 13.73
+     - 11.63
+     - extracted
+   * - gain_1900_drawn, dB (band1900, core configuration)
+     - at least 10
+     - 12.93
+     - 14.01
+     - 11.90
+     - extracted core, DAC schematic
+   * - iip3, dBm (iip3)
+     - at least -9
+     - -8.14 (slope 3.00)
+     - -10.05 (slope 2.99), not met
+     - -7.65 (slope 2.84)
+     - extracted
+   * - iip3_stretch, dBm (iip3)
+     - at least -5 (stretch)
+     - -8.14
+     - -10.05
+     - -7.65
+     - extracted
+   * - noise_figure, dB SSB at 1900 MHz (noise)
+     - at most 12 (stretch)
+     - 8.40
+     - 8.32
+     - 8.46
+     - extracted, an estimate from .noise
+
+The noise figure is an estimate, because ngspice has no periodic noise analysis. The
+noise bench holds the LO in each state by setting vb_lop and vb_lon to vb_lo +- 0.2 V,
+takes the input network's noise at the RF frequency, and converts the held-LO result
+to SSB by pi^2/4 for commutated white noise.
+
+5.2 Whole IP, power and the common-mode loop
+--------------------------------------------
+
+The function bench runs the whole IP with every analog block on transistors and the
+SAR in d_cosim: a supply ramp, calibration, then RF at 960 MHz. The power bench holds
+reset with the LO running and the RF quiet, so the comparator is down and the logic
+idle. Its figures at ss_cold and ff_hot come from separate runs of the same bench
+(signoff sim at commit 4f4e42e, extracted), because the row is judged at tt only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 18 13 13 13 13
+
+   * - Row (bench)
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Source
+   * - function_typical, dB (function)
+     - at least 10, at tt only
+     - 13.67
+     -
+     -
+     - extracted
+   * - function_corners, dB (function)
+     - at least 10
+     - 13.67
+     - 14.81
+     - 12.58
+     - extracted
+   * - powerup_offset, mV (function)
+     - within +-5
+     - 0.015
+     - 0.016
+     - 0.014
+     - extracted
+   * - power, mW (power)
+     - at most 8, at tt only
+     - 4.736
+     - 3.52
+     - 6.16
+     - extracted
+   * - loop_stability, degrees (stability)
+     - at least 60
+     - 66.7
+     - 64.4
+     - 69.1
+     - extracted
+   * - loop_startup, ns (startup)
+     - at most 2000
+     - 643
+     - 889
+     - 439
+     - extracted
+   * - loop_target, mV (startup)
+     - within +-20
+     - -0.8
+     - -0.5
+     - -1.2
+     - extracted
+   * - settled_1900, mV (band1900)
+     - within +-2
+     - -0.36
+     - -0.60
+     - -0.22
+     - extracted
+
+At tt the IP draws 3.95 mA from 1.2 V. The power bench also prints the quad's source
+node V1 (0.312 V with the LO running) and the follower sink's margin over its VDSAT at
+the lowest IF level and swing (257 mV at tt, 108 mV at ss_cold and 413 mV at ff_hot).
+
+5.3 Calibration, model and logic
+--------------------------------
+
+The cal rows run the whole IP with the SAR in d_cosim and the LO at 960 MHz, RF quiet,
+with five fixed mismatch seeds a corner. Section 6 gives the offsets seed by seed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 18 13 13 13 13
+
+   * - Row (bench)
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Source
+   * - offset_trimmed, mV, 5 seeds (cal)
+     - at most 5
+     - 0.40 to 1.23
+     - 0.34 to 1.32
+     - 0.28 to 1.25
+     - extracted
+   * - offset_untrimmed, mV, 5 seeds (cal)
+     - at most 24 (stretch)
+     - 0.09 to 8.85
+     - 0.10 to 8.78
+     - 0.07 to 8.88
+     - extracted
+   * - cal_time, ns, 5 seeds (cal)
+     - at most 600
+     - 487.7
+     - 487.7
+     - 487.7
+     - extracted
+   * - span, mV (dac_span, DAC configuration)
+     - at least 24
+     - 29.66
+     - 29.30
+     - 29.28
+     - extracted DAC, rest schematic
+   * - model_gain, dB (model)
+     - at most 0.5
+     - 0.042
+     - 0.037
+     - 0.044
+     - model against extracted
+   * - model_gain_floor, dB (model)
+     - at least 10
+     - 12.87
+     - 13.96
+     - 11.82
+     - model
+   * - logic_bench, failures (rtl)
+     - 0, one run
+     - 0
+     -
+     -
+     - model and RTL
+   * - logic_reset, unknown outputs (rtl)
+     - 0, one run
+     - 0
+     -
+     -
+     - RTL in Icarus
+   * - flow_routing, violations (flow)
+     - 0, one run
+     - 0
+     -
+     -
+     - routed layout
+   * - flow_setup, ns (flow)
+     - at least 0, one run
+     - 21.50
+     -
+     -
+     - routed layout, slow and fast
+   * - flow_hold, ns (flow)
+     - at least 0, one run
+     - 0.119
+     -
+     -
+     - routed layout, slow and fast
+
+The model rows come from the model bench (signoff sim at each corner at commit
+6235eda), the logic rows from the rtl bench (signoff sim at commit 15d24ff, again at
+the merge into the whole project) and the flow bench (signoff sim at commit 26f7e06).
+The logic's rows have no analog corner and run once. model_gain_floor is a row of the
+project's own, which holds the model's gain to the specification's 10 dB, so that a
+slip in a block whose runs feed the model shows there.
+
+5.4 LO feedthrough at the IF pins
+---------------------------------
+
+The LO reaches the IF pins as a differential line at the LO frequency, set by the RF
+pair's mismatch that the quad commutates, and as a common-mode line at twice the LO
+frequency from the quad's rectified swing. The IF pole at the load nodes and the
+next stage's 1 pF filter both. The table below gives the amplitudes at tt with the LO
+at 960 MHz, over 96 LO periods from 50 ns after cal_done, in the cal bench's first two
+mismatch seeds (doc/figures/calibration_trace.py, core and DAC extracted). A following
+stage with a low-pass at the IF removes them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Amplitude (mV)
+     - 960 MHz, seed 1
+     - 960 MHz, seed 2
+     - 1920 MHz, seed 1
+     - 1920 MHz, seed 2
+   * - if_p
+     - 1.11
+     - 0.43
+     - 8.59
+     - 8.58
+   * - if_n
+     - 2.31
+     - 0.57
+     - 8.72
+     - 8.73
+   * - if_p - if_n
+     - 3.39
+     - 0.99
+     - 0.13
+     - 0.15
+
+6. Offset calibration
+=====================
+
+6.1 Trim range
+--------------
+
+Bit k of the code steers 2^k DAC units to out_p when set and to out_n when clear, so a
+higher code pulls if_p down. One unit is fixed on out_p, so the residual of the search
+is centred on zero. The comparator's q is 1 when its filtered if_p is above its
+filtered if_n, and the SAR keeps a trial bit when q is 1. The table below gives the
+trim range, the shift of the IF offset from mid-code at codes 0 and 63, from the
+dac_span bench with the DAC extracted and the other blocks schematic (sign-off run of
+of commit 2895423 (.ci/run on a fresh clone with an empty HOME)).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Shift from mid-code (mV)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - code 0
+     - +30.61
+     - +30.25
+     - +30.22
+   * - code 63
+     - -29.66
+     - -29.30
+     - -29.28
+
+6.2 Offset before and after trim
+--------------------------------
+
+The offset before trim is the magnitude of the mean of v(if_p) - v(if_n) over 48 LO
+periods with the code at mid-scale and reset held, and the offset after trim the same
+over 96 LO periods from 50 ns after cal_done, both with the LO at 960 MHz and the RF
+quiet. The table below gives both for the five fixed mismatch seeds of each corner,
+from the cal bench in the sign-off run of commit 2895423 (.ci/run on a fresh clone with an empty HOME) (extracted).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Seed
+     - tt, before / after (mV)
+     - ss_cold, before / after (mV)
+     - ff_hot, before / after (mV)
+   * - 1
+     - 3.49 / 0.40
+     - 3.37 / 0.50
+     - 3.54 / 0.28
+   * - 2
+     - 3.19 / 0.54
+     - 3.34 / 0.34
+     - 3.24 / 0.46
+   * - 3
+     - 0.09 / 1.00
+     - 0.10 / 0.99
+     - 0.07 / 0.83
+   * - 4
+     - 0.84 / 1.23
+     - 0.75 / 1.32
+     - 0.77 / 1.25
+   * - 5
+     - 8.85 / 1.02
+     - 8.78 / 1.04
+     - 8.88 / 0.83
+
+The calibration was also run on the model over 200 mismatch seeds at tt (``make
+cal200``, record in doc/cal200.rst). Each seed takes the IF offset of each side and the
+DAC line from an operating point of the whole IP on the schematic blocks with that
+seed's mismatch, LO and RF quiet, and the comparator's offset from a ramp of its
+schematic, then calibrates the model with the SAR in d_cosim, the LO at 960 MHz and a
+seeded comparator noise of 0.26 mV rms. The table below summarises the record.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - 200 seeds, model, tt (mV)
+     - Mean
+     - Sigma
+     - Largest
+   * - Offset before trim
+     - 7.41
+     - 5.38
+     - 25.86
+   * - Offset after trim
+     - 0.81
+     - 0.63
+     - 3.10
+
+199 of the 200 seeds end within 5 mV and 600 ns, a yield of 99.5%. Seed 15 gave no
+figures, because the comparator's ramp stopped with a time step too small, and is
+counted as a failure. The offsets before trim are taken with the LO quiet and read
+higher than the five transistor seeds above, whose offsets are means with the LO
+running.
+
+7. Model
+========
+
+The Verilog-A model (model/slamixcal.va, compiled by OpenVAF) holds the analog path
+from the RF and LO pins to the IF pins, and the comparator. It is continuous-time
+only. The differential IF is
+
+    v_if = gain * (pi/2) * s(lo) * (x - (4/3) x^3 / a_ip3^2)
+
+through one pole, plus the offset of each side and the DAC's line
+-dac_step * (code - dac_center), where x is the RF source's open-circuit differential
+voltage, s(lo) a smooth sign of the LO, and a_ip3 the open-circuit amplitude of the
+IIP3. Each IF pin is the follower linearised at its operating point, a source behind
+r_out. The comparator's q follows its low-passed input difference less its offset,
+and the SAR samples it on its own clock edge.
+
+The model bench (command bench model) takes every parameter from block runs at the
+corner it is given, with the core and DAC extracted and the other blocks schematic.
+The table below lists them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 48 30
+
+   * - Parameter
+     - Run
+     - tt
+   * - gain
+     - the core's gain at its load nodes in the whole-IP run at 1900 MHz, times the
+       followers' open-circuit gain from their own run with the bias block
+     - 14.51 dB at the load nodes, times a loaded follower gain of 0.834
+   * - iip3_dbm
+     - the core with its bias, the LO held at 17 phases over half a period, a
+       differential gate sweep of +-40 mV at each, fitted for a1 and a3 and summed
+       over the phases
+     - -5.96 dBm
+   * - f_pole, r_out, if_level
+     - the followers with the bias block, the next stage and the comparator as load
+     - 6.77 GHz, 61.5 Ohm, 0.454 V
+   * - off_p, off_n, dac_step, dac_center
+     - operating points of the whole IP at codes 32, 0 and 63, LO and RF quiet
+     - -0.43 and +0.43 mV, 0.854 mV a code, 32.0
+   * - comparator offset
+     - a ramp of +-4 mV at the IF level into the comparator
+     - 0 mV (no mismatch at a corner)
+
+The core's gain is read in the same whole-IP run that gives the transistors' gain at
+the IF pins, as the plan's CPU budget asks, so the agreement below checks the
+followers' share, the model's conversion and its output stage, and not an independent
+prediction of the core. The model's IIP3 is a quasi-static estimate without the
+capacitances, so it lies above the two-tone bench's figure. Its DAC step is taken
+with the LO quiet, where the dac_span bench runs with the LO at 960 MHz and reads a
+span about 13% wider. The table below compares the model with the transistors at each
+corner (model bench, signoff sim at commit 6235eda, model against the core and DAC
+extracted). The transistors' IIP3 is the iip3 bench's in the sign-off run of commit 2895423.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Gain at 1900 MHz, transistors (dB)
+     - 12.91
+     - 13.99
+     - 11.87
+   * - Gain at 1900 MHz, model (dB)
+     - 12.87
+     - 13.96
+     - 11.82
+   * - gain_error_db
+     - 0.042
+     - 0.037
+     - 0.044
+   * - IIP3, transistors (dBm)
+     - -8.14
+     - -10.05
+     - -7.65
+   * - IIP3, model (dBm)
+     - -5.96
+     - -7.06
+     - -4.84
+   * - Offset at code 32, transistors and model (mV)
+     - -0.805
+     - -0.789
+     - -0.813
+   * - Span from mid-code, model, up and down (mV)
+     - 25.76, 24.95
+     - 25.25, 24.46
+     - 26.02, 25.20
+
+8. Calibration logic
+====================
+
+The SAR (rtl/slamixcal_cal.sv) runs from VDD on the 20 MHz clock. Its ports are
+listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 14 66
+
+   * - Port
+     - Direction
+     - Function
+   * - clk
+     - input
+     - 20 MHz clock. The comparator decides while clk is low, and the SAR registers
+       q on the rising edge and sets the next trial bit on the same edge
+   * - rst_n
+     - input
+     - asynchronous reset, active low, released through two flip-flops
+   * - cmp
+     - input
+     - the comparator's q, 1 when the filtered if_p is above the filtered if_n
+   * - code[5:0]
+     - output
+     - DAC code, mid-code 32 after reset. Bit k set steers 2^k units to out_p
+   * - cmp_en
+     - output
+     - comparator enable, high during the six decisions
+   * - cal_done
+     - output
+     - high once the code is stored, until the next reset
+
+A calibration takes two synchroniser cycles, one cycle to enable the comparator, six
+decisions and one cycle to store the code, drop cmp_en and raise cal_done, ten cycles
+in all. The logic's rows are in section 5.3. The table below gives the rtl bench's
+further figures (signoff sim at the merge into the whole project) and the flow
+bench's slack at each corner (``make flow``, routed layout with the flow's own
+parasitics).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Figure
+     - Value
+   * - offset sweep, runs (rtl)
+     - 281, from -35 to +35 mV in 0.25 mV steps
+   * - codes reached, of the 64 aimed at (rtl)
+     - 64
+   * - comparator noise drawn (rtl)
+     - 0.254 mV rms
+   * - residual less the comparator offset (rtl)
+     - -0.45 to +1.26 mV
+   * - latest cal_done after reset release (rtl)
+     - 487.64 ns
+   * - setup slack, slow and fast corner (flow)
+     - 21.501 and 21.801 ns
+   * - hold slack, slow and fast corner (flow)
+     - 0.282 and 0.119 ns
+
+The rtl bench runs the SAR through d_cosim in ngspice around the OpenVAF-compiled
+model of the analog path, with the LO at 960 MHz and the RF quiet, over a sweep of IF
+offsets in both signs across and beyond the trim range. The comparator carries its
+offset and a seeded trrandom noise sized from a .noise analysis of the comparator, and
+a post script checks every final code and residual against the binary search and the
+time to cal_done. The reset test runs the SAR's own Icarus testbench, which fails on
+any unknown output after reset and while reset is asserted mid-calibration.
+
+The flow bench runs the SAR through the kit's OpenROAD flow (platform ihp-sg13g2) with
+a core of 100.80 by 102.06 um in a die of 141.12 by 147.42 um, and times the routed
+design at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, each
+loaded alone, with a 5% derate and the flow's extracted parasitics. The SAR takes 78
+cells, 16 of them flip-flops. The worst setup path runs from cmp to code[1] at the
+slow corner, and the worst hold path between the two synchroniser flip-flops at the
+fast corner.
+
+9. Typical curves
+=================
+
+The curves below come from the generators in doc/figures, each beside its plot and
+its small table of figures (``make plots`` runs them again). Every curve is from
+transistor runs with the core and DAC extracted and the other blocks schematic,
+except the 200-seed histogram, which is from the model.
+
+9.1 Gain across the bands
+-------------------------
+
+The band bench was run at three RF frequencies in each band with the LO 45 MHz below,
+at tt and at ff_hot, the corner of lowest gain (doc/figures/gain_bands.py). The gain
+varies by less than 0.1 dB across each band.
+
+.. figure:: figures/gain_bands.png
+
+   Conversion gain at -40 dBm against RF frequency, tt and ff_hot
+
+9.2 IM3 against input level
+---------------------------
+
+The two-tone deck of the iip3 bench was run at five levels a tone from -44 to -28 dBm
+at tt (doc/figures/im3_levels.py). The IM3 products rise 11.8 to 12.0 dB for each 4 dB
+step up to -32 dBm, a slope of 2.95 to 3.0, and the lines through the -36 dBm point
+meet at -8.1 dBm.
+
+.. figure:: figures/im3_levels.png
+
+   Wanted and IM3 lines at the IF pins against input level a tone, 1900 and 1905 MHz, tt
+
+9.3 Calibration
+---------------
+
+The cal bench was run at tt with its first mismatch seed
+(doc/figures/calibration_trace.py). The curve shows the code and the IF offset,
+averaged over the 50 ns before each point, from the reset release through the six
+decisions to cal_done. The offset of -3.49 mV at mid-code is trimmed to 0.40 mV at
+code 28.
+
+.. figure:: figures/calibration_trace.png
+
+   Code and IF offset during calibration, LO at 960 MHz, tt, first seed
+
+9.4 Offset over 200 seeds
+-------------------------
+
+The histogram of the 200-seed model run is drawn by doc/cal200_record.py beside
+it (``make cal200``).
+
+.. figure:: cal200.png
+
+   Offset before and after trim over 200 seeds, model with block offsets, tt
+
+10. Layout
+==========
+
+The core and the offset DAC are drawn by short Magic scripts (layout/slamixcal_core.tcl
+and layout/slamixcal_dac.tcl) from the kit's device generators, and the other blocks
+stay schematic. In the core, the RF pair is one 66-finger device whose 64 active
+fingers alternate in pairs about shared drains (A B B A), with a dummy at each end.
+The 24 active quad fingers are ordered as a palindrome, common-centroid for its four
+devices, with dummies at the ends. Rd is two 36 um rsil segments a side and RL two
+rppd segments a side, each in common-centroid order with end dummies, and the gate and
+sense resistors are matched pairs. The RF drains and the quad sources meet on two
+short Metal2 buses between the two transistor rows, and one substrate tie ring holds
+both rows. The DAC's 64 unit sinks form an 8 by 8 common-centroid array inside a ring
+of dummies, each binary group mirrored about both centre lines, with the half-step
+unit at the centre.
+
+The table below gives the sign-off checks of each drawn block in the run of commit 2895423 (.ci/run on a fresh clone with an empty HOME).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 14 14 14 18
+
+   * - Block
+     - Size (um)
+     - Area (um^2)
+     - Wiring (fF)
+     - DRC
+     - LVS
+   * - slamixcal_core
+     - 157.7 by 140.7
+     - 22188
+     - 375
+     - no violation
+     - 22 devices and 12 ports match
+   * - slamixcal_dac
+     - 121.9 by 61.6
+     - 7516
+     - 614
+     - no violation
+     - 32 devices and 11 ports match
+
+The pictures are drawn from the GDS by layout/plot_layout.py (``make layout-plots``).
+
+.. figure:: layout_slamixcal_core.png
+
+   slamixcal_core
+
+.. figure:: layout_slamixcal_dac.png
+
+   slamixcal_dac
+
+11. Open items
+==============
+
+The items below are not met or not built, and stand in signoff/pending, which the
+sign-off prints.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 72
+
+   * - Item
+     - State
+   * - iip3 at ss_cold
+     - -10.05 dBm against the specification's -9 dBm, with the core and DAC
+       extracted. At 1.08 V and -20 C the RF pair runs near weak inversion and the
+       quad's headroom limits the swing. The best figure of ten recorded attempts was
+       -9.10 dBm, at a cost in the 2140 MHz gain at ff_hot (design notes 2.3)
+   * - I/Q pair
+     - two mixers with a shared quadrature LO buffer, not designed yet
+   * - CPU time of the sign-off run
+     - @CPU_OPEN@
+   * - follower_sink_wide, follower_gate_copied
+     - two planted follower slips that model_gain_floor does not catch (design notes
+       5.3). The fault bias_reference_short is caught by that row
+
+The 200-seed record lists seed 15 as a failure, because the comparator's block run
+stopped, and not because a limit was missed.
