@@ -13,7 +13,11 @@ rsil bleed resistors from VDD inject about two thirds of each RF transistor's cu
 into the quad's sources (charge injection). The quad and the loads then carry only
 about a third of the current, so the load drop stays small and the source followers
 that drive the IF pins keep their headroom at 1.08 V. A common-mode loop holds the
-quad's current against rsil's spread and the LO's rectified swing.
+quad's current against rsil's spread and the LO's rectified swing. The RF current
+floats with rsil and the supply, 1.0 to 1.3 mA a side over the sign-off corners
+(budget bench, LO held, schematic), above the 0.9 mA of the specification's outline,
+and the loads drop 0.385 V at tt rather than 0.28 V, which leaves the load nodes at
+0.72 V at ss_cold. Both buy gain at low supply and heat (design notes 2.6).
 
 At start-up a SAR trims the IF offset with a 6-bit current-steering DAC on the load
 nodes. A PMOS-input StrongARM comparator behind an RC low-pass at the IF pins decides

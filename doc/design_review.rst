@@ -421,3 +421,37 @@ outcome and the run that covers it.
        error is at most 2.6 mV at every corner and crossing, with 64.9 to 70.5
        degrees of phase margin.
      - startup and stability benches at the corners and crossings
+
+8. Model, logic and faults
+==========================
+
+The model, the logic's benches and the last faults changed no circuit and no block,
+so the plan's review was not repeated. Two choices differ from the plan. The table
+below keeps them with the run that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Item
+     - Case
+     - Severity
+     - Choice as built
+     - Covered by
+   * - ML-1
+     - the planted follower sink ten times too wide raises the model's gain (13.09
+       dB at tt against 12.87 dB), so it cannot fail a floor on that gain
+     - moderate
+     - the fault that the model's own gain row catches is the loop's reference
+       resistor drawn a tenth of its length in the bias block (model gain 9.18 dB
+       at tt, 7.82 dB at ff_hot). The follower slips stay as listed misses
+       (design notes 5.3)
+     - model_gain_floor under the fault bias_reference_short, in every sign-off run
+   * - ML-2
+     - an IIP3 fitted with the LO held at its two peaks reads -2.6 dBm at tt,
+       5.5 dB above the two-tone bench
+     - minor
+     - the model's third-order coefficient is summed over 17 held LO phases (-5.96
+       dBm at tt). The model stays 2 to 3 dB above the transistors, and the
+       datasheet gives both
+     - model bench (model_iip3_dbm) at the three corners, beside the iip3 row

@@ -4,14 +4,10 @@ slamixcal is a double-balanced down-conversion mixer on IHP SG13G2 for a GSM, DE
 and UMTS receiver. It converts 960, 1900 and 2140 MHz to an IF of 45 MHz. A
 pseudo-differential NMOS RF pair drives an NMOS switching quad into rppd loads, and
 rsil bleed resistors from VDD inject about two thirds of each RF transistor's current
-into the quad's sources (charge injection), so the quad and loads carry only about 0.33
-mA a side. The RF current floats with rsil and the supply, 1.0 to 1.3 mA a side over the
-locked corners (budget bench, LO held, schematic), above the 0.9 mA of the
-specification's outline, and the loads drop 0.385 V at tt rather than 0.28 V, which
-leaves the load nodes at 0.72 V at ss_cold. Both buy gain at low supply and heat
-(design notes 2.6). Source followers drive the IF pins. At start-up a SAR trims the IF
-offset with a 6-bit current-steering DAC on the load nodes, decided by a StrongARM
-comparator behind an RC low-pass, then powers the comparator down and raises cal_done.
+into the quad's sources (charge injection). Source followers drive the IF pins. At
+start-up a SAR trims the IF offset with a 6-bit current-steering DAC on the load
+nodes, decided by a StrongARM comparator behind an RC low-pass, then powers the
+comparator down and raises cal_done.
 
 The datasheet, doc/datasheet.rst, gives the pins, the operating conditions, the
 start-up procedure, every row at every corner with the run that made it, the trim
