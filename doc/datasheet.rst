@@ -154,9 +154,10 @@ and converts 960 MHz after cal_done (function rows in section 5).
 
 The tables below give every row of the specification and of the project's own at
 each corner. Unless a row says otherwise, the figures come from the whole sign-off run
-of commit 2895423 (.ci/run on a fresh clone with an empty HOME), in which the core and the DAC are simulated from netlists extracted from
-their layouts and the bias, the followers and the comparator from their schematics
-(marked extracted). A row marked at tt only is judged there alone.
+of commit f10009b (.ci/run on a fresh clone with an empty HOME). In it the core and
+the DAC are simulated from netlists extracted from their layouts, and the bias, the
+followers and the comparator from their schematics (marked extracted). A row marked
+at tt only is judged there alone.
 
 5.1 Conversion and linearity
 ----------------------------
@@ -379,9 +380,6 @@ with five fixed mismatch seeds a corner. Section 6 gives the offsets seed by see
      -
      - routed layout, slow and fast
 
-The model rows come from the model bench (signoff sim at each corner at commit
-6235eda), the logic rows from the rtl bench (signoff sim at commit 15d24ff, again at
-the merge into the whole project) and the flow bench (signoff sim at commit 26f7e06).
 The logic's rows have no analog corner and run once. model_gain_floor is a row of the
 project's own, which holds the model's gain to the specification's 10 dB, so that a
 slip in a block whose runs feed the model shows there.
@@ -433,8 +431,8 @@ higher code pulls if_p down. One unit is fixed on out_p, so the residual of the 
 is centred on zero. The comparator's q is 1 when its filtered if_p is above its
 filtered if_n, and the SAR keeps a trial bit when q is 1. The table below gives the
 trim range, the shift of the IF offset from mid-code at codes 0 and 63, from the
-dac_span bench with the DAC extracted and the other blocks schematic (sign-off run of
-of commit 2895423 (.ci/run on a fresh clone with an empty HOME)).
+dac_span bench with the DAC extracted and the other blocks schematic (sign-off run
+of commit f10009b).
 
 .. list-table::
    :header-rows: 1
@@ -460,7 +458,7 @@ The offset before trim is the magnitude of the mean of v(if_p) - v(if_n) over 48
 periods with the code at mid-scale and reset held, and the offset after trim the same
 over 96 LO periods from 50 ns after cal_done, both with the LO at 960 MHz and the RF
 quiet. The table below gives both for the five fixed mismatch seeds of each corner,
-from the cal bench in the sign-off run of commit 2895423 (.ci/run on a fresh clone with an empty HOME) (extracted).
+from the cal bench in the sign-off run of commit f10009b (extracted).
 
 .. list-table::
    :header-rows: 1
@@ -574,8 +572,8 @@ prediction of the core. The model's IIP3 is a quasi-static estimate without the
 capacitances, so it lies above the two-tone bench's figure. Its DAC step is taken
 with the LO quiet, where the dac_span bench runs with the LO at 960 MHz and reads a
 span about 13% wider. The table below compares the model with the transistors at each
-corner (model bench, signoff sim at commit 6235eda, model against the core and DAC
-extracted). The transistors' IIP3 is the iip3 bench's in the sign-off run of commit 2895423.
+corner (model bench in the sign-off run of commit f10009b, model against the core and
+DAC extracted). The transistors' IIP3 is the iip3 bench's in the same run.
 
 .. list-table::
    :header-rows: 1
@@ -650,7 +648,7 @@ listed below.
 A calibration takes two synchroniser cycles, one cycle to enable the comparator, six
 decisions and one cycle to store the code, drop cmp_en and raise cal_done, ten cycles
 in all. The logic's rows are in section 5.3. The table below gives the rtl bench's
-further figures (signoff sim at the merge into the whole project) and the flow
+further figures (sign-off run of commit f10009b) and the flow
 bench's slack at each corner (``make flow``, routed layout with the flow's own
 parasitics).
 
@@ -761,7 +759,8 @@ both rows. The DAC's 64 unit sinks form an 8 by 8 common-centroid array inside a
 of dummies, each binary group mirrored about both centre lines, with the half-step
 unit at the centre.
 
-The table below gives the sign-off checks of each drawn block in the run of commit 2895423 (.ci/run on a fresh clone with an empty HOME).
+The table below gives the sign-off checks of each drawn block in the sign-off run of
+commit f10009b.
 
 .. list-table::
    :header-rows: 1
@@ -816,7 +815,8 @@ sign-off prints.
    * - I/Q pair
      - two mixers with a shared quadrature LO buffer, not designed yet
    * - CPU time of the sign-off run
-     - @CPU_OPEN@
+     - the whole sign-off run took 337.4 CPU-minutes (5.6 CPU-hours) and 59.9 minutes
+       on eight cores, against an aim of 2.5 CPU-hours and about 30 minutes
    * - follower_sink_wide, follower_gate_copied
      - two planted follower slips that model_gain_floor does not catch (design notes
        5.3). The fault bias_reference_short is caught by that row

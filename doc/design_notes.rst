@@ -440,8 +440,12 @@ of user time, so the time goes into the device models and not the matrix solutio
 the options stay as they were. The clean-clone run of commit 3dac0c5, alone on the
 machine, took 263.1 CPU-minutes (4.4 CPU-hours), of which the file times of its run
 folders give 91 to the cal bench, 69 to iip3 (at the 10 ps step of note 3.10), 51 to
-function and 33 to the three bands. The aim stays open in the pending list with its
-figure.
+function and 33 to the three bands. With the model bench, the rtl and flow benches
+and the three faults on the model's gain row, the clean-clone run of commit f10009b
+took 337.4 CPU-minutes (5.6 CPU-hours) and 59.9 minutes of wall time. Each model run
+takes about 5 CPU-minutes, most of it the whole-IP run at 1900 MHz, and each fault on
+its row reruns it at the three corners. The aim stays open in the pending list with
+its figure.
 
 3.9 A mismatch sample that crawled
 ----------------------------------

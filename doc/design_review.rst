@@ -99,7 +99,8 @@ runs at the typical corner unless the entry names another.
        transistor reference and the core's gain from one 1900 MHz run a corner, and
        the faults aim at short benches where one can catch them
      - CPU time of each bench and of the whole run, recorded in the README (145.9
-       CPU-minutes for the first whole run, faults not yet built; @CPU@)
+       CPU-minutes for the first whole run, faults not yet built; 337.4 CPU-minutes for the run of commit f10009b with the model, the logic and
+       every fault, over the 2.5 CPU-hours aimed at, which stands in the pending list)
 
 2. Second review of the plan
 ============================

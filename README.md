@@ -54,7 +54,33 @@ failed stands in signoff/pending, which CI prints.
 
 ## 2. Sign-off record
 
-@RECORD@
+The sign-off runs every bench at tt, ss_cold (ss, 1.08 V, -20 C, wcs passives) and
+ff_hot (ff, 1.32 V, 85 C, bcs passives), with the core and the DAC extracted from
+their layouts, the cal rows with five mismatch seeds at each corner, and the rtl and
+flow benches once. The datasheet gives every figure. The whole run of `.ci/run` on a
+fresh clone of commit f10009b, with an empty HOME and nothing else running, ended as
+listed below, and `make test` ended without a failing step.
+
+| Configuration | Verdict | Items |
+|---|---|---|
+| signoff/slamixcal.toml | SIGNOFF OPEN | spec 20 of 21 met (iip3 at ss_cold on the pending list); faults 3 of 5 caught (two listed misses) |
+| signoff/slamixcal_core.toml | SIGNOFF PASS | DRC, LVS, extraction, gain_1900_drawn, both layout faults caught |
+| signoff/slamixcal_dac.toml | SIGNOFF PASS | DRC, LVS, extraction, span |
+
+The caught faults were the bias block's error amplifier inputs swapped (loop_target,
+337 to 358 mV against +-20 mV), the loop's reference resistor drawn a tenth of its
+length (model_gain_floor, 9.18 dB at tt and 7.82 dB at ff_hot against 10 dB), the SAR
+keeping its trial bit on the wrong comparator level (logic_bench, 8825 failures), and
+in the core's layout a missing tie and the LO gates of one quad pair crossed (LVS).
+The follower sinks drawn ten times too wide and the second follower's gate left on
+in_p are not caught, and stand in signoff/pending as listed misses (design notes 5.3).
+
+The run took 59.9 minutes of wall time and 337.4 CPU-minutes of user time (5.6
+CPU-hours), by the shell's `time`, on the machine's eight cores. That is over the 2.5
+CPU-hours aimed at, an aim that stands in signoff/pending. The model bench and its
+three fault runs added about 70 CPU-minutes to the 263.1 of the run before them
+(commit 3dac0c5), and the cal, function and iip3 benches remain the bulk (design notes
+3.8).
 
 ## 3. Layout of the repository
 
