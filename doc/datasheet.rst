@@ -138,9 +138,11 @@ The IP must be started in the order below.
 2. Start the LO and the 20 MHz clock with the RF input quiet, and hold rst_n low. The
    loop settles again when the LO starts, because the LO lifts the quad's source node.
 3. Release rst_n no earlier than 2 us after VDD has reached 90% of its value. A
-   calibration before that would trim an offset that is not the final one. The reset
-   must be held low for at least one clock period so that both synchroniser
-   flip-flops are cleared.
+   calibration before that would trim an offset that is not the final one. This 2 us
+   is the reset's minimum length at start-up. To calibrate again later, assert rst_n
+   for at least one clock period (50 ns). The SAR's Icarus testbench restarts the
+   search after pulses of 5 ns, so the period leaves margin over the flip-flops' own
+   minimum pulse width.
 4. The SAR enables the comparator, makes six decisions from mid-code, stores the code,
    powers the comparator down and raises cal_done, ten clock cycles after the release
    (487.7 ns at every corner, cal bench).
@@ -515,9 +517,9 @@ seeded comparator noise of 0.26 mV rms. The table below summarises the record.
 
 199 of the 200 seeds end within 5 mV and 600 ns, a yield of 99.5%. Seed 15 gave no
 figures, because the comparator's ramp stopped with a time step too small, and is
-counted as a failure. The offsets before trim are taken with the LO quiet and read
-higher than the five transistor seeds above, whose offsets are means with the LO
-running.
+counted as a failure. The offsets before trim are taken with the LO quiet on the
+schematic blocks, and are not the same quantity as those of the five transistor seeds
+above, which are means with the LO running and the core and DAC extracted.
 
 7. Model
 ========
