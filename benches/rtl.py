@@ -5,7 +5,6 @@
 """Prints failures and unknown_outputs of the SAR, from an offset sweep in ngspice
 around the model of the analog path and from its own testbench in Icarus."""
 
-import math
 import os
 import re
 import subprocess
@@ -153,11 +152,7 @@ def main():
         print(f"bench stopped: {error}")
         return 1
 
-    # a sweep that trims no run has no residual to print
-    for name, value in figures.items():
-        if isinstance(value, float) and math.isnan(value):
-            continue
-        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+    rtl_check.print_figures(figures)
     for line in sweep_failures[:PRINTED]:
         print(f"FAIL {line}")
     if len(sweep_failures) > PRINTED:

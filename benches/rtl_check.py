@@ -168,17 +168,21 @@ def check_folder(folder):
     return figures, failures
 
 
+def print_figures(figures):
+    # a sweep that trims no run has no residual to print
+    for name, value in figures.items():
+        if isinstance(value, float) and math.isnan(value):
+            continue
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+
+
 def main(folder):
     try:
         figures, failures = check_folder(folder)
     except CheckError as error:
         print(f"check stopped: {error}")
         return 1
-    # a sweep that trims no run has no residual to print
-    for name, value in figures.items():
-        if isinstance(value, float) and math.isnan(value):
-            continue
-        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+    print_figures(figures)
     for line in failures:
         print(f"FAIL {line}")
     print(f"sweep_failures = {len(failures)}")
