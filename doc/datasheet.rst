@@ -571,7 +571,10 @@ The core's gain is read in the same whole-IP run that gives the transistors' gai
 the IF pins, as the plan's CPU budget asks, so the agreement below checks the
 followers' share, the model's conversion and its output stage, and not an independent
 prediction of the core. The model's IIP3 is a quasi-static estimate without the
-capacitances, so it lies above the two-tone bench's figure. Its DAC step is taken
+capacitances, so it lies 2 to 3 dB above the two-tone bench's figure at every corner
+(-5.96 against -8.14 dBm at tt in the table below). No linearity record can therefore
+come from the model yet, and every IIP3 figure of this datasheet is a two-tone run on
+transistors. Its DAC step is taken
 with the LO quiet, where the dac_span bench runs with the LO at 960 MHz and reads a
 span about 13% wider. The table below compares the model with the transistors at each
 corner (model bench in the sign-off run of commit f10009b, model against the core and
