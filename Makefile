@@ -14,7 +14,7 @@ RTL      := rtl/slamixcal_cal.sv rtl/slamixcal_cal_cosim.sv
 OSDI     := build/model/slamixcal.osdi
 RUN      := PATH="$(BIN):$$PATH"
 
-.PHONY: all setup rtl model layout layout-plots gain cal budget crossings crossings-drawn clock-phase cal200 flow plots pytest test clean
+.PHONY: all setup rtl model layout merged merged-record layout-plots gain cal budget crossings crossings-drawn clock-phase cal200 flow plots pytest test clean
 
 all: rtl model
 
@@ -72,15 +72,23 @@ layout-plots: setup layout
 	$(RUN) python3 layout/plot_layout.py slamixcal_core slamixcal_dac
 
 # ---------------------------------------------------------------------------
+# Extracted layouts with their parallel fingers merged
+# ---------------------------------------------------------------------------
+
+# Remade on every call, because the extraction also follows the schematics.
+merged: setup layout
+	$(RUN) python3 layout/merge_fingers.py
+
+# ---------------------------------------------------------------------------
 # Main runs at the typical corner
 # ---------------------------------------------------------------------------
 
-gain: setup rtl layout
+gain: setup rtl layout merged
 	$(RUN) signoff sim $(CONFIG) band960 --corner tt
 	$(RUN) signoff sim $(CONFIG) band1900 --corner tt
 	$(RUN) signoff sim $(CONFIG) band2140 --corner tt
 
-cal: setup rtl layout
+cal: setup rtl layout merged
 	$(RUN) signoff sim $(CONFIG) cal --corner tt
 
 budget: setup
@@ -93,14 +101,17 @@ budget: setup
 crossings: setup rtl
 	$(RUN) python3 benches/crossings.py
 
-crossings-drawn: setup rtl layout
+crossings-drawn: setup rtl layout merged
 	$(RUN) python3 benches/crossings.py --drawn
 
-clock-phase: setup rtl layout
+clock-phase: setup rtl layout merged
 	$(RUN) python3 benches/clock_phase.py
 
+merged-record: setup rtl layout merged
+	$(RUN) python3 benches/merged_record.py
+
 # datasheet curves, each from its generator beside it
-plots: setup rtl layout
+plots: setup rtl layout merged
 	cd doc/figures && $(RUN) python3 gain_bands.py
 	cd doc/figures && $(RUN) python3 im3_levels.py
 	cd doc/figures && $(RUN) python3 calibration_trace.py
@@ -119,7 +130,7 @@ pytest: setup rtl
 	$(RUN) python3 -m pytest -q tests
 
 # Every configuration runs, and the target fails after the last if any failed.
-test: pytest layout
+test: pytest layout merged
 	status=0; for config in $(CONFIGS); do $(RUN) signoff run $$config || status=1; done; exit $$status
 
 clean:
