@@ -450,10 +450,12 @@ def write_doc(path, corners, runs, limits, record):
     else:
         parts += [f"No judged figure failed, and none of the {len(runs)} runs failed."]
 
+    source = ("the netlists that layout/merge_fingers.py builds from their layouts in build/layout, with the"
+              " parallel fingers of each device merged" if record.get("merged") else
+              "the netlists that signoff extracts from their layouts in build/layout")
     netlists = (f"""
-        Every run simulates the core and the DAC from the netlists that signoff extracts from
-        their layouts in build/layout, as {CONFIG} gives them, and the other blocks from their
-        schematics.""" if extracted else f"""
+        Every run simulates the core and the DAC from {source}, as {CONFIG} gives them, and the
+        other blocks from their schematics.""" if extracted else f"""
         Every run simulates the schematic netlists of circuits/, since {CONFIG} gives no block
         a layout and the hand-run decks read the circuit files.{drawn}""")
     parts += [section(6, "Runs"), paragraph(f"""{netlists} The whole set was
@@ -554,7 +556,8 @@ def main():
         after = snapshot()
         moved = sorted(name for name in before.keys() | after.keys() if before.get(name) != after.get(name))
         drawn = [cell["name"] for cell in tomllib.loads((ROOT / SIGNOFF_CONFIG).read_text()).get("cell", []) if "layout" in cell]
-        record = {"date": date, "commit": commit, "watched": list(WATCHED), "jobs": max(1, args.jobs), "moved": moved, "drawn": drawn, "netlists": netlists,
+        merged = any("extracted" in cell for cell in configuration().get("cell", []))
+        record = {"date": date, "commit": commit, "watched": list(WATCHED), "jobs": max(1, args.jobs), "moved": moved, "drawn": drawn, "netlists": netlists, "merged": merged,
                   "dirty": f", with uncommitted changes in {', '.join(changed)}" if changed else "",
                   "wall_min": (time.monotonic() - started) / 60,
                   "command": shlex.join(["python3", "benches/crossings.py", *sys.argv[1:]])}
