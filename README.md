@@ -24,7 +24,9 @@ sign-off:
 
 `make gain` runs the three bands and `make cal` the calibration, both at typical.
 `make test` runs pytest, draws the core and the DAC with Magic (`make layout`, GDS in
-build/layout), and then runs `signoff run` on each of the three configurations:
+build/layout), builds their extracted netlists with the parallel fingers of each device
+merged into one instance (`make merged`, netlists in build/merged), and then runs
+`signoff run` on each of the three configurations, which simulate those netlists:
 signoff/slamixcal.toml (every row of the IP, the drawn blocks extracted),
 signoff/slamixcal_core.toml and signoff/slamixcal_dac.toml (DRC, LVS and the one row
 of each drawn block). The target fails if any of the three fails. Both install the
@@ -41,6 +43,7 @@ record names the commit that it ran at.
 |---|---|
 | `make crossings` | each block's shortest bench at six crossings of process, passives, temperature and supply (doc/crossings.rst) |
 | `make crossings-drawn` | the core's two gain benches at the crossings with the core and DAC extracted (doc/crossings_drawn.rst) |
+| `make merged-record` | the three bands at the three corners on the merged and the unmerged extracted netlists, with their CPU time (doc/merged_extraction.rst) |
 | `make clock-phase` | the calibration at tt with the clock delayed in four steps across one LO period, five seeds (doc/clock_phase.rst) |
 | `make cal200` | the calibration of the model and the SAR over 200 mismatch seeds (doc/cal200.rst) |
 | `make budget` | the gain budget of the schematic core at the three corners |
