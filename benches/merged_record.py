@@ -30,7 +30,7 @@ DOC = "doc/merged_extraction.rst"
 HEADERS = {"merged": "extracted by the project", "unmerged": "extracted by Magic"}
 MOS = re.compile(r"^X\S*(?:\s+\S+){4}\s+sg13_lv_[np]mos\b(.*)$", re.M)
 
-# limits of the comparison, from the measured band2140 run at tt
+# expected gain step and CPU share of a merged run
 GAIN_STEP_DB = 0.02
 CPU_RATIO = 0.6
 
