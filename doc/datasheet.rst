@@ -761,6 +761,17 @@ both rows. The DAC's 64 unit sinks form an 8 by 8 common-centroid array inside a
 of dummies, each binary group mirrored about both centre lines, with the half-step
 unit at the centre.
 
+Magic's extraction gives every finger an instance of its own. The netlist that is
+simulated for each drawn block is that extraction with the parallel fingers of each
+device merged into one kit device with m fingers, the junction areas and perimeters of
+each node kept, pre_layout=0 kept and the shorted dummies dropped (layout/merge_fingers.py,
+rebuilt from the layout on every run). The slamixcal merged extraction record, section 2,
+compares the three bands at the three corners on the merged and the unmerged netlists
+(commit e06dd66, extracted layouts). The merged runs took 0.41 of the CPU time, and the
+gain moved by 0.026 to 0.043 dB at 960 MHz and by at most 0.024 dB at 1900 and 2140 MHz.
+The figures of this datasheet come from the sign-off run of commit f10009b, on the
+unmerged extraction.
+
 The table below gives the sign-off checks of each drawn block in the sign-off run of
 commit f10009b.
 
