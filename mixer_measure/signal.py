@@ -70,6 +70,40 @@ def window_drift(time, value, start, stop):
     return mean_over(time, value, start, stop) - mean_over(time, value, 2 * start - stop, start)
 
 
+def integral_to(time, value, points):
+    """Integral of the waveform from its first point to each of the given points."""
+    time, value, points = np.asarray(time, float), np.asarray(value, float), np.asarray(points, float)
+    area = np.concatenate(([0.0], np.cumsum((value[1:] + value[:-1]) * np.diff(time) / 2)))
+    index = np.clip(np.searchsorted(time, points, side="right") - 1, 0, time.size - 2)
+    level = np.interp(points, time, value)
+    return area[index] + (points - time[index]) * (value[index] + level) / 2
+
+
+def settled_since(time, value, period, final, band, start=0.0):
+    """End of the last whole period after start whose mean lies more than band from final.
+
+    Returns start if no period does, and None if the last whole period of the run does.
+    """
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if time.shape != value.shape or time.ndim != 1 or time.size < 2:
+        raise ValueError("time and value must be vectors of the same length, two points or more")
+    if np.any(np.diff(time) < 0):
+        raise ValueError("time runs backwards")
+    if start < time[0] - 1e-15:
+        raise ValueError(f"the start at {start:g} s lies before the run, which starts at {time[0]:g} s")
+    count = math.floor((time[-1] - start) / period + 1e-9)
+    if count < 1:
+        raise ValueError(f"the run holds no whole period of {period:g} s after {start:g} s")
+    edges = start + period * np.arange(count + 1)
+    means = np.diff(integral_to(time, value, edges)) / period
+    outside = np.flatnonzero(np.abs(means - final) > band)
+    if outside.size == 0:
+        return float(start)
+    if outside[-1] == count - 1:
+        return None
+    return float(edges[outside[-1] + 1])
+
+
 def crossing(time, value, level, rising=True, after=None):
     """Time of the first crossing of level in the given sense, after a time if given; None if there is none."""
     time, value = np.asarray(time, float), np.asarray(value, float)

@@ -38,6 +38,32 @@ def test_startup_stuck_loop_prints_no_time(synthetic, tmp_path):
     assert "away from its reference" in run.stdout
 
 
+# out_cm reaches 2 mV of its final value tau x ln(80 / 2) after the LO's start, and the
+# post reads it at the end of that LO period (0.54 ns). The late case's final mean lies
+# 0.06 mV under 0.72 V, which moves it to 292.9 ns.
+@pytest.mark.parametrize("case, settled_ns", [("band_early.raw", 73.8), ("band_late.raw", 292.9)])
+def test_gain_post_prints_the_lo_settling(synthetic, tmp_path, case, settled_ns):
+    run = post("gain.py", {synthetic / case: "band.raw"}, tmp_path)
+    assert run.returncode == 0, run.stdout + run.stderr
+    assert figure(run, "lo_settle_ns") == pytest.approx(settled_ns, abs=0.6)
+    assert figure(run, "gain_db") == pytest.approx(14.6, abs=0.05)
+
+
+def test_gain_post_withholds_the_settling_of_a_ringing_loop(synthetic, tmp_path):
+    run = post("gain.py", {synthetic / "band_ringing.raw": "band.raw"}, tmp_path)
+    assert run.returncode == 0, run.stdout + run.stderr
+    assert "lo_settle_ns =" not in run.stdout
+    assert "lo_settle_ns withheld" in run.stdout
+
+
+@pytest.mark.parametrize("case", ["garbled.raw", "truncated.raw", None])
+def test_gain_post_without_a_sound_rawfile_fails(tmp_path, case):
+    cases = {} if case is None else {ROOT / "tests" / "cases" / case: "band.raw"}
+    run = post("gain.py", cases, tmp_path)
+    assert run.returncode != 0
+    assert "lo_settle_ns" not in run.stdout
+
+
 def test_iip3_post_reads_levels_and_tones_from_the_deck(synthetic, tmp_path):
     cases = {synthetic / f"two_tone_{level}dbm.raw": f"iip3_{level}.raw" for level in (44, 40, 36)}
     cases[synthetic / "one_tone_40dbm.raw"] = "iip3_floor.raw"

@@ -29,6 +29,10 @@ FLOOR_V = 0.1e-6
 # tone case
 IF_AMPLITUDE = 35.0e-3
 
+# band case: out_cm 80 mV low at the LO's start, then an exponential onto 0.72 V
+OUT_CM_V, OUT_CM_STEP_V = 0.72, 80e-3
+EARLY_TAU, LATE_TAU = 20e-9, 80e-9
+
 
 def raw_bytes(title, names, columns):
     points = len(columns[0])
@@ -99,6 +103,19 @@ def startup(path, stuck):
               [time, supply, load, load, reference])
 
 
+def band_settling(path, tau, random, ringing=False):
+    """A band run whose out_cm settles with the time constant tau under a 2 LO ripple, or rings on at 10 MHz up to its end."""
+    time = uneven_time(700e-9, 40e-12, random)
+    out_cm = OUT_CM_V - OUT_CM_STEP_V * np.exp(-time / tau) + 3e-3 * np.cos(2 * math.pi * 2 * LO_HZ * time)
+    if ringing:
+        out_cm += 3e-3 * np.cos(2 * math.pi * 10e6 * time)
+    difference = 48e-3 * np.cos(2 * math.pi * (RF_HZ - LO_HZ) * time)
+    settings = {"v(ghz_rf)": RF_HZ / 1e9, "v(ghz_lo)": LO_HZ / 1e9, "v(mv_rf)": 1e3 * source_amplitude(-40.0) / 2}
+    write_raw(path, "band run", ["time", "v(if_p)", "v(if_n)", "v(xip.out_cm)", *settings],
+              [time, 0.3 + difference / 2, 0.3 - difference / 2, out_cm,
+               *(np.full(time.size, value) for value in settings.values())])
+
+
 def sar_run(path, untrimmed, code, residual, done_ns=487.5, noises=(0.0,) * 6, comparator_offset=0.0):
     """One run of the rtl bench: reset released at 112.5 ns, the final code and
     residual from cal_done on, and one comparator noise value a clock period."""
@@ -148,6 +165,9 @@ def write_synthetic(folder):
     tone_and_edges(folder / "tone_and_edges.raw", random)
     startup(folder / "startup_settled.raw", stuck=False)
     startup(folder / "startup_stuck.raw", stuck=True)
+    band_settling(folder / "band_early.raw", EARLY_TAU, random)
+    band_settling(folder / "band_late.raw", LATE_TAU, random)
+    band_settling(folder / "band_ringing.raw", EARLY_TAU, random, ringing=True)
 
 
 def main():
