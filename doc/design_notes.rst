@@ -54,6 +54,118 @@ source is now 20 load devices (160 um, 600 Ohm of degeneration), which brings th
 to 2.4 and 0.9 mV there and to at most 2.6 mV at every corner and crossing, with a
 phase margin of 64.9 to 70.5 degrees (startup and stability benches, schematic).
 
+1.6 Start-up and LO settling of the loop
+----------------------------------------
+With the design of commit c2a62b0 the loop settled 434.6 to 887 ns after VDD reached 90%
+and 172 to 317.5 ns after the LO's start, and every whole-IP bench was made long enough
+for it. The start-up was slew-limited. During the supply ramp XCcomp holds the ota node
+at a fixed step below VDD, so XMcorr is still off when the ramp ends, and at ss_cold the
+ota node must then fall by about 0.35 V. The 12.5 uA tail moved it at 0.8 V/us into 15
+pF. When the LO starts, V1 rises and out_cm falls by about 120 mV within 20 ns
+(band1900, ss_cold), which the loop took back at a unity-gain frequency of 2 MHz.
+
+The error amplifier is now two of the former units in parallel (m=2 on every device,
+25 uA in the tail), so its operating point and its output level against XMcorr are
+unchanged and its transconductance doubles. XCcomp is 10 pF in series with XRcomp
+(1.5 kOhm). The slew rate is 2.5 V/us and the unity-gain frequency 5.0 to 5.2 MHz at the
+three corners.
+
+Doubling the amplifier with 15 pF and no series resistor put the unity-gain frequency at
+3.5 to 3.7 MHz, where the phase margin fell to 50.0 to 55.4 degrees (stability bench,
+schematic, trial sizes). The second pole of the loop is not the RF gate pole alone. The
+replica diode's resistance, 1/gm of XMrrep or about 0.75 kOhm, adds to Rb while the
+coupling capacitors charge, so the pole lies at 1/(2 pi Cc (Rb + 2/gm)), near 5.5 MHz
+with the 8 pF coupling capacitors. XRcomp puts a zero near 10 MHz in the compensation
+branch, which gives the phase back. With 15 pF and the zero the start-up at ss_cold
+still took 413 to 453 ns for series resistors of 1.05 to 2.0 kOhm (startup bench,
+schematic, trial sizes), so the capacitor went down to 10 pF.
+
+The table gives the loop's figures before the change (commit c2a62b0) and after it at
+each corner (startup, stability and band1900 benches, schematic). The start-up time is
+the one of the startup bench (5 mV). The LO settling time is lo_settle_ns of the band
+benches' post: the time from the LO's start until out_cm's mean over each LO period
+stays within 2 mV of its mean over the gain window.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure, before / after
+     - tt
+     - ss_cold
+     - ff_hot
+   * - start-up, 5 mV (ns)
+     - 641 / 227
+     - 887 / 259
+     - 434.6 / 206.2
+   * - start-up, 2 mV (ns)
+     - 673 / 289
+     - 907 / 385
+     - 484.6 / 248.2
+   * - settling after the LO's start, 2 mV (ns)
+     - 283.6 / 151.5
+     - 317.5 / 162.3
+     - 172.0 / 141.8
+   * - phase margin (degrees)
+     - 67.1 / 65.5
+     - 64.8 / 66.1
+     - 69.5 / 65.2
+   * - unity-gain frequency, LO off (MHz)
+     - 2.05 / 5.09
+     - 2.02 / 5.01
+     - 2.06 / 5.17
+   * - final error against the reference (mV)
+     - -0.67 / -0.68
+     - -0.44 / -0.44
+     - -1.06 / -1.06
+
+The 2 mV start-up figures come from the same startup runs, read by hand from their
+rawfiles. The last 2 mV after the supply ramp follow vb_lo, which settles with a time
+constant of about 100 ns at ss_cold, and V1 with it. That bias lies outside the loop.
+
+The same amplifier was run with a trial core of half the RF-pair width (w=80u ng=16,
+coupling capacitors of 4 pF, Rd of rsil l=48u for about 1.4 times the RF current,
+XMrrep one finger and XMcorr and XRcorr 1.4 times wider). The table gives its figures
+before and after the amplifier's change (same benches, schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure, before / after
+     - tt
+     - ss_cold
+     - ff_hot
+   * - start-up, 5 mV (ns)
+     - 499 / 231
+     - 707 / 308.9
+     - 328.6 / 198.1
+   * - settling after the LO's start, 2 mV (ns)
+     - 160.1 / 70.1
+     - 154.2 / 77.1
+     - 175.2 / 67.4
+   * - phase margin (degrees)
+     - 73.0 / 78.2
+     - 71.1 / 78.9
+     - 75.2 / 77.6
+   * - final error against the reference (mV)
+     - -1.13 / -1.13
+     - -0.96 / -0.97
+     - -1.24 / -1.24
+
+At the six crossings (startup and stability benches through benches/crossings.toml) the
+loop settles 185 to 275.9 ns after the supply ramp, holds its reference to 2.6 mV and
+keeps 65.1 to 68.1 degrees of phase margin, and with the trial core 177 to 327 ns,
+3.1 mV and 77.3 to 80.9 degrees.
+
+With the zero, the stability bench's injected loop gain rises again above 40 MHz and
+crosses 0 dB upward between 500 and 900 MHz, because the 20 kOhm sense divider drives
+the amplifier's input capacitance through the injection source. A current injection at
+the same point, combined with the bench's voltage injection (hand runs, schematic, LO
+off), gives the true loop gain. It falls to about -74 dB at 900 MHz and passes -180
+degrees near 75 MHz at about -30 dB at each corner, so the bench's first falling
+crossing is the one that counts.
+
 2. Gain and linearity
 =====================
 
