@@ -153,10 +153,12 @@ before and after the amplifier's change (same benches, schematic).
      - -0.96 / -0.97
      - -1.24 / -1.24
 
-At the six crossings (startup and stability benches through benches/crossings.toml) the
-loop settles 185 to 275.9 ns after the supply ramp, holds its reference to 2.6 mV and
-keeps 65.1 to 68.1 degrees of phase margin, and with the trial core 177 to 327 ns,
-3.1 mV and 77.3 to 80.9 degrees.
+At the six crossings (startup, stability and band1900 benches through
+benches/crossings.toml, schematic) the loop settles 185 to 275.9 ns after the supply
+ramp and 119.7 to 203.8 ns after the LO's start, holds its reference to 2.6 mV and keeps
+65.1 to 68.1 degrees of phase margin. With the trial core the start-up takes 177 to 327
+ns, the error is at most 3.1 mV and the margin 77.3 to 80.9 degrees (startup and
+stability benches).
 
 With the zero, the stability bench's injected loop gain rises again above 40 MHz and
 crosses 0 dB upward between 500 and 900 MHz, because the 20 kOhm sense divider drives
