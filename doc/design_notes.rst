@@ -119,6 +119,11 @@ stays within 2 mV of its mean over the gain window.
      - -0.44 / -0.44
      - -1.06 / -1.06
 
+With the core and DAC extracted (the same benches through signoff/slamixcal.toml without
+the schematic option) the new loop settles 227, 259 and 206.3 ns after the supply ramp
+and 153.6, 163.3 and 142.9 ns after the LO's start at tt, ss_cold and ff_hot, with 64.7,
+65.2 and 64.3 degrees of phase margin.
+
 The 2 mV start-up figures come from the same startup runs, read by hand from their
 rawfiles. The last 2 mV after the supply ramp follow vb_lo, which settles with a time
 constant of about 100 ns at ss_cold, and V1 with it. That bias lies outside the loop.
