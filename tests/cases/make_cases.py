@@ -104,7 +104,8 @@ def startup(path, stuck):
 
 
 def band_settling(path, tau, random, ringing=False):
-    """A band run whose out_cm settles with the time constant tau under a 2 LO ripple, or rings on at 10 MHz up to its end."""
+    """A band run whose out_cm settles with the time constant tau under a ripple at twice
+    the LO, or one that rings on at 10 MHz up to the end of the run."""
     time = uneven_time(700e-9, 40e-12, random)
     out_cm = OUT_CM_V - OUT_CM_STEP_V * np.exp(-time / tau) + 3e-3 * np.cos(2 * math.pi * 2 * LO_HZ * time)
     if ringing:
