@@ -24,28 +24,34 @@ def settled_window(time, out_cm, grid, stop):
     return start, stop, 1e3 * window_drift(time, out_cm, start, stop)
 
 
+def conversion(plot, end):
+    """Gain window ending at end, out_cm's drift into it in mV, and the IF amplitude over it in V."""
+    rf, lo = setting(plot, "ghz_rf"), setting(plot, "ghz_lo")
+    time = plot["time"]
+    start, stop, drift = settled_window(time, plot["v(xip.out_cm)"], common_grid(rf, lo), end)
+    return start, stop, drift, abs(tone(time, plot["v(if_p)"] - plot["v(if_n)"], rf - lo, start, stop))
+
+
 def main(folder):
     plot = read_raw(Path(folder) / "band.raw")[-1]
-    rf, lo = setting(plot, "ghz_rf"), setting(plot, "ghz_lo")
-    grid = common_grid(rf, lo)
 
     # open-circuit differential drive, both sides of the source
     rf_amplitude = 2 * setting(plot, "mv_rf")
     time, out_cm = plot["time"], plot["v(xip.out_cm)"]
-    start, stop, drift = settled_window(time, out_cm, grid, time[-1])
+    start, stop, drift, if_amplitude = conversion(plot, time[-1])
     print(f"out_cm_drift_mv = {drift:.4f}")
     if abs(drift) > LOOP_SETTLED_MV:
         print(f"gain withheld: out_cm moves {drift:.3f} mV from the window before, more than {LOOP_SETTLED_MV} mV")
         return 1
 
-    settled = settled_since(time, out_cm, 1 / lo, mean_over(time, out_cm, start, stop), 1e-3 * LOOP_SETTLED_MV)
+    period = 1 / setting(plot, "ghz_lo")
+    settled = settled_since(time, out_cm, period, mean_over(time, out_cm, start, stop), 1e-3 * LOOP_SETTLED_MV)
     if settled is None:
         print(f"lo_settle_ns withheld: out_cm's mean over the last LO period lies more than {LOOP_SETTLED_MV} mV "
               "from its mean over the gain window")
     else:
         print(f"lo_settle_ns = {1e9 * settled:.1f}")
 
-    if_amplitude = abs(tone(time, plot["v(if_p)"] - plot["v(if_n)"], rf - lo, start, stop))
     print(f"if_amplitude_mv = {1e3 * if_amplitude:.4f}")
     print(f"gain_db = {gain_db(if_amplitude, rf_amplitude):.3f}")
     return 0

@@ -21,14 +21,16 @@ FLOOR_DB = 20.0
 SLOPE = (2.7, 3.3)
 
 
-def spectrum(path):
-    """Settings, out_cm drift in mV, and the wanted and product amplitudes of one run."""
+def spectrum(path, end=None):
+    """Settings, out_cm drift in mV, and the wanted and product amplitudes of one run, over
+    the window that ends with the run or at the given end."""
     plot = read_raw(path)[-1]
     rf, rf2, lo = (setting(plot, name) for name in ("ghz_rf", "ghz_rf2", "ghz_lo"))
     wanted = (rf - lo, rf2 - lo)
     products = (2 * wanted[0] - wanted[1], 2 * wanted[1] - wanted[0])
     time = plot["time"]
-    start, stop = whole_periods(time[-1] - 200e-9, time[-1], common_grid(rf, rf2, lo))
+    end = time[-1] if end is None else end
+    start, stop = whole_periods(end - 200e-9, end, common_grid(rf, rf2, lo))
     drift = 1e3 * window_drift(time, plot["v(xip.out_cm)"], start, stop)
     difference = plot["v(if_p)"] - plot["v(if_n)"]
     amplitude = lambda frequency: abs(tone(time, difference, frequency, start, stop))
@@ -36,34 +38,45 @@ def spectrum(path):
     return drive, drift, [amplitude(f) for f in wanted], [amplitude(f) for f in products]
 
 
-def main(folder):
-    runs = [spectrum(path) for path in sorted(Path(folder).glob("iip3_*.raw"))]
+def levels_of(runs):
+    """The single-tone floor run and the two-tone levels, lowest first, checked for their form."""
     floors = [run for run in runs if run[0][1] == 0]
     levels = sorted((run for run in runs if run[0][1] != 0), key=lambda run: run[0][0])
     if len(floors) != 1 or len(levels) < 2:
-        raise RawFileError(f"{folder}: need one single-tone floor run and two or more two-tone levels")
+        raise RawFileError("need one single-tone floor run and two or more two-tone levels")
     if any(abs(drive[0] - drive[1]) > 1e-9 for drive, *_ in levels):
         raise RawFileError("the two tones of a level must be equal")
+    return floors[0], levels
 
-    for drive, drift, _, _ in floors + levels:
-        print(f"out_cm_drift_{source_power_dbm(2 * drive[0]):+.0f}dbm_mv = {drift:.4f}")
-    if any(abs(drift) > LOOP_SETTLED_MV for _, drift, _, _ in floors + levels):
-        print(f"iip3 withheld: out_cm moves more than {LOOP_SETTLED_MV} mV from one window to the next")
-        return 1
 
-    # each level against the floor, then the slope to the next level up
-    floor = max(floors[0][3])
+def intercepts(floor, levels):
+    """(power, floor margin, IM3 slope to the next level or None, intercept) at each level."""
     table = []
     for index, (drive, _, wanted, products) in enumerate(levels):
         power = source_power_dbm(2 * drive[0])
-        margin = 20 * math.log10(max(products) / floor)
+        margin = 20 * math.log10(max(products) / max(floor[3]))
         slope = None
         if index + 1 < len(levels):
             above = levels[index + 1]
             slope = im3_slope([(power, products), (source_power_dbm(2 * above[0][0]), above[3])])
         table.append((power, margin, slope, iip3_dbm(power, wanted, products)))
+    return table
+
+
+def main(folder):
+    floor, levels = levels_of([spectrum(path) for path in sorted(Path(folder).glob("iip3_*.raw"))])
+
+    for drive, drift, _, _ in [floor] + levels:
+        print(f"out_cm_drift_{source_power_dbm(2 * drive[0]):+.0f}dbm_mv = {drift:.4f}")
+    if any(abs(drift) > LOOP_SETTLED_MV for _, drift, _, _ in [floor] + levels):
+        print(f"iip3 withheld: out_cm moves more than {LOOP_SETTLED_MV} mV from one window to the next")
+        return 1
+
+    # each level against the floor, then the slope to the next level up
+    table = intercepts(floor, levels)
+    for (power, margin, slope, intercept), (_, _, wanted, products) in zip(table, levels):
         name = f"{-power:.0f}dbm"
-        print(f"iip3_at_{name}_dbm = {table[-1][3]:.3f}")
+        print(f"iip3_at_{name}_dbm = {intercept:.3f}")
         print(f"im3_at_{name}_dbc = {20 * math.log10(max(products) / min(wanted)):.2f}")
         print(f"floor_margin_at_{name}_db = {margin:.2f}")
         if slope is not None:
