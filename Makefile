@@ -84,7 +84,7 @@ cal: setup rtl layout
 	$(RUN) signoff sim $(CONFIG) cal --corner tt
 
 budget: setup
-	for corner in tt ss_cold ff_hot; do $(RUN) signoff sim benches/budget.toml budget --corner $$corner || exit 1; done
+	for corner in tt ss_cold ff_hot ff_bcs_hot_low; do $(RUN) signoff sim benches/budget.toml budget --corner $$corner || exit 1; done
 
 # ---------------------------------------------------------------------------
 # Runs outside CI, recorded in doc/

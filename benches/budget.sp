@@ -31,13 +31,19 @@ let g_quad = @n.xcore.xm3.nsg13_lv_nmos[gm] + @n.xcore.xm3.nsg13_lv_nmos[gmb] + 
 let share = g_quad / (g_quad + gds_rf + g_rd)
 let v1_mv = 1e3 * v(xcore.v1p)
 let gm_rf_ms = 1e3 * gm_rf
+let id_rf_ma = 1e3 * @n.xcore.xm1.nsg13_lv_nmos[ids]
+let gm_id_rf = gm_rf / @n.xcore.xm1.nsg13_lv_nmos[ids]
 let gds_rf_ms = 1e3 * gds_rf
 let g_rd_ms = 1e3 * g_rd
 let g_quad_ms = 1e3 * g_quad
+let quad_ma = 1e3 * quad
 echo "v1_held_mv = $&v1_mv"
+echo "id_rf_ma = $&id_rf_ma"
 echo "gm_rf_ms = $&gm_rf_ms"
+echo "gm_id_rf = $&gm_id_rf"
 echo "gds_rf_ms = $&gds_rf_ms"
 echo "g_rd_ms = $&g_rd_ms"
+echo "quad_ma = $&quad_ma"
 echo "g_quad_ms = $&g_quad_ms"
 echo "quad_share = $&share"
 

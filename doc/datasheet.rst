@@ -811,9 +811,11 @@ sign-off prints.
      - State
    * - iip3 at ss_cold
      - -10.05 dBm against the specification's -9 dBm, with the core and DAC
-       extracted. At 1.08 V and -20 C the RF pair runs near weak inversion and the
-       quad's headroom limits the swing. The best figure of ten recorded attempts was
-       -9.10 dBm, at a cost in the 2140 MHz gain at ff_hot (design notes 2.3)
+       extracted. At the two-tone peak the quad's current nearly vanishes, so the load
+       drop bounds the output intercept, and IIP3 at ss_cold rises only as the gain
+       there falls, which the 2140 MHz gain at ff, bcs, 85 C, 1.08 V does not allow.
+       The best of nineteen recorded attempts read -9.52 dBm on the schematic, at a
+       cost of 0.52 dB at that crossing (design notes 2.3 and 2.7)
    * - I/Q pair
      - two mixers with a shared quadrature LO buffer, not designed yet
    * - CPU time of the sign-off run

@@ -137,6 +137,179 @@ ss_cold by about 0.8 dB, and the sign-off run of commit 217d839 reads -10.95 dBm
 4.6 and the 10 ps step of 3.10, the sign-off run of commit 3dac0c5 reads -10.05 dBm at
 ss_cold (slope 2.99), -8.14 dBm at tt and -7.65 dBm at ff_hot.
 
+Attempts 11 to 19 first spent power on the RF pair's overdrive, with the added current
+taken from Rd so that the quad and loads keep theirs, and then tried the levers left
+in the core and the bias block. Each was judged against the 2140 MHz gain at ff with
+bcs passives, 85 C and 1.08 V, where the drawn core keeps 0.38 dB over its 10 dB
+limit (note 4.6). With the sizes of 2.6 the iip3 bench reads -10.20 dBm at ss_cold
+on the schematic (slope 3.01) and band2140 reads 12.30 dB at ff_hot and 11.05 dB at
+that crossing (schematic). Each change below is made from the sizes of 2.6. The loop
+settled in every run (out_cm within 0.31 mV from one window to the next), but the
+startup and stability benches were not run on any attempt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 46 16 16 16
+
+   * - No.
+     - Change
+     - IIP3 at ss_cold, dBm (slope)
+     - band2140 at ff_hot (dB)
+     - band2140 at the crossing (dB)
+   * - 11
+     - RF pair 80 um (16 fingers), Rd 600 Ohm, Cc 4 pF, replica one 5 um finger,
+       correction source 30 loads with 400 Ohm
+     - -10.80 (2.99)
+     - 12.28
+     - 10.98
+   * - 12
+     - as 11, RL 1.18 kOhm
+     - -11.39 (2.99)
+     - 12.80
+     - 11.48
+   * - 13
+     - RF pair 100 um, Rd 750 Ohm, Cc 5 pF, replica one 5 um finger
+     - -10.57 (2.99)
+     - 12.34
+     - 11.05
+   * - 14
+     - RF pair 160 um kept, Rd 600 Ohm, replica three fingers, correction source as 11
+     - -11.68 (2.93)
+     - 13.45
+     - 12.15
+   * - 15
+     - RF pair 100 um, Rd 1 kOhm kept, Cc 5 pF, replica one 5 um finger, correction
+       source 15 loads with 900 Ohm
+     - -9.57 (2.99)
+     - 11.71
+     - 10.45
+   * - 16
+     - V1 replica 10.7 kOhm (0.28 V) in place of 8.5 kOhm
+     - -10.12 (3.05)
+     - 12.15
+     - 10.86
+   * - 17
+     - RL 0.95 kOhm in place of 1.06 kOhm, so 11% more quad current at the same drop
+     - -9.70 (2.96)
+     - 11.85
+     - 10.64
+   * - 18
+     - RF pair 120 um, Cc 6 pF, Rb 2.7 kOhm, replica 7.5 um
+     - -9.82 (2.98)
+     - 12.03
+     - 10.78
+   * - 19
+     - Rd 1.25 kOhm in place of 1 kOhm
+     - -9.52 (3.03)
+     - not run
+     - 10.53
+
+The budget terms of each attempt are given below (budget bench at the three corners
+and at the crossing, LO held, schematic). The RF current and gm/ID are those of one
+RF device at ss_cold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 14 14 14 13 13 13 13
+
+   * - No.
+     - RF current (mA), gm/ID
+     - share, ss_cold
+     - share, crossing
+     - budget tt (dB)
+     - budget ss_cold (dB)
+     - budget ff_hot (dB)
+     - budget crossing (dB)
+   * - 2.6
+     - 1.03, 16.3
+     - 0.700
+     - 0.688
+     - 14.09
+     - 15.06
+     - 13.22
+     - 12.08
+   * - 11
+     - 1.51, 11.5
+     - 0.637
+     - 0.630
+     - 13.85
+     - 14.60
+     - 12.95
+     - 11.73
+   * - 12
+     - 1.47, 11.6
+     - 0.623
+     - 0.616
+     - 14.24
+     - 15.00
+     - 13.36
+     - 12.11
+   * - 13
+     - 1.27, 13.2
+     - 0.671
+     - 0.662
+     - 13.94
+     - 14.77
+     - 13.07
+     - 11.86
+   * - 14
+     - 1.51, 14.5
+     - 0.613
+     - 0.604
+     - 15.01
+     - 15.94
+     - 14.12
+     - 12.91
+   * - 15
+     - 1.03, 14.1
+     - 0.717
+     - 0.705
+     - 13.40
+     - 14.25
+     - 12.53
+     - 11.38
+   * - 16
+     - 0.97, 16.5
+     - 0.710
+     - 0.700
+     - 13.92
+     - 14.81
+     - 13.11
+     - 11.92
+   * - 17
+     - 1.07, 16.2
+     - 0.712
+     - 0.698
+     - 13.73
+     - 14.68
+     - 12.84
+     - 11.73
+   * - 18
+     - 1.03, 15.0
+     - 0.711
+     - 0.699
+     - 13.74
+     - 14.64
+     - 12.88
+     - 11.73
+   * - 19
+     - 0.88, 17.1
+     - 0.732
+     - 0.719
+     - 13.65
+     - 14.63
+     - 12.79
+     - 11.69
+
+Budget runs with RF channels of 0.15 and 0.18 um (80 to 240 um wide) moved the RF
+pair's gds at ss_cold by about 5% at most and lowered gm, so none of them was
+simulated further. No attempt reached -9 dBm. More overdrive made IIP3 worse at every
+width (attempts 11 to 14), and every change that raised it (15 to 19) lowered the 2140
+MHz gain at the crossing, by 0.19 to 0.60 dB for 0.08 to 0.68 dB of IIP3. The best
+trade, attempt 18, gave 1.4 dB of IIP3 for each dB of that gain, while the drawn core
+has 0.38 dB there and the row needs 1.2 dB more. Note 2.7 gives the cause. The sizes
+of 2.6 stand, and the row stays in the pending list.
+
 2.4 Gain spread over corners
 ----------------------------
 The first cut moved 3.8 dB over the corners at 1900 MHz (14.26 dB at ss_cold, 12.24 dB
@@ -352,6 +525,63 @@ every corner. With the LO off, V1 now sits at 0.21 to 0.23 V at 1.08 V, under th
 of the bias plan (slamixcal architecture, section 3), and the quad carries 0.36 mA a
 side at tt against 0.3 mA there. The review of this change is section 7 of the design
 review record.
+
+2.7 Quad current at the envelope peak
+-------------------------------------
+Section 9 of the slamixcal architecture took the RF pair near weak inversion as the
+limit of the intercept at ss_cold. A hand run of the iip3 bench's transient at -32 dBm
+a tone, with the device currents saved (schematic, sizes of 2.6), shows otherwise. The
+table gives the IM3 of each signal along the path, the wanted tones' amplitudes being
+the reference.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Signal
+     - ss_cold (dBc)
+     - tt (dBc)
+   * - RF pair's differential drain current
+     - -54.6
+     - -55.7
+   * - signal current into the quad (RF)
+     - -50.0
+     - -51.4
+   * - quad output current (IF)
+     - -45.2
+     - -48.5
+   * - load nodes
+     - -45.1
+     - -48.4
+   * - IF pins
+     - -43.6
+     - -47.7
+
+The RF pair itself stays 9 dB cleaner than the load nodes. Each side of the quad
+carries 0.29 mA at ss_cold, and of the RF pair's 147 uA a tone a side, 108 uA reaches
+the quad, so at the two-tone peak the side's current fell to 7 uA (0.75 mA at the
+other extreme). Near that point the quad's source conductance collapses, the RF
+current turns into Rd and into the RF pair's output conductance instead, and
+commutation of a nearly starved quad adds the largest step. Each side's signal current
+can reach at most its DC current, and the loop holds that current at the load drop
+over RL, so the output swing is bounded by the load drop (0.36 V at ss_cold in this
+run), and the output intercept with it. The sum of IIP3 and the budget gain at ss_cold
+stays between 4.7 and 5.1 dB for every attempt that leaves the bleed current alone (15
+to 19), and it falls to 3.6 to 4.3 dB where more current comes through Rd (11 to 14),
+because the larger Rd conductance takes a larger share of the signal current at the
+starved peaks. The follower adds 1.5 dB of IM3 at ss_cold, where the IF pins sit at
+0.284 V and each swings 59 mV a tone.
+
+At a fixed load drop, IIP3 at ss_cold can therefore rise only as the gain there falls.
+That gain sits 3.0 dB over the gain at ff with bcs passives, 85 C and 1.08 V (budget),
+because RL follows rppd from wcs to bcs and the RF pair's gm/ID falls with heat, and
+that crossing holds the 2140 MHz row. With the drawn core at 10.38 dB there, the gain
+at ss_cold cannot fall by the 1.2 dB that -9 dBm needs. A larger load drop would raise
+the bound, but at ss_cold it also lowers the IF pins, whose sink already has 76.5 mV
+of margin at a 60 mV swing (note 2.6), and a drop raised to 0.40 V read -11.62 dBm in
+the earlier attempts of 2.3, with the earlier followers. The levers that remain lie
+outside the core sizes: a load drop that does not grow at ss_cold, a follower sink
+with more room, or a gain that spreads less over the corners. No size change was kept.
 
 3. Benches and tools
 ====================

@@ -275,9 +275,11 @@ outcome and the run that covers it. Figures are from schematic runs.
    * - BR-4
      - IIP3 at ss_cold is -10.43 dBm against -9 dBm
      - serious
-     - open. Design notes 2.3 keep ten attempts. With V1 at 0.35 V the iip3 bench
-       reads -10.06 dBm, and no attempt that kept 11 dB at 2140 MHz at ff_hot
-       reached -9 dBm.
+     - open. Design notes 2.3 keep nineteen attempts. With V1 at 0.35 V the iip3
+       bench read -10.06 dBm, and no attempt that kept 11 dB at 2140 MHz at ff_hot
+       reached -9 dBm. Attempts 11 to 19 (sizes of note 2.6, -10.20 dBm on the
+       schematic) read -9.52 dBm at best, for 0.52 dB of the 2140 MHz gain at ff,
+       bcs, 85 C, 1.08 V, and note 2.7 shows that the load drop bounds the intercept.
      - iip3 at ss_cold, pending list
    * - BR-5
      - the RF current leaves the plan's 0.9 to 1 mA a side (about 1.18 mA at ff_hot

@@ -43,7 +43,7 @@ record names the commit that it ran at.
 | `make crossings-drawn` | the core's two gain benches at the crossings with the core and DAC extracted (doc/crossings_drawn.rst) |
 | `make clock-phase` | the calibration at tt with the clock delayed in four steps across one LO period, five seeds (doc/clock_phase.rst) |
 | `make cal200` | the calibration of the model and the SAR over 200 mismatch seeds (doc/cal200.rst) |
-| `make budget` | the gain budget of the schematic core at the three corners |
+| `make budget` | the gain budget of the schematic core at the three corners and at ff, bcs, 85 C, 1.08 V |
 | `make flow` | the SAR through the kit's OpenROAD flow into build/flow |
 | `make plots` | the datasheet's curves, from their generators in doc/figures |
 | `make layout-plots` | the layout pictures in doc/ |
