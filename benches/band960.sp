@@ -8,11 +8,12 @@
 .include band.inc
 .param frf=960e6 flo=915e6
 
-* 40 ps keeps about 26 steps an LO period at 915 and 960 MHz, as 20 ps does at 1900 MHz
+* 20 ps as in the other bands: on the merged extracted netlist a 40 ps step read 0.054 dB
+* low at tt, and 20 ps ran in about the same time
 .control
 set num_threads=1
 save v(if_p) v(if_n) v(xip.out_cm) v(ghz_rf) v(ghz_lo) v(mv_rf)
-tran 10p 700n 0 40p
+tran 10p 700n 0 20p
 write band.raw v(if_p) v(if_n) v(xip.out_cm) v(ghz_rf) v(ghz_lo) v(mv_rf)
 .endc
 .end

@@ -11,7 +11,7 @@
 .control
 set num_threads=1
 save v(if_p) v(if_n) v(xip.out_cm) v(rst_n) v(cal_done) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(ghz_lo)
-tran 10p 1000n 0 40p
+tran 10p 1100n 0 40p
 write cal.raw v(if_p) v(if_n) v(xip.out_cm) v(rst_n) v(cal_done) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(ghz_lo)
 .endc
 .end

@@ -3,10 +3,10 @@
 * ============================================================================
 .param supply_start=1 ramp=0.2u iref_on=50u lo_amp=0.2 clk_on=1 clk_delay=0
 .param flo=960e6 frf=960e6 rf_amp=0 rf_start=0
-.param release=312.5n
+.param release=412.5n
 
-* The common-mode loop comes within 2 mV of its end point within about 200 ns of the
-* LO's start at every corner and crossing, so the reset is held for 300 ns.
+* The common-mode loop comes within 2 mV of its end point about 300 ns after the
+* operating point, so the reset is held for 400 ns.
 
 .include ../circuits/slamixcal.spice
 .include mixer_bench.inc

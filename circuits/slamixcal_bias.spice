@@ -43,18 +43,17 @@ XMpcas  vcas  pbias VDD VDD sg13_lv_pmos w=4u l=1u ng=1 m=1      $ 12.5 uA
 XMcas2  vcas  vcas  ncas VSS sg13_lv_nmos w=4u l=0.5u ng=1
 XMcas1  ncas  ncas  VSS VSS sg13_lv_nmos w=4u l=2u ng=1
 
-* error amplifier, inputs 0.385 V below VDD, two units in parallel
-XMtail  tail  iref  VSS VSS sg13_lv_nmos w=4u l=2u ng=1 m=2      $ 25 uA, 2.5 V/us into XCcomp
-XRdga   tail  srca  VSS rppd w=0.5u l=19u b=0 m=2                $ 5 kOhm, lowers gm so that 10 pF holds the pole
-XRdgb   tail  srcb  VSS rppd w=0.5u l=19u b=0 m=2
-XMina   ota   out_cm srca VSS sg13_lv_nmos w=2u l=1u ng=1 m=2    $ VGS high enough to keep VDS
-XMinb   mir   ref   srcb VSS sg13_lv_nmos w=2u l=1u ng=1 m=2
-XRla    VDD   sla   VSS rppd w=0.5u l=22.9u b=0 m=2              $ 6 kOhm, 75 mV as in the correction source
-XRlb    VDD   slb   VSS rppd w=0.5u l=22.9u b=0 m=2
-XMla    ota   mir   sla VDD sg13_lv_pmos w=8u l=1u ng=2 m=2      $ two of the 20 load units in XMcorr
-XMlb    mir   mir   slb VDD sg13_lv_pmos w=8u l=1u ng=2 m=2
-XRcomp  ota   comp  VSS rppd w=1u l=5.6u b=0                     $ 1.5 kOhm, zero near 10 MHz against the RF gate pole
-XCcomp  comp  VDD   cap_cmim w=82u l=82u                         $ 10 pF, dominant pole
+* error amplifier, inputs 0.385 V below VDD
+XMtail  tail  iref  VSS VSS sg13_lv_nmos w=4u l=2u ng=1 m=1      $ 12.5 uA
+XRdga   tail  srca  VSS rppd w=0.5u l=19u b=0                    $ 10 kOhm, lowers gm so that 15 pF holds the pole
+XRdgb   tail  srcb  VSS rppd w=0.5u l=19u b=0
+XMina   ota   out_cm srca VSS sg13_lv_nmos w=2u l=1u ng=1        $ VGS high enough to keep VDS
+XMinb   mir   ref   srcb VSS sg13_lv_nmos w=2u l=1u ng=1
+XRla    VDD   sla   VSS rppd w=0.5u l=22.9u b=0                  $ 12 kOhm, 75 mV as in the correction source
+XRlb    VDD   slb   VSS rppd w=0.5u l=22.9u b=0
+XMla    ota   mir   sla VDD sg13_lv_pmos w=8u l=1u ng=2
+XMlb    mir   mir   slb VDD sg13_lv_pmos w=8u l=1u ng=2
+XCcomp  ota   VDD   cap_cmim w=100u l=100u                       $ 15 pF, dominant pole
 
 * RF-pair replica, fed by the correction source alone
 XRcorr  VDD   scorr VSS rppd w=0.5u l=1.05u b=0                  $ 600 Ohm, 75 mV as in the loads

@@ -54,8 +54,8 @@ source is now 20 load devices (160 um, 600 Ohm of degeneration), which brings th
 to 2.4 and 0.9 mV there and to at most 2.6 mV at every corner and crossing, with a
 phase margin of 64.9 to 70.5 degrees (startup and stability benches, schematic).
 
-1.6 Start-up and LO settling of the loop
-----------------------------------------
+1.6 Start-up and LO settling of the loop (open)
+-----------------------------------------------
 With the design of commit c2a62b0 the loop settled 434.6 to 887 ns after VDD reached 90%
 and 172 to 317.5 ns after the LO's start, and every whole-IP bench was made long enough
 for it. The start-up was slew-limited. During the supply ramp XCcomp holds the ota node
@@ -64,11 +64,12 @@ ota node must then fall by about 0.35 V. The 12.5 uA tail moved it at 0.8 V/us i
 pF. When the LO starts, V1 rises and out_cm falls by about 120 mV within 20 ns
 (band1900, ss_cold), which the loop took back at a unity-gain frequency of 2 MHz.
 
-The error amplifier is now two of the former units in parallel (m=2 on every device,
-25 uA in the tail), so its operating point and its output level against XMcorr are
-unchanged and its transconductance doubles. XCcomp is 10 pF in series with XRcomp
-(1.5 kOhm). The slew rate is 2.5 V/us and the unity-gain frequency 5.0 to 5.2 MHz at the
-three corners.
+The first attempt made the error amplifier two of the former units in parallel (m=2 on
+every device, 25 uA in the tail), so its operating point and its output level against
+XMcorr were unchanged and its transconductance doubled. XCcomp was 10 pF in series with
+a 1.5 kOhm rppd resistor. The slew rate was 2.5 V/us and the unity-gain frequency 5.0
+to 5.2 MHz at the three corners. It met both settling targets, but raised the IM3 of
+the two-tone bench by more than 2 dB, and it was not kept (see the end of this note).
 
 Doubling the amplifier with 15 pF and no series resistor put the unity-gain frequency at
 3.5 to 3.7 MHz, where the phase margin fell to 50.0 to 55.4 degrees (stability bench,
@@ -172,6 +173,54 @@ the same point, combined with the bench's voltage injection (hand runs, schemati
 off), gives the true loop gain. It falls to about -74 dB at 900 MHz and passes -180
 degrees near 75 MHz at about -30 dB at each corner, so the bench's first falling
 crossing is the one that counts.
+
+The faster loop was then run through the iip3 bench, and it read -10.89 dBm at tt and
+-12.45 dBm at ss_cold (core and DAC extracted, merged netlists, slopes 2.96 and 2.93)
+against -8.14 and -10.05 dBm before. One -36 dBm two-tone transient of the iip3 bench at
+tt told the causes apart: the loop of commit c2a62b0 read -8.14 dBm on the unmerged and
+-8.20 dBm on the merged netlists, and the faster loop -10.96 dBm on the schematic. The two
+tones lie 5 MHz apart. The pseudo-differential RF pair's second-order current is common
+to both sides, so out_cm carries the 5 MHz beat of the two tones. A loop with gain at 5
+MHz moves vb_rf with that beat, the RF pair's gm follows it, and the wanted IF tones at
+45 and 50 MHz gain sidebands at 40 and 55 MHz, the IM3 frequencies. The table gives the
+attempts, each with one -36 dBm two-tone transient at tt and the band1900 bench at
+ss_cold (schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16
+
+   * - Error amplifier
+     - IIP3 at tt (dBm)
+     - LO settling at ss_cold (ns)
+   * - 12.5 uA, 15 pF, no zero (commit c2a62b0, merged netlists)
+     - -8.20
+     - 317.5
+   * - 25 uA, gm doubled, 10 pF with 1.5 kOhm (first attempt)
+     - -10.96
+     - 162.3
+   * - 25 uA, degeneration doubled (gm 1.2 times), 15 pF, no zero
+     - -8.92
+     - 271.2
+   * - same, 15 pF with 1.5 kOhm
+     - -9.68
+     - 184.9
+   * - 25 uA, gm doubled, 20 pF with 1.5 kOhm
+     - -9.96
+     - 199.5
+   * - 25 uA, gm doubled, 15 pF with 1 kOhm
+     - -10.25
+     - 202.7
+
+Every loop that settled within 250 ns of the LO's start lost more than 1.4 dB of IIP3 at
+tt, and the one with the least loss still settled in 271 ns. A first-order loop needs a
+closed-loop bandwidth of about 2.6 MHz to settle a 120 mV step to 2 mV in 250 ns, which
+leaves a loop gain of about 0.5 at the tones' 5 MHz spacing. The amplifier of commit
+c2a62b0 is therefore kept, the two settling rows stand unmet in the pending list, and
+the benches keep the lengths that this loop needs. A start-up that is faster only while
+the error is large (more slew at the same small-signal gain) is the lever left for the
+supply ramp, and the LO settling needs a loop whose gain falls off faster between its
+unity-gain frequency and 5 MHz.
 
 2. Gain and linearity
 =====================
