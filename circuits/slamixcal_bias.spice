@@ -53,7 +53,11 @@ XRla    VDD   sla   VSS rppd w=0.5u l=22.9u b=0                  $ 12 kOhm, 75 m
 XRlb    VDD   slb   VSS rppd w=0.5u l=22.9u b=0
 XMla    ota   mir   sla VDD sg13_lv_pmos w=8u l=1u ng=2
 XMlb    mir   mir   slb VDD sg13_lv_pmos w=8u l=1u ng=2
-XCcomp  ota   VDD   cap_cmim w=100u l=100u                       $ 15 pF, dominant pole
+* Dominant pole, 15 pF split between the rails so that the ota node ends the supply
+* ramp near mid-supply, where XMcorr already conducts. Tied to VDD alone, it followed
+* the ramp and then had to slew 0.35 to 0.6 V down.
+XCcompa ota   VDD   cap_cmim w=70.7u l=70.7u                     $ 7.5 pF
+XCcompb ota   VSS   cap_cmim w=70.7u l=70.7u                     $ 7.5 pF
 
 * RF-pair replica, fed by the correction source alone
 XRcorr  VDD   scorr VSS rppd w=0.5u l=1.05u b=0                  $ 600 Ohm, 75 mV as in the loads

@@ -133,23 +133,26 @@ The IP is specified over the conditions below. The sign-off corners are tt (tt, 
 
 The IP must be started in the order below.
 
-1. Ramp VDD and apply iref. The common-mode loop settles within 0.9 us of the supply
-   ramp at every corner (loop_startup in section 5).
+1. Ramp VDD and apply iref. The common-mode loop settles within 0.5 us of the supply
+   ramp at every corner (loop_startup_fast in section 5).
 2. Start the LO and the 20 MHz clock with the RF input quiet, and hold rst_n low. The
    loop settles again when the LO starts, because the LO lifts the quad's source node.
-3. Release rst_n no earlier than 2 us after VDD has reached 90% of its value. A
-   calibration before that would trim an offset that is not the final one. This 2 us
-   is the reset's minimum length at start-up. To calibrate again later, assert rst_n
-   for at least one clock period (50 ns). The SAR's Icarus testbench restarts the
-   search after pulses of 5 ns, so the period leaves margin over the flip-flops' own
-   minimum pulse width.
+3. Release rst_n no earlier than 0.8 us after VDD has reached 90% of its value, and
+   0.4 us after the LO has started. A calibration before that would trim an offset
+   that is not the final one. This 0.8 us is the reset's minimum length at start-up.
+   It covers the loop's start-up from a 0.2 us ramp at ss_cold (0.58 us) and at the
+   slowest crossing of process, supply and temperature from a 1 us ramp (0.55 us). To
+   calibrate again later, assert rst_n for at least one clock period (50 ns). The
+   SAR's Icarus testbench restarts the search after pulses of 5 ns, so the period
+   leaves margin over the flip-flops' own minimum pulse width.
 4. The SAR enables the comparator, makes six decisions from mid-code, stores the code,
    powers the comparator down and raises cal_done, ten clock cycles after the release
    (487.7 ns at every corner, cal bench).
 5. Apply RF once cal_done is high. The code holds until rst_n is asserted again.
 
-The function bench ramps VDD from 0 V, releases rst_n 2.03 us after VDD reaches 90%,
-and converts 960 MHz after cal_done (function rows in section 5).
+The function bench ramps VDD from 0 V in 0.2 us with the LO running, releases rst_n
+0.83 us after VDD reaches 90%, and converts 960 MHz after cal_done (function rows in
+section 5).
 
 5. Electrical characteristics
 =============================

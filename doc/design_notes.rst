@@ -216,11 +216,62 @@ Every loop that settled within 250 ns of the LO's start lost more than 1.4 dB of
 tt, and the one with the least loss still settled in 271 ns. A first-order loop needs a
 closed-loop bandwidth of about 2.6 MHz to settle a 120 mV step to 2 mV in 250 ns, which
 leaves a loop gain of about 0.5 at the tones' 5 MHz spacing. The amplifier of commit
-c2a62b0 is therefore kept, the two settling rows stand unmet in the pending list, and
-the benches keep the lengths that this loop needs. A start-up that is faster only while
-the error is large (more slew at the same small-signal gain) is the lever left for the
-supply ramp, and the LO settling needs a loop whose gain falls off faster between its
-unity-gain frequency and 5 MHz.
+c2a62b0 is therefore kept, the row on the settling after the LO's start stands unmet in
+the pending list, and the benches that start the LO at t = 0 keep the lengths that this
+loop needs. The LO settling needs a loop whose gain falls off faster between its
+unity-gain frequency and 5 MHz. The start-up from the supply ramp was slew-limited and
+not limited by the loop's bandwidth, and note 1.7 gives its fix.
+
+1.7 Compensation capacitor split between the rails
+--------------------------------------------------
+The start-up of 1.6 was slow because XCcomp, tied to VDD alone, carried the ota node up
+with the supply ramp, so that XMcorr was still off when the ramp ended and the
+amplifier had to slew the node 0.35 to 0.6 V down at 0.8 V/us (final ota level 0.654,
+0.474 and 0.854 V at tt, ss_cold and ff_hot, startup bench with ota saved, schematic).
+The 15 pF is now split into 7.5 pF to VDD and 7.5 pF to VSS, so the node ends the ramp
+near mid-supply, where XMcorr already conducts. In the small signal both halves sit on
+an AC ground, so the loop, its phase margin (67.1, 64.8 and 69.5 degrees at tt, ss_cold
+and ff_hot, stability bench, schematic, the same as before) and its gain at the tones'
+5 MHz beat are unchanged, and so is the settling after the LO's start. The benches
+hold VDD ideal, so the change in supply rejection at the ota node was not simulated.
+
+A first trial with the two halves at 10 pF each (20 pF in all) read 479 ns at ss_cold,
+and splits of 0.45 and 0.55 at 20 pF read 485 and 495 ns, because the larger capacitor
+lowered the unity-gain frequency. At 15 pF in all the table gives the start-up time, the
+time from VDD at 90% until the load nodes' mean stays within 5 mV of its final value
+(startup bench with its 1 us ramp, schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Split, to VDD and to VSS
+     - tt (ns)
+     - ss_cold (ns)
+     - ff_hot (ns)
+   * - 15 pF and none (before)
+     - 641
+     - 887
+     - 434.6
+   * - 7.5 pF and 7.5 pF (kept)
+     - 319.2
+     - 364.7
+     - 315.7
+   * - 6.75 pF and 8.25 pF
+     - 326.2
+     - 371.2
+     - 324.9
+   * - 8.25 pF and 6.75 pF
+     - 318.2
+     - 372.9
+     - 313.1
+
+At the six crossings the kept split settles in 249 ns (ff, bcs, -20 C, 1.32 V) to 546.5
+ns (ss, wcs, 85 C, 1.08 V), with the loop within 2.6 mV of its reference (startup bench
+through benches/crossings.toml, schematic). With the function bench's 0.2 us ramp the
+loop settles 581.5 ns after VDD reaches 90% at ss_cold (startup bench with ramp=0.2u,
+schematic), so the reset's minimum length after the supply ramp is now 0.8 us, down
+from 2 us, and the function bench releases rst_n 0.83 us after VDD reaches 90%.
 
 2. Gain and linearity
 =====================

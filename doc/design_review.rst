@@ -458,3 +458,147 @@ below keeps them with the run that covers each.
        dBm at tt). The model stays 2 to 3 dB above the transistors, and the
        datasheet gives both
      - model bench (model_iip3_dbm) at the three corners, beside the iip3 row
+
+9. Review of the linearity and cost plan, and of the second landing
+====================================================================
+
+Sections 9 and 10 of the slamixcal architecture (linearity at ss_cold, the cost of the
+sign-off, the I/Q pair) were read by two reviewers who had no part in them (items IR-1
+to IR-10). A clean-clone sign-off run of the second landing and single runs on it gave
+five more findings (items RV2-1 to RV2-5). The table below keeps each, with the fix as
+built or the reason for none, and the test or run that covers it. Items of the I/Q
+pair name benches that are built with the pair, in the next part of the work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 32 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix as built, or reason for none
+     - Covered by
+   * - RV2-1
+     - every drawn cell was simulated finger by finger (331 MOS instances, 39 once
+       merged), and band2140 at tt took 225 s of CPU extracted against 100 s on the
+       schematics
+     - serious
+     - layout/merge_fingers.py extracts each drawn cell through layout/extract.toml,
+       merges the parallel fingers into one kit device with m fingers (junction areas
+       per node and pre_layout=0 kept, shorted dummies dropped) and writes
+       build/merged, which every configuration under signoff/ names as the cell's
+       extracted netlist. The merged runs took 0.36 to 0.48 of the CPU time. The gain
+       moved by 0.026 to 0.043 dB at 960 MHz, an error of the 40 ps step that the
+       merged netlist shows more strongly (0.054 dB under a 20 ps run at tt), so
+       band960 now takes 20 ps
+     - the merged extraction record (three bands at three corners, merged against
+       unmerged, commit e06dd66); tests/test_merge_fingers.py; signoff's lvs and pex
+       checks of the merged netlists in every sign-off run
+   * - RV2-2
+     - the function bench held reset 2 us after the supply ramp and ran 3.1 us,
+       because the loop's start-up was slew-limited (889 ns at ss_cold)
+     - serious
+     - the compensation capacitor is split between VDD and VSS (design notes 1.7),
+       so the loop settles 316 to 365 ns after VDD reaches 90% at the three corners
+       with the same small-signal loop. The reset's minimum length is 0.8 us and the
+       function bench runs 1.95 us
+     - loop_startup_fast and loop_stability at every corner; the function rows;
+       the startup bench at the six crossings (design notes 1.7)
+   * - RV2-3
+     - the iip3 bench ran its three transients in one process for 23 to 32 minutes,
+       which set the wall time of the whole run
+     - moderate
+     - none beyond the merged netlist, which brings a corner to about 9 to 10
+       minutes. The transients stay in one process and at 700 ns, because the loop
+       that would allow a shorter run raised IM3 (design notes 1.6)
+     - the CPU table of each bench in the README
+   * - RV2-4
+     - the model's IIP3 lies 2 to 3 dB above the transistors' at every corner
+       (-5.96 against -8.14 dBm at tt)
+     - moderate
+     - no fix was asked. The datasheet's model section says that no linearity record
+       can come from the model yet
+     - the model bench's model_iip3_dbm beside the iip3 row in every sign-off run
+   * - RV2-5
+     - the README no longer opened with the block diagram and a table of results
+     - minor
+     - the README opens with what the IP is, its block diagram and the main results
+       at the three corners, each naming its run and its source, ahead of the
+       sign-off record
+     - the README
+   * - IR-1
+     - a larger Rd conductance costs more gain at ff, bcs, 85 C, 1.08 V than the
+       drawn core keeps there
+     - serious
+     - every attempt (11 to 19) carried the budget bench's terms at tt, ss_cold,
+       ff_hot and that crossing. More current through Rd lowered IIP3, because the
+       quad's current at the two-tone peak, held at the load drop over RL, bounds
+       the intercept (design notes 2.7). No size was kept, and the row stands in the
+       pending list with the best figure, -9.52 dBm on the schematic at a cost of
+       0.52 dB at the crossing
+     - make budget (with the crossing); design notes 2.3 and 2.7; the iip3 row at
+       every corner
+   * - IR-2
+     - the loop's start-up is slew-limited, and a narrower RF pair alone does not
+       speed it
+     - serious
+     - a tail of 25 uA with a faster loop met both settling targets but raised IM3
+       through the tones' 5 MHz beat (design notes 1.6), so the amplifier was kept.
+       The split compensation capacitor removes the slewing at start-up (design notes
+       1.7). The settling after the LO's start stays at up to 317.5 ns against 250 ns
+     - loop_startup_fast, loop_stability and loop_lo_settle (pending) at every
+       corner
+   * - IR-3
+     - the CPU budget did not add up
+     - serious
+     - the merged netlists, the shorter function bench and the CPU time of each bench
+       recorded from its run folders. The aim stays in the pending list with its
+       figure
+     - the CPU table in the README, from the clean-clone sign-off run
+   * - IR-4
+     - the whole I/Q pair was to run at tt alone
+     - moderate
+     - iq_function runs at every corner, with a locked row at tt alone and one at
+       every corner. Built in the next part
+     - iq_function_typical and iq_function_corners of the pair's configuration,
+       pending as not built
+   * - IR-5
+     - the bench's LO sits at 0 V and a polyphase filter passes DC
+     - moderate
+     - cap_cmim in series at the LO buffer's inputs, an rppd bias to the CML input
+       level and the filter's idle inputs tied to it. Built in the next part
+     - the lobuf bench at every corner (LO swing at each mixer's pins), with the pair
+   * - IR-6
+     - the first issue's CPU bar left the pair no room
+     - serious
+     - the linearity and cost work must end under 2.8 CPU-hours, which leaves the
+       pair the rest of 3.5
+     - the CPU time of the whole run in the README, at this landing and the pair's
+   * - IR-7
+     - 450 ns was expected where the iip3 bench had not settled
+     - serious
+     - each bench ends where its own figures allow. With the loop kept, out_cm
+       settles up to 317.5 ns after the LO's start, so the benches that start the LO
+       at t = 0 keep 700 ns; the function bench ends at 1.95 us
+     - benches/bench_length.py on long band1900 runs at four corners (design notes
+       1.6); the settled_1900 row
+   * - IR-8
+     - the faster loop and the pair both assumed a half-width RF pair
+     - serious
+     - attempts 11 to 13 used the half-width pair with Cc scaled, and it lowered the
+       intercept (-10.80 dBm at 80 um on the schematic). The start-up fix does not
+       need it. Two full-width pairs on one source cost about 1 dB at 2140 MHz, which
+       the pair's design must still meet
+     - design notes 2.3, 1.6 and 1.7; iq_function_corners with the pair
+   * - IR-9
+     - the merged netlist could not be built from a clean clone
+     - moderate
+     - the extraction configuration lies outside signoff/ and names no extracted
+       file, and make builds build/merged from the layouts ahead of every signoff run
+     - a clean-clone .ci/run; tests/test_merge_fingers.py
+   * - IR-10
+     - the pair's new logic had no planted fault
+     - moderate
+     - cal_done raised when either search is done, as a planted fault that iq_logic's
+       failures row catches. Built in the next part
+     - the [[fault]] entries of the pair's configuration
