@@ -4,9 +4,10 @@
 # ============================================================================
 """Sums the time of every run in signoff's run folders, by bench and by fault, from
 the file times that each run leaves: its command line is written as it starts
-(run.log.cmd) and its log as it ends (run.log). Every ngspice run has one thread, so
-on a machine with a core for each run this span is its CPU time. A command bench
-that runs simulations side by side shows its wall time, which is less."""
+(run.log.cmd, or command.log.cmd for a command bench) and its log as it ends. Every
+ngspice run has one thread, so on a machine with a core for each run this span is its
+CPU time. A command bench that runs simulations side by side shows its wall time,
+which is less."""
 
 import argparse
 import sys
@@ -16,10 +17,11 @@ from pathlib import Path
 
 def runs(folder):
     """(group, bench, seconds) of every run under one configuration's run folder."""
-    for command in sorted(folder.rglob("run.log.cmd")):
-        log = command.with_name("run.log")
+    commands = sorted([*folder.rglob("run.log.cmd"), *folder.rglob("command.log.cmd")])
+    for command in commands:
+        log = command.with_suffix("")
         if not log.is_file():
-            raise FileNotFoundError(f"{command.parent}: the run started and left no run.log")
+            raise FileNotFoundError(f"{command.parent}: the run started and left no {log.name}")
         parts = command.relative_to(folder).parts
         if parts[0] == "spec":
             group, bench = "spec", parts[1]

@@ -927,6 +927,31 @@ seven other simulations. A 10 ps step did not pay in the other benches: band1900
 took 6 min 3 s against 3 min 24 s at 20 ps, and the cal bench at 20 ps took 5 min 3 s
 against 4 min 40 s at 40 ps (tt, seed 1, hand runs side by side).
 
+3.11 Merged extracted netlists
+------------------------------
+The drawn core and DAC are simulated from netlists in which layout/merge_fingers.py has
+merged the parallel fingers of each device into one kit device with m fingers (92 MOS
+instances of the core become 7, and 239 of the DAC become 32). The merged extraction
+record compares the three bands at the three corners on the merged and the unmerged
+netlists (commit e06dd66). The merged runs took 0.36 to 0.48 of the CPU time, and the
+gain at 1900 and 2140 MHz moved by 0.024 dB at most. At 960 MHz it moved by 0.026 to
+0.043 dB, more than the 0.02 dB expected. A copy of the merged netlist written back out
+finger by finger gave the unmerged gain to 0.001 dB, and band960 at tt with a 20 ps step
+read 13.671 dB on both netlists, against 13.617 dB merged and 13.660 dB unmerged at 40
+ps. The merge is exact, and the 40 ps step of band960 errs more on the merged netlist.
+band960 now takes 20 ps, which ran no slower (65 s for 700 ns at tt, merged).
+
+Note that the kit's MOS wrapper replaces both ad and as by its own estimates where as is
+0, and Magic writes as=0 on a finger whose node area it has booked on another. In the
+unmerged core one dummy on out_p is counted twice that way. The merge sums the areas of
+each node over its fingers, so no merged device carries as=0.
+
+The iip3 bench moves more than the gain. A -36 dBm two-tone transient at tt read -8.139
+dBm unmerged and -8.203 dBm merged (hand runs of the bench's first level, commit
+259f1be), and the sign-off rows read -8.20, -10.19 and -7.63 dBm at tt, ss_cold and
+ff_hot on the merged netlists (clean-clone run of commit b685cac, stopped after these
+benches) against -8.14, -10.05 and -7.65 dBm unmerged (commit f10009b).
+
 4. Blocks
 =========
 

@@ -9,14 +9,14 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 
 
-def run_folder(root, path, seconds, finished=True):
+def run_folder(root, path, seconds, finished=True, log="run.log"):
     folder = root / path
     folder.mkdir(parents=True)
-    (folder / "run.log.cmd").write_text("ngspice -b run.sp\n")
-    os.utime(folder / "run.log.cmd", (1000.0, 1000.0))
+    (folder / f"{log}.cmd").write_text("ngspice -b run.sp\n")
+    os.utime(folder / f"{log}.cmd", (1000.0, 1000.0))
     if finished:
-        (folder / "run.log").write_text("done\n")
-        os.utime(folder / "run.log", (1000.0 + seconds, 1000.0 + seconds))
+        (folder / log).write_text("done\n")
+        os.utime(folder / log, (1000.0 + seconds, 1000.0 + seconds))
 
 
 def record(*folders):
@@ -31,13 +31,15 @@ def test_spans_add_up_by_bench_and_fault(tmp_path):
     run_folder(top, "spec/cal/tt_sample_1", 120)
     run_folder(top, "spec/cal/tt_sample_2", 240)
     run_folder(top, "spec/band960/ss_cold", 30)
-    run_folder(top, "faults/sar_keep_rule/spec/rtl/tt", 60)
+    run_folder(top, "faults/sar_keep_rule/spec/rtl/tt", 60, log="command.log")
+    run_folder(top, "spec/model/tt", 90, log="command.log")
     done = record(top)
     assert done.returncode == 0, done.stderr
     assert "| slamixcal | cal | 2 | 6.0 |" in done.stdout
     assert "| slamixcal | band960 | 1 | 0.5 |" in done.stdout
     assert "| slamixcal | sar_keep_rule (fault) | 1 | 1.0 |" in done.stdout
-    assert done.stdout.strip().endswith("| all | all runs | | 7.5 |")
+    assert "| slamixcal | model | 1 | 1.5 |" in done.stdout
+    assert done.stdout.strip().endswith("| all | all runs | | 9.0 |")
 
 
 def test_a_run_without_its_log_fails(tmp_path):
@@ -47,7 +49,7 @@ def test_a_run_without_its_log_fails(tmp_path):
     run_folder(top, "spec/cal/tt_sample_1", 120, finished=False)
     done = record(top)
     assert done.returncode != 0
-    assert "no run.log" in done.stderr
+    assert "left no run.log" in done.stderr
 
 
 def test_a_folder_that_is_no_run_fails(tmp_path):
