@@ -18,7 +18,11 @@ from pathlib import Path
 def runs(folder):
     """(group, bench, seconds) of every run under one configuration's run folder."""
     commands = sorted([*folder.rglob("run.log.cmd"), *folder.rglob("command.log.cmd")])
+    # A fault's own run holds the runs that it makes, so only the innermost count.
+    parents = {command.parent for command in commands}
     for command in commands:
+        if any(command.parent in other.parents for other in parents):
+            continue
         log = command.with_suffix("")
         if not log.is_file():
             raise FileNotFoundError(f"{command.parent}: the run started and left no {log.name}")

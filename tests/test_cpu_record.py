@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 
 def run_folder(root, path, seconds, finished=True, log="run.log"):
     folder = root / path
-    folder.mkdir(parents=True)
+    folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{log}.cmd").write_text("ngspice -b run.sp\n")
     os.utime(folder / f"{log}.cmd", (1000.0, 1000.0))
     if finished:
@@ -31,7 +31,8 @@ def test_spans_add_up_by_bench_and_fault(tmp_path):
     run_folder(top, "spec/cal/tt_sample_1", 120)
     run_folder(top, "spec/cal/tt_sample_2", 240)
     run_folder(top, "spec/band960/ss_cold", 30)
-    run_folder(top, "faults/sar_keep_rule/spec/rtl/tt", 60, log="command.log")
+    run_folder(top, "faults/sar_keep_rule/run/spec/rtl/tt", 60, log="command.log")
+    run_folder(top, "faults/sar_keep_rule", 70)
     run_folder(top, "spec/model/tt", 90, log="command.log")
     done = record(top)
     assert done.returncode == 0, done.stderr
