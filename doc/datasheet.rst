@@ -159,7 +159,7 @@ section 5).
 
 The tables below give every row of the specification and of the project's own at
 each corner. Unless a row says otherwise, the figures come from the whole sign-off run
-of commit f10009b (.ci/run on a fresh clone with an empty HOME). In it the core and
+of commit cf12329 (.ci/run on a fresh clone with an empty HOME). In it the core and
 the DAC are simulated from netlists extracted from their layouts, and the bias, the
 followers and the comparator from their schematics (marked extracted). A row marked
 at tt only is judged there alone.
@@ -184,39 +184,39 @@ at -36 and -32 dBm a tone, and stands only with an IM3 slope of 3 +- 0.3 dB/dB.
      - Source
    * - gain_960, dB (band960)
      - at least 10
-     - 13.66
-     - 14.80
-     - 12.56
+     - 13.67
+     - 14.81
+     - 12.59
      - extracted
    * - gain_1900, dB (band1900)
      - at least 10
-     - 12.91
-     - 13.99
-     - 11.87
+     - 12.90
+     - 14.00
+     - 11.85
      - extracted
    * - gain_2140, dB (band2140)
      - at least 10
-     - 12.65
-     - 13.73
-     - 11.63
+     - 12.66
+     - 13.75
+     - 11.62
      - extracted
    * - gain_1900_drawn, dB (band1900, core configuration)
      - at least 10
-     - 12.93
-     - 14.01
-     - 11.90
+     - 12.92
+     - 14.02
+     - 11.89
      - extracted core, DAC schematic
    * - iip3, dBm (iip3)
      - at least -9
-     - -8.14 (slope 3.00)
-     - -10.05 (slope 2.99), not met
-     - -7.65 (slope 2.84)
+     - -8.20 (slope 2.98)
+     - -10.18 (slope 2.96), not met
+     - -7.57 (slope 2.88)
      - extracted
    * - iip3_stretch, dBm (iip3)
      - at least -5 (stretch)
-     - -8.14
-     - -10.05
-     - -7.65
+     - -8.20
+     - -10.18
+     - -7.57
      - extracted
    * - noise_figure, dB SSB at 1900 MHz (noise)
      - at most 12 (stretch)
@@ -251,25 +251,25 @@ idle. Its figures at ss_cold and ff_hot come from separate runs of the same benc
      - Source
    * - function_typical, dB (function)
      - at least 10, at tt only
-     - 13.67
+     - 13.66
      -
      -
      - extracted
    * - function_corners, dB (function)
      - at least 10
-     - 13.67
-     - 14.81
+     - 13.66
+     - 14.80
      - 12.58
      - extracted
    * - powerup_offset, mV (function)
      - within +-5
+     - 0.013
      - 0.015
-     - 0.016
-     - 0.014
+     - 0.011
      - extracted
    * - power, mW (power)
      - at most 8, at tt only
-     - 4.736
+     - 4.735
      - 3.52
      - 6.16
      - extracted
@@ -281,9 +281,9 @@ idle. Its figures at ss_cold and ff_hot come from separate runs of the same benc
      - extracted
    * - loop_startup, ns (startup)
      - at most 2000
-     - 643
-     - 889
-     - 439
+     - 317
+     - 367
+     - 314
      - extracted
    * - loop_target, mV (startup)
      - within +-20
@@ -293,9 +293,21 @@ idle. Its figures at ss_cold and ff_hot come from separate runs of the same benc
      - extracted
    * - settled_1900, mV (band1900)
      - within +-2
-     - -0.36
+     - -0.35
      - -0.60
      - -0.22
+     - extracted
+   * - loop_startup_fast, ns (startup)
+     - at most 500
+     - 317
+     - 367
+     - 314
+     - extracted
+   * - loop_lo_settle, ns (band1900)
+     - at most 250
+     - 285.7, not met
+     - 320.2, not met
+     - 170.9
      - extracted
 
 At tt the IP draws 3.95 mA from 1.2 V. The power bench also prints the quad's source
@@ -320,15 +332,15 @@ with five fixed mismatch seeds a corner. Section 6 gives the offsets seed by see
      - Source
    * - offset_trimmed, mV, 5 seeds (cal)
      - at most 5
-     - 0.40 to 1.23
-     - 0.34 to 1.32
-     - 0.28 to 1.25
+     - 0.82 to 2.81
+     - 0.49 to 2.69
+     - 0.82 to 2.75
      - extracted
    * - offset_untrimmed, mV, 5 seeds (cal)
      - at most 24 (stretch)
-     - 0.09 to 8.85
-     - 0.10 to 8.78
-     - 0.07 to 8.88
+     - 0.17 to 3.88
+     - 0.28 to 4.10
+     - 0.18 to 3.84
      - extracted
    * - cal_time, ns, 5 seeds (cal)
      - at most 600
@@ -344,15 +356,15 @@ with five fixed mismatch seeds a corner. Section 6 gives the offsets seed by see
      - extracted DAC, rest schematic
    * - model_gain, dB (model)
      - at most 0.5
-     - 0.042
-     - 0.037
-     - 0.044
+     - 0.040
+     - 0.033
+     - 0.043
      - model against extracted
    * - model_gain_floor, dB (model)
      - at least 10
-     - 12.87
-     - 13.96
-     - 11.82
+     - 12.86
+     - 13.97
+     - 11.81
      - model
    * - logic_bench, failures (rtl)
      - 0, one run
@@ -436,8 +448,8 @@ higher code pulls if_p down. One unit is fixed on out_p, so the residual of the 
 is centred on zero. The comparator's q is 1 when its filtered if_p is above its
 filtered if_n, and the SAR keeps a trial bit when q is 1. The table below gives the
 trim range, the shift of the IF offset from mid-code at codes 0 and 63, from the
-dac_span bench with the DAC extracted and the other blocks schematic (sign-off run
-of commit f10009b).
+dac_span bench with the DAC extracted and the other blocks schematic (sign-off runs
+of commits f10009b and cf12329, which gave the same figures).
 
 .. list-table::
    :header-rows: 1
@@ -463,7 +475,7 @@ The offset before trim is the magnitude of the mean of v(if_p) - v(if_n) over 48
 periods with the code at mid-scale and reset held, and the offset after trim the same
 over 96 LO periods from 50 ns after cal_done, both with the LO at 960 MHz and the RF
 quiet. The table below gives both for the five fixed mismatch seeds of each corner,
-from the cal bench in the sign-off run of commit f10009b (extracted).
+from the cal bench in the sign-off run of commit cf12329 (extracted).
 
 .. list-table::
    :header-rows: 1
@@ -474,25 +486,30 @@ from the cal bench in the sign-off run of commit f10009b (extracted).
      - ss_cold, before / after (mV)
      - ff_hot, before / after (mV)
    * - 1
-     - 3.49 / 0.40
-     - 3.37 / 0.50
-     - 3.54 / 0.28
+     - 3.70 / 1.28
+     - 3.47 / 1.48
+     - 3.72 / 1.18
    * - 2
-     - 3.19 / 0.54
-     - 3.34 / 0.34
-     - 3.24 / 0.46
+     - 0.17 / 2.81
+     - 0.28 / 2.69
+     - 0.18 / 2.75
    * - 3
-     - 0.09 / 1.00
-     - 0.10 / 0.99
-     - 0.07 / 0.83
+     - 2.13 / 1.20
+     - 2.23 / 1.30
+     - 2.19 / 1.26
    * - 4
-     - 0.84 / 1.23
-     - 0.75 / 1.32
-     - 0.77 / 1.25
+     - 1.29 / 1.30
+     - 1.45 / 0.49
+     - 1.33 / 1.33
    * - 5
-     - 8.85 / 1.02
-     - 8.78 / 1.04
-     - 8.88 / 0.83
+     - 3.88 / 0.82
+     - 4.10 / 0.54
+     - 3.84 / 0.82
+
+A merged device takes one mismatch draw for all its fingers, so these seeds draw other
+samples than those of the run of commit f10009b on the unmerged netlists. Seed 2
+starts under 0.3 mV and ends 2.7 to 2.8 mV from zero at every corner, which points to
+a comparator offset of that size in this draw. Its comparator was not run alone.
 
 The calibration was also run on the model over 200 mismatch seeds at tt (``make
 cal200``, record in doc/cal200.rst). Each seed takes the IF offset of each side and the
@@ -575,12 +592,12 @@ the IF pins, as the plan's CPU budget asks, so the agreement below checks the
 followers' share, the model's conversion and its output stage, and not an independent
 prediction of the core. The model's IIP3 is a quasi-static estimate without the
 capacitances, so it lies 2 to 3 dB above the two-tone bench's figure at every corner
-(-5.96 against -8.14 dBm at tt in the table below). No linearity record can therefore
+(-5.96 against -8.20 dBm at tt in the table below). No linearity record can therefore
 come from the model yet, and every IIP3 figure of this datasheet is a two-tone run on
 transistors. Its DAC step is taken
 with the LO quiet, where the dac_span bench runs with the LO at 960 MHz and reads a
 span about 13% wider. The table below compares the model with the transistors at each
-corner (model bench in the sign-off run of commit f10009b, model against the core and
+corner (model bench in the sign-off run of commit cf12329, model against the core and
 DAC extracted). The transistors' IIP3 is the iip3 bench's in the same run.
 
 .. list-table::
@@ -592,21 +609,21 @@ DAC extracted). The transistors' IIP3 is the iip3 bench's in the same run.
      - ss_cold
      - ff_hot
    * - Gain at 1900 MHz, transistors (dB)
-     - 12.91
-     - 13.99
-     - 11.87
+     - 12.90
+     - 14.00
+     - 11.85
    * - Gain at 1900 MHz, model (dB)
-     - 12.87
-     - 13.96
-     - 11.82
+     - 12.86
+     - 13.97
+     - 11.81
    * - gain_error_db
-     - 0.042
-     - 0.037
-     - 0.044
+     - 0.040
+     - 0.033
+     - 0.043
    * - IIP3, transistors (dBm)
-     - -8.14
-     - -10.05
-     - -7.65
+     - -8.20
+     - -10.18
+     - -7.57
    * - IIP3, model (dBm)
      - -5.96
      - -7.06
@@ -656,7 +673,8 @@ listed below.
 A calibration takes two synchroniser cycles, one cycle to enable the comparator, six
 decisions and one cycle to store the code, drop cmp_en and raise cal_done, ten cycles
 in all. The logic's rows are in section 5.3. The table below gives the rtl bench's
-further figures (sign-off run of commit f10009b) and the flow
+further figures (sign-off runs of commits f10009b and cf12329, the same figures) and
+the flow
 bench's slack at each corner (``make flow``, routed layout with the flow's own
 parasitics).
 
@@ -775,11 +793,11 @@ rebuilt from the layout on every run). The slamixcal merged extraction record, s
 compares the three bands at the three corners on the merged and the unmerged netlists
 (commit e06dd66, extracted layouts). The merged runs took 0.41 of the CPU time, and the
 gain moved by 0.026 to 0.043 dB at 960 MHz and by at most 0.024 dB at 1900 and 2140 MHz.
-The figures of this datasheet come from the sign-off run of commit f10009b, on the
-unmerged extraction.
+The sign-off figures of this datasheet come from the run of commit cf12329, on the
+merged netlists.
 
 The table below gives the sign-off checks of each drawn block in the sign-off run of
-commit f10009b.
+commit cf12329.
 
 .. list-table::
    :header-rows: 1
@@ -827,17 +845,21 @@ sign-off prints.
    * - Item
      - State
    * - iip3 at ss_cold
-     - -10.05 dBm against the specification's -9 dBm, with the core and DAC
-       extracted. At the two-tone peak the quad's current nearly vanishes, so the load
+     - -10.18 dBm against the specification's -9 dBm, with the core and DAC
+       extracted (-10.05 dBm on the unmerged netlists). At the two-tone peak the quad's current nearly vanishes, so the load
        drop bounds the output intercept, and IIP3 at ss_cold rises only as the gain
        there falls, which the 2140 MHz gain at ff, bcs, 85 C, 1.08 V does not allow.
        The best of nineteen recorded attempts read -9.52 dBm on the schematic, at a
        cost of 0.52 dB at that crossing (design notes 2.3 and 2.7)
+   * - loop_lo_settle at tt and ss_cold
+     - out_cm settles 285.7 and 320.2 ns after the LO's start against the project's
+       own 250 ns. Every faster loop that was tried raised the loop's gain at the two
+       tones' 5 MHz beat and cost IIP3 (design notes 1.6)
    * - I/Q pair
      - two mixers with a shared quadrature LO buffer, not designed yet
    * - CPU time of the sign-off run
-     - the whole sign-off run took 337.4 CPU-minutes (5.6 CPU-hours) and 59.9 minutes
-       on eight cores, against an aim of 2.5 CPU-hours and about 30 minutes
+     - the whole sign-off run took 166.1 CPU-minutes (2.77 CPU-hours) and 28.5
+       minutes on eight cores, against an aim of 2.5 CPU-hours
    * - follower_sink_wide, follower_gate_copied
      - two planted follower slips that model_gain_floor does not catch (design notes
        5.3). The fault bias_reference_short is caught by that row

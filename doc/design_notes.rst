@@ -896,6 +896,21 @@ takes about 5 CPU-minutes, most of it the whole-IP run at 1900 MHz, and each fau
 its row reruns it at the three corners. The aim stays open in the pending list with
 its figure.
 
+With the merged extracted netlists of 3.11, band960 at 20 ps, and the function bench
+released 0.8 us after the supply ramp and ended at 1.95 us (note 1.7), the clean-clone
+run of commit cf12329, alone on the machine, took 166.1 CPU-minutes of user time (2.77
+CPU-hours) and 28.5 minutes. The file times of its run folders give 52.2 CPU-minutes to
+the cal bench, 34.0 to iip3, 15.3 to function, 15.1 to the three bands, 36.9 to the
+model bench and its three fault runs, and 10.3 to the drawn blocks' configurations
+(benches/cpu_record.py, table in the README). The benches that start the LO at t = 0
+(the bands, power, iip3, model) keep 700 ns, and the cal bench its release at 412.5 ns,
+because the loop settles up to 320 ns after the LO's start (note 1.6). With the faster
+loop of 1.6, band1900 read its gain to 0.001 dB and held settled_1900 within 1.0 mV
+over a window ending at 550 ns at tt, ss_cold, ff_hot and ff, wcs, 85 C, 1.08 V
+(benches/bench_length.py on 700 ns runs, core and DAC extracted), and the cal bench
+released at 312.5 ns gave the offsets of two seeds at tt within 0.001 mV of the 412.5
+ns release, but that loop was not kept.
+
 3.9 A mismatch sample that crawled
 ----------------------------------
 In the clean-clone run of commit 9b53e42 the cal bench at ff_hot, seed 1, was still

@@ -9,6 +9,43 @@ start-up a SAR trims the IF offset with a 6-bit current-steering DAC on the load
 nodes, decided by a StrongARM comparator behind an RC low-pass, then powers the
 comparator down and raises cal_done.
 
+The block diagram is shown below.
+
+```
+ rf_p/rf_n --Cc--+--Rb-- vb_rf          VDD ---+--------+---- VDD
+                 |                             RL       RL
+            [RF pair] <- Rd (rsil) <- VDD      |        |
+                 |  V1                 out_p --+--Rs-+--+-- out_n --> [followers] --> if_p/if_n
+            [quad] <--Cc-- lo_p/lo_n            \____|_/                     |
+                 ^  vb_lop, vb_lon             out_cm|  [DAC] <-- code[5:0]   v
+ iref --> [bias: mirrors, replica, CM loop] <--------+          [RC, comparator] --> q
+             -> vb_rf vb_lo vb_fol vb_dac            clk, rst_n --> [SAR] --> code, cmp_en, cal_done
+```
+
+The main results at the three sign-off corners are given below. tt is 1.2 V and 27 C,
+ss_cold is ss at 1.08 V and -20 C with wcs passives, and ff_hot is ff at 1.32 V and 85
+C with bcs passives. Every figure comes from the clean-clone sign-off run of commit
+cf12329 (section 2) and is extracted: the core and the DAC are simulated from their
+merged extracted netlists and the other blocks from their schematics. The limits on the
+loop's start-up and its settling after the LO's start are the project's own, and the
+noise figure is a stretch row of the specification.
+
+| Figure (bench) | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Conversion gain at 960 MHz, dB (band960) | at least 10 | 13.67 | 14.81 | 12.59 |
+| Conversion gain at 1900 MHz, dB (band1900) | at least 10 | 12.90 | 14.00 | 11.85 |
+| Conversion gain at 2140 MHz, dB (band2140) | at least 10 | 12.66 | 13.75 | 11.62 |
+| IIP3 at 1900 MHz, dBm (iip3) | at least -9 | -8.20 | -10.18, not met | -7.57 |
+| Whole IP after its own calibration, dB (function) | at least 10 | 13.66 | 14.80 | 12.58 |
+| IF offset after trim, largest of five seeds, mV (cal) | at most 5 | 2.81 | 2.69 | 2.75 |
+| cal_done after the reset's release, ns (cal) | at most 600 | 487.7 | 487.7 | 487.7 |
+| Power with the comparator down, mW (power) | at most 8, at tt | 4.74 | | |
+| Model gain against the transistors, dB (model) | at most 0.5 | 0.040 | 0.033 | 0.043 |
+| Phase margin of the common-mode loop, degrees (stability) | at least 60 | 66.7 | 64.4 | 69.1 |
+| Loop start-up after the supply ramp, ns (startup) | at most 500 | 317 | 367 | 314 |
+| Loop settling after the LO's start, ns (band1900) | at most 250 | 285.7, not met | 320.2, not met | 170.9 |
+| SSB noise figure at 1900 MHz, dB, an estimate from .noise (noise) | at most 12, stretch | 8.40 | 8.32 | 8.46 |
+
 The datasheet, doc/datasheet.rst, gives the pins, the operating conditions, the
 start-up procedure, every row at every corner with the run that made it, the trim
 range, the offsets before and after trim, the model, the logic's results, the main
@@ -57,33 +94,62 @@ failed stands in signoff/pending, which CI prints.
 
 ## 2. Sign-off record
 
-The sign-off runs every bench at tt, ss_cold (ss, 1.08 V, -20 C, wcs passives) and
-ff_hot (ff, 1.32 V, 85 C, bcs passives), with the core and the DAC extracted from
-their layouts, the cal rows with five mismatch seeds at each corner, and the rtl and
-flow benches once. The datasheet gives every figure. The whole run of `.ci/run` on a
-fresh clone of commit f10009b, with an empty HOME and nothing else running, ended as
-listed below, and `make test` ended without a failing step.
+The sign-off runs every bench at tt, ss_cold and ff_hot, with the core and the DAC
+simulated from their merged extracted netlists, the cal rows with five mismatch seeds
+at each corner, and the rtl and flow benches once. The datasheet gives every figure.
+The whole run of `.ci/run` on a fresh clone of commit cf12329, with an empty HOME and
+nothing else running, ended as listed below, and `make test` ended without a failing
+step (exit 0).
 
 | Configuration | Verdict | Items |
 |---|---|---|
-| signoff/slamixcal.toml | SIGNOFF OPEN | spec 20 of 21 met (iip3 at ss_cold on the pending list); faults 3 of 5 caught (two listed misses) |
-| signoff/slamixcal_core.toml | SIGNOFF PASS | DRC, LVS, extraction, gain_1900_drawn, both layout faults caught |
-| signoff/slamixcal_dac.toml | SIGNOFF PASS | DRC, LVS, extraction, span |
+| signoff/slamixcal.toml | SIGNOFF OPEN | spec 21 of 23 met (iip3 at ss_cold and loop_lo_settle at tt and ss_cold on the pending list); faults 3 of 5 caught (two listed misses) |
+| signoff/slamixcal_core.toml | SIGNOFF PASS | DRC, LVS, extraction, gain_1900_drawn (12.92, 14.02 and 11.89 dB), both layout faults caught |
+| signoff/slamixcal_dac.toml | SIGNOFF PASS | DRC, LVS, extraction, span (29.66, 29.30 and 29.28 mV) |
 
 The caught faults were the bias block's error amplifier inputs swapped (loop_target,
-337 to 358 mV against +-20 mV), the loop's reference resistor drawn a tenth of its
-length (model_gain_floor, 9.18 dB at tt and 7.82 dB at ff_hot against 10 dB), the SAR
-keeping its trial bit on the wrong comparator level (logic_bench, 8825 failures), and
-in the core's layout a missing tie and the LO gates of one quad pair crossed (LVS).
-The follower sinks drawn ten times too wide and the second follower's gate left on
-in_p are not caught, and stand in signoff/pending as listed misses (design notes 5.3).
+-847 to 350 mV against +-20 mV), the loop's reference resistor drawn a tenth of its
+length (model_gain_floor, 7.82 dB at ff_hot against 10 dB), the SAR keeping its trial
+bit on the wrong comparator level (logic_bench, 8825 failures), and in the core's
+layout a missing tie and the LO gates of one quad pair crossed (LVS). The follower
+sinks drawn ten times too wide and the second follower's gate left on in_p are not
+caught, and stand in signoff/pending as listed misses (design notes 5.3).
 
-The run took 59.9 minutes of wall time and 337.4 CPU-minutes of user time (5.6
-CPU-hours), by the shell's `time`, on the machine's eight cores. That is over the 2.5
-CPU-hours aimed at, an aim that stands in signoff/pending. The model bench and its
-three fault runs added about 70 CPU-minutes to the 263.1 of the run before them
-(commit 3dac0c5), and the cal, function and iip3 benches remain the bulk (design notes
-3.8).
+The run took 28.5 minutes of wall time and 166.1 CPU-minutes of user time (2.77
+CPU-hours; 5.9 minutes of system time besides), by the shell's `time`, on the
+machine's eight cores. At that rate a 2-core machine needs about 85 minutes of the 120
+that CI allows, and the 3.5 CPU-hours that fit there leave the I/Q pair about 44
+CPU-minutes. The aim of 2.5 CPU-hours stands in signoff/pending. The run of commit
+f10009b, before the merged netlists, took 337.4 CPU-minutes and 59.9 minutes.
+
+The table below gives the time of each bench and fault, summed over its runs from the
+file times of the run folders (`python3 benches/cpu_record.py build/signoff/NAME`).
+Every ngspice run has one thread, so a run's span is its CPU time on a machine with a
+core for each run. The model bench runs its transistor run beside its block runs, so
+its span is less than its CPU time, and the table's total of 172 minutes also holds
+signoff's own work between the runs.
+
+| Configuration | Bench or fault | Runs | CPU-minutes |
+|---|---|---|---|
+| slamixcal | cal | 15 | 52.2 |
+| slamixcal | iip3 | 3 | 34.0 |
+| slamixcal | function | 3 | 15.3 |
+| slamixcal | follower_sink_wide (fault, model bench) | 3 | 10.7 |
+| slamixcal | follower_gate_copied (fault, model bench) | 3 | 10.7 |
+| slamixcal | bias_reference_short (fault, model bench) | 3 | 8.5 |
+| slamixcal | model | 3 | 7.0 |
+| slamixcal | band2140 | 3 | 6.3 |
+| slamixcal | band1900 | 3 | 5.3 |
+| slamixcal | band960 | 3 | 3.5 |
+| slamixcal | rtl | 1 | 2.8 |
+| slamixcal | sar_keep_rule (fault, rtl bench) | 1 | 2.5 |
+| slamixcal | flow | 1 | 1.1 |
+| slamixcal | power | 1 | 1.0 |
+| slamixcal | bias_inputs_swapped (fault, startup bench) | 3 | 0.5 |
+| slamixcal | noise, startup, stability | 9 | 0.4 |
+| slamixcal_core | band1900 | 3 | 5.9 |
+| slamixcal_core | core_lo_crossed, core_missing_tie (faults, LVS) | 2 | 0.0 |
+| slamixcal_dac | dac_span | 3 | 4.4 |
 
 ## 3. Layout of the repository
 
