@@ -499,8 +499,8 @@ pair name benches that are built with the pair, in the next part of the work.
        because the loop's start-up was slew-limited (889 ns at ss_cold)
      - serious
      - the compensation capacitor is split between VDD and VSS (design notes 1.7),
-       so the loop settles 316 to 365 ns after VDD reaches 90% at the three corners
-       with the same small-signal loop. The reset's minimum length is 0.8 us and the
+       so the loop settles 314 to 367 ns after VDD reaches 90% at the three corners
+       (extracted) with the same small-signal loop. The reset's minimum length is 0.8 us and the
        function bench runs 1.95 us
      - loop_startup_fast and loop_stability at every corner; the function rows;
        the startup bench at the six crossings (design notes 1.7)
@@ -508,8 +508,8 @@ pair name benches that are built with the pair, in the next part of the work.
      - the iip3 bench ran its three transients in one process for 23 to 32 minutes,
        which set the wall time of the whole run
      - moderate
-     - none beyond the merged netlist, which brings a corner to about 9 to 10
-       minutes. The transients stay in one process and at 700 ns, because the loop
+     - none beyond the merged netlist, which brings a corner to about 11 minutes
+       in the sign-off run. The transients stay in one process and at 700 ns, because the loop
        that would allow a shorter run raised IM3 (design notes 1.6)
      - the CPU table of each bench in the README
    * - RV2-4
@@ -545,7 +545,7 @@ pair name benches that are built with the pair, in the next part of the work.
      - a tail of 25 uA with a faster loop met both settling targets but raised IM3
        through the tones' 5 MHz beat (design notes 1.6), so the amplifier was kept.
        The split compensation capacitor removes the slewing at start-up (design notes
-       1.7). The settling after the LO's start stays at up to 317.5 ns against 250 ns
+       1.7). The settling after the LO's start stays at up to 320.2 ns against 250 ns
      - loop_startup_fast, loop_stability and loop_lo_settle (pending) at every
        corner
    * - IR-3
@@ -578,7 +578,7 @@ pair name benches that are built with the pair, in the next part of the work.
      - 450 ns was expected where the iip3 bench had not settled
      - serious
      - each bench ends where its own figures allow. With the loop kept, out_cm
-       settles up to 317.5 ns after the LO's start, so the benches that start the LO
+       settles up to 320.2 ns after the LO's start, so the benches that start the LO
        at t = 0 keep 700 ns; the function bench ends at 1.95 us
      - benches/bench_length.py on long band1900 runs at four corners (design notes
        1.6); the settled_1900 row
