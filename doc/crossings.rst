@@ -95,7 +95,7 @@ number, or came from a run that failed is a failure. A stretch row gates nothing
      - band2140
      - gain_db
      - at least 10 dB (gain_2140)
-     - 11.42
+     - 11.41
      - 12.11
      - 14.06
      - 13.52
@@ -105,22 +105,22 @@ number, or came from a run that failed is a failure. A stretch row gates nothing
      - band960
      - gain_db
      - at least 10 dB (gain_960)
-     - 12.01
-     - 12.72
-     - 14.74
-     - 14.16
-     - 11.63
-     - 12.23
+     - 12.07
+     - 12.79
+     - 14.79
+     - 14.19
+     - 11.69
+     - 12.29
    * - bias
      - startup
      - settle_ns
      - at most 2000 ns (loop_startup)
-     - 622.6
-     - 825
-     - 544.9
-     - 709
-     - 450.6
-     - 592.6
+     - 417
+     - 546.5
+     - 249
+     - 306.8
+     - 347.7
+     - 467
    * - bias
      - startup
      - target_error_mv
@@ -132,13 +132,23 @@ number, or came from a run that failed is a failure. A stretch row gates nothing
      - -1.561
      - -2.604
    * - bias
+     - startup
+     - settle_ns
+     - at most 500 ns (loop_startup_fast)
+     - 417
+     - 546.5, fail
+     - 249
+     - 306.8
+     - 347.7
+     - 467
+   * - bias
      - stability
      - phase_margin_deg
      - at least 60 deg (loop_stability)
-     - 69.97
+     - 69.98
      - 70.39
-     - 66.58
-     - 68.82
+     - 66.59
+     - 68.83
      - 70.35
      - 67.72
    * - comparator
@@ -165,22 +175,22 @@ number, or came from a run that failed is a failure. A stretch row gates nothing
      - cal
      - offset_mv (seed 1)
      - at most 5 mV (offset_trimmed)
-     - 1.362
-     - 1.031
-     - 0.8757
-     - 1.29
-     - 0.5317
-     - 1.009
+     - 0.9418
+     - 1.184
+     - 0.486
+     - 0.4662
+     - 0.7091
+     - 0.6808
    * - whole IP
      - cal
      - offset_pre_mv (seed 1)
      - at most 24 mV (offset_untrimmed, stretch)
-     - 0.5082
-     - 0.1624
-     - 1.616
-     - 0.476
-     - 0.5302
-     - 1.005
+     - 6.023
+     - 6.353
+     - 5.537
+     - 5.322
+     - 5.695
+     - 6.204
    * - whole IP
      - cal
      - done_ns (seed 1)
@@ -195,22 +205,22 @@ number, or came from a run that failed is a failure. A stretch row gates nothing
      - cal
      - offset_mv (seed 2)
      - at most 5 mV (offset_trimmed)
-     - 1.172
-     - 1.627
-     - 0.4755
-     - 1.105
-     - 0.818
-     - 1.488
+     - 1.093
+     - 1.16
+     - 0.1566
+     - 0.5695
+     - 0.8964
+     - 0.9685
    * - whole IP
      - cal
      - offset_pre_mv (seed 2)
      - at most 24 mV (offset_untrimmed, stretch)
-     - 5.448
-     - 5.962
-     - 3.59
-     - 4.432
-     - 5.024
-     - 5.171
+     - 1.963
+     - 2.042
+     - 1.219
+     - 1.425
+     - 1.753
+     - 1.903
    * - whole IP
      - cal
      - done_ns (seed 2)
@@ -245,17 +255,26 @@ offsets while the loop still moves.
    * - core
      - band2140
      - out_cm_drift_mv
-     - -0.5549
-     - -0.5658
-     - -0.0009
-     - -0.1054
-     - -0.2863
-     - -1.205
+     - -0.555
+     - -0.5663
+     - 0.0002
+     - -0.1088
+     - -0.2861
+     - -1.203
+   * - core
+     - band2140
+     - lo_settle_ns
+     - 221.5
+     - 265.9
+     - 228.6
+     - 154.7
+     - 192.8
+     - 339.4
    * - core
      - band2140
      - if_amplitude_mv
      - 33.29
-     - 36.05
+     - 36.06
      - 45.14
      - 42.41
      - 31.91
@@ -263,21 +282,30 @@ offsets while the loop still moves.
    * - core
      - band960
      - out_cm_drift_mv
-     - -0.5519
-     - -0.5972
-     - 0.0061
-     - -0.0954
-     - -0.2828
-     - -1.193
+     - -0.5559
+     - -0.5906
+     - 0.0066
+     - -0.0982
+     - -0.2822
+     - -1.186
+   * - core
+     - band960
+     - lo_settle_ns
+     - 219.7
+     - 264.5
+     - 227.3
+     - 153
+     - 191.3
+     - 338.8
    * - core
      - band960
      - if_amplitude_mv
-     - 35.65
-     - 38.7
-     - 48.82
-     - 45.67
-     - 34.13
-     - 36.57
+     - 35.88
+     - 38.99
+     - 49.12
+     - 45.82
+     - 34.34
+     - 36.81
    * - bias
      - startup
      - final_mean_v
@@ -291,19 +319,19 @@ offsets while the loop still moves.
      - startup
      - final_drift_mv
      - 0
-     - 0
-     - 0
      - -0
      - -0
      - 0
+     - 0
+     - -0
    * - bias
      - stability
      - ugf_off
      - 1.646e+06
      - 1.446e+06
-     - 2.647e+06
+     - 2.646e+06
      - 2.249e+06
-     - 1.866e+06
+     - 1.865e+06
      - 1.571e+06
    * - bias
      - stability
@@ -318,7 +346,7 @@ offsets while the loop still moves.
      - stability
      - margin_off
      - 71.66
-     - 71.56
+     - 71.57
      - 67.87
      - 71.71
      - 72.22
@@ -344,10 +372,10 @@ offsets while the loop still moves.
    * - bias
      - stability
      - margin_held
-     - 69.97
+     - 69.98
      - 70.39
-     - 66.58
-     - 68.82
+     - 66.59
+     - 68.83
      - 70.35
      - 67.72
    * - follower
@@ -803,44 +831,55 @@ offsets while the loop still moves.
    * - whole IP
      - cal
      - out_cm_drift_mv (seed 1)
-     - -0.4102
-     - 0.0607
-     - -0.0385
-     - -0.194
-     - -0.3332
-     - -0.7741
+     - -0.3319
+     - 0.1835
+     - -0.0575
+     - -0.2122
+     - -0.2959
+     - -0.6672
    * - whole IP
      - cal
      - code (seed 1)
-     - 33
-     - 33
-     - 31
-     - 33
-     - 32
-     - 32
+     - 26
+     - 26
+     - 27
+     - 26
+     - 26
+     - 26
    * - whole IP
      - cal
      - out_cm_drift_mv (seed 2)
-     - -0.4252
-     - 0.052
-     - -0.0013
-     - -0.1613
-     - -0.3243
-     - -0.7141
+     - -0.4465
+     - 0.0746
+     - -0.0033
+     - -0.1808
+     - -0.3456
+     - -0.7484
    * - whole IP
      - cal
      - code (seed 2)
-     - 37
-     - 37
-     - 35
-     - 36
-     - 37
-     - 36
+     - 33
+     - 33
+     - 33
+     - 33
+     - 33
+     - 33
 
 5. Failures
 ===========
 
-No judged figure failed, and none of the 60 runs failed.
+0 of 60 runs failed, and 1 failures were found in all. Each judged figure that missed
+its limit, was not measured or came from a failed run is listed below, with each
+failed run of a bench that has no judged figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Run
+     - Failure
+   * - startup at ss_wcs_hot_low
+     - settle_ns = 546.5 misses at most 500 ns (loop_startup_fast)
 
 6. Runs
 =======
@@ -849,12 +888,12 @@ Every run simulates the schematic netlists of circuits/, since benches/crossings
 gives no block a layout and the hand-run decks read the circuit files.
 signoff/slamixcal.toml simulates slamixcal_core and slamixcal_dac from their extracted
 layouts, so these figures leave out the parasitics of those blocks. The whole set was
-run on 2026-12-25 12:23 UTC at commit 4f4e42e, by the command below. It ran at most 2
-simulations at a time, one thread each, and took 30.9 minutes.
+run on 2026-12-26 01:01 UTC at commit 69a2289, by the command below. It ran at most 3
+simulations at a time, one thread each, and took 25.5 minutes.
 
 ::
 
-    python3 benches/crossings.py --jobs 2
+    python3 benches/crossings.py --jobs 3
 
 No file of circuits, rtl, benches, mixer_measure, build/rtl or build/layout changed
 while the runs were made.
@@ -881,359 +920,359 @@ the configuration and the models.
    * - band2140
      - tt_hot_low
      - none
-     - 2026-12-25 12:39:50
+     - 2026-12-26 01:15:34
      - ``signoff sim benches/crossings.toml band2140 --corner tt_hot_low -j 1 --out build/crossings/tt_hot_low/band2140``
-     - 2aff82107d0c
-     - 133.5
+     - 543f546221f4
+     - 138.9
      - ran
    * - band2140
      - ss_wcs_hot_low
      - none
-     - 2026-12-25 12:39:57
+     - 2026-12-26 01:16:20
      - ``signoff sim benches/crossings.toml band2140 --corner ss_wcs_hot_low -j 1 --out build/crossings/ss_wcs_hot_low/band2140``
-     - 2aff82107d0c
-     - 126.4
+     - 543f546221f4
+     - 123.4
      - ran
    * - band2140
      - ff_bcs_cold_high
      - none
-     - 2026-12-25 12:42:03
+     - 2026-12-26 01:16:40
      - ``signoff sim benches/crossings.toml band2140 --corner ff_bcs_cold_high -j 1 --out build/crossings/ff_bcs_cold_high/band2140``
-     - 2aff82107d0c
-     - 122.3
+     - 543f546221f4
+     - 117.3
      - ran
    * - band2140
      - ss_bcs_cold_low
      - none
-     - 2026-12-25 12:42:03
+     - 2026-12-26 01:17:53
      - ``signoff sim benches/crossings.toml band2140 --corner ss_bcs_cold_low -j 1 --out build/crossings/ss_bcs_cold_low/band2140``
-     - 2aff82107d0c
-     - 128.2
+     - 543f546221f4
+     - 118.7
      - ran
    * - band2140
      - ff_bcs_hot_low
      - none
-     - 2026-12-25 12:44:05
+     - 2026-12-26 01:18:23
      - ``signoff sim benches/crossings.toml band2140 --corner ff_bcs_hot_low -j 1 --out build/crossings/ff_bcs_hot_low/band2140``
-     - 2aff82107d0c
-     - 124.7
+     - 543f546221f4
+     - 170.3
      - ran
    * - band2140
      - ff_wcs_hot_low
      - none
-     - 2026-12-25 12:44:11
+     - 2026-12-26 01:18:37
      - ``signoff sim benches/crossings.toml band2140 --corner ff_wcs_hot_low -j 1 --out build/crossings/ff_wcs_hot_low/band2140``
-     - 2aff82107d0c
-     - 149.2
+     - 543f546221f4
+     - 124.5
      - ran
    * - band960
      - tt_hot_low
      - none
-     - 2026-12-25 12:46:09
+     - 2026-12-26 01:19:51
      - ``signoff sim benches/crossings.toml band960 --corner tt_hot_low -j 1 --out build/crossings/tt_hot_low/band960``
-     - abe34371b48c
-     - 65.5
+     - 001f813ddfea
+     - 81.6
      - ran
    * - band960
      - ss_wcs_hot_low
      - none
-     - 2026-12-25 12:46:40
+     - 2026-12-26 01:20:41
      - ``signoff sim benches/crossings.toml band960 --corner ss_wcs_hot_low -j 1 --out build/crossings/ss_wcs_hot_low/band960``
-     - abe34371b48c
-     - 60.0
+     - 001f813ddfea
+     - 59.7
      - ran
    * - band960
      - ff_bcs_cold_high
      - none
-     - 2026-12-25 12:47:14
+     - 2026-12-26 01:21:12
      - ``signoff sim benches/crossings.toml band960 --corner ff_bcs_cold_high -j 1 --out build/crossings/ff_bcs_cold_high/band960``
-     - abe34371b48c
-     - 67.9
+     - 001f813ddfea
+     - 72.3
      - ran
    * - band960
      - ss_bcs_cold_low
      - none
-     - 2026-12-25 12:47:40
+     - 2026-12-26 01:21:13
      - ``signoff sim benches/crossings.toml band960 --corner ss_bcs_cold_low -j 1 --out build/crossings/ss_bcs_cold_low/band960``
-     - abe34371b48c
-     - 52.4
+     - 001f813ddfea
+     - 100.9
      - ran
    * - band960
      - ff_bcs_hot_low
      - none
-     - 2026-12-25 12:48:22
+     - 2026-12-26 01:21:41
      - ``signoff sim benches/crossings.toml band960 --corner ff_bcs_hot_low -j 1 --out build/crossings/ff_bcs_hot_low/band960``
-     - abe34371b48c
-     - 55.7
+     - 001f813ddfea
+     - 77.9
      - ran
    * - band960
      - ff_wcs_hot_low
      - none
-     - 2026-12-25 12:48:32
+     - 2026-12-26 01:22:24
      - ``signoff sim benches/crossings.toml band960 --corner ff_wcs_hot_low -j 1 --out build/crossings/ff_wcs_hot_low/band960``
-     - abe34371b48c
-     - 60.4
+     - 001f813ddfea
+     - 80.6
      - ran
    * - startup
      - tt_hot_low
      - none
-     - 2026-12-25 12:49:17
+     - 2026-12-26 01:22:54
      - ``signoff sim benches/crossings.toml startup --corner tt_hot_low -j 1 --out build/crossings/tt_hot_low/startup``
-     - e0334dbad83e
-     - 4.8
+     - 6732f9ae2df7
+     - 6.6
      - ran
    * - startup
      - ss_wcs_hot_low
      - none
-     - 2026-12-25 12:49:22
+     - 2026-12-26 01:22:58
      - ``signoff sim benches/crossings.toml startup --corner ss_wcs_hot_low -j 1 --out build/crossings/ss_wcs_hot_low/startup``
-     - e0334dbad83e
-     - 5.1
+     - 6732f9ae2df7
+     - 6.5
      - ran
    * - startup
      - ff_bcs_cold_high
      - none
-     - 2026-12-25 12:49:27
+     - 2026-12-26 01:23:00
      - ``signoff sim benches/crossings.toml startup --corner ff_bcs_cold_high -j 1 --out build/crossings/ff_bcs_cold_high/startup``
-     - e0334dbad83e
-     - 6.2
+     - 6732f9ae2df7
+     - 5.8
      - ran
    * - startup
      - ss_bcs_cold_low
      - none
-     - 2026-12-25 12:49:32
+     - 2026-12-26 01:23:04
      - ``signoff sim benches/crossings.toml startup --corner ss_bcs_cold_low -j 1 --out build/crossings/ss_bcs_cold_low/startup``
-     - e0334dbad83e
-     - 3.9
+     - 6732f9ae2df7
+     - 5.7
      - ran
    * - startup
      - ff_bcs_hot_low
      - none
-     - 2026-12-25 12:49:33
+     - 2026-12-26 01:23:05
      - ``signoff sim benches/crossings.toml startup --corner ff_bcs_hot_low -j 1 --out build/crossings/ff_bcs_hot_low/startup``
-     - e0334dbad83e
-     - 3.8
+     - 6732f9ae2df7
+     - 5.8
      - ran
    * - startup
      - ff_wcs_hot_low
      - none
-     - 2026-12-25 12:49:35
+     - 2026-12-26 01:23:10
      - ``signoff sim benches/crossings.toml startup --corner ff_wcs_hot_low -j 1 --out build/crossings/ff_wcs_hot_low/startup``
-     - e0334dbad83e
+     - 6732f9ae2df7
      - 4.2
      - ran
    * - stability
      - tt_hot_low
      - none
-     - 2026-12-25 12:49:36
+     - 2026-12-26 01:23:11
      - ``signoff sim benches/crossings.toml stability --corner tt_hot_low -j 1 --out build/crossings/tt_hot_low/stability``
-     - 6ea7e62c5ae0
-     - 2.6
+     - 3e8d73c05471
+     - 2.7
      - ran
    * - stability
      - ss_wcs_hot_low
      - none
-     - 2026-12-25 12:49:38
+     - 2026-12-26 01:23:13
      - ``signoff sim benches/crossings.toml stability --corner ss_wcs_hot_low -j 1 --out build/crossings/ss_wcs_hot_low/stability``
-     - 6ea7e62c5ae0
-     - 2.6
-     - ran
-   * - stability
-     - ff_bcs_cold_high
-     - none
-     - 2026-12-25 12:49:39
-     - ``signoff sim benches/crossings.toml stability --corner ff_bcs_cold_high -j 1 --out build/crossings/ff_bcs_cold_high/stability``
-     - 6ea7e62c5ae0
-     - 1.8
-     - ran
-   * - stability
-     - ss_bcs_cold_low
-     - none
-     - 2026-12-25 12:49:41
-     - ``signoff sim benches/crossings.toml stability --corner ss_bcs_cold_low -j 1 --out build/crossings/ss_bcs_cold_low/stability``
-     - 6ea7e62c5ae0
-     - 2.3
-     - ran
-   * - stability
-     - ff_bcs_hot_low
-     - none
-     - 2026-12-25 12:49:41
-     - ``signoff sim benches/crossings.toml stability --corner ff_bcs_hot_low -j 1 --out build/crossings/ff_bcs_hot_low/stability``
-     - 6ea7e62c5ae0
+     - 3e8d73c05471
      - 2.4
      - ran
    * - stability
+     - ff_bcs_cold_high
+     - none
+     - 2026-12-26 01:23:13
+     - ``signoff sim benches/crossings.toml stability --corner ff_bcs_cold_high -j 1 --out build/crossings/ff_bcs_cold_high/stability``
+     - 3e8d73c05471
+     - 2.6
+     - ran
+   * - stability
+     - ss_bcs_cold_low
+     - none
+     - 2026-12-26 01:23:15
+     - ``signoff sim benches/crossings.toml stability --corner ss_bcs_cold_low -j 1 --out build/crossings/ss_bcs_cold_low/stability``
+     - 3e8d73c05471
+     - 2.4
+     - ran
+   * - stability
+     - ff_bcs_hot_low
+     - none
+     - 2026-12-26 01:23:16
+     - ``signoff sim benches/crossings.toml stability --corner ff_bcs_hot_low -j 1 --out build/crossings/ff_bcs_hot_low/stability``
+     - 3e8d73c05471
+     - 2.5
+     - ran
+   * - stability
      - ff_wcs_hot_low
      - none
-     - 2026-12-25 12:49:43
+     - 2026-12-26 01:23:17
      - ``signoff sim benches/crossings.toml stability --corner ff_wcs_hot_low -j 1 --out build/crossings/ff_wcs_hot_low/stability``
-     - 6ea7e62c5ae0
-     - 1.9
+     - 3e8d73c05471
+     - 3.0
      - ran
    * - ifbuf
      - tt_hot_low
      - none
-     - 2026-12-25 12:49:43
+     - 2026-12-26 01:23:18
      - ``ngspice -b ifbuf.sp (in build/crossings/tt_hot_low/ifbuf)``
-     - 0cb87bb664c4
-     - 0.8
+     - 986a220296b7
+     - 1.4
      - ran
    * - ifbuf
      - ss_wcs_hot_low
      - none
-     - 2026-12-25 12:49:44
+     - 2026-12-26 01:23:19
      - ``ngspice -b ifbuf.sp (in build/crossings/ss_wcs_hot_low/ifbuf)``
-     - eff46f7427fc
-     - 0.7
+     - 1369780543a3
+     - 1.2
      - ran
    * - ifbuf
      - ff_bcs_cold_high
      - none
-     - 2026-12-25 12:49:44
+     - 2026-12-26 01:23:20
      - ``ngspice -b ifbuf.sp (in build/crossings/ff_bcs_cold_high/ifbuf)``
-     - 050601e2ba46
-     - 0.8
+     - d2ff3646bed4
+     - 1.2
      - ran
    * - ifbuf
      - ss_bcs_cold_low
      - none
-     - 2026-12-25 12:49:44
+     - 2026-12-26 01:23:21
      - ``ngspice -b ifbuf.sp (in build/crossings/ss_bcs_cold_low/ifbuf)``
-     - 6bb6370d5651
-     - 0.7
+     - 790efb3ce5dc
+     - 1.4
      - ran
    * - ifbuf
      - ff_bcs_hot_low
      - none
-     - 2026-12-25 12:49:45
+     - 2026-12-26 01:23:21
      - ``ngspice -b ifbuf.sp (in build/crossings/ff_bcs_hot_low/ifbuf)``
-     - 7a6e71118799
-     - 1.1
+     - 1d20f0aa597b
+     - 1.3
      - ran
    * - ifbuf
      - ff_wcs_hot_low
      - none
-     - 2026-12-25 12:49:45
+     - 2026-12-26 01:23:22
      - ``ngspice -b ifbuf.sp (in build/crossings/ff_wcs_hot_low/ifbuf)``
-     - 6ae117368da2
-     - 0.8
+     - 3a42a8ecc894
+     - 1.2
      - ran
    * - dac
      - tt_hot_low
      - none
-     - 2026-12-25 12:49:46
+     - 2026-12-26 01:23:23
      - ``ngspice -b dac.sp (in build/crossings/tt_hot_low/dac)``
      - 11cd79a86847
-     - 6.8
+     - 10.1
      - ran
    * - dac
      - ss_wcs_hot_low
      - none
-     - 2026-12-25 12:49:46
+     - 2026-12-26 01:23:23
      - ``ngspice -b dac.sp (in build/crossings/ss_wcs_hot_low/dac)``
      - b6f1ad0b9e01
-     - 6.9
+     - 10.4
      - ran
    * - dac
      - ff_bcs_cold_high
      - none
-     - 2026-12-25 12:49:53
+     - 2026-12-26 01:23:33
      - ``ngspice -b dac.sp (in build/crossings/ff_bcs_cold_high/dac)``
      - 8541a8abf368
-     - 7.9
+     - 11.1
      - ran
    * - dac
      - ss_bcs_cold_low
      - none
-     - 2026-12-25 12:49:53
+     - 2026-12-26 01:23:34
      - ``ngspice -b dac.sp (in build/crossings/ss_bcs_cold_low/dac)``
      - 80a949269890
-     - 8.5
+     - 10.8
      - ran
    * - dac
      - ff_bcs_hot_low
      - none
-     - 2026-12-25 12:50:01
+     - 2026-12-26 01:23:44
      - ``ngspice -b dac.sp (in build/crossings/ff_bcs_hot_low/dac)``
      - d790357499d1
-     - 10.2
+     - 7.3
      - ran
    * - dac
      - ff_wcs_hot_low
      - none
-     - 2026-12-25 12:50:01
+     - 2026-12-26 01:23:44
      - ``ngspice -b dac.sp (in build/crossings/ff_wcs_hot_low/dac)``
      - 579f3f995571
-     - 8.0
+     - 10.6
      - ran
    * - comp
      - tt_hot_low
      - none
-     - 2026-12-25 12:50:09
+     - 2026-12-26 01:23:44
      - ``ngspice -b comp.sp (in build/crossings/tt_hot_low/comp)``
      - a1f8eba65659
-     - 71.8
+     - 91.8
      - ran
    * - comp
      - ss_wcs_hot_low
      - none
-     - 2026-12-25 12:50:11
+     - 2026-12-26 01:23:51
      - ``ngspice -b comp.sp (in build/crossings/ss_wcs_hot_low/comp)``
      - e40d986572ed
-     - 78.7
+     - 94.2
      - ran
    * - comp
      - ff_bcs_cold_high
      - none
-     - 2026-12-25 12:51:21
+     - 2026-12-26 01:23:55
      - ``ngspice -b comp.sp (in build/crossings/ff_bcs_cold_high/comp)``
      - 1be770bad733
-     - 72.8
+     - 104.3
      - ran
    * - comp
      - ss_bcs_cold_low
      - none
-     - 2026-12-25 12:51:30
+     - 2026-12-26 01:25:16
      - ``ngspice -b comp.sp (in build/crossings/ss_bcs_cold_low/comp)``
      - 3eb149a0fb0d
-     - 74.5
+     - 85.3
      - ran
    * - comp
      - ff_bcs_hot_low
      - none
-     - 2026-12-25 12:52:34
+     - 2026-12-26 01:25:25
      - ``ngspice -b comp.sp (in build/crossings/ff_bcs_hot_low/comp)``
      - 3283e511a418
-     - 70.0
+     - 82.9
      - ran
    * - comp
      - ff_wcs_hot_low
      - none
-     - 2026-12-25 12:52:44
+     - 2026-12-26 01:25:39
      - ``ngspice -b comp.sp (in build/crossings/ff_wcs_hot_low/comp)``
      - 1aa8e643f79a
-     - 76.3
+     - 84.7
      - ran
    * - cosim_sar
      - tt_hot_low
      - none
-     - 2026-12-25 12:53:44
+     - 2026-12-26 01:26:41
      - ``ngspice -b cosim_sar.sp (in build/crossings/tt_hot_low/cosim_sar)``
      - 2e247f1ec0fb
-     - 0.2
+     - 0.3
      - ran
    * - cosim_sar
      - ss_wcs_hot_low
      - none
-     - 2026-12-25 12:53:44
+     - 2026-12-26 01:26:42
      - ``ngspice -b cosim_sar.sp (in build/crossings/ss_wcs_hot_low/cosim_sar)``
      - 2e247f1ec0fb
-     - 0.2
+     - 0.3
      - ran
    * - cosim_sar
      - ff_bcs_cold_high
      - none
-     - 2026-12-25 12:53:44
+     - 2026-12-26 01:26:42
      - ``ngspice -b cosim_sar.sp (in build/crossings/ff_bcs_cold_high/cosim_sar)``
      - d5393ff88751
      - 0.3
@@ -1241,15 +1280,15 @@ the configuration and the models.
    * - cosim_sar
      - ss_bcs_cold_low
      - none
-     - 2026-12-25 12:53:45
+     - 2026-12-26 01:26:42
      - ``ngspice -b cosim_sar.sp (in build/crossings/ss_bcs_cold_low/cosim_sar)``
      - ae90f3babf05
-     - 0.2
+     - 0.3
      - ran
    * - cosim_sar
      - ff_bcs_hot_low
      - none
-     - 2026-12-25 12:53:45
+     - 2026-12-26 01:26:43
      - ``ngspice -b cosim_sar.sp (in build/crossings/ff_bcs_hot_low/cosim_sar)``
      - 2e247f1ec0fb
      - 0.3
@@ -1257,106 +1296,106 @@ the configuration and the models.
    * - cosim_sar
      - ff_wcs_hot_low
      - none
-     - 2026-12-25 12:53:45
+     - 2026-12-26 01:26:43
      - ``ngspice -b cosim_sar.sp (in build/crossings/ff_wcs_hot_low/cosim_sar)``
      - 2e247f1ec0fb
-     - 0.2
+     - 0.3
      - ran
    * - cal
      - tt_hot_low
      - 1
-     - 2026-12-25 12:23:09
+     - 2026-12-26 01:01:35
      - ``signoff sim benches/crossings.toml cal --corner tt_hot_low -j 1 --out build/crossings/tt_hot_low/cal --samples 2``
-     - 5277c7723d92
-     - 161.0
+     - 21a682a1b9fb
+     - 206.8
      - ran
    * - cal
      - tt_hot_low
      - 2
-     - 2026-12-25 12:23:09
+     - 2026-12-26 01:01:35
      - ``signoff sim benches/crossings.toml cal --corner tt_hot_low -j 1 --out build/crossings/tt_hot_low/cal --samples 2``
-     - 5277c7723d92
-     - 161.0
+     - 21a682a1b9fb
+     - 206.8
      - ran
    * - cal
      - ss_wcs_hot_low
      - 1
-     - 2026-12-25 12:23:09
+     - 2026-12-26 01:01:35
      - ``signoff sim benches/crossings.toml cal --corner ss_wcs_hot_low -j 1 --out build/crossings/ss_wcs_hot_low/cal --samples 2``
-     - 5277c7723d92
-     - 158.2
+     - 21a682a1b9fb
+     - 215.2
      - ran
    * - cal
      - ss_wcs_hot_low
      - 2
-     - 2026-12-25 12:23:09
+     - 2026-12-26 01:01:35
      - ``signoff sim benches/crossings.toml cal --corner ss_wcs_hot_low -j 1 --out build/crossings/ss_wcs_hot_low/cal --samples 2``
-     - 5277c7723d92
-     - 158.2
+     - 21a682a1b9fb
+     - 215.2
      - ran
    * - cal
      - ff_bcs_cold_high
      - 1
-     - 2026-12-25 12:28:25
+     - 2026-12-26 01:01:35
      - ``signoff sim benches/crossings.toml cal --corner ff_bcs_cold_high -j 1 --out build/crossings/ff_bcs_cold_high/cal --samples 2``
-     - 5277c7723d92
-     - 158.0
+     - 21a682a1b9fb
+     - 228.1
      - ran
    * - cal
      - ff_bcs_cold_high
      - 2
-     - 2026-12-25 12:28:25
+     - 2026-12-26 01:01:35
      - ``signoff sim benches/crossings.toml cal --corner ff_bcs_cold_high -j 1 --out build/crossings/ff_bcs_cold_high/cal --samples 2``
-     - 5277c7723d92
-     - 158.0
+     - 21a682a1b9fb
+     - 228.1
      - ran
    * - cal
      - ss_bcs_cold_low
      - 1
-     - 2026-12-25 12:28:31
+     - 2026-12-26 01:08:39
      - ``signoff sim benches/crossings.toml cal --corner ss_bcs_cold_low -j 1 --out build/crossings/ss_bcs_cold_low/cal --samples 2``
-     - 5277c7723d92
-     - 148.2
+     - 21a682a1b9fb
+     - 201.8
      - ran
    * - cal
      - ss_bcs_cold_low
      - 2
-     - 2026-12-25 12:28:31
+     - 2026-12-26 01:08:39
      - ``signoff sim benches/crossings.toml cal --corner ss_bcs_cold_low -j 1 --out build/crossings/ss_bcs_cold_low/cal --samples 2``
-     - 5277c7723d92
-     - 148.2
+     - 21a682a1b9fb
+     - 201.8
      - ran
    * - cal
      - ff_bcs_hot_low
      - 1
-     - 2026-12-25 12:33:29
+     - 2026-12-26 01:08:57
      - ``signoff sim benches/crossings.toml cal --corner ff_bcs_hot_low -j 1 --out build/crossings/ff_bcs_hot_low/cal --samples 2``
-     - 5277c7723d92
-     - 189.7
+     - 21a682a1b9fb
+     - 217.8
      - ran
    * - cal
      - ff_bcs_hot_low
      - 2
-     - 2026-12-25 12:33:29
+     - 2026-12-26 01:08:57
      - ``signoff sim benches/crossings.toml cal --corner ff_bcs_hot_low -j 1 --out build/crossings/ff_bcs_hot_low/cal --samples 2``
-     - 5277c7723d92
-     - 189.7
+     - 21a682a1b9fb
+     - 217.8
      - ran
    * - cal
      - ff_wcs_hot_low
      - 1
-     - 2026-12-25 12:33:43
+     - 2026-12-26 01:09:27
      - ``signoff sim benches/crossings.toml cal --corner ff_wcs_hot_low -j 1 --out build/crossings/ff_wcs_hot_low/cal --samples 2``
-     - 5277c7723d92
-     - 186.2
+     - 21a682a1b9fb
+     - 213.1
      - ran
    * - cal
      - ff_wcs_hot_low
      - 2
-     - 2026-12-25 12:33:43
+     - 2026-12-26 01:09:27
      - ``signoff sim benches/crossings.toml cal --corner ff_wcs_hot_low -j 1 --out build/crossings/ff_wcs_hot_low/cal --samples 2``
-     - 5277c7723d92
-     - 186.2
+     - 21a682a1b9fb
+     - 213.1
      - ran
 
 The CPU time of each bench over all crossings is given below.
@@ -1368,22 +1407,22 @@ The CPU time of each bench over all crossings is given below.
    * - Bench
      - CPU-minutes
    * - cal
-     - 33.4
+     - 42.8
    * - band2140
-     - 13.1
+     - 13.2
    * - band960
-     - 6.0
+     - 7.9
    * - startup
-     - 0.5
+     - 0.6
    * - stability
-     - 0.2
+     - 0.3
    * - ifbuf
      - 0.1
    * - dac
-     - 0.8
+     - 1.0
    * - comp
-     - 7.4
+     - 9.1
    * - cosim_sar
      - 0.0
    * - all
-     - 61.5
+     - 74.9

@@ -90,22 +90,22 @@ number, or came from a run that failed is a failure. A stretch row gates nothing
      - band2140
      - gain_db
      - at least 10 dB (gain_2140)
-     - 10.74
+     - 10.73
      - 11.42
-     - 13.4
-     - 12.84
+     - 13.42
+     - 12.86
      - 10.38
      - 10.82
    * - core
      - band960
      - gain_db
      - at least 10 dB (gain_960)
-     - 11.7
-     - 12.43
-     - 14.45
-     - 13.85
-     - 11.31
-     - 11.8
+     - 11.71
+     - 12.44
+     - 14.46
+     - 13.86
+     - 11.32
+     - 11.86
 
 4. Other figures
 ================
@@ -130,39 +130,57 @@ offsets while the loop still moves.
    * - core
      - band2140
      - out_cm_drift_mv
-     - -0.6035
-     - -0.6228
-     - 0.0092
-     - -0.1096
-     - -0.3101
-     - -1.245
+     - -0.5989
+     - -0.6421
+     - 0.0088
+     - -0.1085
+     - -0.3083
+     - -1.265
+   * - core
+     - band2140
+     - lo_settle_ns
+     - 219.6
+     - 263
+     - 230.1
+     - 225.3
+     - 191.9
+     - 349.9
    * - core
      - band2140
      - if_amplitude_mv
-     - 30.78
-     - 33.3
-     - 41.82
-     - 39.22
-     - 29.54
+     - 30.76
+     - 33.29
+     - 41.91
+     - 39.29
+     - 29.53
      - 31.07
    * - core
      - band960
      - out_cm_drift_mv
-     - -0.5954
-     - -0.6242
-     - 0.013
-     - -0.0997
-     - -0.303
-     - -1.24
+     - -0.5963
+     - -0.6542
+     - 0.0131
+     - -0.0994
+     - -0.3022
+     - -1.246
+   * - core
+     - band960
+     - lo_settle_ns
+     - 217.5
+     - 260.1
+     - 228.4
+     - 226.2
+     - 190.2
+     - 349.7
    * - core
      - band960
      - if_amplitude_mv
-     - 34.4
-     - 37.39
-     - 47.2
-     - 44.04
-     - 32.9
-     - 34.8
+     - 34.43
+     - 37.45
+     - 47.28
+     - 44.1
+     - 32.93
+     - 35.03
 
 5. Failures
 ===========
@@ -172,15 +190,16 @@ No judged figure failed, and none of the 12 runs failed.
 6. Runs
 =======
 
-Every run simulates the core and the DAC from the netlists that signoff extracts from
-their layouts in build/layout, as benches/crossings_drawn.toml gives them, and the
-other blocks from their schematics. The whole set was run on 2026-12-25 12:23 UTC at
-commit 4f4e42e, by the command below. It ran at most 2 simulations at a time, one
-thread each, and took 24.4 minutes.
+Every run simulates the core and the DAC from the netlists that
+layout/merge_fingers.py builds from their layouts in build/layout, with the parallel
+fingers of each device merged, as benches/crossings_drawn.toml gives them, and the
+other blocks from their schematics. The whole set was run on 2026-12-26 01:01 UTC at
+commit 69a2289, by the command below. It ran at most 3 simulations at a time, one
+thread each, and took 9.7 minutes.
 
 ::
 
-    python3 benches/crossings.py --drawn --jobs 2 --work build/crossings_drawn
+    python3 benches/crossings.py --drawn --jobs 3
 
 No file of circuits, rtl, benches, mixer_measure, build/rtl or build/layout changed
 while the runs were made.
@@ -207,98 +226,98 @@ the configuration and the models.
    * - band2140
      - tt_hot_low
      - none
-     - 2026-12-25 12:23:09
+     - 2026-12-26 01:01:35
      - ``signoff sim benches/crossings_drawn.toml band2140 --corner tt_hot_low -j 1 --out build/crossings_drawn/tt_hot_low/band2140``
-     - 6d94cb61262b
-     - 268.1
+     - 518d957b66f3
+     - 178.5
      - ran
    * - band2140
      - ss_wcs_hot_low
      - none
-     - 2026-12-25 12:23:09
+     - 2026-12-26 01:01:35
      - ``signoff sim benches/crossings_drawn.toml band2140 --corner ss_wcs_hot_low -j 1 --out build/crossings_drawn/ss_wcs_hot_low/band2140``
-     - 6d94cb61262b
-     - 291.6
+     - 518d957b66f3
+     - 167.3
      - ran
    * - band2140
      - ff_bcs_cold_high
      - none
-     - 2026-12-25 12:27:39
+     - 2026-12-26 01:01:35
      - ``signoff sim benches/crossings_drawn.toml band2140 --corner ff_bcs_cold_high -j 1 --out build/crossings_drawn/ff_bcs_cold_high/band2140``
-     - 6d94cb61262b
-     - 255.0
+     - 518d957b66f3
+     - 167.3
      - ran
    * - band2140
      - ss_bcs_cold_low
      - none
-     - 2026-12-25 12:28:01
+     - 2026-12-26 01:04:23
      - ``signoff sim benches/crossings_drawn.toml band2140 --corner ss_bcs_cold_low -j 1 --out build/crossings_drawn/ss_bcs_cold_low/band2140``
-     - 6d94cb61262b
-     - 265.2
+     - 518d957b66f3
+     - 125.6
      - ran
    * - band2140
      - ff_bcs_hot_low
      - none
-     - 2026-12-25 12:31:53
+     - 2026-12-26 01:04:23
      - ``signoff sim benches/crossings_drawn.toml band2140 --corner ff_bcs_hot_low -j 1 --out build/crossings_drawn/ff_bcs_hot_low/band2140``
-     - 6d94cb61262b
-     - 275.0
+     - 518d957b66f3
+     - 171.1
      - ran
    * - band2140
      - ff_wcs_hot_low
      - none
-     - 2026-12-25 12:32:26
+     - 2026-12-26 01:04:34
      - ``signoff sim benches/crossings_drawn.toml band2140 --corner ff_wcs_hot_low -j 1 --out build/crossings_drawn/ff_wcs_hot_low/band2140``
-     - 6d94cb61262b
-     - 418.8
+     - 518d957b66f3
+     - 195.7
      - ran
    * - band960
      - tt_hot_low
      - none
-     - 2026-12-25 12:36:28
+     - 2026-12-26 01:06:29
      - ``signoff sim benches/crossings_drawn.toml band960 --corner tt_hot_low -j 1 --out build/crossings_drawn/tt_hot_low/band960``
-     - 769850b127b7
-     - 134.1
+     - ad0f95817047
+     - 98.3
      - ran
    * - band960
      - ss_wcs_hot_low
      - none
-     - 2026-12-25 12:38:42
+     - 2026-12-26 01:07:15
      - ``signoff sim benches/crossings_drawn.toml band960 --corner ss_wcs_hot_low -j 1 --out build/crossings_drawn/ss_wcs_hot_low/band960``
-     - 769850b127b7
-     - 158.7
+     - ad0f95817047
+     - 105.6
      - ran
    * - band960
      - ff_bcs_cold_high
      - none
-     - 2026-12-25 12:39:24
+     - 2026-12-26 01:07:54
      - ``signoff sim benches/crossings_drawn.toml band960 --corner ff_bcs_cold_high -j 1 --out build/crossings_drawn/ff_bcs_cold_high/band960``
-     - 769850b127b7
-     - 151.4
+     - ad0f95817047
+     - 95.7
      - ran
    * - band960
      - ss_bcs_cold_low
      - none
-     - 2026-12-25 12:41:21
+     - 2026-12-26 01:08:13
      - ``signoff sim benches/crossings_drawn.toml band960 --corner ss_bcs_cold_low -j 1 --out build/crossings_drawn/ss_bcs_cold_low/band960``
-     - 769850b127b7
-     - 162.9
+     - ad0f95817047
+     - 96.3
      - ran
    * - band960
      - ff_bcs_hot_low
      - none
-     - 2026-12-25 12:41:56
+     - 2026-12-26 01:09:12
      - ``signoff sim benches/crossings_drawn.toml band960 --corner ff_bcs_hot_low -j 1 --out build/crossings_drawn/ff_bcs_hot_low/band960``
-     - 769850b127b7
-     - 158.7
+     - ad0f95817047
+     - 103.4
      - ran
    * - band960
      - ff_wcs_hot_low
      - none
-     - 2026-12-25 12:44:03
+     - 2026-12-26 01:09:40
      - ``signoff sim benches/crossings_drawn.toml band960 --corner ff_wcs_hot_low -j 1 --out build/crossings_drawn/ff_wcs_hot_low/band960``
-     - 769850b127b7
-     - 206.7
+     - ad0f95817047
+     - 92.0
      - ran
 
 The CPU time of each bench over all crossings is given below.
@@ -310,8 +329,8 @@ The CPU time of each bench over all crossings is given below.
    * - Bench
      - CPU-minutes
    * - band2140
-     - 29.6
+     - 16.8
    * - band960
-     - 16.2
+     - 9.9
    * - all
-     - 45.8
+     - 26.6

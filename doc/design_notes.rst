@@ -271,7 +271,11 @@ ns (ss, wcs, 85 C, 1.08 V), with the loop within 2.6 mV of its reference (startu
 through benches/crossings.toml, schematic). With the function bench's 0.2 us ramp the
 loop settles 581.5 ns after VDD reaches 90% at ss_cold (startup bench with ramp=0.2u,
 schematic), so the reset's minimum length after the supply ramp is now 0.8 us, down
-from 2 us, and the function bench releases rst_n 0.83 us after VDD reaches 90%.
+from 2 us, and the function bench releases rst_n 0.83 us after VDD reaches 90% and
+ends at 1.95 us instead of 3.1 us. At tt the shortened bench read 13.66 dB and a
+trimmed offset of 0.0131 mV (sign-off run of commit cf12329), and the bench with its
+former release at 2.03 us and 3.1 us read 13.66 dB and 0.0174 mV on the same design
+(signoff sim of a copy of commit 69a2289 with the former deck, core and DAC extracted).
 
 2. Gain and linearity
 =====================
