@@ -38,168 +38,168 @@ printed or was not a number, is a miss.
      - Run folder
    * - 0.0
      - 1
-     - 3.49
-     - 0.4017
+     - 3.702
+     - 1.283
      - 487.66
-     - 28
+     - 27
      - met
      - tt_clk_delay_0.0_sample_1
    * - 0.0
      - 2
-     - 3.195
-     - 0.5371
+     - 0.1716
+     - 2.807
      - 487.66
-     - 36
+     - 29
      - met
      - tt_clk_delay_0.0_sample_2
    * - 0.0
      - 3
-     - 0.0912
-     - 1.001
+     - 2.134
+     - 1.2
      - 487.66
      - 33
      - met
      - tt_clk_delay_0.0_sample_3
    * - 0.0
      - 4
-     - 0.8411
-     - 1.229
+     - 1.295
+     - 1.297
      - 487.66
-     - 30
+     - 32
      - met
      - tt_clk_delay_0.0_sample_4
    * - 0.0
      - 5
-     - 8.854
-     - 1.022
+     - 3.881
+     - 0.8243
      - 487.66
-     - 22
+     - 27
      - met
      - tt_clk_delay_0.0_sample_5
    * - 260.4
      - 1
-     - 3.49
-     - 0.4015
-     - 487.86
-     - 28
+     - 3.702
+     - 1.284
+     - 487.85
+     - 27
      - met
      - tt_clk_delay_2.604167e-10_sample_1
    * - 260.4
      - 2
-     - 3.195
-     - 0.5374
-     - 487.85
-     - 36
+     - 0.1716
+     - 2.807
+     - 487.86
+     - 29
      - met
      - tt_clk_delay_2.604167e-10_sample_2
    * - 260.4
      - 3
-     - 0.0909
-     - 1
-     - 487.85
+     - 2.134
+     - 1.2
+     - 487.86
      - 33
      - met
      - tt_clk_delay_2.604167e-10_sample_3
    * - 260.4
      - 4
-     - 0.8411
-     - 1.23
+     - 1.294
+     - 1.296
      - 487.85
-     - 30
+     - 32
      - met
      - tt_clk_delay_2.604167e-10_sample_4
    * - 260.4
      - 5
-     - 8.854
-     - 1.022
-     - 487.85
-     - 22
+     - 3.881
+     - 0.8243
+     - 487.86
+     - 27
      - met
      - tt_clk_delay_2.604167e-10_sample_5
    * - 520.8
      - 1
-     - 3.49
-     - 0.402
+     - 3.702
+     - 1.282
      - 488.16
-     - 28
+     - 27
      - met
      - tt_clk_delay_5.208333e-10_sample_1
    * - 520.8
      - 2
-     - 3.195
-     - 0.5372
+     - 0.1712
+     - 2.807
      - 488.16
-     - 36
+     - 29
      - met
      - tt_clk_delay_5.208333e-10_sample_2
    * - 520.8
      - 3
-     - 0.0912
-     - 1.001
-     - 488.15
+     - 2.135
+     - 1.2
+     - 488.16
      - 33
      - met
      - tt_clk_delay_5.208333e-10_sample_3
    * - 520.8
      - 4
-     - 0.8415
-     - 1.229
-     - 488.16
-     - 30
+     - 1.294
+     - 1.296
+     - 488.15
+     - 32
      - met
      - tt_clk_delay_5.208333e-10_sample_4
    * - 520.8
      - 5
-     - 8.854
-     - 1.022
+     - 3.881
+     - 0.8243
      - 488.16
-     - 22
+     - 27
      - met
      - tt_clk_delay_5.208333e-10_sample_5
    * - 781.2
      - 1
-     - 3.49
-     - 0.4025
-     - 488.46
-     - 28
+     - 3.705
+     - 1.281
+     - 488.35
+     - 27
      - met
      - tt_clk_delay_7.8125e-10_sample_1
    * - 781.2
      - 2
-     - 3.195
-     - 0.5371
-     - 488.36
-     - 36
+     - 0.1719
+     - 2.807
+     - 488.46
+     - 29
      - met
      - tt_clk_delay_7.8125e-10_sample_2
    * - 781.2
      - 3
-     - 0.0911
-     - 1.001
-     - 488.46
+     - 2.135
+     - 1.2
+     - 488.36
      - 33
      - met
      - tt_clk_delay_7.8125e-10_sample_3
    * - 781.2
      - 4
-     - 0.8406
-     - 1.23
-     - 488.46
-     - 30
+     - 1.296
+     - 1.295
+     - 488.36
+     - 32
      - met
      - tt_clk_delay_7.8125e-10_sample_4
    * - 781.2
      - 5
-     - 8.853
-     - 1.023
+     - 3.881
+     - 0.8243
      - 488.36
-     - 22
+     - 27
      - met
      - tt_clk_delay_7.8125e-10_sample_5
 
 The range over the seeds at each delay is given below, from the runs that did not
 fail. Over the four delays, the final code of 0 of the 5 seeds changed, by at most 0
-codes, and the offset after trim of a seed moved by at most 0.0013 mV.
+codes, and the offset after trim of a seed moved by at most 0.0026 mV.
 
 .. list-table::
    :header-rows: 1
@@ -211,24 +211,24 @@ codes, and the offset after trim of a seed moved by at most 0.0013 mV.
      - done_ns
      - Runs that met
    * - 0.0
-     - 0.4017 to 1.229
-     - 0.0912 to 8.854
+     - 0.8243 to 2.807
+     - 0.1716 to 3.881
      - 487.66 to 487.66
      - 5 of 5
    * - 260.4
-     - 0.4015 to 1.23
-     - 0.0909 to 8.854
+     - 0.8243 to 2.807
+     - 0.1716 to 3.881
      - 487.85 to 487.86
      - 5 of 5
    * - 520.8
-     - 0.402 to 1.229
-     - 0.0912 to 8.854
+     - 0.8243 to 2.807
+     - 0.1712 to 3.881
      - 488.15 to 488.16
      - 5 of 5
    * - 781.2
-     - 0.4025 to 1.23
-     - 0.0911 to 8.853
-     - 488.36 to 488.46
+     - 0.8243 to 2.807
+     - 0.1719 to 3.881
+     - 488.35 to 488.46
      - 5 of 5
 
 2. Verdict
@@ -243,11 +243,11 @@ signoff sim judged the rows of the cal bench over all of these runs, as printed 
    * - Row
      - signoff sim
    * - offset_trimmed
-     - met: 1.23 mV (at most 5) at tt clk_delay=7.8125e-10 sample 4; 20 values from 0.4015 to 1.23
+     - met: 2.8074 mV (at most 5) at tt clk_delay=2.604167e-10 sample 2; 20 values from 0.8243 to 2.8074
    * - offset_untrimmed
-     - met: 8.8545 mV (at most 24) at tt clk_delay=0.0 sample 5; 20 values from 0.0909 to 8.8545
+     - met: 3.8811 mV (at most 24) at tt clk_delay=0.0 sample 5; 20 values from 0.1712 to 3.8811
    * - cal_time
-     - met: 488.46 ns (at most 600) at tt clk_delay=7.8125e-10 sample 1; 20 values from 487.66 to 488.46
+     - met: 488.46 ns (at most 600) at tt clk_delay=7.8125e-10 sample 2; 20 values from 487.66 to 488.46
 
 Every one of the 20 runs met offset_mv at most 5 mV (offset_trimmed) and done_ns at
 most 600 ns (cal_time).
@@ -256,22 +256,22 @@ most 600 ns (cal_time).
 ======
 
 signoff sim printed "Configured netlists" for the netlists that it simulated. It
-supplied slamixcal_core (extracted by Magic) and slamixcal_dac (extracted by Magic) in
-cells.spice (SHA-256 1e6ab99fc85e), and the blocks that it does not list come from the
-circuit files that the deck includes. The run was made on 2026-12-25 12:23 UTC at
-commit 4f4e42e, by the command below, which ran signoff sim with at most 3 simulations
-at a time. It took 43.8 minutes and 125.3 CPU-minutes, and signoff sim ended with exit
+supplied slamixcal_core (schematic) and slamixcal_dac (schematic) in cells.spice
+(SHA-256 7c2a1b6a7e4b), and the blocks that it does not list come from the circuit
+files that the deck includes. The run was made on 2026-12-26 00:59 UTC at commit
+0e63044, by the command below, which ran signoff sim with at most 2 simulations at a
+time. It took 40.7 minutes and 75.7 CPU-minutes, and signoff sim ended with exit
 status 0.
 
 ::
 
-    python3 benches/clock_phase.py --jobs 3
+    python3 benches/clock_phase.py --jobs 2
 
 The signoff sim command that it ran is given below.
 
 ::
 
-    signoff sim signoff/slamixcal.toml cal --corner tt --samples 5 --at clk_delay=0,2.604167e-10,5.208333e-10,7.8125e-10 -j 3 --out build/clock_phase/signoff
+    signoff sim signoff/slamixcal.toml cal --corner tt --samples 5 --at clk_delay=0,2.604167e-10,5.208333e-10,7.8125e-10 -j 2 --out build/clock_phase/signoff
 
-No file of circuits, rtl, benches, mixer_measure, build/rtl or build/layout changed
-while the runs were made.
+These files of the tree changed while the runs were made:
+benches/crossing_corners.toml. Each run folder keeps the deck that ngspice ran.

@@ -29,7 +29,7 @@ DECK = """\
 .control
 set num_threads=1
 save v(if_p) v(if_n) v(xip.out_cm) v(ghz_rf) v(ghz_lo) v(mv_rf)
-tran 10p 700n 0 {step}
+tran 10p 700n 0 20p
 write band.raw v(if_p) v(if_n) v(xip.out_cm) v(ghz_rf) v(ghz_lo) v(mv_rf)
 .endc
 .end
@@ -40,9 +40,7 @@ def run(simulate=True):
     decks = {}
     for band in BANDS.values():
         for rf in band:
-            # the step keeps about 26 points an LO period, as the band benches do
-            step = "40p" if rf < 1000 else "20p"
-            decks[f"gain_{rf}"] = DECK.format(rf=rf, lo=rf - 45, root=ROOT, step=step)
+            decks[f"gain_{rf}"] = DECK.format(rf=rf, lo=rf - 45, root=ROOT)
     results = run_decks("gain_bands", decks, CORNERS, post="python3 benches/gain.py", simulate=simulate)
     rows = []
     for band, frequencies in BANDS.items():
