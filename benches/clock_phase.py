@@ -227,7 +227,9 @@ def read_sweep(work, lo):
     made = next((out / "spec" / "cal" / run["folder"] / "cells.spice" for run in runs.values() if run["folder"]), None)
     cells = {}
     if made and made.exists():
-        cells = {name: how or "schematic" for name, how in re.findall(r"(?m)^\* (slamixcal\w*)(?:, (.+))?$", made.read_text())}
+        # signoff's own line for a cell comes first; a comment of the netlist itself can repeat the name
+        for name, how in re.findall(r"(?m)^\* (slamixcal\w*)(?:, (.+))?$", made.read_text()):
+            cells.setdefault(name, how or "schematic")
     netlists = {"said": said[1] if said else "", "cells": cells,
                 "digest": hashlib.sha256(made.read_bytes()).hexdigest()[:12] if made and made.exists() else "none"}
     return list(runs.values()), rows, netlists

@@ -256,12 +256,12 @@ most 600 ns (cal_time).
 ======
 
 signoff sim printed "Configured netlists" for the netlists that it simulated. It
-supplied slamixcal_core (schematic) and slamixcal_dac (schematic) in cells.spice
-(SHA-256 7c2a1b6a7e4b), and the blocks that it does not list come from the circuit
-files that the deck includes. The run was made on 2026-12-26 00:59 UTC at commit
-0e63044, by the command below, which ran signoff sim with at most 2 simulations at a
-time. It took 40.7 minutes and 75.7 CPU-minutes, and signoff sim ended with exit
-status 0.
+supplied slamixcal_core (extracted by the project) and slamixcal_dac (extracted by the
+project) in cells.spice (SHA-256 7c2a1b6a7e4b), and the blocks that it does not list
+come from the circuit files that the deck includes. The run was made on 2026-12-26
+00:59 UTC at commit 0e63044, by the command below, which ran signoff sim with at most
+2 simulations at a time. It took 40.7 minutes and 75.7 CPU-minutes, and signoff sim
+ended with exit status 0.
 
 ::
 

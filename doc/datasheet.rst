@@ -409,8 +409,10 @@ pair's mismatch that the quad commutates, and as a common-mode line at twice the
 frequency from the quad's rectified swing. The IF pole at the load nodes and the
 next stage's 1 pF filter both. The table below gives the amplitudes at tt with the LO
 at 960 MHz, over 96 LO periods from 50 ns after cal_done, in the cal bench's first two
-mismatch seeds (doc/figures/calibration_trace.py, core and DAC extracted). A following
-stage with a low-pass at the IF removes them.
+mismatch seeds (doc/figures/calibration_trace.py at commit 2013882, core and DAC
+extracted on the merged netlists). Those seeds draw other samples than on the unmerged
+netlists, where seed 1 read 3.39 mV differential at 960 MHz. A following stage with a
+low-pass at the IF removes them.
 
 .. list-table::
    :header-rows: 1
@@ -422,20 +424,20 @@ stage with a low-pass at the IF removes them.
      - 1920 MHz, seed 1
      - 1920 MHz, seed 2
    * - if_p
-     - 1.11
-     - 0.43
-     - 8.59
-     - 8.58
+     - 5.23
+     - 1.93
+     - 8.86
+     - 8.98
    * - if_n
-     - 2.31
-     - 0.57
-     - 8.72
-     - 8.73
+     - 5.62
+     - 1.42
+     - 9.03
+     - 8.93
    * - if_p - if_n
-     - 3.39
-     - 0.99
-     - 0.13
-     - 0.15
+     - 10.85
+     - 3.34
+     - 0.19
+     - 0.21
 
 6. Offset calibration
 =====================

@@ -120,7 +120,12 @@ CPU-hours; 5.9 minutes of system time besides), by the shell's `time`, on the
 machine's eight cores. At that rate a 2-core machine needs about 85 minutes of the 120
 that CI allows, and the 3.5 CPU-hours that fit there leave the I/Q pair about 44
 CPU-minutes. The aim of 2.5 CPU-hours stands in signoff/pending. The run of commit
-f10009b, before the merged netlists, took 337.4 CPU-minutes and 59.9 minutes.
+f10009b, before the merged netlists, took 337.4 CPU-minutes and 59.9 minutes. A
+second clean-clone run, of commit a3d9387, which differs from cf12329 in its records
+and their configuration, documents, the wording of the pending list and the CPU record
+script, gave the same figures in every row and exit 0, in 28.6 minutes and
+151.2 CPU-minutes of user time, with the crossing, clock-phase and curve records
+running beside it.
 
 The table below gives the time of each bench and fault, summed over its runs from the
 file times of the run folders (`python3 benches/cpu_record.py build/signoff/NAME`).
