@@ -740,9 +740,9 @@ varies by less than 0.1 dB across each band.
 ---------------------------
 
 The two-tone deck of the iip3 bench was run at five levels a tone from -44 to -28 dBm
-at tt (doc/figures/im3_levels.py). The IM3 products rise 11.8 to 12.0 dB for each 4 dB
-step up to -32 dBm, a slope of 2.95 to 3.0, and the lines through the -36 dBm point
-meet at -8.1 dBm.
+at tt (doc/figures/im3_levels.py at commit 56205be, merged netlists). The IM3 products
+rise 11.8 to 12.0 dB for each 4 dB step up to -32 dBm, a slope of 2.95 to 3.0, and the
+lines through the -36 dBm point meet at -8.1 dBm.
 
 .. figure:: figures/im3_levels.png
 
@@ -752,10 +752,10 @@ meet at -8.1 dBm.
 ---------------
 
 The cal bench was run at tt with its first mismatch seed
-(doc/figures/calibration_trace.py). The curve shows the code and the IF offset,
-averaged over the 50 ns before each point, from the reset release through the six
-decisions to cal_done. The offset of -3.49 mV at mid-code is trimmed to 0.40 mV at
-code 28.
+(doc/figures/calibration_trace.py at commit 2013882, merged netlists). The curve shows
+the code and the IF offset, averaged over the 50 ns before each point, from the reset
+release through the six decisions to cal_done. The offset of -3.70 mV at mid-code is
+trimmed to 1.28 mV at code 27.
 
 .. figure:: figures/calibration_trace.png
 
