@@ -729,8 +729,9 @@ except the 200-seed histogram, which is from the model.
 -------------------------
 
 The band bench was run at three RF frequencies in each band with the LO 45 MHz below,
-at tt and at ff_hot, the corner of lowest gain (doc/figures/gain_bands.py). The gain
-varies by less than 0.1 dB across each band.
+at tt and at ff_hot, the corner of lowest gain (doc/figures/gain_bands.py at commit
+8fe664d, 20 ps in every band, on signoff's own unmerged extraction of the core and the
+DAC). The gain varies by less than 0.1 dB across each band.
 
 .. figure:: figures/gain_bands.png
 
@@ -740,9 +741,10 @@ varies by less than 0.1 dB across each band.
 ---------------------------
 
 The two-tone deck of the iip3 bench was run at five levels a tone from -44 to -28 dBm
-at tt (doc/figures/im3_levels.py at commit 56205be, merged netlists). The IM3 products
-rise 11.8 to 12.0 dB for each 4 dB step up to -32 dBm, a slope of 2.95 to 3.0, and the
-lines through the -36 dBm point meet at -8.1 dBm.
+at tt (doc/figures/im3_levels.py at commit 56205be, on signoff's own unmerged
+extraction of the core and the DAC). The IM3 products rise 11.8 to 12.0 dB for each 4
+dB step up to -32 dBm, a slope of 2.95 to 3.0, and the lines through the -36 dBm point
+meet at -8.1 dBm.
 
 .. figure:: figures/im3_levels.png
 
