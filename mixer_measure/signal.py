@@ -24,12 +24,17 @@ def whole_periods(start, stop, grid):
     return stop - count * period, stop
 
 
-def _window(time, value, start, stop):
+def _waveform(time, value):
     time, value = np.asarray(time, float), np.asarray(value, float)
     if time.shape != value.shape or time.ndim != 1 or time.size < 2:
         raise ValueError("time and value must be vectors of the same length, two points or more")
     if np.any(np.diff(time) < 0):
         raise ValueError("time runs backwards")
+    return time, value
+
+
+def _window(time, value, start, stop):
+    time, value = _waveform(time, value)
     if stop <= start:
         raise ValueError(f"the window ends at {stop:g} s, before its start at {start:g} s")
     if start < time[0] - 1e-15 or stop > time[-1] + 1e-15:
@@ -84,11 +89,7 @@ def settled_since(time, value, period, final, band, start=0.0):
 
     Returns start if no period does, and None if the last whole period of the run does.
     """
-    time, value = np.asarray(time, float), np.asarray(value, float)
-    if time.shape != value.shape or time.ndim != 1 or time.size < 2:
-        raise ValueError("time and value must be vectors of the same length, two points or more")
-    if np.any(np.diff(time) < 0):
-        raise ValueError("time runs backwards")
+    time, value = _waveform(time, value)
     if start < time[0] - 1e-15:
         raise ValueError(f"the start at {start:g} s lies before the run, which starts at {time[0]:g} s")
     count = math.floor((time[-1] - start) / period + 1e-9)
