@@ -3,7 +3,7 @@
 # gain_bands.py: conversion gain across the three receive bands
 # ============================================================================
 """Runs the band bench at three RF frequencies in each band, LO 45 MHz below, with the
-core and DAC extracted, and plots gain_db against frequency. --measure reads the runs again, and --plot redraws from the CSV."""
+core and DAC from their merged extracted netlists, and plots gain_db against frequency. --measure reads the runs again, and --plot redraws from the CSV."""
 
 import sys
 from pathlib import Path
@@ -51,7 +51,7 @@ def run(simulate=True):
                     sys.exit(f"gain_{rf} at {corner} printed no gain_db")
                 rows.append([band, rf, corner, f"{figures['gain_db']:.3f}"])
     write_table(TABLE, ["band", "rf_mhz", "corner", "gain_db"], rows,
-                f"gain_bands.py, core and DAC extracted, commit {commit()}")
+                f"gain_bands.py, core and DAC merged extracted, commit {commit()}")
 
 
 def plot():

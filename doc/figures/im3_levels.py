@@ -3,7 +3,7 @@
 # im3_levels.py: IF and IM3 lines against input level
 # ============================================================================
 """Runs the two-tone deck at 1900 and 1905 MHz at five levels a tone at the typical
-corner, core and DAC extracted, and plots the wanted and IM3 lines at the IF pins
+corner, core and DAC from their merged extracted netlists, and plots the wanted and IM3 lines at the IF pins
 with their slope-1 and slope-3 extrapolations. --measure reads the runs again, and --plot redraws from the CSV."""
 
 import math
@@ -60,7 +60,7 @@ def run(simulate=True):
         _, drift, wanted, products = spectrum(raw)
         rows.append([level, f"{dbv(min(wanted)):.3f}", f"{dbv(max(products)):.3f}", f"{drift:.4f}"])
     write_table(TABLE, ["level_dbm", "wanted_dbv", "im3_dbv", "out_cm_drift_mv"], rows,
-                f"im3_levels.py, typical corner, core and DAC extracted, commit {commit()}")
+                f"im3_levels.py, typical corner, core and DAC merged extracted, commit {commit()}")
 
 
 def plot():
