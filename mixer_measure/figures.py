@@ -7,6 +7,7 @@ Input power is the available power of the 100 Ohm differential source, whose
 open-circuit differential amplitude is V: P = V^2 / (8 x 100 Ohm).
 """
 
+import cmath
 import math
 
 SOURCE_OHM = 100.0
@@ -60,3 +61,30 @@ def im3_slope(levels):
     if high_power - low_power < 1:
         raise ValueError("the two drive levels must lie at least 1 dB apart")
     return (20 * math.log10(max(high)) - 20 * math.log10(max(low))) / (high_power - low_power)
+
+
+# ---------------------------------------------------------------------------
+# Quadrature
+# ---------------------------------------------------------------------------
+
+def quadrature(i_tone, q_tone):
+    """Phase error from 90 degrees and amplitude imbalance of two complex tone amplitudes.
+
+    The error is the magnitude of their phase difference, wrapped to 180 degrees,
+    less 90, so either sign of the quadrature reads alike. The imbalance is I over Q
+    in dB.
+    """
+    if abs(i_tone) <= 0 or abs(q_tone) <= 0:
+        raise ValueError("both tones must have an amplitude")
+    difference = math.degrees(cmath.phase(i_tone / q_tone))
+    return abs(difference) - 90.0, 20 * math.log10(abs(i_tone) / abs(q_tone))
+
+
+def image_rejection_db(phase_error_deg, imbalance_db):
+    """Image rejection of an I/Q pair combined in a perfect 90-degree network."""
+    ratio = 10 ** (imbalance_db / 20)
+    cosine = math.cos(math.radians(phase_error_deg))
+    rejected = 1 - 2 * ratio * cosine + ratio**2
+    if rejected <= 0:
+        return math.inf
+    return 10 * math.log10((1 + 2 * ratio * cosine + ratio**2) / rejected)

@@ -1,13 +1,14 @@
 # ============================================================================
 # test_measure.py: known answers for the measurement package
 # ============================================================================
+import cmath
 import math
 from pathlib import Path
 
 import pytest
 
-from mixer_measure import (RawFileError, common_grid, crossing, gain_db, iip3_dbm, im3_slope, mean_over, read_raw,
-                           setting, source_power_dbm, tone, whole_periods)
+from mixer_measure import (RawFileError, common_grid, crossing, gain_db, iip3_dbm, im3_slope, image_rejection_db,
+                           mean_over, quadrature, read_raw, setting, source_power_dbm, tone, whole_periods)
 from mixer_measure.figures import source_amplitude
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -142,3 +143,28 @@ def test_missing_rawfile_fails(tmp_path):
 def test_missing_vector_is_named(tone_plot):
     with pytest.raises(RawFileError, match="no vector v.out_p."):
         tone_plot["v(out_p)"]
+
+
+# ---------------------------------------------------------------------------
+# Quadrature and image rejection
+# ---------------------------------------------------------------------------
+
+def test_quadrature_reads_either_sense_alike():
+    assert quadrature(1.0, 1j) == pytest.approx((0.0, 0.0), abs=1e-12)
+    assert quadrature(1.0, -1j) == pytest.approx((0.0, 0.0), abs=1e-12)
+
+
+def test_quadrature_error_and_imbalance_of_a_tone_pair():
+    error, imbalance = quadrature(0.9 * cmath.exp(1j * 0.3), cmath.exp(1j * (0.3 - math.radians(93))))
+    assert error == pytest.approx(3.0)
+    assert imbalance == pytest.approx(20 * math.log10(0.9))
+
+
+def test_quadrature_of_a_silent_path_fails():
+    with pytest.raises(ValueError):
+        quadrature(1.0, 0.0)
+
+
+def test_image_rejection_of_one_degree_and_a_fifth_of_a_db():
+    assert image_rejection_db(1.0, 0.2) == pytest.approx(36.805, abs=1e-3)
+    assert image_rejection_db(-1.0, -0.2) == pytest.approx(image_rejection_db(1.0, 0.2))
