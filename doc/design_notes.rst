@@ -1132,3 +1132,36 @@ The model's DAC is the straight line through codes 0 and 63, so its offset at co
 differs from the operating point's by the DAC's own error there, about 0.1 mV. The
 record lists both. Seed 15 gave no figures, because the comparator's ramp stopped
 with a time step too small at 2.53 us, and it stands in the record as a failure.
+
+6. I/Q pair LO buffer
+=====================
+
+6.1 Chains that amplified but did not limit
+-------------------------------------------
+The first cut of the LO buffer had three CML stages a path with pairs of 4 to 16 um
+at 200, 300 and 800 uA. Its first-stage pair ran at 94 uA a side and a gm/ID of 9.5,
+so each stage gained only 1.6 (4 dB, AC analysis of the lobuf bench's netlist at tt)
+and the chain amplified the polyphase filter's output without limiting it. The
+filter's imbalance is 0.4 dB at 915 and 2095 MHz at tt and reaches 1.13 dB at
+2095 MHz at ss_cold and 1.22 dB at 915 MHz at ff_hot, where the RC product moves with
+the passives. The chains passed it on as 0.51 dB of imbalance at ff_hot and turned it
+into -0.77 degrees of quadrature error at ss_cold, and the output stages' pole left
+0.54 to 0.58 V p-p at the mixers' LO pins at 1855 and 2095 MHz at ff_hot (lobuf bench,
+schematic buffer, merged extracted cores).
+
+The pairs are now 16 um in the first two stages and 24 um in the output stages, near
+weak inversion, and the first stages' loads drop 0.5 V at full switching. Each stage
+takes the imbalance down by a factor of two to four, and the output imbalance is under
+0.1 dB at every corner. The remaining quadrature error comes from the first two
+stages, which turn the filter's imbalance into phase while they compress it. It is
+largest at 915 MHz at ff_hot, -0.73 degrees with 1.22 dB at the filter.
+
+6.2 Tail currents that follow the supply
+----------------------------------------
+With 1.35 mA a path the buffer drew 4.35 mW at ff_hot against 3.3 mW at tt. The
+tails' mirror units are at a VDS of 0.61 V at ff_hot and 0.24 V at ss_cold against
+0.29 to 0.41 V on the reference diode, and the units' output conductance moves the
+tails by +10% and -9%. Units of 2 and 4 um length at the same W/L moved them as much,
+and no cascode fits the 0.24 V at ss_cold. The tails were cut to 1.2 mA a path (7, 10
+and 31 units of 25 uA), and the buffer draws 3.30, 2.67 and 3.93 mW at tt, ss_cold and
+ff_hot (lobuf bench at commit 43de1af). The power row holds with 2% to spare at ff_hot.

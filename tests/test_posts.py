@@ -79,3 +79,40 @@ def test_iip3_post_without_a_floor_run_fails(synthetic, tmp_path):
     run = post("iip3.py", cases, tmp_path)
     assert run.returncode != 0
     assert "iip3_dbm" not in run.stdout
+
+
+# ---------------------------------------------------------------------------
+# LO buffer
+# ---------------------------------------------------------------------------
+
+LOBUF_RUNS = (915, 1855, 2095)
+
+
+def lobuf_cases(synthetic, replaced=None):
+    cases = {frequency: synthetic / f"lobuf_{frequency}.raw" for frequency in LOBUF_RUNS}
+    cases.update(replaced or {})
+    return {case: f"lobuf_{frequency}.raw" for frequency, case in cases.items() if case is not None}
+
+
+def test_lobuf_post_prints_each_frequency_and_the_worst(synthetic, tmp_path):
+    run = post("lobuf.py", lobuf_cases(synthetic), tmp_path)
+    assert run.returncode == 0, run.stdout + run.stderr
+    assert figure(run, "quad_error_915_deg") == pytest.approx(-0.3, abs=1e-3)
+    assert figure(run, "imbalance_1855_db") == pytest.approx(-0.15, abs=1e-3)
+    assert figure(run, "lo_vpp_i_2095") == pytest.approx(0.76, abs=2e-3)
+    assert figure(run, "lo_vpp_q_915") == pytest.approx(0.90 * 10 ** (-0.05 / 20), abs=2e-3)
+    assert figure(run, "quad_error_deg") == pytest.approx(0.6, abs=1e-3)
+    assert figure(run, "imbalance_db") == pytest.approx(-0.15, abs=1e-3)
+    assert figure(run, "lo_vpp_min") == pytest.approx(0.76 * 10 ** (-0.1 / 20), abs=2e-3)
+    assert figure(run, "lo_vpp_max") == pytest.approx(0.90, abs=2e-3)
+    assert figure(run, "power_mw") == pytest.approx(3.24, abs=1e-3)
+
+
+@pytest.mark.parametrize("frequency, case", [(2095, "lobuf_2095_no_loq_n.raw"), (2095, "lobuf_2095_short.raw"),
+                                             (1855, None), (915, "garbled.raw")])
+def test_lobuf_post_without_a_sound_run_fails(synthetic, tmp_path, frequency, case):
+    folder = ROOT / "tests" / "cases" if case == "garbled.raw" else synthetic
+    cases = lobuf_cases(synthetic, {frequency: None if case is None else folder / case})
+    run = post("lobuf.py", cases, tmp_path)
+    assert run.returncode != 0
+    assert " = " not in run.stdout

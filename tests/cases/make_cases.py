@@ -33,6 +33,10 @@ IF_AMPLITUDE = 35.0e-3
 OUT_CM_V, OUT_CM_STEP_V = 0.72, 80e-3
 EARLY_TAU, LATE_TAU = 20e-9, 80e-9
 
+# LO buffer case: LO MHz, quadrature error in degrees, imbalance in dB, I peak-to-peak in V
+LOBUF_RUNS = ((915, -0.3, 0.05, 0.90), (1855, 0.1, -0.15, 0.84), (2095, 0.6, 0.1, 0.76))
+LOBUF_SUPPLY_V, LOBUF_CURRENT_A = 1.2, 2.7e-3
+
 
 def raw_bytes(title, names, columns):
     points = len(columns[0])
@@ -117,6 +121,23 @@ def band_settling(path, tau, random, ringing=False):
                *(np.full(time.size, value) for value in settings.values())])
 
 
+def lobuf_run(path, frequency_mhz, error_deg, imbalance_db, swing, random, stop=30e-9, drop=None):
+    """One LO frequency of the lobuf bench: I leads Q by 90 degrees plus the error, and
+    the supply current carries a ripple at twice the LO. drop leaves a vector out."""
+    frequency = 1e6 * frequency_mhz
+    time = uneven_time(stop, 0.1 / frequency / 25, random)
+    phase = 2 * math.pi * frequency * time
+    in_phase = swing / 2 * np.cos(phase + math.radians(90 + error_deg))
+    quadrature = swing / 2 * 10 ** (-imbalance_db / 20) * np.cos(phase)
+    current = -LOBUF_CURRENT_A * (1 + 0.05 * np.cos(2 * phase))
+    vectors = {"v(vddb)": np.full(time.size, LOBUF_SUPPLY_V), "i(vbuf)": current,
+               "v(loi_p)": 0.9 + in_phase / 2, "v(loi_n)": 0.9 - in_phase / 2,
+               "v(loq_p)": 0.9 + quadrature / 2, "v(loq_n)": 0.9 - quadrature / 2,
+               "v(ghz_lo)": np.full(time.size, frequency / 1e9)}
+    vectors.pop(drop, None)
+    write_raw(path, f"lobuf at {frequency_mhz} MHz", ["time", *vectors], [time, *vectors.values()])
+
+
 def sar_run(path, untrimmed, code, residual, done_ns=487.5, noises=(0.0,) * 6, comparator_offset=0.0):
     """One run of the rtl bench: reset released at 112.5 ns, the final code and
     residual from cal_done on, and one comparator noise value a clock period."""
@@ -169,6 +190,10 @@ def write_synthetic(folder):
     band_settling(folder / "band_early.raw", EARLY_TAU, random)
     band_settling(folder / "band_late.raw", LATE_TAU, random)
     band_settling(folder / "band_ringing.raw", EARLY_TAU, random, ringing=True)
+    for frequency, error, imbalance, swing in LOBUF_RUNS:
+        lobuf_run(folder / f"lobuf_{frequency}.raw", frequency, error, imbalance, swing, random)
+    lobuf_run(folder / "lobuf_2095_short.raw", 2095, 0.6, 0.1, 0.76, random, stop=20e-9)
+    lobuf_run(folder / "lobuf_2095_no_loq_n.raw", 2095, 0.6, 0.1, 0.76, random, drop="v(loq_n)")
 
 
 def main():
