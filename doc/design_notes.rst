@@ -1156,6 +1156,12 @@ takes the imbalance down by a factor of two to four, and the output imbalance is
 stages, which turn the filter's imbalance into phase while they compress it. It is
 largest at 915 MHz at ff_hot, -0.73 degrees with 1.22 dB at the filter.
 
+A trial with both sections' capacitors 7% larger (equal amplitudes at 0.98 and
+1.72 GHz at tt) brought the worst error to -0.54 degrees at 915 MHz at ff_hot and the
+worst imbalance to 0.115 dB at 2095 MHz at ss_cold, but left the filter 0.63 dB out
+of balance at 2095 MHz at tt, beyond the 0.4 dB that the poles near 1.05 and 1.85 GHz
+were chosen for. The filter keeps those poles.
+
 6.2 Tail currents that follow the supply
 ----------------------------------------
 With 1.35 mA a path the buffer drew 4.35 mW at ff_hot against 3.3 mW at tt. The
