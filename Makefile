@@ -14,7 +14,7 @@ RTL      := rtl/slamixcal_cal.sv rtl/slamixcal_cal_cosim.sv
 OSDI     := build/model/slamixcal.osdi
 RUN      := PATH="$(BIN):$$PATH"
 
-.PHONY: all setup rtl model layout merged merged-record layout-plots gain cal budget crossings crossings-drawn clock-phase cal200 flow plots pytest test clean
+.PHONY: all setup rtl model layout merged merged-record layout-plots gain cal budget crossings crossings-drawn clock-phase cal200 lobuf-mismatch flow plots pytest test clean
 
 all: rtl model
 
@@ -115,6 +115,9 @@ plots: setup rtl layout merged
 	cd doc/figures && $(RUN) python3 gain_bands.py
 	cd doc/figures && $(RUN) python3 im3_levels.py
 	cd doc/figures && $(RUN) python3 calibration_trace.py
+
+lobuf-mismatch: setup layout merged
+	$(RUN) signoff sim signoff/slamixcal_iq.toml lobuf --corner tt --samples 5 -j 2
 
 # A seed that fails is recorded, so the simulation's status is left to the record,
 # which fails when a seed left no log.

@@ -5,13 +5,13 @@ slamixcal LO buffer over mismatch seeds
 1. Run
 ======
 
-The LO buffer was run at commit 415c672 with
+The LO buffer was run at commit 415c672 at the typical corner (tt, 1.2 V, 27 C) with the
+kit's mismatch sections, seeds 1 to 5, by ``make lobuf-mismatch``, which runs
 
 .. code-block:: sh
 
    signoff sim signoff/slamixcal_iq.toml lobuf --corner tt --samples 5 -j 2
 
-at the typical corner (tt, 1.2 V, 27 C) with the kit's mismatch sections, seeds 1 to 5.
 The buffer is the schematic, and the two mixer cores that load its LO pins are the merged
 extracted netlists, each with its own draw. The lobuf bench drives the LO at 915, 1855 and
 2095 MHz, and its figures are those of the sign-off rows: the quadrature error and
