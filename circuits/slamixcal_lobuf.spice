@@ -73,11 +73,11 @@ XCb3   pa3    pb0   cap_cmim w=11.2u l=11.2u
 * ---------------------------------------------------------------------------
 * Limiting chains, 1.2 mA a path
 * ---------------------------------------------------------------------------
-* first stages: 175 uA into 2.86 kOhm, wide pairs near weak inversion for gain
+* first stages: 175 uA into 2.86 kOhm, wide pairs at a gm/ID near 13 for gain
 Xi1 VDD VSS pb0  pb2  i1_p  i1_n  iref slamixcal_lobuf_cml wpair=16u fingers=4 lload=11u wload=1u units=7
 Xq1 VDD VSS pb1  pb3  q1_p  q1_n  iref slamixcal_lobuf_cml wpair=16u fingers=4 lload=11u wload=1u units=7
 
-* second stages: 250 uA into 1.61 kOhm, pole above 3 GHz on the output pairs' gates
+* second stages: 250 uA into 1.61 kOhm
 Xi2 VDD VSS i1_p i1_n i2_p  i2_n  iref slamixcal_lobuf_cml wpair=16u fingers=4 lload=6.2u wload=1u units=10
 Xq2 VDD VSS q1_p q1_n q2_p  q2_n  iref slamixcal_lobuf_cml wpair=16u fingers=4 lload=6.2u wload=1u units=10
 

@@ -1149,14 +1149,15 @@ into -0.77 degrees of quadrature error at ss_cold, and the output stages' pole l
 0.54 to 0.58 V p-p at the mixers' LO pins at 1855 and 2095 MHz at ff_hot (lobuf bench,
 schematic buffer, merged extracted cores).
 
-The pairs are now 16 um in the first two stages and 24 um in the output stages, near
-weak inversion, and the first stages' loads drop 0.5 V at full switching. Each stage
-takes the imbalance down by a factor of two to four, and the output imbalance is under
-0.1 dB at every corner. The remaining quadrature error comes from the first two
-stages, which turn the filter's imbalance into phase while they compress it. It is
-largest at 915 MHz at ff_hot, -0.73 degrees with 1.22 dB at the filter.
+The pairs are now 16 um in the first two stages and 24 um in the output stages, the
+first at a gm/ID near 13, and the first stages' loads drop 0.5 V at full switching.
+The second and output stages each take the imbalance down by a factor of about three,
+and the output imbalance is under 0.1 dB at every corner. The remaining quadrature
+error comes from the first two stages, which turn the filter's imbalance into phase
+while they compress it. It is largest at 915 MHz at ff_hot, -0.73 degrees with 1.22 dB
+at the filter.
 
-A trial with both sections' capacitors 7% larger (equal amplitudes at 0.98 and
+A trial with 7% more area on both sections' capacitors (equal amplitudes at 0.98 and
 1.72 GHz at tt) brought the worst error to -0.54 degrees at 915 MHz at ff_hot and the
 worst imbalance to 0.115 dB at 2095 MHz at ss_cold, but left the filter 0.63 dB out
 of balance at 2095 MHz at tt, beyond the 0.4 dB that the poles near 1.05 and 1.85 GHz
@@ -1164,7 +1165,7 @@ were chosen for. The filter keeps those poles.
 
 6.2 Tail currents that follow the supply
 ----------------------------------------
-With 1.35 mA a path the buffer drew 4.35 mW at ff_hot against 3.3 mW at tt. The
+With 1.35 mA a path the buffer drew 4.35 mW at ff_hot and 2.95 mW at ss_cold. The
 tails' mirror units are at a VDS of 0.61 V at ff_hot and 0.24 V at ss_cold against
 0.29 to 0.41 V on the reference diode, and the units' output conductance moves the
 tails by +10% and -9%. Units of 2 and 4 um length at the same W/L moved them as much,
