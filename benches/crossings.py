@@ -30,7 +30,8 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "benches/crossings.toml"
 DRAWN_CONFIG = "benches/crossings_drawn.toml"
 SIGNOFF_CONFIG = "signoff/slamixcal.toml"
-LIMIT_FILES = ("signoff/slamixcal.limits.toml", SIGNOFF_CONFIG)
+PAIR_CONFIG = "signoff/slamixcal_iq.toml"
+LIMIT_FILES = ("signoff/slamixcal.limits.toml", SIGNOFF_CONFIG, "signoff/slamixcal_iq.limits.toml", PAIR_CONFIG)
 KIT = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2/libs.tech/ngspice"
 
 
@@ -56,6 +57,7 @@ BENCHES = [
     Bench("comparator", "comp", "benches/blocks/comp.sp"),
     Bench("SAR with comparator", "cosim_sar", "benches/blocks/cosim_sar.sp"),
     Bench("whole IP", "cal", samples=2),
+    Bench("LO buffer", "lobuf"),
 ]
 
 # benches of the drawn core, run again on its extracted layout
@@ -120,11 +122,13 @@ def configuration(path=None):
 
 
 def same_benches():
-    """Why the bench entries of CONFIG differ from the sign-off configuration's, or ""."""
+    """Why the bench entries of CONFIG differ from those of the two sign-off configurations, or ""."""
     ours = {entry["name"]: entry for entry in configuration().get("bench", [])}
-    theirs = {entry["name"]: entry for entry in tomllib.loads((ROOT / SIGNOFF_CONFIG).read_text()).get("bench", [])}
+    theirs = {}
+    for path in (SIGNOFF_CONFIG, PAIR_CONFIG):
+        theirs |= {entry["name"]: entry for entry in tomllib.loads((ROOT / path).read_text()).get("bench", [])}
     differ = sorted(name for name in ours.keys() | theirs.keys() if ours.get(name) != theirs.get(name))
-    return f"the bench entries {', '.join(differ)} of {CONFIG} differ from {SIGNOFF_CONFIG}" if differ else ""
+    return f"the bench entries {', '.join(differ)} of {CONFIG} differ from {SIGNOFF_CONFIG} and {PAIR_CONFIG}" if differ else ""
 
 
 # ---------------------------------------------------------------------------
@@ -414,7 +418,7 @@ def write_doc(path, corners, runs, limits, record):
 
     parts += [section(2, "Benches"), paragraph(f"""
         The benches {through} are run by ``signoff sim`` on {CONFIG}, one crossing a run.
-        Its bench entries are those of {SIGNOFF_CONFIG}, and signoff loads the crossing's models
+        Its bench entries are those of {SIGNOFF_CONFIG} and {PAIR_CONFIG}, and signoff loads the crossing's models
         for every block.""")]
     if hand:
         parts += [paragraph(f"""
@@ -429,7 +433,7 @@ def write_doc(path, corners, runs, limits, record):
 
     parts += [section(3, "Judged figures"), paragraph(f"""
         Each figure below is held to the limit of the row whose figure it is, as
-        {LIMIT_FILES[0]} and {LIMIT_FILES[1]} give it, or to the pass criterion that the block
+        {", ".join(LIMIT_FILES[:-1])} and {LIMIT_FILES[-1]} give it, or to the pass criterion that the block
         bench prints. A figure that was not printed, was not a number, or came from a run that
         failed is a failure. A stretch row gates nothing."""),
               list_table(["Block", "Bench", "Figure", "Limit", *names], judged, [8, 8, 12, 14, *[8] * len(names)])]
