@@ -68,6 +68,8 @@ def run(command, folder, log, timeout):
                                     env=environment, timeout=timeout)
         except subprocess.TimeoutExpired:
             return f"{log}: timed out after {timeout} s"
+        except OSError as error:
+            return f"{log}: {error}"
     return "" if result.returncode == 0 else f"{log}: exit status {result.returncode}"
 
 
@@ -90,22 +92,25 @@ def simulate(folder, index):
 # Icarus reset test
 # ---------------------------------------------------------------------------
 
-def testbench(folder):
-    """(failures, unknown_outputs) of the SAR's own testbench."""
-    image = folder / "slamixcal_cal_tb.vvp"
-    problem = run(["iverilog", "-g2012", "-o", str(image), *[str(ROOT / source) for source in TESTBENCH]],
+def testbench(folder, sources=TESTBENCH, least_runs=500):
+    """(failures, unknown_outputs, failure lines) of a self-checking testbench."""
+    image = folder / f"{Path(sources[0]).stem}.vvp"
+    problem = run(["iverilog", "-g2012", "-o", str(image), *[str(ROOT / source) for source in sources]],
                   folder, "testbench_compile.log", 120)
     if problem:
         raise RuntimeError(problem)
     run(["vvp", "-n", str(image)], folder, "testbench.log", 300)
-    text = (folder / "testbench.log").read_text(errors="replace")
+    return read_testbench_log((folder / "testbench.log").read_text(errors="replace"), least_runs)
+
+
+def read_testbench_log(text, least_runs):
     figures = {}
     for name in ("failures", "unknown_outputs", "runs"):
         found = re.findall(rf"^{name} = (\d+)$", text, re.M)
         if len(found) != 1:
             raise RuntimeError(f"testbench.log: no single '{name} = N' line")
         figures[name] = int(found[0])
-    if figures["runs"] < 500:
+    if figures["runs"] < least_runs:
         raise RuntimeError(f"testbench.log: only {figures['runs']} calibrations ran")
     lines = [line for line in text.splitlines() if line.startswith("FAIL")]
     return figures["failures"], figures["unknown_outputs"], lines
@@ -115,34 +120,57 @@ def testbench(folder):
 # Bench
 # ---------------------------------------------------------------------------
 
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build/rtl_bench").resolve()
+def run_folder(default):
+    """The bench's folder, $SIGNOFF_DIR or default under the project, emptied of old runs."""
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / default).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     for stale in list(folder.glob("run_*")):
         stale.unlink()
+    return folder
 
-    # images from the sources of this copy
+
+def compile_images(folder, top, sources):
+    """Compiles the d_cosim image and the model from this copy's sources; a problem line or ''."""
     steps = [
-        (["iverilog", "-g2012", "-s", "slamixcal_cal_cosim", "-o", "slamixcal_cal_cosim.vvp",
-          *[str(ROOT / source) for source in RTL]], "rtl_compile.log"),
+        (["iverilog", "-g2012", "-s", top, "-o", f"{top}.vvp", *[str(ROOT / source) for source in sources]],
+         "rtl_compile.log"),
         (["openvaf", str(ROOT / MODEL), "-o", "slamixcal.osdi"], "model_compile.log"),
     ]
     for command, log in steps:
         problem = run(command, folder, log, 120)
         if problem:
-            print(f"bench stopped: {problem}")
-            return 1
+            return problem
+    return ""
 
+
+def sweep(folder, decks):
+    """Writes and runs the decks in order, PARALLEL at a time; a problem line or ''."""
+    for index, text in enumerate(decks):
+        (folder / f"run_{index:03d}.sp").write_text(text)
+    with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
+        problems = [problem for problem in pool.map(lambda index: simulate(folder, index), range(len(decks)))
+                    if problem]
+    for problem in problems[:10]:
+        print(f"simulation failed: {problem}")
+    return f"{len(problems)} of {len(decks)} sweep runs failed" if problems else ""
+
+
+def main():
+    folder = run_folder("build/rtl_bench")
+
+    # images from the sources of this copy
+    problem = compile_images(folder, "slamixcal_cal_cosim", RTL)
+    if problem:
+        print(f"bench stopped: {problem}")
+        return 1
+
+    decks = []
     for index, seen in enumerate(SEEN_MV):
         comparator = COMPARATOR_OFFSETS_MV[index % len(COMPARATOR_OFFSETS_MV)]
-        (folder / f"run_{index:03d}.sp").write_text(deck(index, seen + comparator, comparator))
-    with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
-        problems = [problem for problem in pool.map(lambda index: simulate(folder, index), range(len(SEEN_MV)))
-                    if problem]
-    if problems:
-        for problem in problems[:10]:
-            print(f"simulation failed: {problem}")
-        print(f"bench stopped: {len(problems)} of {len(SEEN_MV)} sweep runs failed")
+        decks.append(deck(index, seen + comparator, comparator))
+    problem = sweep(folder, decks)
+    if problem:
+        print(f"bench stopped: {problem}")
         return 1
 
     try:
@@ -152,6 +180,11 @@ def main():
         print(f"bench stopped: {error}")
         return 1
 
+    print_result(figures, sweep_failures, bench_failures, unknown_outputs, bench_lines)
+    return 0
+
+
+def print_result(figures, sweep_failures, bench_failures, unknown_outputs, bench_lines):
     rtl_check.print_figures(figures)
     for line in sweep_failures[:PRINTED]:
         print(f"FAIL {line}")
@@ -163,7 +196,6 @@ def main():
     print(f"testbench_failures = {bench_failures}")
     print(f"failures = {len(sweep_failures) + bench_failures}")
     print(f"unknown_outputs = {unknown_outputs}")
-    return 0
 
 
 if __name__ == "__main__":

@@ -45,10 +45,32 @@ def code_at(plot, index, half):
     return sum(int(plot[f"v(d{bit})"][index] > half) << bit for bit in range(BITS))
 
 
+class PathView:
+    """One path of a pair's plot under the node names of the single SAR's bench.
+
+    names maps a single-bench vector, such as v(d0), to the pair's, such as v(di0).
+    """
+
+    def __init__(self, plot, names):
+        self.plot = plot
+        self.names = names
+
+    def __getitem__(self, name):
+        return self.plot[self.names.get(name.lower(), name)]
+
+
 def check_run(path):
     """(figures, failures) of one run; figures holds code, done_ns, residual_mv and the noise samples."""
     try:
         plot = read_raw(path)[-1]
+    except RawFileError as error:
+        raise CheckError(f"{path.name}: {error}") from None
+    return check_plot(plot, path.stem)
+
+
+def check_plot(plot, name):
+    """(figures, failures) of one path's plot, or of a PathView of it."""
+    try:
         time = plot["time"]
         step = setting(plot, "mv_step")
         comparator_offset = setting(plot, "mv_cmp_offset")
@@ -60,11 +82,10 @@ def check_run(path):
         clock = plot["v(clk)"]
         done_wave = plot["v(cal_done)"]
     except (RawFileError, ValueError) as error:
-        raise CheckError(f"{path.name}: {error}") from None
+        raise CheckError(f"{name}: {error}") from None
     if supply < 0.5:
-        raise CheckError(f"{path.name}: rst_n never rose")
+        raise CheckError(f"{name}: rst_n never rose")
     half = supply / 2
-    name = path.stem
 
     release = crossing(time, plot["v(rst_n)"], half, rising=True)
     if release is None:
@@ -146,13 +167,8 @@ def check_folder(folder):
     if missing:
         failures.append(f"sweep: codes that no run aims at: {', '.join(map(str, missing))}")
 
-    # the drawn noise must be there, at about its sigma
-    noises = np.concatenate([run["noises"] for run in runs])
-    sigma = runs[0].get("sigma", 0.0)
-    spread = float(np.std(noises)) if noises.size else 0.0
-    if noises.size < 30 or not 0.8 * sigma <= spread <= 1.2 * sigma:
-        failures.append(f"sweep: comparator noise {1e3 * spread:.3f} mV rms over {noises.size} decisions, "
-                        f"drawn at {1e3 * sigma:.3f} mV")
+    spread, problem = noise_check(runs)
+    failures += problem
 
     done = [run["done_ns"] for run in runs if "done_ns" in run]
     trimmed = [run["residual_mv"] for run in runs if "code" in run and 0 < run["code"] < TOP_CODE]
@@ -166,6 +182,17 @@ def check_folder(folder):
         "residual_max_mv": max(trimmed) if trimmed else float("nan"),
     }
     return figures, failures
+
+
+def noise_check(runs):
+    """rms of the comparator noise over every decision, and a failure line unless it is at about its sigma."""
+    noises = np.concatenate([run["noises"] for run in runs]) if runs else np.zeros(0)
+    sigma = runs[0].get("sigma", 0.0) if runs else 0.0
+    spread = float(np.std(noises)) if noises.size else 0.0
+    if noises.size < 30 or not 0.8 * sigma <= spread <= 1.2 * sigma:
+        return spread, [f"sweep: comparator noise {1e3 * spread:.3f} mV rms over {noises.size} decisions, "
+                        f"drawn at {1e3 * sigma:.3f} mV"]
+    return spread, []
 
 
 def print_figures(figures):

@@ -117,9 +117,10 @@ def band_settling(path, tau, random, ringing=False):
                *(np.full(time.size, value) for value in settings.values())])
 
 
-def sar_run(path, untrimmed, code, residual, done_ns=487.5, noises=(0.0,) * 6, comparator_offset=0.0):
-    """One run of the rtl bench: reset released at 112.5 ns, the final code and
-    residual from cal_done on, and one comparator noise value a clock period."""
+def sar_waves(untrimmed, code, residual, done_ns=487.5, noises=(0.0,) * 6, comparator_offset=0.0):
+    """Vectors of one run of the rtl bench by name: reset released at 112.5 ns, the
+    final code and residual from cal_done on, and one comparator noise value a
+    clock period."""
     supply, step = 1.2, 0.857e-3
     time = np.arange(0, 900e-9, 0.1e-9)
     release = 112.5e-9
@@ -134,17 +135,45 @@ def sar_run(path, untrimmed, code, residual, done_ns=487.5, noises=(0.0,) * 6, c
     noise = np.zeros_like(time)
     for edge, value in zip(rising, noises):
         noise[(time >= edge - 25e-9) & (time < edge + 25e-9)] = value
-    names = ["time", "v(clk)", "v(rst_n)", "v(cal_done)", "v(cmp_p)", "v(if_p)", "v(if_n)"]
-    columns = [time, clock, reset, np.where(finished, supply, 0.0), 0.45 + difference / 2 + noise,
-               0.45 + difference / 2, 0.45 - difference / 2]
+    waves = {"time": time, "v(clk)": clock, "v(rst_n)": reset, "v(cal_done)": np.where(finished, supply, 0.0),
+             "v(cmp_p)": 0.45 + difference / 2 + noise, "v(if_p)": 0.45 + difference / 2,
+             "v(if_n)": 0.45 - difference / 2}
     for bit in range(6):
-        names.append(f"v(d{bit})")
-        columns.append(supply * ((codes >> bit) & 1))
+        waves[f"v(d{bit})"] = supply * ((codes >> bit) & 1)
     settings = {"v(mv_step)": 1e3 * step, "v(mv_cmp_offset)": 1e3 * comparator_offset, "v(mv_noise)": 0.26,
                 "v(ghz_lo)": 0.96}
-    names += list(settings)
-    columns += [np.full_like(time, value) for value in settings.values()]
-    write_raw(path, "sar run", names, columns)
+    waves.update({name: np.full_like(time, value) for name, value in settings.items()})
+    return waves
+
+
+def sar_run(path, untrimmed, code, residual, **options):
+    """One run of the rtl bench, as sar_waves makes it."""
+    waves = sar_waves(untrimmed, code, residual, **options)
+    write_raw(path, "sar run", list(waves), list(waves.values()))
+
+
+def sar_pair_run(path, runs, done_ns=487.5, end_ns=(487.5, 487.5)):
+    """One run of the iq_logic bench from two sar_waves argument tuples, I first.
+
+    cal_done rises done_ns after the release, and each search drops its comparator
+    enable end_ns after it.
+    """
+    shared = ("time", "v(clk)", "v(rst_n)", "v(mv_step)", "v(mv_noise)", "v(ghz_lo)")
+    waves = {}
+    for name, arguments, end in zip("iq", runs, end_ns):
+        single = sar_waves(*arguments, done_ns=done_ns)
+        waves.update({vector: single[vector] for vector in shared})
+        time, release = single["time"], 112.5e-9
+        enable = (time >= release + 125e-9) & (time < release + end * 1e-9)
+        waves[f"v(cmp_en_{name})"] = 1.2 * enable
+        waves["v(cal_done)"] = single["v(cal_done)"]
+        waves[f"v(cmp{name}_p)"] = single["v(cmp_p)"]
+        waves[f"v(if{name}_p)"] = single["v(if_p)"]
+        waves[f"v(if{name}_n)"] = single["v(if_n)"]
+        waves[f"v(mv_cmp_offset_{name})"] = single["v(mv_cmp_offset)"]
+        for bit in range(6):
+            waves[f"v(d{name}{bit})"] = single[f"v(d{bit})"]
+    write_raw(path, "sar pair run", list(waves), list(waves.values()))
 
 
 def damaged(truncated, garbled):
