@@ -11,6 +11,8 @@ MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/mag
 LAYOUTS  := build/layout/slamixcal_core.gds build/layout/slamixcal_dac.gds
 IMAGE    := build/rtl/slamixcal_cal_cosim.vvp
 RTL      := rtl/slamixcal_cal.sv rtl/slamixcal_cal_cosim.sv
+IQ_IMAGE := build/rtl/slamixcal_iq_cal_cosim.vvp
+IQ_RTL   := rtl/slamixcal_cal.sv rtl/slamixcal_iq_cal.sv rtl/slamixcal_iq_cal_cosim.sv
 OSDI     := build/model/slamixcal.osdi
 RUN      := PATH="$(BIN):$$PATH"
 
@@ -34,11 +36,15 @@ $(VENV)/.installed: pyproject.toml
 # Calibration logic for d_cosim
 # ---------------------------------------------------------------------------
 
-rtl: $(IMAGE)
+rtl: $(IMAGE) $(IQ_IMAGE)
 
 $(IMAGE): $(RTL)
 	mkdir -p $(dir $@)
 	iverilog -g2012 -s slamixcal_cal_cosim -o $@ $(RTL)
+
+$(IQ_IMAGE): $(IQ_RTL)
+	mkdir -p $(dir $@)
+	iverilog -g2012 -s slamixcal_iq_cal_cosim -o $@ $(IQ_RTL)
 
 # ---------------------------------------------------------------------------
 # Verilog-A model of the analog path
