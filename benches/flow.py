@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ============================================================================
-# flow.py: the SAR through the PDK's OpenROAD flow
+# flow.py: calibration logic through the PDK's OpenROAD flow
 # ============================================================================
 
 import argparse
@@ -15,12 +15,16 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN_DIR = ROOT / "benches" / "flow"
-CONFIG = DESIGN_DIR / "config.mk"
-SDC = DESIGN_DIR / "slamixcal_cal.sdc"
 TIMING_SCRIPT = DESIGN_DIR / "corner_timing.tcl"
 
+# design, its flow configuration and SDC
+DESIGNS = {
+    "slamixcal_cal":    (DESIGN_DIR / "config.mk",           DESIGN_DIR / "slamixcal_cal.sdc"),
+    "slamixcal_iq_cal": (DESIGN_DIR / "slamixcal_iq_cal.mk", DESIGN_DIR / "slamixcal_iq_cal.sdc"),
+}
+DEFAULT_DESIGN = "slamixcal_cal"
+
 PLATFORM = "ihp-sg13g2"
-DESIGN = "slamixcal_cal"
 CORNERS = ("slow", "fast")
 THREADS = "2"
 FLOW_FOLDERS = ("logs", "objects", "reports", "results")
@@ -40,14 +44,14 @@ def run_logged(command, log, env, cwd):
                         + "\n".join(tail))
 
 
-def flow_environment(work):
+def flow_environment(work, design):
     flow_home = os.environ.get("FLOW_HOME")
     if not flow_home or not (Path(flow_home) / "Makefile").is_file():
         raise FlowError("FLOW_HOME does not hold the OpenROAD flow Makefile")
     # The outer make's flags would reach the flow's own make.
     env = {name: value for name, value in os.environ.items()
            if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES")}
-    env.update(FLOW_HOME=flow_home, WORK_HOME=str(work), DESIGN_CONFIG=str(CONFIG),
+    env.update(FLOW_HOME=flow_home, WORK_HOME=str(work), DESIGN_CONFIG=str(DESIGNS[design][0]),
                NUM_CORES=THREADS, OMP_NUM_THREADS="1")
     return env
 
@@ -60,14 +64,14 @@ def make_command(env, *targets):
 # Flow
 # ----------------------------------------------------------------------------
 
-def run_flow(work, env):
+def run_flow(work, env, design):
     # The flow's make rebuilds only what is out of date, so every run starts empty.
     for name in FLOW_FOLDERS:
         shutil.rmtree(work / name, ignore_errors=True)
 
-    log_dir = work / "logs" / PLATFORM / DESIGN / "base"
+    log_dir = work / "logs" / PLATFORM / design / "base"
     run_logged(make_command(env, str(log_dir / "6_report.log")), work / "flow.log", env, work)
-    return work / "results" / PLATFORM / DESIGN / "base", log_dir
+    return work / "results" / PLATFORM / design / "base", log_dir
 
 
 def corner_libraries(work, env):
@@ -112,13 +116,13 @@ def route_violations(log_dir):
 # Timing at each corner
 # ----------------------------------------------------------------------------
 
-def corner_slacks(work, results, corner, library, env):
+def corner_slacks(work, results, corner, library, env, sdc):
     odb, spef = results / "6_final.odb", results / "6_final.spef"
     for path in (odb, spef):
         if not path.is_file():
             raise FlowError(f"missing {path}")
     corner_env = dict(env, FLOW_ODB=str(odb), FLOW_SPEF=str(spef), CORNER_LIB=library,
-                      SAR_SDC=str(SDC))
+                      SAR_SDC=str(sdc))
     log = work / f"timing_{corner}.log"
     run_logged(["openroad", "-no_init", "-no_splash", "-threads", "1", "-exit",
                 str(TIMING_SCRIPT)], log, corner_env, work)
@@ -155,6 +159,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("run_dir", nargs="?", default=os.environ.get("SIGNOFF_DIR"),
                         help="run folder (default $SIGNOFF_DIR)")
+    parser.add_argument("--design", choices=sorted(DESIGNS), default=DEFAULT_DESIGN)
     args = parser.parse_args()
     if not args.run_dir:
         parser.error("give a run folder or set SIGNOFF_DIR")
@@ -165,12 +170,12 @@ def main():
     work.mkdir(parents=True, exist_ok=True)
 
     try:
-        env = flow_environment(work)
-        results, log_dir = run_flow(work, env)
+        env = flow_environment(work, args.design)
+        results, log_dir = run_flow(work, env, args.design)
         violations = route_violations(log_dir)
         cells, die_area = design_size(log_dir)
         libraries = corner_libraries(work, env)
-        slacks = [corner_slacks(work, results, corner, libraries[corner], env)
+        slacks = [corner_slacks(work, results, corner, libraries[corner], env, DESIGNS[args.design][1])
                   for corner in CORNERS]
     except (FlowError, OSError, ValueError) as error:
         print(f"flow: {error}", file=sys.stderr)

@@ -3,6 +3,8 @@
 # ============================================================================
 import importlib.util
 import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -66,3 +68,37 @@ def test_garbled_route_metrics_fail(tmp_path):
 def test_missing_route_metrics_fail(tmp_path):
     with pytest.raises(flow.FlowError):
         flow.route_violations(tmp_path)
+
+
+# ----------------------------------------------------------------------------
+# Designs
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("design", sorted(flow.DESIGNS))
+def test_each_design_has_its_config_and_constraints(design):
+    config, sdc = flow.DESIGNS[design]
+    assert config.is_file() and sdc.is_file()
+    if design != "slamixcal_cal":
+        assert "include $(dir $(DESIGN_CONFIG))config.mk" in config.read_text()
+    assert f"DESIGN_NAME        = {design}" in config.read_text()
+
+
+def test_pair_constraints_time_both_comparators():
+    text = flow.DESIGNS["slamixcal_iq_cal"][1].read_text()
+    assert text.count("[get_ports {cmp_i cmp_q}]") == 2
+    assert "set_timing_derate -late  1.05" in text
+
+
+def test_sar_stays_the_default_design(tmp_path, monkeypatch):
+    (tmp_path / "Makefile").write_text("")
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path))
+    assert flow.DEFAULT_DESIGN == "slamixcal_cal"
+    env = flow.flow_environment(tmp_path, "slamixcal_iq_cal")
+    assert env["DESIGN_CONFIG"] == str(flow.DESIGN_DIR / "slamixcal_iq_cal.mk")
+
+
+def test_unknown_design_is_refused(tmp_path):
+    run = subprocess.run([sys.executable, str(ROOT / "benches/flow.py"), str(tmp_path / "run"),
+                          "--design", "slamixcal_nothing"], capture_output=True, text=True)
+    assert run.returncode == 2
+    assert "invalid choice" in run.stderr
