@@ -1132,3 +1132,55 @@ The model's DAC is the straight line through codes 0 and 63, so its offset at co
 differs from the operating point's by the DAC's own error there, about 0.1 mV. The
 record lists both. Seed 15 gave no figures, because the comparator's ramp stopped
 with a time step too small at 2.53 us, and it stands in the record as a failure.
+
+5.6 Dummy clock loads in the pair's flow
+----------------------------------------
+The first flow run on slamixcal_iq_cal stopped at the corner timing, because two
+drivers had no routed parasitics. Both were dummy loads (clkload0 and clkload1) that
+the clock tree synthesis placed to balance the two SARs' branches. Their outputs are
+left open, so the extraction gives them no net. The pair's flow configuration now
+passes the flow's own clock tree arguments with ``-dont_use_dummy_load``, and the
+single SAR's configuration is unchanged. The pair's configuration includes the SAR's
+through the folder of DESIGN_CONFIG, because the flow sets DESIGN_DIR only after it
+has read the configuration.
+
+The flow run of commit 1f161d6 (``signoff sim signoff/slamixcal_iq.toml iq_flow
+--corner tt``, routed layout with the flow's own parasitics) gave the figures below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Figure
+     - Value
+   * - cells
+     - 152
+   * - router violations
+     - 0
+   * - worst setup slack, slow and fast corners (ns)
+     - 21.555
+   * - worst hold slack, slow and fast corners (ns)
+     - 0.116
+
+Synthesis merges the two SARs' synchronisers into one pair of flip-flops, because
+their inputs are the same, so in the netlist both searches always start on the same
+clock edge.
+
+5.7 A done fault that the sweep cannot see
+------------------------------------------
+In every run of the pair's offset sweep both searches are released on the same clock
+edge and end on the same edge, so a cal_done raised when either search is done
+behaves exactly as the intended one there. The pair's testbench therefore holds one
+SAR's synchroniser in reset for one more cycle in two runs of every three, which is
+how two synchronisers could resolve a release near a clock edge. It then checks
+cal_done against the later search and never while a comparator is still enabled.
+With the fault iq_done_either planted, the testbench reported 587 failures.
+
+5.8 Second search's offsets in the pair's sweep
+-----------------------------------------------
+The first sweep of the pair stepped the Q offsets as 7 times the run index modulo 35,
+and 7 divides 35, so the Q search saw only five offsets in 36 runs. A test of the
+sweep found it. The step is now 11, which gives every even millivolt from -34 to +34
+mV. In the run of commit 1f161d6 the 36 runs aim at 57 codes over both paths and
+reach 50, with no failure and no unknown output (``signoff sim
+signoff/slamixcal_iq.toml iq_logic --corner tt``, model of the analog path).
