@@ -730,8 +730,9 @@ except the 200-seed histogram, which is from the model.
 
 The band bench was run at three RF frequencies in each band with the LO 45 MHz below,
 at tt and at ff_hot, the corner of lowest gain (doc/figures/gain_bands.py at commit
-8fe664d, 20 ps in every band, on signoff's own unmerged extraction of the core and the
-DAC). The gain varies by less than 0.1 dB across each band.
+f735c8e, 20 ps in every band, on the merged extracted core and DAC; the tree's one
+uncommitted change then was in the I/Q pair's function deck). The gain varies by less
+than 0.1 dB across each band.
 
 .. figure:: figures/gain_bands.png
 
@@ -741,10 +742,11 @@ DAC). The gain varies by less than 0.1 dB across each band.
 ---------------------------
 
 The two-tone deck of the iip3 bench was run at five levels a tone from -44 to -28 dBm
-at tt (doc/figures/im3_levels.py at commit 56205be, on signoff's own unmerged
-extraction of the core and the DAC). The IM3 products rise 11.8 to 12.0 dB for each 4
-dB step up to -32 dBm, a slope of 2.95 to 3.0, and the lines through the -36 dBm point
-meet at -8.1 dBm.
+at tt (doc/figures/im3_levels.py at commit bd94b2b, on the merged extracted core and
+DAC). The IM3 products rise 11.4 and 11.9 dB for the 4 dB steps from -40 to -32 dBm,
+a slope of 2.85 to 2.97, and the lines through the -36 dBm point meet at -8.2 dBm.
+From -44 to -40 dBm they rise only 10.4 dB, because the product at -44 dBm lies 70 dB
+under the wanted tone, near the floor of the run.
 
 .. figure:: figures/im3_levels.png
 
