@@ -529,17 +529,18 @@ seeded comparator noise of 0.26 mV rms. The table below summarises the record.
      - Sigma
      - Largest
    * - Offset before trim
-     - 7.41
-     - 5.38
-     - 25.86
+     - 7.61
+     - 5.78
+     - 28.52
    * - Offset after trim
      - 0.81
-     - 0.63
-     - 3.10
+     - 0.66
+     - 3.06
 
-199 of the 200 seeds end within 5 mV and 600 ns, a yield of 99.5%. Seed 15 gave no
-figures, because the comparator's ramp stopped with a time step too small, and is
-counted as a failure. The offsets before trim are taken with the LO quiet on the
+All 200 seeds end within 5 mV and 600 ns in the record's run at commit fd1d5d4. In the
+run before, at commit feba306, seed 15 gave no figures, because the comparator's ramp
+stopped with a time step too small, and counted as a failure. Why the ramp ran through
+this time was not looked into. The offsets before trim are taken with the LO quiet on the
 schematic blocks, and are not the same quantity as those of the five transistor seeds
 above, which are means with the LO running and the core and DAC extracted.
 
@@ -870,5 +871,3 @@ sign-off prints.
      - two planted follower slips that model_gain_floor does not catch (design notes
        5.3). The fault bias_reference_short is caught by that row
 
-The 200-seed record lists seed 15 as a failure, because the comparator's block run
-stopped, and not because a limit was missed.

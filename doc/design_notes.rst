@@ -1130,8 +1130,10 @@ and has no .noise of its own.
 ------------------------------
 The model's DAC is the straight line through codes 0 and 63, so its offset at code 32
 differs from the operating point's by the DAC's own error there, about 0.1 mV. The
-record lists both. Seed 15 gave no figures, because the comparator's ramp stopped
-with a time step too small at 2.53 us, and it stands in the record as a failure.
+record lists both. In the run of commit feba306, seed 15 gave no figures, because the
+comparator's ramp stopped with a time step too small at 2.53 us, and it stood in the
+record as a failure. In the rerun at commit fd1d5d4 every seed gave figures. The
+difference was not looked into.
 
 5.6 Dummy clock loads in the pair's flow
 ----------------------------------------
