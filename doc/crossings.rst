@@ -56,9 +56,10 @@ The six crossings are the corners of benches/crossings.toml.
 2. Benches
 ==========
 
-The benches band2140, band960, startup, stability and cal are run by ``signoff sim``
-on benches/crossings.toml, one crossing a run. Its bench entries are those of
-signoff/slamixcal.toml, and signoff loads the crossing's models for every block.
+The benches band2140, band960, startup, stability, cal and lobuf are run by ``signoff
+sim`` on benches/crossings.toml, one crossing a run. Its bench entries are those of
+signoff/slamixcal.toml and signoff/slamixcal_iq.toml, and signoff loads the crossing's
+models for every block.
 
 The block benches ifbuf (follower), dac (DAC), comp (comparator), cosim_sar (SAR with
 comparator) are hand-run decks with model lines of their own. Each is copied into the
@@ -73,7 +74,8 @@ ran with seeds 1 and 2 at each crossing.
 =================
 
 Each figure below is held to the limit of the row whose figure it is, as
-signoff/slamixcal.limits.toml and signoff/slamixcal.toml give it, or to the pass
+signoff/slamixcal.limits.toml, signoff/slamixcal.toml,
+signoff/slamixcal_iq.limits.toml and signoff/slamixcal_iq.toml give it, or to the pass
 criterion that the block bench prints. A figure that was not printed, was not a
 number, or came from a run that failed is a failure. A stretch row gates nothing.
 
@@ -231,6 +233,56 @@ number, or came from a run that failed is a failure. A stretch row gates nothing
      - 487.7
      - 487.7
      - 487.7
+   * - LO buffer
+     - lobuf
+     - quad_error_deg
+     - within +-1 deg (lobuf_quad_error)
+     - -0.2171
+     - -0.1465
+     - -0.788
+     - -0.69
+     - -0.7153
+     - -0.2007
+   * - LO buffer
+     - lobuf
+     - imbalance_db
+     - within +-0.2 dB (lobuf_imbalance)
+     - 0.1004
+     - 0.2139, fail
+     - 0.0516
+     - 0.0381
+     - 0.1001
+     - 0.2566, fail
+   * - LO buffer
+     - lobuf
+     - lo_vpp_min
+     - at least 0.7 V (lobuf_swing_low)
+     - 0.786
+     - 0.839
+     - 0.874
+     - 0.7492
+     - 0.7359
+     - 0.8423
+   * - LO buffer
+     - lobuf
+     - lo_vpp_max
+     - at most 1 V (lobuf_swing_high)
+     - 0.9352
+     - 0.9998
+     - 0.9435
+     - 0.7996
+     - 0.8662
+     - 1.029, fail
+   * - LO buffer
+     - lobuf
+     - power_mw
+     - at most 4 mW (lobuf_power)
+     - 2.877
+     - 2.765
+     - 3.909
+     - 2.694
+     - 2.99
+     - 2.96
 
 4. Other figures
 ================
@@ -864,11 +916,146 @@ offsets while the loop still moves.
      - 33
      - 33
      - 33
+   * - LO buffer
+     - lobuf
+     - quad_error_915_deg
+     - -0.2171
+     - 0.0486
+     - -0.788
+     - -0.69
+     - -0.7153
+     - 0.0552
+   * - LO buffer
+     - lobuf
+     - imbalance_915_db
+     - 0.0245
+     - -0.0046
+     - 0.0516
+     - 0.0381
+     - 0.1001
+     - -0.0063
+   * - LO buffer
+     - lobuf
+     - lo_vpp_i_915
+     - 0.9352
+     - 0.9998
+     - 0.9432
+     - 0.7992
+     - 0.8662
+     - 1.029
+   * - LO buffer
+     - lobuf
+     - lo_vpp_q_915
+     - 0.9349
+     - 0.9994
+     - 0.9435
+     - 0.7996
+     - 0.8647
+     - 1.029
+   * - LO buffer
+     - lobuf
+     - power_915_mw
+     - 2.877
+     - 2.765
+     - 3.909
+     - 2.694
+     - 2.99
+     - 2.96
+   * - LO buffer
+     - lobuf
+     - quad_error_1855_deg
+     - -0.0167
+     - -0.1457
+     - 0.1335
+     - 0.1107
+     - 0.0947
+     - -0.1828
+   * - LO buffer
+     - lobuf
+     - imbalance_1855_db
+     - 0.0098
+     - 0.0907
+     - -0.0328
+     - -0.0246
+     - -0.0661
+     - 0.1106
+   * - LO buffer
+     - lobuf
+     - lo_vpp_i_1855
+     - 0.8466
+     - 0.9146
+     - 0.9119
+     - 0.7809
+     - 0.7836
+     - 0.9227
+   * - LO buffer
+     - lobuf
+     - lo_vpp_q_1855
+     - 0.8456
+     - 0.905
+     - 0.9148
+     - 0.783
+     - 0.789
+     - 0.9117
+   * - LO buffer
+     - lobuf
+     - power_1855_mw
+     - 2.846
+     - 2.729
+     - 3.868
+     - 2.663
+     - 2.965
+     - 2.929
+   * - LO buffer
+     - lobuf
+     - quad_error_2095_deg
+     - -0.0731
+     - -0.1465
+     - 0.0564
+     - 0.0455
+     - 0.0296
+     - -0.2007
+   * - LO buffer
+     - lobuf
+     - imbalance_2095_db
+     - 0.1004
+     - 0.2139
+     - -0.022
+     - -0.0168
+     - -0.0363
+     - 0.2566
+   * - LO buffer
+     - lobuf
+     - lo_vpp_i_2095
+     - 0.7951
+     - 0.8611
+     - 0.874
+     - 0.7492
+     - 0.7359
+     - 0.8677
+   * - LO buffer
+     - lobuf
+     - lo_vpp_q_2095
+     - 0.786
+     - 0.839
+     - 0.8761
+     - 0.7507
+     - 0.7389
+     - 0.8423
+   * - LO buffer
+     - lobuf
+     - power_2095_mw
+     - 2.84
+     - 2.722
+     - 3.859
+     - 2.655
+     - 2.96
+     - 2.924
 
 5. Failures
 ===========
 
-0 of 60 runs failed, and 1 failures were found in all. Each judged figure that missed
+0 of 66 runs failed, and 4 failures were found in all. Each judged figure that missed
 its limit, was not measured or came from a failed run is listed below, with each
 failed run of a bench that has no judged figure.
 
@@ -880,6 +1067,12 @@ failed run of a bench that has no judged figure.
      - Failure
    * - startup at ss_wcs_hot_low
      - settle_ns = 546.5 misses at most 500 ns (loop_startup_fast)
+   * - lobuf at ss_wcs_hot_low
+     - imbalance_db = 0.2139 misses within +-0.2 dB (lobuf_imbalance)
+   * - lobuf at ff_wcs_hot_low
+     - imbalance_db = 0.2566 misses within +-0.2 dB (lobuf_imbalance)
+   * - lobuf at ff_wcs_hot_low
+     - lo_vpp_max = 1.029 misses at most 1 V (lobuf_swing_high)
 
 6. Runs
 =======
@@ -888,12 +1081,12 @@ Every run simulates the schematic netlists of circuits/, since benches/crossings
 gives no block a layout and the hand-run decks read the circuit files.
 signoff/slamixcal.toml simulates slamixcal_core and slamixcal_dac from their extracted
 layouts, so these figures leave out the parasitics of those blocks. The whole set was
-run on 2026-12-26 01:01 UTC at commit 69a2289, by the command below. It ran at most 3
-simulations at a time, one thread each, and took 25.5 minutes.
+run on 2026-12-26 03:50 UTC at commit bd94b2b, by the command below. It ran at most 2
+simulations at a time, one thread each, and took 29.3 minutes.
 
 ::
 
-    python3 benches/crossings.py --jobs 3
+    python3 benches/crossings.py
 
 No file of circuits, rtl, benches, mixer_measure, build/rtl or build/layout changed
 while the runs were made.
@@ -920,183 +1113,183 @@ the configuration and the models.
    * - band2140
      - tt_hot_low
      - none
-     - 2026-12-26 01:15:34
+     - 2026-12-26 04:05:33
      - ``signoff sim benches/crossings.toml band2140 --corner tt_hot_low -j 1 --out build/crossings/tt_hot_low/band2140``
      - 543f546221f4
-     - 138.9
+     - 107.8
      - ran
    * - band2140
      - ss_wcs_hot_low
      - none
-     - 2026-12-26 01:16:20
+     - 2026-12-26 04:05:59
      - ``signoff sim benches/crossings.toml band2140 --corner ss_wcs_hot_low -j 1 --out build/crossings/ss_wcs_hot_low/band2140``
      - 543f546221f4
-     - 123.4
+     - 106.5
      - ran
    * - band2140
      - ff_bcs_cold_high
      - none
-     - 2026-12-26 01:16:40
+     - 2026-12-26 04:07:20
      - ``signoff sim benches/crossings.toml band2140 --corner ff_bcs_cold_high -j 1 --out build/crossings/ff_bcs_cold_high/band2140``
      - 543f546221f4
-     - 117.3
+     - 102.4
      - ran
    * - band2140
      - ss_bcs_cold_low
      - none
-     - 2026-12-26 01:17:53
+     - 2026-12-26 04:07:45
      - ``signoff sim benches/crossings.toml band2140 --corner ss_bcs_cold_low -j 1 --out build/crossings/ss_bcs_cold_low/band2140``
      - 543f546221f4
-     - 118.7
+     - 98.9
      - ran
    * - band2140
      - ff_bcs_hot_low
      - none
-     - 2026-12-26 01:18:23
+     - 2026-12-26 04:09:02
      - ``signoff sim benches/crossings.toml band2140 --corner ff_bcs_hot_low -j 1 --out build/crossings/ff_bcs_hot_low/band2140``
      - 543f546221f4
-     - 170.3
+     - 113.9
      - ran
    * - band2140
      - ff_wcs_hot_low
      - none
-     - 2026-12-26 01:18:37
+     - 2026-12-26 04:09:24
      - ``signoff sim benches/crossings.toml band2140 --corner ff_wcs_hot_low -j 1 --out build/crossings/ff_wcs_hot_low/band2140``
      - 543f546221f4
-     - 124.5
+     - 115.1
      - ran
    * - band960
      - tt_hot_low
      - none
-     - 2026-12-26 01:19:51
+     - 2026-12-26 04:10:56
      - ``signoff sim benches/crossings.toml band960 --corner tt_hot_low -j 1 --out build/crossings/tt_hot_low/band960``
      - 001f813ddfea
-     - 81.6
+     - 54.0
      - ran
    * - band960
      - ss_wcs_hot_low
      - none
-     - 2026-12-26 01:20:41
+     - 2026-12-26 04:11:18
      - ``signoff sim benches/crossings.toml band960 --corner ss_wcs_hot_low -j 1 --out build/crossings/ss_wcs_hot_low/band960``
      - 001f813ddfea
-     - 59.7
+     - 55.0
      - ran
    * - band960
      - ff_bcs_cold_high
      - none
-     - 2026-12-26 01:21:12
+     - 2026-12-26 04:11:49
      - ``signoff sim benches/crossings.toml band960 --corner ff_bcs_cold_high -j 1 --out build/crossings/ff_bcs_cold_high/band960``
      - 001f813ddfea
-     - 72.3
+     - 53.7
      - ran
    * - band960
      - ss_bcs_cold_low
      - none
-     - 2026-12-26 01:21:13
+     - 2026-12-26 04:12:13
      - ``signoff sim benches/crossings.toml band960 --corner ss_bcs_cold_low -j 1 --out build/crossings/ss_bcs_cold_low/band960``
      - 001f813ddfea
-     - 100.9
+     - 55.3
      - ran
    * - band960
      - ff_bcs_hot_low
      - none
-     - 2026-12-26 01:21:41
+     - 2026-12-26 04:12:43
      - ``signoff sim benches/crossings.toml band960 --corner ff_bcs_hot_low -j 1 --out build/crossings/ff_bcs_hot_low/band960``
      - 001f813ddfea
-     - 77.9
+     - 56.1
      - ran
    * - band960
      - ff_wcs_hot_low
      - none
-     - 2026-12-26 01:22:24
+     - 2026-12-26 04:13:08
      - ``signoff sim benches/crossings.toml band960 --corner ff_wcs_hot_low -j 1 --out build/crossings/ff_wcs_hot_low/band960``
      - 001f813ddfea
-     - 80.6
+     - 60.6
      - ran
    * - startup
      - tt_hot_low
      - none
-     - 2026-12-26 01:22:54
+     - 2026-12-26 04:13:38
      - ``signoff sim benches/crossings.toml startup --corner tt_hot_low -j 1 --out build/crossings/tt_hot_low/startup``
      - 6732f9ae2df7
-     - 6.6
+     - 3.9
      - ran
    * - startup
      - ss_wcs_hot_low
      - none
-     - 2026-12-26 01:22:58
+     - 2026-12-26 04:13:42
      - ``signoff sim benches/crossings.toml startup --corner ss_wcs_hot_low -j 1 --out build/crossings/ss_wcs_hot_low/startup``
      - 6732f9ae2df7
-     - 6.5
+     - 5.5
      - ran
    * - startup
      - ff_bcs_cold_high
      - none
-     - 2026-12-26 01:23:00
+     - 2026-12-26 04:13:47
      - ``signoff sim benches/crossings.toml startup --corner ff_bcs_cold_high -j 1 --out build/crossings/ff_bcs_cold_high/startup``
      - 6732f9ae2df7
-     - 5.8
+     - 4.9
      - ran
    * - startup
      - ss_bcs_cold_low
      - none
-     - 2026-12-26 01:23:04
+     - 2026-12-26 04:13:52
      - ``signoff sim benches/crossings.toml startup --corner ss_bcs_cold_low -j 1 --out build/crossings/ss_bcs_cold_low/startup``
      - 6732f9ae2df7
-     - 5.7
+     - 4.6
      - ran
    * - startup
      - ff_bcs_hot_low
      - none
-     - 2026-12-26 01:23:05
+     - 2026-12-26 04:13:56
      - ``signoff sim benches/crossings.toml startup --corner ff_bcs_hot_low -j 1 --out build/crossings/ff_bcs_hot_low/startup``
      - 6732f9ae2df7
-     - 5.8
+     - 5.1
      - ran
    * - startup
      - ff_wcs_hot_low
      - none
-     - 2026-12-26 01:23:10
+     - 2026-12-26 04:14:01
      - ``signoff sim benches/crossings.toml startup --corner ff_wcs_hot_low -j 1 --out build/crossings/ff_wcs_hot_low/startup``
      - 6732f9ae2df7
-     - 4.2
+     - 4.0
      - ran
    * - stability
      - tt_hot_low
      - none
-     - 2026-12-26 01:23:11
+     - 2026-12-26 04:14:05
      - ``signoff sim benches/crossings.toml stability --corner tt_hot_low -j 1 --out build/crossings/tt_hot_low/stability``
      - 3e8d73c05471
-     - 2.7
+     - 2.0
      - ran
    * - stability
      - ss_wcs_hot_low
      - none
-     - 2026-12-26 01:23:13
+     - 2026-12-26 04:14:06
      - ``signoff sim benches/crossings.toml stability --corner ss_wcs_hot_low -j 1 --out build/crossings/ss_wcs_hot_low/stability``
      - 3e8d73c05471
-     - 2.4
+     - 2.5
      - ran
    * - stability
      - ff_bcs_cold_high
      - none
-     - 2026-12-26 01:23:13
+     - 2026-12-26 04:14:08
      - ``signoff sim benches/crossings.toml stability --corner ff_bcs_cold_high -j 1 --out build/crossings/ff_bcs_cold_high/stability``
      - 3e8d73c05471
-     - 2.6
+     - 2.0
      - ran
    * - stability
      - ss_bcs_cold_low
      - none
-     - 2026-12-26 01:23:15
+     - 2026-12-26 04:14:08
      - ``signoff sim benches/crossings.toml stability --corner ss_bcs_cold_low -j 1 --out build/crossings/ss_bcs_cold_low/stability``
      - 3e8d73c05471
-     - 2.4
+     - 1.8
      - ran
    * - stability
      - ff_bcs_hot_low
      - none
-     - 2026-12-26 01:23:16
+     - 2026-12-26 04:14:10
      - ``signoff sim benches/crossings.toml stability --corner ff_bcs_hot_low -j 1 --out build/crossings/ff_bcs_hot_low/stability``
      - 3e8d73c05471
      - 2.5
@@ -1104,23 +1297,23 @@ the configuration and the models.
    * - stability
      - ff_wcs_hot_low
      - none
-     - 2026-12-26 01:23:17
+     - 2026-12-26 04:14:10
      - ``signoff sim benches/crossings.toml stability --corner ff_wcs_hot_low -j 1 --out build/crossings/ff_wcs_hot_low/stability``
      - 3e8d73c05471
-     - 3.0
+     - 1.9
      - ran
    * - ifbuf
      - tt_hot_low
      - none
-     - 2026-12-26 01:23:18
+     - 2026-12-26 04:15:43
      - ``ngspice -b ifbuf.sp (in build/crossings/tt_hot_low/ifbuf)``
      - 986a220296b7
-     - 1.4
+     - 0.9
      - ran
    * - ifbuf
      - ss_wcs_hot_low
      - none
-     - 2026-12-26 01:23:19
+     - 2026-12-26 04:15:44
      - ``ngspice -b ifbuf.sp (in build/crossings/ss_wcs_hot_low/ifbuf)``
      - 1369780543a3
      - 1.2
@@ -1128,7 +1321,7 @@ the configuration and the models.
    * - ifbuf
      - ff_bcs_cold_high
      - none
-     - 2026-12-26 01:23:20
+     - 2026-12-26 04:15:44
      - ``ngspice -b ifbuf.sp (in build/crossings/ff_bcs_cold_high/ifbuf)``
      - d2ff3646bed4
      - 1.2
@@ -1136,7 +1329,7 @@ the configuration and the models.
    * - ifbuf
      - ss_bcs_cold_low
      - none
-     - 2026-12-26 01:23:21
+     - 2026-12-26 04:15:45
      - ``ngspice -b ifbuf.sp (in build/crossings/ss_bcs_cold_low/ifbuf)``
      - 790efb3ce5dc
      - 1.4
@@ -1144,258 +1337,306 @@ the configuration and the models.
    * - ifbuf
      - ff_bcs_hot_low
      - none
-     - 2026-12-26 01:23:21
+     - 2026-12-26 04:15:45
      - ``ngspice -b ifbuf.sp (in build/crossings/ff_bcs_hot_low/ifbuf)``
      - 1d20f0aa597b
-     - 1.3
+     - 1.5
      - ran
    * - ifbuf
      - ff_wcs_hot_low
      - none
-     - 2026-12-26 01:23:22
+     - 2026-12-26 04:15:47
      - ``ngspice -b ifbuf.sp (in build/crossings/ff_wcs_hot_low/ifbuf)``
      - 3a42a8ecc894
-     - 1.2
+     - 1.1
      - ran
    * - dac
      - tt_hot_low
      - none
-     - 2026-12-26 01:23:23
+     - 2026-12-26 04:15:47
      - ``ngspice -b dac.sp (in build/crossings/tt_hot_low/dac)``
      - 11cd79a86847
-     - 10.1
+     - 7.1
      - ran
    * - dac
      - ss_wcs_hot_low
      - none
-     - 2026-12-26 01:23:23
+     - 2026-12-26 04:15:48
      - ``ngspice -b dac.sp (in build/crossings/ss_wcs_hot_low/dac)``
      - b6f1ad0b9e01
-     - 10.4
+     - 7.0
      - ran
    * - dac
      - ff_bcs_cold_high
      - none
-     - 2026-12-26 01:23:33
+     - 2026-12-26 04:15:54
      - ``ngspice -b dac.sp (in build/crossings/ff_bcs_cold_high/dac)``
      - 8541a8abf368
-     - 11.1
+     - 7.0
      - ran
    * - dac
      - ss_bcs_cold_low
      - none
-     - 2026-12-26 01:23:34
+     - 2026-12-26 04:15:55
      - ``ngspice -b dac.sp (in build/crossings/ss_bcs_cold_low/dac)``
      - 80a949269890
-     - 10.8
+     - 7.7
      - ran
    * - dac
      - ff_bcs_hot_low
      - none
-     - 2026-12-26 01:23:44
+     - 2026-12-26 04:16:01
      - ``ngspice -b dac.sp (in build/crossings/ff_bcs_hot_low/dac)``
      - d790357499d1
-     - 7.3
+     - 6.7
      - ran
    * - dac
      - ff_wcs_hot_low
      - none
-     - 2026-12-26 01:23:44
+     - 2026-12-26 04:16:03
      - ``ngspice -b dac.sp (in build/crossings/ff_wcs_hot_low/dac)``
      - 579f3f995571
-     - 10.6
+     - 6.9
      - ran
    * - comp
      - tt_hot_low
      - none
-     - 2026-12-26 01:23:44
+     - 2026-12-26 04:16:08
      - ``ngspice -b comp.sp (in build/crossings/tt_hot_low/comp)``
      - a1f8eba65659
-     - 91.8
+     - 71.6
      - ran
    * - comp
      - ss_wcs_hot_low
      - none
-     - 2026-12-26 01:23:51
+     - 2026-12-26 04:16:09
      - ``ngspice -b comp.sp (in build/crossings/ss_wcs_hot_low/comp)``
      - e40d986572ed
-     - 94.2
+     - 73.4
      - ran
    * - comp
      - ff_bcs_cold_high
      - none
-     - 2026-12-26 01:23:55
+     - 2026-12-26 04:17:19
      - ``ngspice -b comp.sp (in build/crossings/ff_bcs_cold_high/comp)``
      - 1be770bad733
-     - 104.3
+     - 73.0
      - ran
    * - comp
      - ss_bcs_cold_low
      - none
-     - 2026-12-26 01:25:16
+     - 2026-12-26 04:17:23
      - ``ngspice -b comp.sp (in build/crossings/ss_bcs_cold_low/comp)``
      - 3eb149a0fb0d
-     - 85.3
+     - 70.8
      - ran
    * - comp
      - ff_bcs_hot_low
      - none
-     - 2026-12-26 01:25:25
+     - 2026-12-26 04:18:32
      - ``ngspice -b comp.sp (in build/crossings/ff_bcs_hot_low/comp)``
      - 3283e511a418
-     - 82.9
+     - 72.6
      - ran
    * - comp
      - ff_wcs_hot_low
      - none
-     - 2026-12-26 01:25:39
+     - 2026-12-26 04:18:34
      - ``ngspice -b comp.sp (in build/crossings/ff_wcs_hot_low/comp)``
      - 1aa8e643f79a
-     - 84.7
+     - 72.2
      - ran
    * - cosim_sar
      - tt_hot_low
      - none
-     - 2026-12-26 01:26:41
+     - 2026-12-26 04:19:45
      - ``ngspice -b cosim_sar.sp (in build/crossings/tt_hot_low/cosim_sar)``
      - 2e247f1ec0fb
-     - 0.3
+     - 0.2
      - ran
    * - cosim_sar
      - ss_wcs_hot_low
      - none
-     - 2026-12-26 01:26:42
+     - 2026-12-26 04:19:45
      - ``ngspice -b cosim_sar.sp (in build/crossings/ss_wcs_hot_low/cosim_sar)``
      - 2e247f1ec0fb
-     - 0.3
+     - 0.2
      - ran
    * - cosim_sar
      - ff_bcs_cold_high
      - none
-     - 2026-12-26 01:26:42
+     - 2026-12-26 04:19:45
      - ``ngspice -b cosim_sar.sp (in build/crossings/ff_bcs_cold_high/cosim_sar)``
      - d5393ff88751
-     - 0.3
+     - 0.2
      - ran
    * - cosim_sar
      - ss_bcs_cold_low
      - none
-     - 2026-12-26 01:26:42
+     - 2026-12-26 04:19:46
      - ``ngspice -b cosim_sar.sp (in build/crossings/ss_bcs_cold_low/cosim_sar)``
      - ae90f3babf05
-     - 0.3
+     - 0.2
      - ran
    * - cosim_sar
      - ff_bcs_hot_low
      - none
-     - 2026-12-26 01:26:43
+     - 2026-12-26 04:19:46
      - ``ngspice -b cosim_sar.sp (in build/crossings/ff_bcs_hot_low/cosim_sar)``
      - 2e247f1ec0fb
-     - 0.3
+     - 0.2
      - ran
    * - cosim_sar
      - ff_wcs_hot_low
      - none
-     - 2026-12-26 01:26:43
+     - 2026-12-26 04:19:46
      - ``ngspice -b cosim_sar.sp (in build/crossings/ff_wcs_hot_low/cosim_sar)``
      - 2e247f1ec0fb
-     - 0.3
+     - 0.2
      - ran
    * - cal
      - tt_hot_low
      - 1
-     - 2026-12-26 01:01:35
+     - 2026-12-26 03:50:27
      - ``signoff sim benches/crossings.toml cal --corner tt_hot_low -j 1 --out build/crossings/tt_hot_low/cal --samples 2``
      - 21a682a1b9fb
-     - 206.8
+     - 163.0
      - ran
    * - cal
      - tt_hot_low
      - 2
-     - 2026-12-26 01:01:35
+     - 2026-12-26 03:50:27
      - ``signoff sim benches/crossings.toml cal --corner tt_hot_low -j 1 --out build/crossings/tt_hot_low/cal --samples 2``
      - 21a682a1b9fb
-     - 206.8
+     - 163.0
      - ran
    * - cal
      - ss_wcs_hot_low
      - 1
-     - 2026-12-26 01:01:35
+     - 2026-12-26 03:50:27
      - ``signoff sim benches/crossings.toml cal --corner ss_wcs_hot_low -j 1 --out build/crossings/ss_wcs_hot_low/cal --samples 2``
      - 21a682a1b9fb
-     - 215.2
+     - 164.5
      - ran
    * - cal
      - ss_wcs_hot_low
      - 2
-     - 2026-12-26 01:01:35
+     - 2026-12-26 03:50:27
      - ``signoff sim benches/crossings.toml cal --corner ss_wcs_hot_low -j 1 --out build/crossings/ss_wcs_hot_low/cal --samples 2``
      - 21a682a1b9fb
-     - 215.2
+     - 164.5
      - ran
    * - cal
      - ff_bcs_cold_high
      - 1
-     - 2026-12-26 01:01:35
+     - 2026-12-26 03:55:54
      - ``signoff sim benches/crossings.toml cal --corner ff_bcs_cold_high -j 1 --out build/crossings/ff_bcs_cold_high/cal --samples 2``
      - 21a682a1b9fb
-     - 228.1
+     - 145.0
      - ran
    * - cal
      - ff_bcs_cold_high
      - 2
-     - 2026-12-26 01:01:35
+     - 2026-12-26 03:55:54
      - ``signoff sim benches/crossings.toml cal --corner ff_bcs_cold_high -j 1 --out build/crossings/ff_bcs_cold_high/cal --samples 2``
      - 21a682a1b9fb
-     - 228.1
+     - 145.0
      - ran
    * - cal
      - ss_bcs_cold_low
      - 1
-     - 2026-12-26 01:08:39
+     - 2026-12-26 03:55:57
      - ``signoff sim benches/crossings.toml cal --corner ss_bcs_cold_low -j 1 --out build/crossings/ss_bcs_cold_low/cal --samples 2``
      - 21a682a1b9fb
-     - 201.8
+     - 127.9
      - ran
    * - cal
      - ss_bcs_cold_low
      - 2
-     - 2026-12-26 01:08:39
+     - 2026-12-26 03:55:57
      - ``signoff sim benches/crossings.toml cal --corner ss_bcs_cold_low -j 1 --out build/crossings/ss_bcs_cold_low/cal --samples 2``
      - 21a682a1b9fb
-     - 201.8
+     - 127.9
      - ran
    * - cal
      - ff_bcs_hot_low
      - 1
-     - 2026-12-26 01:08:57
+     - 2026-12-26 04:00:15
      - ``signoff sim benches/crossings.toml cal --corner ff_bcs_hot_low -j 1 --out build/crossings/ff_bcs_hot_low/cal --samples 2``
      - 21a682a1b9fb
-     - 217.8
+     - 158.4
      - ran
    * - cal
      - ff_bcs_hot_low
      - 2
-     - 2026-12-26 01:08:57
+     - 2026-12-26 04:00:15
      - ``signoff sim benches/crossings.toml cal --corner ff_bcs_hot_low -j 1 --out build/crossings/ff_bcs_hot_low/cal --samples 2``
      - 21a682a1b9fb
-     - 217.8
+     - 158.4
      - ran
    * - cal
      - ff_wcs_hot_low
      - 1
-     - 2026-12-26 01:09:27
+     - 2026-12-26 04:00:46
      - ``signoff sim benches/crossings.toml cal --corner ff_wcs_hot_low -j 1 --out build/crossings/ff_wcs_hot_low/cal --samples 2``
      - 21a682a1b9fb
-     - 213.1
+     - 156.0
      - ran
    * - cal
      - ff_wcs_hot_low
      - 2
-     - 2026-12-26 01:09:27
+     - 2026-12-26 04:00:46
      - ``signoff sim benches/crossings.toml cal --corner ff_wcs_hot_low -j 1 --out build/crossings/ff_wcs_hot_low/cal --samples 2``
      - 21a682a1b9fb
-     - 213.1
+     - 156.0
+     - ran
+   * - lobuf
+     - tt_hot_low
+     - none
+     - 2026-12-26 04:14:12
+     - ``signoff sim benches/crossings.toml lobuf --corner tt_hot_low -j 1 --out build/crossings/tt_hot_low/lobuf``
+     - eceb30ae445c
+     - 29.7
+     - ran
+   * - lobuf
+     - ss_wcs_hot_low
+     - none
+     - 2026-12-26 04:14:12
+     - ``signoff sim benches/crossings.toml lobuf --corner ss_wcs_hot_low -j 1 --out build/crossings/ss_wcs_hot_low/lobuf``
+     - eceb30ae445c
+     - 30.3
+     - ran
+   * - lobuf
+     - ff_bcs_cold_high
+     - none
+     - 2026-12-26 04:14:41
+     - ``signoff sim benches/crossings.toml lobuf --corner ff_bcs_cold_high -j 1 --out build/crossings/ff_bcs_cold_high/lobuf``
+     - eceb30ae445c
+     - 28.8
+     - ran
+   * - lobuf
+     - ss_bcs_cold_low
+     - none
+     - 2026-12-26 04:14:42
+     - ``signoff sim benches/crossings.toml lobuf --corner ss_bcs_cold_low -j 1 --out build/crossings/ss_bcs_cold_low/lobuf``
+     - eceb30ae445c
+     - 29.1
+     - ran
+   * - lobuf
+     - ff_bcs_hot_low
+     - none
+     - 2026-12-26 04:15:10
+     - ``signoff sim benches/crossings.toml lobuf --corner ff_bcs_hot_low -j 1 --out build/crossings/ff_bcs_hot_low/lobuf``
+     - eceb30ae445c
+     - 33.9
+     - ran
+   * - lobuf
+     - ff_wcs_hot_low
+     - none
+     - 2026-12-26 04:15:11
+     - ``signoff sim benches/crossings.toml lobuf --corner ff_wcs_hot_low -j 1 --out build/crossings/ff_wcs_hot_low/lobuf``
+     - eceb30ae445c
+     - 33.8
      - ran
 
 The CPU time of each bench over all crossings is given below.
@@ -1407,22 +1648,24 @@ The CPU time of each bench over all crossings is given below.
    * - Bench
      - CPU-minutes
    * - cal
-     - 42.8
+     - 30.5
    * - band2140
-     - 13.2
+     - 10.7
    * - band960
-     - 7.9
+     - 5.6
    * - startup
-     - 0.6
+     - 0.5
    * - stability
-     - 0.3
+     - 0.2
+   * - lobuf
+     - 3.1
    * - ifbuf
      - 0.1
    * - dac
-     - 1.0
+     - 0.7
    * - comp
-     - 9.1
+     - 7.2
    * - cosim_sar
      - 0.0
    * - all
-     - 74.9
+     - 58.7

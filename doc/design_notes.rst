@@ -1226,3 +1226,16 @@ tails by +10% and -9%. Units of 2 and 4 um length at the same W/L moved them as 
 and no cascode fits the 0.24 V at ss_cold. The tails were cut to 1.2 mA a path (7, 10
 and 31 units of 25 uA), and the buffer draws 3.30, 2.67 and 3.93 mW at tt, ss_cold and
 ff_hot (lobuf bench at commit 43de1af). The power row holds with 2% to spare at ff_hot.
+
+6.3 Imbalance and swing at wcs passives and heat
+------------------------------------------------
+The crossing record at commit bd94b2b (``make crossings``, schematic buffer and cores)
+runs the lobuf bench at the six crossings. Four of its figures miss the buffer's own
+rows where wcs passives meet 85 C: an imbalance of 0.214 dB at ss, wcs, 85 C, 1.08 V
+and 0.257 dB at ff, wcs, 85 C, 1.08 V against 0.2 dB, and 1.029 V p-p at the LO pins at
+the second crossing against 1.0 V. The quadrature error stays within 0.79 degrees and
+the power within 3.91 mW at every crossing. The wcs passives raise the rppd loads,
+which lifts the swing, and move the filter's RC product away from the poles that the
+sections were sized for. No size was changed for these crossings, which gate nothing.
+An imbalance of 0.26 dB with 1 degree of quadrature error still gives 36 dB of image
+rejection behind a perfect combiner.
