@@ -1237,5 +1237,5 @@ the second crossing against 1.0 V. The quadrature error stays within 0.79 degree
 the power within 3.91 mW at every crossing. The wcs passives raise the rppd loads,
 which lifts the swing, and move the filter's RC product away from the poles that the
 sections were sized for. No size was changed for these crossings, which gate nothing.
-An imbalance of 0.26 dB with 1 degree of quadrature error still gives 36 dB of image
+An imbalance of 0.26 dB with 1 degree of quadrature error still gives 35.3 dB of image
 rejection behind a perfect combiner.
