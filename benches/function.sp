@@ -16,6 +16,9 @@
 * run took only 6% less time
 .control
 set num_threads=1
+* ngspice drops trtol to 1 for the whole circuit when an XSPICE device is present.
+* xtrtol keeps the default of 7, the time-step control of the band benches.
+set xtrtol=7
 save v(vdd) v(if_p) v(if_n) v(xip.out_cm) v(rst_n) v(cal_done) v(ghz_rf) v(ghz_lo) v(mv_rf) v(ns_rf)
 tran 10p 1950n 0 20p
 write function.raw v(vdd) v(if_p) v(if_n) v(xip.out_cm) v(rst_n) v(cal_done) v(ghz_rf) v(ghz_lo) v(mv_rf) v(ns_rf)

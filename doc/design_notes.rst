@@ -971,6 +971,45 @@ dBm unmerged and -8.203 dBm merged (hand runs of the bench's first level, commit
 ff_hot on the merged netlists (clean-clone run of commit b685cac, stopped after these
 benches) against -8.14, -10.05 and -7.65 dBm unmerged (commit f10009b).
 
+3.12 Time-step control with the logic in the deck
+-------------------------------------------------
+ngspice lowers trtol from 7 to 1 for the whole circuit as soon as the deck holds an
+XSPICE device, which every bench with the SAR in d_cosim does (cal, function and
+iq_function), so those benches ran under a truncation-error control seven times
+tighter than the band and iip3 benches that sign off the gain. The control variable
+xtrtol keeps 7. Each bench was run at tt both ways (signoff sim, core and DAC merged
+extracted), as listed below. The codes of the five cal seeds did not move.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Bench at tt
+     - trtol 1 (XSPICE default)
+     - xtrtol 7
+     - CPU time, trtol 1 and 7
+   * - cal, five seeds, offset after trim (mV)
+     - 1.283, 2.807, 1.200, 1.297, 0.824
+     - 1.257, 2.820, 1.206, 1.297, 0.823
+     - 15.2 and 7.5 minutes
+   * - function, gain (dB) and trimmed offset (mV)
+     - 13.660 and 0.0131
+     - 13.669 and 0.0132
+     - 4.2 and 3.1 minutes
+   * - iq_function, lower gain (dB), phase error (deg), offsets I and Q (mV)
+     - 11.460, -0.197, 0.0835 and 0.0550
+     - 11.434, -0.174, 0.0840 and 0.0551
+     - 29.3 and 19.8 minutes
+
+The cal and function runs with trtol 1 were made at commit b1d2c3c and those with
+xtrtol 7 on the same tree with only the xtrtol line added. The iq_function run with trtol 1
+is the datasheet curve's run (doc/figures/iq_outputs.py at commit bd94b2b). The
+offsets after trim moved by at most 0.026 mV and the single mixer's gain by 0.009 dB.
+The pair's gain moved by 0.026 dB at the 2095 MHz LO, against a margin of 1.4 dB over
+its row at tt. The three benches now set xtrtol to 7. The cal times are the user time
+of the whole signoff sim command, and the others the span of the single run from its
+run folder's file times.
+
 4. Blocks
 =========
 
