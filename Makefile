@@ -6,7 +6,7 @@ PYTHON   ?= /usr/bin/python3
 VENV     := build/venv
 BIN      := $(abspath $(VENV))/bin
 CONFIG   := signoff/slamixcal.toml
-CONFIGS  := $(CONFIG) signoff/slamixcal_core.toml signoff/slamixcal_dac.toml
+CONFIGS  := $(CONFIG) signoff/slamixcal_core.toml signoff/slamixcal_dac.toml signoff/slamixcal_iq.toml
 MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS  := build/layout/slamixcal_core.gds build/layout/slamixcal_dac.gds
 IMAGE    := build/rtl/slamixcal_cal_cosim.vvp
@@ -121,6 +121,7 @@ plots: setup rtl layout merged
 	cd doc/figures && $(RUN) python3 gain_bands.py
 	cd doc/figures && $(RUN) python3 im3_levels.py
 	cd doc/figures && $(RUN) python3 calibration_trace.py
+	cd doc/figures && $(RUN) python3 iq_outputs.py
 
 lobuf-mismatch: setup layout merged
 	$(RUN) signoff sim signoff/slamixcal_iq.toml lobuf --corner tt --samples 5 -j 2

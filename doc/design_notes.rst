@@ -1003,7 +1003,7 @@ extracted), as listed below. The codes of the five cal seeds did not move.
 
 The cal and function runs with trtol 1 were made at commit b1d2c3c and those with
 xtrtol 7 on the same tree with only the xtrtol line added. The iq_function run with trtol 1
-is the datasheet curve's run (doc/figures/iq_outputs.py at commit bd94b2b). The
+is the datasheet curve's run (doc/figures/iq_outputs.py, recorded at commit 6955b1b). The
 offsets after trim moved by at most 0.026 mV and the single mixer's gain by 0.009 dB.
 The pair's gain moved by 0.026 dB at the 2095 MHz LO, against a margin of 1.4 dB over
 its row at tt. The three benches now set xtrtol to 7. The cal times are the user time
