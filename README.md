@@ -63,12 +63,13 @@ sign-off:
 `make test` runs pytest, draws the core and the DAC with Magic (`make layout`, GDS in
 build/layout), builds their extracted netlists with the parallel fingers of each device
 merged into one instance (`make merged`, netlists in build/merged), and then runs
-`signoff run` on each of the three configurations, which simulate those netlists:
+`signoff run` on each of the four configurations, which simulate those netlists:
 signoff/slamixcal.toml (every row of the IP, the drawn blocks extracted),
 signoff/slamixcal_core.toml and signoff/slamixcal_dac.toml (DRC, LVS and the one row
-of each drawn block). The target fails if any of the three fails. Both install the
+of each drawn block), and signoff/slamixcal_iq.toml (the I/Q pair, its LO buffer and
+its logic). The target fails if any of the four fails. Both install the
 Python packages that the measurements import (numpy, scipy, pytest, matplotlib) into
-build/venv, compile the SAR for d_cosim with Icarus, and compile the Verilog-A model
+build/venv, compile the SAR and the pair's two SARs for d_cosim with Icarus, and compile the Verilog-A model
 with OpenVAF (`make model`). ngspice, Icarus Verilog, OpenVAF, Magic, Netgen, KLayout,
 Yosys, OpenROAD with the kit's OpenROAD flow scripts in FLOW_HOME, and the IHP SG13G2
 kit under PDK_ROOT are taken from the machine.
@@ -83,8 +84,9 @@ record names the commit that it ran at.
 | `make merged-record` | the three bands at the three corners on the merged and the unmerged extracted netlists, with their CPU time (doc/merged_extraction.rst) |
 | `make clock-phase` | the calibration at tt with the clock delayed in four steps across one LO period, five seeds (doc/clock_phase.rst) |
 | `make cal200` | the calibration of the model and the SAR over 200 mismatch seeds (doc/cal200.rst) |
+| `make lobuf-mismatch` | the LO buffer over five mismatch seeds at tt (doc/lobuf_mismatch.rst) |
 | `make budget` | the gain budget of the schematic core at the three corners and at ff, bcs, 85 C, 1.08 V |
-| `make flow` | the SAR through the kit's OpenROAD flow into build/flow |
+| `make flow` | the SAR through the kit's OpenROAD flow into build/flow (`python3 benches/flow.py --design slamixcal_iq_cal build/flow_iq` runs the pair's logic) |
 | `make plots` | the datasheet's curves, from their generators in doc/figures |
 | `make layout-plots` | the layout pictures in doc/ |
 
@@ -160,9 +162,9 @@ signoff's own work between the runs.
 
 | Folder | Content |
 |---|---|
-| circuits/ | one SPICE subcircuit for each block, and the analog top slamixcal |
+| circuits/ | one SPICE subcircuit for each block, the analog top slamixcal, the quadrature LO buffer and the I/Q pair's top slamixcal_iq |
 | model/ | the Verilog-A model of the analog path and the comparator |
-| rtl/ | the SAR in SystemVerilog, its d_cosim wrapper and its Icarus testbench |
+| rtl/ | the SAR and the pair's calibration logic in SystemVerilog, their d_cosim wrappers and their Icarus testbenches |
 | benches/ | ngspice decks of the sign-off rows, their post scripts, the model, rtl and flow commands, and block benches |
 | mixer_measure/ | the Python package that reads rawfiles, computes tones, gain and IIP3, and runs the model's block benches |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
