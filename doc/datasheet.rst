@@ -38,7 +38,8 @@ diagram is shown below.
 The blocks are hand-written SPICE subcircuits in circuits/, the SAR is SystemVerilog
 in rtl/, and the core and the DAC are drawn by Magic scripts in layout/. A Verilog-A
 model of the analog path (model/slamixcal.va) serves the records that are too long
-for transistors.
+for transistors. The I/Q pair, slamixcal_iq, puts two of these mixers on one RF input
+and one quadrature LO buffer (section 11).
 
 2. Pins
 =======
@@ -839,7 +840,292 @@ The pictures are drawn from the GDS by layout/plot_layout.py (``make layout-plot
 
    slamixcal_dac
 
-11. Open items
+11. I/Q pair
+============
+
+slamixcal_iq puts two slamixcal mixers, I and Q, on one RF input and one quadrature
+LO buffer, slamixcal_lobuf. Each mixer keeps its own bias, DAC, comparator and SAR,
+and trims its own offset. The LO buffer takes the LO at the LO frequency through 3 pF
+coupling capacitors, splits it into quadrature in a two-stage RC polyphase filter
+(poles near 1.05 and 1.85 GHz), and drives each mixer's LO pins through a limiting
+CML chain of its own (three stages, 1.2 mA a path). A PMOS mirror in the buffer
+sources 50 uA into each mixer's iref pin. The two SARs run on one clock and reset in
+slamixcal_iq_cal (rtl/slamixcal_iq_cal.sv), which raises cal_done once both are done.
+The block diagram is shown below.
+
+::
+
+  rf_p/rf_n --+----------------------------------> [slamixcal I] --> ifi_p/ifi_n
+              |                                        ^ loi_p/loi_n, iref_i
+              |   lo_p/lo_n --> [slamixcal_lobuf: Cc, polyphase, CML I, CML Q, reference split] <-- iref
+              |                                        v loq_p/loq_n, iref_q
+              +----------------------------------> [slamixcal Q] --> ifq_p/ifq_n
+    clk, rst_n --> [slamixcal_iq_cal: two SARs] --> codes, comparator enables, cal_done
+
+The analog top, circuits/slamixcal_iq.spice, adds estimated wire loads at 0.2 fF/um:
+60 fF on each RF pin (two 150 um routes), 20 fF on each LO pin of each mixer (100 um,
+both routes drawn alike) and 40 fF on each mixer reference (200 um).
+
+11.1 Pins
+---------
+
+The pair's pins are listed below. Supply, clock, reset, LO level and IF loads are as
+for the single mixer in sections 2 and 3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 66
+
+   * - Pin
+     - Direction
+     - Function
+   * - VDD, VSS
+     - supply
+     - 1.2 V nominal
+   * - rf_p, rf_n
+     - input
+     - RF to both mixers, 100 Ohm differential source
+   * - lo_p, lo_n
+     - input
+     - LO at the LO frequency, 0.8 V p-p differential sine, AC-coupled in the buffer
+   * - ifi_p, ifi_n
+     - output
+     - I path's IF, 1 kOhm and 1 pF on each side
+   * - ifq_p, ifq_n
+     - output
+     - Q path's IF, 1 kOhm and 1 pF on each side
+   * - iref
+     - input
+     - 50 uA reference current drawn from VDD, shared by the buffer and both mixers
+   * - clk, rst_n
+     - input
+     - 20 MHz calibration clock and the reset of both searches
+   * - cal_done
+     - output
+     - high once both trim codes are stored
+
+11.2 LO buffer
+--------------
+
+The table below gives the LO buffer's figures at the mixers' LO pins from the lobuf
+bench in the sign-off run of the pair's configuration at commit 459ebcb. The buffer is
+the schematic, and its loads are the LO ports of two cores from their merged extracted
+netlists with the top's wire loads. The quadrature error is the phase of the I LO
+against the Q LO less 90 degrees, and the imbalance the I amplitude over the Q
+amplitude. The power includes the 50 uA reference and the 100 uA that the buffer
+sources into the two mixers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 18 16 22 18
+
+   * - Corner
+     - LO (MHz)
+     - Quadrature error (deg)
+     - Imbalance (dB)
+     - LO at the pins, I / Q (V p-p)
+     - Buffer power (mW)
+   * - tt
+     - 915
+     - -0.230
+     - 0.017
+     - 0.945 / 0.945
+     - 3.30
+   * - tt
+     - 1855
+     - -0.012
+     - 0.004
+     - 0.842 / 0.842
+     - 3.26
+   * - tt
+     - 2095
+     - -0.086
+     - 0.059
+     - 0.787 / 0.781
+     - 3.25
+   * - ss_cold
+     - 915
+     - 0.035
+     - -0.002
+     - 0.938 / 0.938
+     - 2.67
+   * - ss_cold
+     - 1855
+     - -0.145
+     - 0.035
+     - 0.838 / 0.833
+     - 2.63
+   * - ss_cold
+     - 2095
+     - -0.178
+     - 0.089
+     - 0.783 / 0.772
+     - 2.62
+   * - ff_hot
+     - 915
+     - -0.725
+     - 0.094
+     - 0.914 / 0.913
+     - 3.93
+   * - ff_hot
+     - 1855
+     - 0.101
+     - -0.062
+     - 0.798 / 0.804
+     - 3.90
+   * - ff_hot
+     - 2095
+     - 0.032
+     - -0.034
+     - 0.743 / 0.746
+     - 3.89
+
+The rows of the project's own hold the quadrature error within 1 degree, the
+imbalance within 0.2 dB, the LO at the pins between 0.7 and 1.0 V p-p and the power
+under 4 mW, each at every corner over the three LO frequencies. Every row is met. The
+largest quadrature error, -0.73 degrees at 915 MHz at ff_hot, comes from the first two
+CML stages, which turn the filter's 1.2 dB of imbalance there into phase while they
+compress it (design notes 6.1). With mismatch, five seeds at tt gave at most -1.29
+degrees and 0.150 dB (doc/lobuf_mismatch.rst, ``make lobuf-mismatch`` at commit
+415c672). At the crossings of wcs passives with 85 C and 1.08 V the imbalance reaches
+0.214 and 0.257 dB and the LO 1.029 V p-p, which miss the buffer's own rows there
+(doc/crossings.rst, schematic, commit bd94b2b, design notes 6.3).
+
+11.3 Whole pair
+---------------
+
+The iq_function bench runs the whole pair from a supply ramp of 0.2 us with the LO at
+2095 MHz, releases rst_n 0.83 us after VDD reaches 90%, lets both SARs calibrate, and
+applies 2140 MHz at -40 dBm from 1.7 us. Both cores and DACs are simulated from their
+merged extracted netlists, and every other block as its schematic. The gains, phase
+error and imbalance come from the 45 MHz tones of the last 200 ns, and the image
+rejection is the one that this phase error and imbalance give behind a perfect
+90-degree combiner. The offsets are the mean of each IF output over 100 ns from 50 ns
+after cal_done, with the LO running and the RF quiet. The bench draws no mismatch, so
+these offsets are the residue of a nominal circuit. The trim over mismatch seeds is
+that of each mixer alone, in section 6. The table below gives the sign-off run of the
+pair's configuration at commit 459ebcb.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 18 14 14 14
+
+   * - Row, figure (bench)
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - iq_function_typical and iq_function_corners, lower of the I and Q gains, dB
+     - at least 10
+     - 11.434
+     - 12.202
+     - 10.391
+   * - gain of the I and the Q path, dB
+     -
+     - 11.446 / 11.434
+     - 12.202 / 12.207
+     - 10.391 / 10.406
+   * - iq_phase_error, deg
+     - within 2
+     - -0.174
+     - -0.010
+     - 0.170
+   * - iq_imbalance, dB
+     - within 0.3
+     - 0.012
+     - -0.006
+     - -0.015
+   * - iq_image_rejection, dB
+     - at least 30
+     - 55.5
+     - 69.6
+     - 55.3
+   * - iq_offset_i and iq_offset_q, mV
+     - within 5
+     - 0.084 / 0.055
+     - 0.104 / 0.068
+     - 0.061 / 0.041
+   * - cal_done after the reset's release, ns
+     -
+     - 487.65
+     - 487.65
+     - 487.66
+   * - loop start-up after VDD at 90%, I / Q, ns
+     -
+     - 441.1 / 440.6
+     - 414.3 / 414.8
+     - 430.1 / 430.1
+   * - power of the whole pair in the gain window, mW
+     -
+     - 12.62
+     - 9.56
+     - 16.21
+
+The pair's gain at 2140 MHz lies 1.2 to 1.5 dB under the single mixer's band2140
+figures (12.66, 13.75 and 11.62 dB in the sign-off run of commit cf12329), because the
+two RF pairs share the 100 Ohm source, which then sees twice the gate capacitance, and
+because the LO now comes from the buffer. The two parts were not run apart. At ff_hot
+0.39 dB is left over the row. The pair's power is that of two mixers and the buffer, with the comparators down.
+The start-up procedure of section 4 holds for the pair, with cal_done high once both
+codes are stored.
+
+The curve below is drawn by doc/figures/iq_outputs.py from its own iq_function run at
+tt (recorded at commit 6955b1b, before the deck kept trtol at 7, design notes 3.12). It
+shows both loops' out_cm from the supply ramp through the calibration, and the I and Q
+outputs over the last 100 ns, with I leading Q by a quarter of the 45 MHz period.
+
+.. figure:: figures/iq_outputs.png
+
+   out_cm of both mixers from power-up, and the I and Q IF outputs at the end, tt
+
+11.4 Logic of the pair
+----------------------
+
+slamixcal_iq_cal holds two slamixcal_cal SARs on one clock and reset and raises
+cal_done once both are done. Its d_cosim wrapper has one input and one output vector,
+so that one d_cosim instance serves both paths. The results below come from the
+sign-off run of commit 459ebcb.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Row, figure (bench)
+     - Limit
+     - Value
+   * - iq_logic_bench, failures (iq_logic)
+     - at most 0
+     - 0
+   * - iq_logic_reset, unknown outputs after reset (iq_logic)
+     - at most 0
+     - 0
+   * - iq_flow_routing, router violations (iq_flow)
+     - at most 0
+     - 0
+   * - iq_flow_setup, worst setup slack at the slow and fast corners, ns (iq_flow)
+     - at least 0
+     - 21.555
+   * - iq_flow_hold, worst hold slack at the slow and fast corners, ns (iq_flow)
+     - at least 0
+     - 0.116
+
+The iq_logic bench runs both SARs in ngspice around two Verilog-A models of the
+analog path, 36 runs with different I and Q offsets that aim at 57 codes over both
+paths and reach 50 of them, and then the pair's Icarus testbench, which also holds one
+search a clock cycle behind the other. The flow places and routes 152 cells. Synthesis
+merges the two SARs' reset synchronisers, so in the routed netlist both searches start
+on the same clock edge (design notes 5.6 and 5.7).
+
+11.5 Planted faults of the pair
+-------------------------------
+
+The pair's configuration plants two faults, and the sign-off run of commit 459ebcb
+caught both. lobuf_q_from_i feeds the Q chain from the polyphase filter's I outputs,
+the slip of copying the I chain's line, and lobuf_quad_error reads -90 degrees at every
+corner. iq_done_either raises cal_done when either search is done, and the pair's
+testbench counts 587 failures under iq_logic_bench.
+
+12. Open items
 ==============
 
 The items below are not met or not built, and stand in signoff/pending, which the
@@ -862,8 +1148,6 @@ sign-off prints.
      - out_cm settles 285.7 and 320.2 ns after the LO's start against the project's
        own 250 ns. Every faster loop that was tried raised the loop's gain at the two
        tones' 5 MHz beat and cost IIP3 (design notes 1.6)
-   * - I/Q pair
-     - two mixers with a shared quadrature LO buffer, not designed yet
    * - CPU time of the sign-off run
      - the whole sign-off run took 166.1 CPU-minutes (2.77 CPU-hours) and 28.5
        minutes on eight cores, against an aim of 2.5 CPU-hours

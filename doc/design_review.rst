@@ -466,8 +466,7 @@ Sections 9 and 10 of the slamixcal architecture (linearity at ss_cold, the cost 
 sign-off, the I/Q pair) were read by two reviewers who had no part in them (items IR-1
 to IR-10). A clean-clone sign-off run of the second landing and single runs on it gave
 five more findings (items RV2-1 to RV2-5). The table below keeps each, with the fix as
-built or the reason for none, and the test or run that covers it. Items of the I/Q
-pair name benches that are built with the pair, in the next part of the work.
+built or the reason for none, and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -558,16 +557,21 @@ pair name benches that are built with the pair, in the next part of the work.
    * - IR-4
      - the whole I/Q pair was to run at tt alone
      - moderate
-     - iq_function runs at every corner, with a locked row at tt alone and one at
-       every corner. Built in the next part
-     - iq_function_typical and iq_function_corners of the pair's configuration,
-       pending as not built
+     - iq_function runs the whole pair at every corner from a supply ramp: both
+       SARs calibrate at 1.08 V and 1.32 V with the LO buffer running and both loops
+       starting, then 2140 MHz is converted. The mid-scale corner bench was not built
+     - iq_function_typical and iq_function_corners of signoff/slamixcal_iq.toml,
+       with the pair's own rows on phase error, imbalance, image rejection and both
+       offsets
    * - IR-5
      - the bench's LO sits at 0 V and a polyphase filter passes DC
      - moderate
-     - cap_cmim in series at the LO buffer's inputs, an rppd bias to the CML input
-       level and the filter's idle inputs tied to it. Built in the next part
-     - the lobuf bench at every corner (LO swing at each mixer's pins), with the pair
+     - 3 pF of cap_cmim in series at each of the LO buffer's inputs, a 10 kOhm rppd
+       bias to the CML input level (VDD less 0.2 V, held by 2 pF), and the filter's
+       idle inputs tied to that node
+     - the lobuf bench at every corner (lobuf_swing_low and lobuf_swing_high at each
+       mixer's LO pins); the iq_function bench, whose LO reaches the mixers only
+       through the buffer
    * - IR-6
      - the first issue's CPU bar left the pair no room
      - serious
@@ -587,9 +591,11 @@ pair name benches that are built with the pair, in the next part of the work.
      - serious
      - attempts 11 to 13 used the half-width pair with Cc scaled, and it lowered the
        intercept (-10.80 dBm at 80 um on the schematic). The start-up fix does not
-       need it. Two full-width pairs on one source cost about 1 dB at 2140 MHz, which
-       the pair's design must still meet
-     - design notes 2.3, 1.6 and 1.7; iq_function_corners with the pair
+       need it. The pair keeps the full-width RF pairs, and its lower gain at 2140 MHz
+       reads 11.43, 12.20 and 10.39 dB at tt, ss_cold and ff_hot, 1.2 to 1.5 dB under
+       the single mixer's band2140 (sign-off run of the pair's configuration, commit
+       459ebcb)
+     - design notes 2.3, 1.6 and 1.7; iq_function_corners
    * - IR-9
      - the merged netlist could not be built from a clean clone
      - moderate
@@ -599,6 +605,10 @@ pair name benches that are built with the pair, in the next part of the work.
    * - IR-10
      - the pair's new logic had no planted fault
      - moderate
-     - cal_done raised when either search is done, as a planted fault that iq_logic's
-       failures row catches. Built in the next part
-     - the [[fault]] entries of the pair's configuration
+     - cal_done raised when either search is done is the planted fault
+       iq_done_either, which iq_logic_bench catches through the pair's Icarus
+       testbench. The offset sweep in ngspice cannot catch it, because both searches
+       start and end on the same clock edge there (design notes 5.7). The LO buffer's
+       slip, the Q chain fed from the filter's I outputs, is the planted fault
+       lobuf_q_from_i, which lobuf_quad_error catches
+     - the two [[fault]] entries of signoff/slamixcal_iq.toml in every sign-off run

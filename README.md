@@ -46,6 +46,21 @@ noise figure is a stretch row of the specification.
 | Loop settling after the LO's start, ns (band1900) | at most 250 | 285.7, not met | 320.2, not met | 170.9 |
 | SSB noise figure at 1900 MHz, dB, an estimate from .noise (noise) | at most 12, stretch | 8.40 | 8.32 | 8.46 |
 
+The I/Q pair's main results are given below, from the sign-off run of its
+configuration at commit 459ebcb, with both cores and DACs extracted (merged) and the
+LO buffer and the other blocks schematic. The quadrature and power limits of the LO
+buffer are the project's own.
+
+| Figure (bench) | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Whole pair after both calibrations, lower of the I and Q gains at 2140 MHz, dB (iq_function) | at least 10 | 11.43 | 12.20 | 10.39 |
+| Phase error of the IF outputs, degrees (iq_function) | within 2 | -0.17 | -0.01 | 0.17 |
+| Image rejection behind a perfect combiner, dB (iq_function) | at least 30 | 55.5 | 69.6 | 55.3 |
+| Power of the whole pair, mW (iq_function) | | 12.6 | 9.6 | 16.2 |
+| LO quadrature error at the mixers, worst of three LO frequencies, degrees (lobuf) | within 1 | -0.23 | -0.18 | -0.73 |
+| LO at the mixers' pins, lowest, V p-p (lobuf) | at least 0.7 | 0.781 | 0.772 | 0.743 |
+| LO buffer power, mW (lobuf) | at most 4 | 3.30 | 2.67 | 3.93 |
+
 The datasheet, doc/datasheet.rst, gives the pins, the operating conditions, the
 start-up procedure, every row at every corner with the run that made it, the trim
 range, the offsets before and after trim, the model, the logic's results, the main
