@@ -139,9 +139,20 @@ cal200: setup
 pytest: setup rtl
 	$(RUN) python3 -m pytest -q tests
 
-# Every configuration runs, and the target fails after the last if any failed.
+# The configurations run side by side, each into its own log, which is printed once
+# all have ended. The target fails if any failed or left no status.
 test: pytest layout merged
-	status=0; for config in $(CONFIGS); do $(RUN) signoff run $$config || status=1; done; exit $$status
+	mkdir -p build/logs
+	rm -f build/logs/*.status
+	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		( $(RUN) signoff run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status ) & \
+	done; wait
+	status=0; for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		cat build/logs/$$name.log; \
+		test "$$(cat build/logs/$$name.status 2>/dev/null)" = 0 || { echo "signoff run $$config did not pass"; status=1; }; \
+	done; exit $$status
 
 clean:
 	rm -rf build

@@ -82,7 +82,8 @@ merged into one instance (`make merged`, netlists in build/merged), and then run
 signoff/slamixcal.toml (every row of the IP, the drawn blocks extracted),
 signoff/slamixcal_core.toml and signoff/slamixcal_dac.toml (DRC, LVS and the one row
 of each drawn block), and signoff/slamixcal_iq.toml (the I/Q pair, its LO buffer and
-its logic). The target fails if any of the four fails. Both install the
+its logic). The four runs go side by side, each into build/logs/NAME.log, and the
+logs are printed once all have ended. The target fails if any of the four fails. Both install the
 Python packages that the measurements import (numpy, scipy, pytest, matplotlib) into
 build/venv, compile the SAR and the pair's two SARs for d_cosim with Icarus, and compile the Verilog-A model
 with OpenVAF (`make model`). ngspice, Icarus Verilog, OpenVAF, Magic, Netgen, KLayout,
