@@ -165,6 +165,13 @@ the DAC are simulated from netlists extracted from their layouts, and the bias, 
 followers and the comparator from their schematics (marked extracted). A row marked
 at tt only is judged there alone.
 
+The cal and function benches have since kept ngspice's trtol at 7 with the SAR in the
+deck (design notes 3.12). The clean-clone run of commit 11fbf7d, which the README
+records, repeats every figure of this section but those two benches' within its last
+digit. The function gains read 13.669, 14.812 and 12.585 dB, and the offsets after
+trim moved by at most 0.03 mV, except ff_hot's seed 4, which ended on code 33 at
+0.38 mV instead of code 32 at 1.33 mV.
+
 5.1 Conversion and linearity
 ----------------------------
 
@@ -1149,8 +1156,8 @@ sign-off prints.
        own 250 ns. Every faster loop that was tried raised the loop's gain at the two
        tones' 5 MHz beat and cost IIP3 (design notes 1.6)
    * - CPU time of the sign-off run
-     - the whole sign-off run took 166.1 CPU-minutes (2.77 CPU-hours) and 28.5
-       minutes on eight cores, against an aim of 2.5 CPU-hours
+     - the whole sign-off run, the I/Q pair included, took 178.3 CPU-minutes (2.97
+       CPU-hours) and 27.5 minutes on eight cores, against an aim of 2.5 CPU-hours
    * - follower_sink_wide, follower_gate_copied
      - two planted follower slips that model_gain_floor does not catch (design notes
        5.3). The fault bias_reference_short is caught by that row

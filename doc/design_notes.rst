@@ -1010,6 +1010,14 @@ its row at tt. The three benches now set xtrtol to 7. The cal times are the user
 of the whole signoff sim command, and the others the span of the single run from its
 run folder's file times.
 
+In the clean-clone sign-off run of commit 11fbf7d, 14 of the 15 cal seeds ended within
+0.03 mV of their offsets after trim in the run of commit cf12329, which a change of
+code (about 0.9 mV) would not allow. Seed 4 at ff_hot ended on code 33 at 0.38 mV
+instead of code 32 at 1.33 mV. Its offset before trim, 1.33 mV, lies near one and a
+half steps, where the last decision turns on the comparator's own offset, and the
+changed time-step control was enough to move that decision. Both codes are within
+the row.
+
 4. Blocks
 =========
 

@@ -25,7 +25,7 @@ The block diagram is shown below.
 The main results at the three sign-off corners are given below. tt is 1.2 V and 27 C,
 ss_cold is ss at 1.08 V and -20 C with wcs passives, and ff_hot is ff at 1.32 V and 85
 C with bcs passives. Every figure comes from the clean-clone sign-off run of commit
-cf12329 (section 2) and is extracted: the core and the DAC are simulated from their
+11fbf7d (section 2) and is extracted: the core and the DAC are simulated from their
 merged extracted netlists and the other blocks from their schematics. The limits on the
 loop's start-up and its settling after the LO's start are the project's own, and the
 noise figure is a stretch row of the specification.
@@ -36,8 +36,8 @@ noise figure is a stretch row of the specification.
 | Conversion gain at 1900 MHz, dB (band1900) | at least 10 | 12.90 | 14.00 | 11.85 |
 | Conversion gain at 2140 MHz, dB (band2140) | at least 10 | 12.66 | 13.75 | 11.62 |
 | IIP3 at 1900 MHz, dBm (iip3) | at least -9 | -8.20 | -10.18, not met | -7.57 |
-| Whole IP after its own calibration, dB (function) | at least 10 | 13.66 | 14.80 | 12.58 |
-| IF offset after trim, largest of five seeds, mV (cal) | at most 5 | 2.81 | 2.69 | 2.75 |
+| Whole IP after its own calibration, dB (function) | at least 10 | 13.67 | 14.81 | 12.59 |
+| IF offset after trim, largest of five seeds, mV (cal) | at most 5 | 2.82 | 2.70 | 2.76 |
 | cal_done after the reset's release, ns (cal) | at most 600 | 487.7 | 487.7 | 487.7 |
 | Power with the comparator down, mW (power) | at most 8, at tt | 4.74 | | |
 | Model gain against the transistors, dB (model) | at most 0.5 | 0.040 | 0.033 | 0.043 |
@@ -46,9 +46,10 @@ noise figure is a stretch row of the specification.
 | Loop settling after the LO's start, ns (band1900) | at most 250 | 285.7, not met | 320.2, not met | 170.9 |
 | SSB noise figure at 1900 MHz, dB, an estimate from .noise (noise) | at most 12, stretch | 8.40 | 8.32 | 8.46 |
 
-The I/Q pair's main results are given below, from the sign-off run of its
-configuration at commit 459ebcb, with both cores and DACs extracted (merged) and the
-LO buffer and the other blocks schematic. The quadrature and power limits of the LO
+The I/Q pair's main results are given below, from the same run, with both cores and
+DACs extracted (merged) and the LO buffer and the other blocks schematic. The run of
+the pair's configuration at commit 459ebcb, which the datasheet cites, gave the same
+figures. The quadrature and power limits of the LO
 buffer are the project's own.
 
 | Figure (bench) | Limit | tt | ss_cold | ff_hot |
@@ -112,67 +113,78 @@ failed stands in signoff/pending, which CI prints.
 
 ## 2. Sign-off record
 
-The sign-off runs every bench at tt, ss_cold and ff_hot, with the core and the DAC
+The sign-off runs every bench at tt, ss_cold and ff_hot, with the cores and the DACs
 simulated from their merged extracted netlists, the cal rows with five mismatch seeds
-at each corner, and the rtl and flow benches once. The datasheet gives every figure.
-The whole run of `.ci/run` on a fresh clone of commit cf12329, with an empty HOME and
-nothing else running, ended as listed below, and `make test` ended without a failing
-step (exit 0).
+at each corner, and the rtl, iq_logic and flow benches once. The datasheet gives every
+figure. The whole run of `.ci/run` on a fresh clone of commit 11fbf7d, with an empty
+HOME and nothing else running, ended as listed below, and `make test` ended without a
+failing step (exit 0).
 
 | Configuration | Verdict | Items |
 |---|---|---|
 | signoff/slamixcal.toml | SIGNOFF OPEN | spec 21 of 23 met (iip3 at ss_cold and loop_lo_settle at tt and ss_cold on the pending list); faults 3 of 5 caught (two listed misses) |
 | signoff/slamixcal_core.toml | SIGNOFF PASS | DRC, LVS, extraction, gain_1900_drawn (12.92, 14.02 and 11.89 dB), both layout faults caught |
 | signoff/slamixcal_dac.toml | SIGNOFF PASS | DRC, LVS, extraction, span (29.66, 29.30 and 29.28 mV) |
+| signoff/slamixcal_iq.toml | SIGNOFF PASS | spec 19 of 19 met, both faults caught |
 
 The caught faults were the bias block's error amplifier inputs swapped (loop_target,
 -847 to 350 mV against +-20 mV), the loop's reference resistor drawn a tenth of its
 length (model_gain_floor, 7.82 dB at ff_hot against 10 dB), the SAR keeping its trial
-bit on the wrong comparator level (logic_bench, 8825 failures), and in the core's
-layout a missing tie and the LO gates of one quad pair crossed (LVS). The follower
-sinks drawn ten times too wide and the second follower's gate left on in_p are not
-caught, and stand in signoff/pending as listed misses (design notes 5.3).
+bit on the wrong comparator level (logic_bench, 8825 failures), in the core's layout a
+missing tie and the LO gates of one quad pair crossed (LVS), the LO buffer's Q chain
+fed from the polyphase filter's I outputs (lobuf_quad_error, -90 degrees at every
+corner), and the pair's cal_done raised when either search is done (iq_logic_bench,
+587 failures). The follower sinks drawn ten times too wide and the second follower's
+gate left on in_p are not caught, and stand in signoff/pending as listed misses (design
+notes 5.3).
 
-The run took 28.5 minutes of wall time and 166.1 CPU-minutes of user time (2.77
-CPU-hours; 5.9 minutes of system time besides), by the shell's `time`, on the
-machine's eight cores. At that rate a 2-core machine needs about 85 minutes of the 120
-that CI allows, and the 3.5 CPU-hours that fit there leave the I/Q pair about 44
-CPU-minutes. The aim of 2.5 CPU-hours stands in signoff/pending. The run of commit
-f10009b, before the merged netlists, took 337.4 CPU-minutes and 59.9 minutes. A
-second clean-clone run, of commit a3d9387, which differs from cf12329 in its records
-and their configuration, documents, the wording of the pending list and the CPU record
-script, gave the same figures in every row and exit 0, in 28.6 minutes and
-151.2 CPU-minutes of user time, with the crossing, clock-phase and curve records
-running beside it.
+The four configurations ran side by side. The run took 27.5 minutes of wall time and
+178.3 CPU-minutes of user time (2.97 CPU-hours; 6.2 minutes of system time besides),
+by the shell's `time`, on the machine's eight cores. At that rate a 2-core machine
+needs about 90 minutes of the 120 that CI allows. The aim of 2.5 CPU-hours stands in
+signoff/pending. Since the run of commit cf12329 (166.1 CPU-minutes and 28.5 minutes
+for the first three configurations alone) the cal, function and iq_function benches
+keep trtol at 7 with the SAR in the deck (design notes 3.12), which halved the cal
+bench. The run of commit f10009b, before the merged netlists, took 337.4 CPU-minutes
+and 59.9 minutes.
 
-The table below gives the time of each bench and fault, summed over its runs from the
+The table below gives the span of each bench and fault, summed over its runs from the
 file times of the run folders (`python3 benches/cpu_record.py build/signoff/NAME`).
-Every ngspice run has one thread, so a run's span is its CPU time on a machine with a
-core for each run. The model bench runs its transistor run beside its block runs, so
-its span is less than its CPU time, and the table's total of 172 minutes also holds
-signoff's own work between the runs.
+Every ngspice run has one thread, but with the four configurations side by side the
+load average stood near eleven on the eight cores, so a span can exceed its run's CPU
+time. The spans add to 270 minutes against the 178.3
+CPU-minutes of user time, and they rank the benches rather than measure them.
 
-| Configuration | Bench or fault | Runs | CPU-minutes |
+| Configuration | Bench or fault | Runs | Span, minutes |
 |---|---|---|---|
-| slamixcal | cal | 15 | 52.2 |
-| slamixcal | iip3 | 3 | 34.0 |
-| slamixcal | function | 3 | 15.3 |
-| slamixcal | follower_sink_wide (fault, model bench) | 3 | 10.7 |
-| slamixcal | follower_gate_copied (fault, model bench) | 3 | 10.7 |
-| slamixcal | bias_reference_short (fault, model bench) | 3 | 8.5 |
-| slamixcal | model | 3 | 7.0 |
-| slamixcal | band2140 | 3 | 6.3 |
-| slamixcal | band1900 | 3 | 5.3 |
-| slamixcal | band960 | 3 | 3.5 |
-| slamixcal | rtl | 1 | 2.8 |
-| slamixcal | sar_keep_rule (fault, rtl bench) | 1 | 2.5 |
+| slamixcal | iip3 | 3 | 41.3 |
+| slamixcal | cal | 15 | 33.5 |
+| slamixcal | band1900 | 3 | 13.6 |
+| slamixcal | band2140 | 3 | 13.3 |
+| slamixcal | function | 3 | 11.8 |
+| slamixcal | band960 | 3 | 10.1 |
+| slamixcal | follower_sink_wide (fault, model bench) | 3 | 9.0 |
+| slamixcal | follower_gate_copied (fault, model bench) | 3 | 8.9 |
+| slamixcal | bias_reference_short (fault, model bench) | 3 | 7.4 |
+| slamixcal | model | 3 | 6.8 |
+| slamixcal | sar_keep_rule (fault, rtl bench) | 1 | 2.7 |
+| slamixcal | rtl | 1 | 2.4 |
+| slamixcal | power | 1 | 1.3 |
 | slamixcal | flow | 1 | 1.1 |
-| slamixcal | power | 1 | 1.0 |
-| slamixcal | bias_inputs_swapped (fault, startup bench) | 3 | 0.5 |
+| slamixcal | bias_inputs_swapped (fault, startup bench) | 3 | 0.3 |
 | slamixcal | noise, startup, stability | 9 | 0.4 |
-| slamixcal_core | band1900 | 3 | 5.9 |
+| slamixcal_core | band1900 | 3 | 13.3 |
 | slamixcal_core | core_lo_crossed, core_missing_tie (faults, LVS) | 2 | 0.0 |
-| slamixcal_dac | dac_span | 3 | 4.4 |
+| slamixcal_dac | dac_span | 3 | 10.8 |
+| slamixcal_iq | iq_function | 3 | 70.3 |
+| slamixcal_iq | lobuf | 3 | 6.1 |
+| slamixcal_iq | iq_flow | 1 | 2.7 |
+| slamixcal_iq | lobuf_q_from_i (fault, lobuf bench) | 3 | 1.5 |
+| slamixcal_iq | iq_logic | 1 | 0.9 |
+| slamixcal_iq | iq_done_either (fault, iq_logic bench) | 1 | 0.3 |
+
+Single runs at tt through signoff sim gave iq_function 19.8 minutes of span, the cal
+bench's five seeds 7.5 CPU-minutes and function 3.1 minutes (design notes 3.12).
 
 ## 3. Layout of the repository
 
