@@ -13,9 +13,7 @@ import os
 import sys
 from pathlib import Path
 
-import numpy as np
-
-from mixer_measure import (LOOP_SETTLED_MV, common_grid, crossing, gain_db, mean_over, read_raw, setting, tone,
+from mixer_measure import (LOOP_SETTLED_MV, common_grid, gain_db, mean_over, read_raw, setting, start_up_events, tone,
                            whole_periods, window_drift)
 
 
@@ -24,14 +22,11 @@ def main(folder):
     time = plot["time"]
     rf, lo, rf_start = setting(plot, "ghz_rf"), setting(plot, "ghz_lo"), setting(plot, "ns_rf")
     rf_amplitude = 2 * setting(plot, "mv_rf")
-    supply = float(np.max(plot["v(vdd)"]))
-    ninety = crossing(time, plot["v(vdd)"], 0.9 * supply)
-    release = crossing(time, plot["v(rst_n)"], supply / 2)
+    supply, ninety, release, done = start_up_events(plot)
     if ninety is None or release is None:
         print("gain withheld: VDD never reached 90% or rst_n was never released")
         return 1
     print(f"reset_after_supply_ns = {1e9 * (release - ninety):.1f}")
-    done = crossing(time, plot["v(cal_done)"], supply / 2, after=release)
     if done is None or done > rf_start:
         print("gain withheld: cal_done did not rise before the RF started")
         return 1

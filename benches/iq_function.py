@@ -13,10 +13,8 @@ import os
 import sys
 from pathlib import Path
 
-import numpy as np
-
-from mixer_measure import (LOOP_SETTLED_MV, common_grid, crossing, gain_db, image_rejection_db, mean_over,
-                           quadrature, read_raw, setting, settled_since, tone, whole_periods, window_drift)
+from mixer_measure import (LOOP_SETTLED_MV, common_grid, gain_db, image_rejection_db, mean_over, quadrature,
+                           read_raw, setting, settled_since, start_up_events, tone, whole_periods, window_drift)
 
 PATHS = ("i", "q")
 
@@ -29,14 +27,11 @@ def main(folder):
     time = plot["time"]
     rf, lo, rf_start = setting(plot, "ghz_rf"), setting(plot, "ghz_lo"), setting(plot, "ns_rf")
     rf_amplitude = 2 * setting(plot, "mv_rf")
-    supply = float(np.max(plot["v(vdd)"]))
-    ninety = crossing(time, plot["v(vdd)"], 0.9 * supply)
-    release = crossing(time, plot["v(rst_n)"], supply / 2)
+    supply, ninety, release, done = start_up_events(plot)
     if ninety is None or release is None:
         print("figures withheld: VDD never reached 90% or rst_n was never released")
         return 1
     print(f"reset_after_supply_ns = {1e9 * (release - ninety):.1f}")
-    done = crossing(time, plot["v(cal_done)"], supply / 2, after=release)
     if done is None or done > rf_start:
         print("figures withheld: cal_done did not rise before the RF started")
         return 1

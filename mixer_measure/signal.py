@@ -116,3 +116,16 @@ def crossing(time, value, level, rising=True, after=None):
             v0, v1 = value[index - 1], value[index]
             return float(time[index - 1] + (level - v0) * (time[index] - time[index - 1]) / (v1 - v0))
     return None
+
+
+def start_up_events(plot):
+    """(supply, VDD at 90%, reset release, cal_done after it) of a run from a supply ramp.
+
+    A time is None where its edge never came, and cal_done is None without a release.
+    """
+    time, vdd = plot["time"], plot["v(vdd)"]
+    supply = float(np.max(vdd))
+    ninety = crossing(time, vdd, 0.9 * supply)
+    release = crossing(time, plot["v(rst_n)"], supply / 2)
+    done = None if release is None else crossing(time, plot["v(cal_done)"], supply / 2, after=release)
+    return supply, ninety, release, done

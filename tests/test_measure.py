@@ -5,10 +5,12 @@ import cmath
 import math
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from mixer_measure import (RawFileError, common_grid, crossing, gain_db, iip3_dbm, im3_slope, image_rejection_db,
-                           mean_over, quadrature, read_raw, setting, source_power_dbm, tone, whole_periods)
+                           mean_over, quadrature, read_raw, setting, source_power_dbm, start_up_events, tone,
+                           whole_periods)
 from mixer_measure.figures import source_amplitude
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -93,6 +95,29 @@ def test_crossing_takes_the_edge_asked_for(tone_plot):
     assert crossing(time, done, 0.6, rising=True) == pytest.approx(150.5e-9, abs=0.05e-9)
     assert crossing(time, done, 0.6, rising=False) == pytest.approx(50.5e-9, abs=0.05e-9)
     assert crossing(time, done, 0.6, rising=True, after=160e-9) is None
+
+
+def start_up_plot(release_ns):
+    """VDD ramped to 1.2 V by 200 ns, a cal_done pulse before any release, cal_done again at 900 ns."""
+    time = np.linspace(0, 1000e-9, 10001)
+    step = lambda at_ns: np.where(time >= at_ns * 1e-9, 1.2, 0.0)
+    done = step(900) + np.where((time >= 100e-9) & (time < 120e-9), 1.2, 0.0)
+    return {"time": time, "v(vdd)": np.minimum(time / 200e-9, 1.0) * 1.2,
+            "v(rst_n)": step(release_ns) if release_ns else np.zeros_like(time), "v(cal_done)": done}
+
+
+def test_start_up_events_read_done_after_the_release():
+    supply, ninety, release, done = start_up_events(start_up_plot(500))
+    assert supply == pytest.approx(1.2)
+    assert ninety == pytest.approx(180e-9, abs=0.1e-9)
+    assert release == pytest.approx(500e-9, abs=0.1e-9)
+    assert done == pytest.approx(900e-9, abs=0.1e-9)
+
+
+def test_start_up_events_without_a_release_give_no_done():
+    _, ninety, release, done = start_up_events(start_up_plot(None))
+    assert ninety == pytest.approx(180e-9, abs=0.1e-9)
+    assert release is None and done is None
 
 
 def test_window_outside_the_run_fails(tone_plot):
