@@ -19,6 +19,7 @@ ROOT = Path(__file__).resolve().parent.parent
 BODY = ROOT / "benches/rtl/sar_path.inc"
 RTL = ["rtl/slamixcal_cal.sv", "rtl/slamixcal_cal_cosim.sv"]
 TESTBENCH = ["rtl/tb/slamixcal_cal_tb.sv", "rtl/slamixcal_cal.sv"]
+TESTBENCH_INCLUDES = "rtl/tb"
 MODEL = "model/slamixcal.va"
 
 # ---------------------------------------------------------------------------
@@ -95,7 +96,8 @@ def simulate(folder, index):
 def testbench(folder, sources=TESTBENCH, least_runs=500):
     """(failures, unknown_outputs, failure lines) of a self-checking testbench."""
     image = folder / f"{Path(sources[0]).stem}.vvp"
-    problem = run(["iverilog", "-g2012", "-o", str(image), *[str(ROOT / source) for source in sources]],
+    problem = run(["iverilog", "-g2012", "-I", str(ROOT / TESTBENCH_INCLUDES), "-o", str(image),
+                   *[str(ROOT / source) for source in sources]],
                   folder, "testbench_compile.log", 120)
     if problem:
         raise RuntimeError(problem)

@@ -36,8 +36,8 @@ BELOW = (-5.3 * MV, 25, -5.3 * MV + 0.857 * MV * 7)
 
 def run_testbench(root, folder):
     image = folder / "slamixcal_iq_cal_tb.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(image), *[str(root / source) for source in SOURCES]],
-                   check=True)
+    subprocess.run(["iverilog", "-g2012", "-I", str(root / rtl.TESTBENCH_INCLUDES), "-o", str(image),
+                    *[str(root / source) for source in SOURCES]], check=True)
     return subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=300)
 
 

@@ -1,26 +1,14 @@
 // ============================================================================
 // slamixcal_cal_tb.sv: self-checking SAR testbench
 // ============================================================================
-// iverilog -g2012 -o build/rtl/slamixcal_cal_tb.vvp rtl/tb/slamixcal_cal_tb.sv rtl/slamixcal_cal.sv && vvp -n build/rtl/slamixcal_cal_tb.vvp
+// iverilog -g2012 -I rtl/tb -o build/rtl/slamixcal_cal_tb.vvp rtl/tb/slamixcal_cal_tb.sv rtl/slamixcal_cal.sv && vvp -n build/rtl/slamixcal_cal_tb.vvp
 
 `timescale 1ns / 1ps
 
 module slamixcal_cal_tb;
 
     // ------------------------------------------------------------------------
-    // Timing and limits
-    // ------------------------------------------------------------------------
-
-    localparam real        PERIOD      = 50.0;
-    localparam real        DONE_LIMIT  = 600.0;
-    localparam int         ENABLE_EDGE = 3;
-    localparam int         LAST_EDGE   = 9;
-    localparam int         DONE_EDGE   = 10;
-    localparam logic [5:0] MID_CODE    = 6'b100000;
-    localparam int         PRINT_LIMIT = 20;
-
-    // ------------------------------------------------------------------------
-    // Signals and bookkeeping
+    // Signals
     // ------------------------------------------------------------------------
 
     logic       clk   = 1'b0;
@@ -30,15 +18,9 @@ module slamixcal_cal_tb;
     logic       cmp_en;
     logic       cal_done;
 
-    real offset       = 0.0;
-    real last_rise    = -1.0;
-    real release_time = 0.0;
-    real done_time    = -1.0;
-    real done_worst   = 0.0;
-    bit  armed        = 1'b0;
-    int  failures     = 0;
-    int  unknown_outputs = 0;
-    int  runs         = 0;
+    real offset = 0.0;
+
+    `include "slamixcal_tb_common.svh"
 
     slamixcal_cal dut (
         .clk      (clk),
@@ -48,18 +30,6 @@ module slamixcal_cal_tb;
         .cmp_en   (cmp_en),
         .cal_done (cal_done)
     );
-
-    // ------------------------------------------------------------------------
-    // Clock, 20 MHz
-    // ------------------------------------------------------------------------
-
-    always begin
-        #(PERIOD / 2);
-        last_rise = $realtime;
-        clk = 1'b1;
-        #(PERIOD / 2);
-        clk = 1'b0;
-    end
 
     // ------------------------------------------------------------------------
     // Analog path model
@@ -77,12 +47,6 @@ module slamixcal_cal_tb;
     // Monitors
     // ------------------------------------------------------------------------
 
-    task automatic fail(input string message);
-        failures++;
-        if (failures <= PRINT_LIMIT)
-            $display("FAIL at %0.3f ns: %s", $realtime, message);
-    endtask
-
     // Icarus returns a stale $isunknown of a concatenation, so the XOR
     // reduction stands in for it. It is x whenever any bit is x or z.
     always @(code, cmp_en, cal_done, clk)
@@ -97,38 +61,14 @@ module slamixcal_cal_tb;
         if (armed && rst_n !== 1'b0 && $realtime != last_rise)
             fail("output changed away from a rising clock edge");
 
-    always @(posedge cal_done)
-        done_time = $realtime;
-
     // ------------------------------------------------------------------------
     // Checks
     // ------------------------------------------------------------------------
-
-    function automatic bit code_ok(input real trim_offset, input logic [5:0] final_code);
-        real residue;
-        if ((^final_code) === 1'bx)
-            return 1'b0;
-        residue = trim_offset - real'(final_code);
-        if (residue >= 0.0 && residue <= 1.0)
-            return 1'b1;
-        if (final_code == 6'd0 && trim_offset < 0.0)
-            return 1'b1;
-        if (final_code == 6'd63 && trim_offset > 64.0)
-            return 1'b1;
-        return 1'b0;
-    endfunction
 
     task automatic expect_reset(input string where);
         if (code !== MID_CODE || cmp_en !== 1'b0 || cal_done !== 1'b0)
             fail($sformatf("%s: code=%b cmp_en=%b cal_done=%b, expected reset state",
                            where, code, cmp_en, cal_done));
-    endtask
-
-    task automatic assert_reset();
-        rst_n = 1'b0;
-        #0.001;
-        armed = 1'b1;
-        expect_reset("reset asserted");
     endtask
 
     // ------------------------------------------------------------------------
@@ -141,10 +81,8 @@ module slamixcal_cal_tb;
     task automatic calibrate(input real trim_offset, input real phase,
                              input int edges_after, input int interrupt_edge);
         int         count;
-        int         k;
         int         interrupt;
         logic [5:0] expected;
-        real        done_ns;
         real        edge_done;
 
         offset    = trim_offset;
@@ -171,12 +109,7 @@ module slamixcal_cal_tb;
                 edge_done = $realtime;
 
             // reference search, from the q that the logic registers now
-            if (count > ENABLE_EDGE && count <= LAST_EDGE) begin
-                k = LAST_EDGE - count;
-                expected[k] = cmp;
-                if (k > 0)
-                    expected[k - 1] = 1'b1;
-            end
+            step_reference(count, cmp, expected);
 
             #1;
             if (cmp_en !== (count >= ENABLE_EDGE && count < DONE_EDGE))
@@ -200,16 +133,7 @@ module slamixcal_cal_tb;
             end
         end
 
-        done_ns = done_time - release_time;
-        if (done_time < release_time)
-            fail("cal_done did not rise");
-        else if (done_time != edge_done)
-            fail($sformatf("cal_done at %0.3f ns, expected the tenth edge at %0.3f ns",
-                           done_time, edge_done));
-        if (done_ns > DONE_LIMIT)
-            fail($sformatf("cal_done %0.3f ns after release", done_ns));
-        if (done_ns > done_worst)
-            done_worst = done_ns;
+        check_done(edge_done, "the tenth edge");
 
         if (!code_ok(trim_offset, code))
             fail($sformatf("final code %0d for offset %0.3f steps", code, trim_offset));
@@ -238,13 +162,7 @@ module slamixcal_cal_tb;
         calibrate(40.6, 20.0, 16, 6);
         calibrate(40.6, 20.0, 16, 11);
 
-        $display("runs = %0d", runs);
-        $display("done_ns_worst = %0.3f", done_worst);
-        $display("unknown_outputs = %0d", unknown_outputs);
-        $display("failures = %0d", failures);
-        if (failures != 0)
-            $fatal(1, "SAR testbench failed");
-        $finish;
+        report("SAR testbench");
     end
 
 endmodule

@@ -1,30 +1,22 @@
 // ============================================================================
 // slamixcal_iq_cal_tb.sv: self-checking testbench of the I/Q calibration
 // ============================================================================
-// iverilog -g2012 -o build/rtl/slamixcal_iq_cal_tb.vvp rtl/tb/slamixcal_iq_cal_tb.sv rtl/slamixcal_iq_cal.sv rtl/slamixcal_cal.sv && vvp -n build/rtl/slamixcal_iq_cal_tb.vvp
+// iverilog -g2012 -I rtl/tb -o build/rtl/slamixcal_iq_cal_tb.vvp rtl/tb/slamixcal_iq_cal_tb.sv rtl/slamixcal_iq_cal.sv rtl/slamixcal_cal.sv && vvp -n build/rtl/slamixcal_iq_cal_tb.vvp
 
 `timescale 1ns / 1ps
 
 module slamixcal_iq_cal_tb;
 
     // ------------------------------------------------------------------------
-    // Timing and limits
+    // Lag of one search
     // ------------------------------------------------------------------------
-
-    localparam real        PERIOD      = 50.0;
-    localparam real        DONE_LIMIT  = 600.0;
-    localparam int         ENABLE_EDGE = 3;
-    localparam int         LAST_EDGE   = 9;
-    localparam int         DONE_EDGE   = 10;
-    localparam logic [5:0] MID_CODE    = 6'b100000;
-    localparam int         PRINT_LIMIT = 20;
 
     localparam int         IN_STEP     = 0;
     localparam int         I_LATE      = 1;
     localparam int         Q_LATE      = 2;
 
     // ------------------------------------------------------------------------
-    // Signals and bookkeeping
+    // Signals
     // ------------------------------------------------------------------------
 
     logic       clk   = 1'b0;
@@ -37,16 +29,10 @@ module slamixcal_iq_cal_tb;
     logic       cmp_en_q;
     logic       cal_done;
 
-    real offset_i        = 0.0;
-    real offset_q        = 0.0;
-    real last_rise       = -1.0;
-    real release_time    = 0.0;
-    real done_time       = -1.0;
-    real done_worst      = 0.0;
-    bit  armed           = 1'b0;
-    int  failures        = 0;
-    int  unknown_outputs = 0;
-    int  runs            = 0;
+    real offset_i = 0.0;
+    real offset_q = 0.0;
+
+    `include "slamixcal_tb_common.svh"
 
     slamixcal_iq_cal dut (
         .clk      (clk),
@@ -59,18 +45,6 @@ module slamixcal_iq_cal_tb;
         .cmp_en_q (cmp_en_q),
         .cal_done (cal_done)
     );
-
-    // ------------------------------------------------------------------------
-    // Clock, 20 MHz
-    // ------------------------------------------------------------------------
-
-    always begin
-        #(PERIOD / 2);
-        last_rise = $realtime;
-        clk = 1'b1;
-        #(PERIOD / 2);
-        clk = 1'b0;
-    end
 
     // ------------------------------------------------------------------------
     // Analog path models
@@ -87,12 +61,6 @@ module slamixcal_iq_cal_tb;
     // ------------------------------------------------------------------------
     // Monitors
     // ------------------------------------------------------------------------
-
-    task automatic fail(input string message);
-        failures++;
-        if (failures <= PRINT_LIMIT)
-            $display("FAIL at %0.3f ns: %s", $realtime, message);
-    endtask
 
     // Icarus returns a stale $isunknown of a concatenation, so the XOR
     // reduction stands in for it.
@@ -112,50 +80,15 @@ module slamixcal_iq_cal_tb;
         if (armed && cal_done === 1'b1 && (cmp_en_i !== 1'b0 || cmp_en_q !== 1'b0))
             fail($sformatf("cal_done high with cmp_en_i=%b cmp_en_q=%b", cmp_en_i, cmp_en_q));
 
-    always @(posedge cal_done)
-        done_time = $realtime;
-
     // ------------------------------------------------------------------------
     // Checks
     // ------------------------------------------------------------------------
-
-    function automatic bit code_ok(input real trim_offset, input logic [5:0] final_code);
-        real residue;
-        if ((^final_code) === 1'bx)
-            return 1'b0;
-        residue = trim_offset - real'(final_code);
-        if (residue >= 0.0 && residue <= 1.0)
-            return 1'b1;
-        if (final_code == 6'd0 && trim_offset < 0.0)
-            return 1'b1;
-        if (final_code == 6'd63 && trim_offset > 64.0)
-            return 1'b1;
-        return 1'b0;
-    endfunction
 
     task automatic expect_reset(input string where);
         if (code_i !== MID_CODE || code_q !== MID_CODE || cmp_en_i !== 1'b0 || cmp_en_q !== 1'b0
             || cal_done !== 1'b0)
             fail($sformatf("%s: code_i=%b code_q=%b cmp_en_i=%b cmp_en_q=%b cal_done=%b, expected reset state",
                            where, code_i, code_q, cmp_en_i, cmp_en_q, cal_done));
-    endtask
-
-    task automatic assert_reset();
-        rst_n = 1'b0;
-        #0.001;
-        armed = 1'b1;
-        expect_reset("reset asserted");
-    endtask
-
-    // Reference search of one path, count edges after its own start
-    task automatic step_reference(input int count, input logic q, inout logic [5:0] expected);
-        int k;
-        if (count > ENABLE_EDGE && count <= LAST_EDGE) begin
-            k = LAST_EDGE - count;
-            expected[k] = q;
-            if (k > 0)
-                expected[k - 1] = 1'b1;
-        end
     endtask
 
     task automatic check_path(input string name, input int count, input logic enable,
@@ -187,7 +120,6 @@ module slamixcal_iq_cal_tb;
         logic [5:0] expected_q;
         logic       q_i;
         logic       q_q;
-        real        done_ns;
         real        edge_done;
 
         offset_i  = trim_i;
@@ -254,16 +186,7 @@ module slamixcal_iq_cal_tb;
             end
         end
 
-        done_ns = done_time - release_time;
-        if (done_time < release_time)
-            fail("cal_done did not rise");
-        else if (done_time != edge_done)
-            fail($sformatf("cal_done at %0.3f ns, expected the later search's tenth edge at %0.3f ns",
-                           done_time, edge_done));
-        if (done_ns > DONE_LIMIT)
-            fail($sformatf("cal_done %0.3f ns after release", done_ns));
-        if (done_ns > done_worst)
-            done_worst = done_ns;
+        check_done(edge_done, "the later search's tenth edge");
 
         if (!code_ok(trim_i, code_i))
             fail($sformatf("final code_i %0d for offset %0.3f steps", code_i, trim_i));
@@ -307,13 +230,7 @@ module slamixcal_iq_cal_tb;
             calibrate(40.6, 9.2, 20.0, lag, 16, 11);
         end
 
-        $display("runs = %0d", runs);
-        $display("done_ns_worst = %0.3f", done_worst);
-        $display("unknown_outputs = %0d", unknown_outputs);
-        $display("failures = %0d", failures);
-        if (failures != 0)
-            $fatal(1, "I/Q calibration testbench failed");
-        $finish;
+        report("I/Q calibration testbench");
     end
 
 endmodule
