@@ -123,6 +123,7 @@ plots: setup rtl layout merged
 	cd doc/figures && $(RUN) python3 calibration_trace.py
 	cd doc/figures && $(RUN) python3 iq_outputs.py
 
+# the seed-by-seed table of the LO buffer's two mismatch rows (doc/lobuf_mismatch.rst)
 lobuf-mismatch: setup layout merged
 	$(RUN) signoff sim signoff/slamixcal_iq.toml lobuf --corner tt --samples 5 -j 2
 

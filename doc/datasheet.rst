@@ -992,9 +992,13 @@ imbalance within 0.2 dB, the LO at the pins between 0.7 and 1.0 V p-p and the po
 under 4 mW, each at every corner over the three LO frequencies. Every row is met. The
 largest quadrature error, -0.73 degrees at 915 MHz at ff_hot, comes from the first two
 CML stages, which turn the filter's 1.2 dB of imbalance there into phase while they
-compress it (design notes 6.1). With mismatch, five seeds at tt gave at most -1.29
-degrees and 0.150 dB (doc/lobuf_mismatch.rst, ``make lobuf-mismatch`` at commit
-415c672). At the crossings of wcs passives with 85 C and 1.08 V the imbalance reaches
+compress it (design notes 6.1). With the kit's mismatch, two more rows of the
+project's own, lobuf_quad_mismatch and lobuf_imbalance_mismatch, hold the quadrature
+error within 2 degrees and the imbalance within 0.3 dB for each of five fixed seeds at
+tt. ``signoff sim`` of the lobuf bench over those seeds at commit 1f17abf (buffer
+schematic, cores merged extracted) gave at most -1.29 degrees (seed 4, 2095 MHz) and
+0.150 dB (seed 3, 2095 MHz), the figures of the seed-by-seed record at commit 415c672
+(doc/lobuf_mismatch.rst). At the crossings of wcs passives with 85 C and 1.08 V the imbalance reaches
 0.214 and 0.257 dB and the LO 1.029 V p-p, which miss the buffer's own rows there
 (doc/crossings.rst, schematic, commit bd94b2b, design notes 6.3).
 

@@ -15,9 +15,13 @@ kit's mismatch sections, seeds 1 to 5, by ``make lobuf-mismatch``, which runs
 The buffer is the schematic, and the two mixer cores that load its LO pins are the merged
 extracted netlists, each with its own draw. The lobuf bench drives the LO at 915, 1855 and
 2095 MHz, and its figures are those of the sign-off rows: the quadrature error and
-imbalance at the mixers' LO pins, each the worst of the three frequencies. The run is kept
-outside CI. Its target is a quadrature error under 2 degrees and an imbalance under 0.3 dB
-for every seed.
+imbalance at the mixers' LO pins, each the worst of the three frequencies. Its target is
+a quadrature error under 2 degrees and an imbalance under 0.3 dB for every seed.
+
+Since commit 1f17abf the sign-off holds the same five seeds at tt as two rows of
+signoff/slamixcal_iq.toml, lobuf_quad_mismatch and lobuf_imbalance_mismatch, with those
+targets as limits, so every CI run repeats this run and prints its worst seed. This record
+keeps the table seed by seed, which the sign-off's output does not print.
 
 2. Results
 ==========

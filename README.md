@@ -101,7 +101,7 @@ record names the commit that it ran at.
 | `make merged-record` | the three bands at the three corners on the merged and the unmerged extracted netlists, with their CPU time (doc/merged_extraction.rst) |
 | `make clock-phase` | the calibration at tt with the clock delayed in four steps across one LO period, five seeds (doc/clock_phase.rst) |
 | `make cal200` | the calibration of the model and the SAR over 200 mismatch seeds (doc/cal200.rst) |
-| `make lobuf-mismatch` | the LO buffer over five mismatch seeds at tt (doc/lobuf_mismatch.rst) |
+| `make lobuf-mismatch` | the LO buffer over the five mismatch seeds of its sign-off rows at tt, seed by seed (doc/lobuf_mismatch.rst) |
 | `make budget` | the gain budget of the schematic core at the three corners and at ff, bcs, 85 C, 1.08 V |
 | `make flow` | the SAR through the kit's OpenROAD flow into build/flow (`python3 benches/flow.py --design slamixcal_iq_cal build/flow_iq` runs the pair's logic) |
 | `make plots` | the datasheet's curves, from their generators in doc/figures |
