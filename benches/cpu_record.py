@@ -41,7 +41,7 @@ def main():
     parser.add_argument("folders", nargs="+", type=Path, help="signoff run folders, such as build/signoff/slamixcal")
     args = parser.parse_args()
     total = 0.0
-    print("| Configuration | Bench or fault | Runs | CPU-minutes |")
+    print("| Configuration | Bench or fault | Runs | Span, minutes |")
     print("|---|---|---|---|")
     for folder in args.folders:
         if not (folder / "report.json").is_file():

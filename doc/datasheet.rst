@@ -166,9 +166,10 @@ followers and the comparator from their schematics (marked extracted). A row mar
 at tt only is judged there alone.
 
 The cal and function benches have since kept ngspice's trtol at 7 with the SAR in the
-deck (design notes 3.12). The clean-clone run of commit 11fbf7d, which the README
-records, repeats every figure of this section but those two benches' within its last
-digit. The function gains read 13.669, 14.812 and 12.585 dB, and the offsets after
+deck (design notes 3.12). The clean-clone run of commit 11fbf7d repeats every figure
+of this section but those two benches' within its last digit, and that of commit
+7edecf7, which the README records, gave the same figures as 11fbf7d in each row of the
+README's table of main results, the rows that were compared. The function gains read 13.669, 14.812 and 12.585 dB, and the offsets after
 trim moved by at most 0.03 mV, except ff_hot's seed 4, which ended on code 33 at
 0.38 mV instead of code 32 at 1.33 mV.
 
@@ -998,7 +999,8 @@ error within 2 degrees and the imbalance within 0.3 dB for each of five fixed se
 tt. ``signoff sim`` of the lobuf bench over those seeds at commit 1f17abf (buffer
 schematic, cores merged extracted) gave at most -1.29 degrees (seed 4, 2095 MHz) and
 0.150 dB (seed 3, 2095 MHz), the figures of the seed-by-seed record at commit 415c672
-(doc/lobuf_mismatch.rst). At the crossings of wcs passives with 85 C and 1.08 V the imbalance reaches
+(doc/lobuf_mismatch.rst), and the clean-clone sign-off run of commit 7edecf7 gave the
+same. At the crossings of wcs passives with 85 C and 1.08 V the imbalance reaches
 0.214 and 0.257 dB and the LO 1.029 V p-p, which miss the buffer's own rows there
 (doc/crossings.rst, schematic, commit bd94b2b, design notes 6.3).
 

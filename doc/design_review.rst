@@ -562,7 +562,8 @@ built or the reason for none, and the test or run that covers it.
        starting, then 2140 MHz is converted. The mid-scale corner bench was not built
      - iq_function_typical and iq_function_corners of signoff/slamixcal_iq.toml,
        with the pair's own rows on phase error, imbalance, image rejection and both
-       offsets
+       offsets, all met at the three corners in the clean-clone sign-off run of
+       commit 7edecf7
    * - IR-5
      - the bench's LO sits at 0 V and a polyphase filter passes DC
      - moderate
@@ -571,7 +572,8 @@ built or the reason for none, and the test or run that covers it.
        idle inputs tied to that node
      - the lobuf bench at every corner (lobuf_swing_low and lobuf_swing_high at each
        mixer's LO pins); the iq_function bench, whose LO reaches the mixers only
-       through the buffer
+       through the buffer; both met at the three corners in the clean-clone sign-off
+       run of commit 7edecf7
    * - IR-6
      - the first issue's CPU bar left the pair no room
      - serious
@@ -611,4 +613,6 @@ built or the reason for none, and the test or run that covers it.
        start and end on the same clock edge there (design notes 5.7). The LO buffer's
        slip, the Q chain fed from the filter's I outputs, is the planted fault
        lobuf_q_from_i, which lobuf_quad_error catches
-     - the two [[fault]] entries of signoff/slamixcal_iq.toml in every sign-off run
+     - the two [[fault]] entries of signoff/slamixcal_iq.toml in every sign-off run;
+       both caught in the clean-clone sign-off run of commit 7edecf7 (587 failures,
+       and -90 degrees at every corner)

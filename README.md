@@ -25,7 +25,7 @@ The block diagram is shown below.
 The main results at the three sign-off corners are given below. tt is 1.2 V and 27 C,
 ss_cold is ss at 1.08 V and -20 C with wcs passives, and ff_hot is ff at 1.32 V and 85
 C with bcs passives. Every figure comes from the clean-clone sign-off run of commit
-11fbf7d (section 2) and is extracted: the core and the DAC are simulated from their
+7edecf7 (section 2) and is extracted: the core and the DAC are simulated from their
 merged extracted netlists and the other blocks from their schematics. The limits on the
 loop's start-up and its settling after the LO's start are the project's own, and the
 noise figure is a stretch row of the specification.
@@ -56,10 +56,16 @@ buffer are the project's own.
 |---|---|---|---|---|
 | Whole pair after both calibrations, lower of the I and Q gains at 2140 MHz, dB (iq_function) | at least 10 | 11.43 | 12.20 | 10.39 |
 | Phase error of the IF outputs, degrees (iq_function) | within 2 | -0.17 | -0.01 | 0.17 |
+| Gain imbalance of the IF outputs, I over Q, dB (iq_function) | within 0.3 | 0.012 | -0.006 | -0.015 |
 | Image rejection behind a perfect combiner, dB (iq_function) | at least 30 | 55.5 | 69.6 | 55.3 |
+| IF offset after trim, I / Q, mV, no mismatch drawn (iq_function) | at most 5 | 0.084 / 0.055 | 0.104 / 0.068 | 0.061 / 0.041 |
 | Power of the whole pair, mW (iq_function) | | 12.6 | 9.6 | 16.2 |
 | LO quadrature error at the mixers, worst of three LO frequencies, degrees (lobuf) | within 1 | -0.23 | -0.18 | -0.73 |
+| LO amplitude imbalance at the mixers, worst of three LO frequencies, dB (lobuf) | within 0.2 | 0.059 | 0.089 | 0.094 |
 | LO at the mixers' pins, lowest, V p-p (lobuf) | at least 0.7 | 0.781 | 0.772 | 0.743 |
+| LO at the mixers' pins, highest, V p-p (lobuf) | at most 1.0 | 0.945 | 0.938 | 0.914 |
+| LO quadrature error with mismatch, worst of five seeds, degrees (lobuf) | within 2, at tt | -1.29 | | |
+| LO amplitude imbalance with mismatch, worst of five seeds, dB (lobuf) | within 0.3, at tt | 0.150 | | |
 | LO buffer power, mW (lobuf) | at most 4 | 3.30 | 2.67 | 3.93 |
 
 The datasheet, doc/datasheet.rst, gives the pins, the operating conditions, the
@@ -116,7 +122,7 @@ failed stands in signoff/pending, which CI prints.
 The sign-off runs every bench at tt, ss_cold and ff_hot, with the cores and the DACs
 simulated from their merged extracted netlists, the cal rows with five mismatch seeds
 at each corner, and the rtl, iq_logic and flow benches once. The datasheet gives every
-figure. The whole run of `.ci/run` on a fresh clone of commit 11fbf7d, with an empty
+figure. The whole run of `.ci/run` on a fresh clone of commit 7edecf7, with an empty
 HOME and nothing else running, ended as listed below, and `make test` ended without a
 failing step (exit 0).
 
@@ -125,7 +131,7 @@ failing step (exit 0).
 | signoff/slamixcal.toml | SIGNOFF OPEN | spec 21 of 23 met (iip3 at ss_cold and loop_lo_settle at tt and ss_cold on the pending list); faults 3 of 5 caught (two listed misses) |
 | signoff/slamixcal_core.toml | SIGNOFF PASS | DRC, LVS, extraction, gain_1900_drawn (12.92, 14.02 and 11.89 dB), both layout faults caught |
 | signoff/slamixcal_dac.toml | SIGNOFF PASS | DRC, LVS, extraction, span (29.66, 29.30 and 29.28 mV) |
-| signoff/slamixcal_iq.toml | SIGNOFF PASS | spec 19 of 19 met, both faults caught |
+| signoff/slamixcal_iq.toml | SIGNOFF PASS | spec 19 of 19 met (the LO buffer's two mismatch rows over five seeds at tt among them), both faults caught |
 
 The caught faults were the bias block's error amplifier inputs swapped (loop_target,
 -847 to 350 mV against +-20 mV), the loop's reference resistor drawn a tenth of its
@@ -138,50 +144,55 @@ corner), and the pair's cal_done raised when either search is done (iq_logic_ben
 gate left on in_p are not caught, and stand in signoff/pending as listed misses (design
 notes 5.3).
 
-The four configurations ran side by side. The run took 27.5 minutes of wall time and
-178.3 CPU-minutes of user time (2.97 CPU-hours; 6.2 minutes of system time besides),
-by the shell's `time`, on the machine's eight cores. At that rate a 2-core machine
-needs about 90 minutes of the 120 that CI allows. The aim of 2.5 CPU-hours stands in
-signoff/pending. Since the run of commit cf12329 (166.1 CPU-minutes and 28.5 minutes
-for the first three configurations alone) the cal, function and iq_function benches
-keep trtol at 7 with the SAR in the deck (design notes 3.12), which halved the cal
-bench. The run of commit f10009b, before the merged netlists, took 337.4 CPU-minutes
-and 59.9 minutes.
+The four configurations ran side by side. The run took 21.5 minutes of wall time and
+136.3 CPU-minutes of user time (2.27 CPU-hours; 7.0 minutes of system time besides),
+by the shell's `time`, on the machine's eight cores (AMD EPYC, one thread a core). At
+that rate a 2-core machine needs about 70 minutes of the 120 that CI allows. The run
+of commit 11fbf7d, with the same benches less the five mismatch runs of the LO buffer,
+took 178.3 CPU-minutes and 27.5 minutes on the eight cores of an earlier session's
+machine, and the span of every bench that ran more than a minute was 23 to 41% longer
+there, so the fall comes from the machine and not from the work. This run meets the
+aim of 2.5 CPU-hours by 9%, and the same work less five short runs missed it by 19%
+on the earlier machine, so the aim stays in signoff/pending. The run of commit f10009b, before
+the merged netlists, took 337.4 CPU-minutes and 59.9 minutes.
 
 The table below gives the span of each bench and fault, summed over its runs from the
 file times of the run folders (`python3 benches/cpu_record.py build/signoff/NAME`).
 Every ngspice run has one thread, but with the four configurations side by side the
 load average stood near eleven on the eight cores, so a span can exceed its run's CPU
-time. The spans add to 270 minutes against the 178.3
-CPU-minutes of user time, and they rank the benches rather than measure them.
+time. The spans add to 217.8 minutes against the 136.3 CPU-minutes of user time, and
+they rank the benches rather than measure them.
 
 | Configuration | Bench or fault | Runs | Span, minutes |
 |---|---|---|---|
-| slamixcal | iip3 | 3 | 41.3 |
-| slamixcal | cal | 15 | 33.5 |
-| slamixcal | band1900 | 3 | 13.6 |
-| slamixcal | band2140 | 3 | 13.3 |
-| slamixcal | function | 3 | 11.8 |
-| slamixcal | band960 | 3 | 10.1 |
-| slamixcal | follower_sink_wide (fault, model bench) | 3 | 9.0 |
-| slamixcal | follower_gate_copied (fault, model bench) | 3 | 8.9 |
-| slamixcal | bias_reference_short (fault, model bench) | 3 | 7.4 |
-| slamixcal | model | 3 | 6.8 |
-| slamixcal | sar_keep_rule (fault, rtl bench) | 1 | 2.7 |
+| slamixcal | iip3 | 3 | 31.4 |
+| slamixcal | cal | 15 | 23.8 |
+| slamixcal | band1900 | 3 | 10.8 |
+| slamixcal | band2140 | 3 | 10.4 |
+| slamixcal | function | 3 | 9.6 |
+| slamixcal | band960 | 3 | 8.4 |
+| slamixcal | follower_sink_wide (fault) | 3 | 7.0 |
+| slamixcal | follower_gate_copied (fault) | 3 | 6.8 |
+| slamixcal | bias_reference_short (fault) | 3 | 5.7 |
+| slamixcal | model | 3 | 5.4 |
 | slamixcal | rtl | 1 | 2.4 |
-| slamixcal | power | 1 | 1.3 |
-| slamixcal | flow | 1 | 1.1 |
-| slamixcal | bias_inputs_swapped (fault, startup bench) | 3 | 0.3 |
-| slamixcal | noise, startup, stability | 9 | 0.4 |
-| slamixcal_core | band1900 | 3 | 13.3 |
-| slamixcal_core | core_lo_crossed, core_missing_tie (faults, LVS) | 2 | 0.0 |
-| slamixcal_dac | dac_span | 3 | 10.8 |
-| slamixcal_iq | iq_function | 3 | 70.3 |
-| slamixcal_iq | lobuf | 3 | 6.1 |
-| slamixcal_iq | iq_flow | 1 | 2.7 |
-| slamixcal_iq | lobuf_q_from_i (fault, lobuf bench) | 3 | 1.5 |
-| slamixcal_iq | iq_logic | 1 | 0.9 |
-| slamixcal_iq | iq_done_either (fault, iq_logic bench) | 1 | 0.3 |
+| slamixcal | sar_keep_rule (fault) | 1 | 2.3 |
+| slamixcal | flow | 1 | 1.0 |
+| slamixcal | power | 1 | 0.9 |
+| slamixcal | bias_inputs_swapped (fault) | 3 | 0.3 |
+| slamixcal | startup | 3 | 0.2 |
+| slamixcal | noise | 3 | 0.1 |
+| slamixcal | stability | 3 | 0.1 |
+| slamixcal_core | band1900 | 3 | 10.6 |
+| slamixcal_core | core_lo_crossed (fault) | 1 | 0.0 |
+| slamixcal_core | core_missing_tie (fault) | 1 | 0.0 |
+| slamixcal_dac | dac_span | 3 | 9.1 |
+| slamixcal_iq | iq_function | 3 | 54.9 |
+| slamixcal_iq | lobuf | 8 | 12.2 |
+| slamixcal_iq | iq_flow | 1 | 1.8 |
+| slamixcal_iq | lobuf_q_from_i (fault) | 3 | 1.2 |
+| slamixcal_iq | iq_logic | 1 | 0.6 |
+| slamixcal_iq | iq_done_either (fault) | 1 | 0.5 |
 
 Single runs at tt through signoff sim gave iq_function 19.8 minutes of span, the cal
 bench's five seeds 7.5 CPU-minutes and function 3.1 minutes (design notes 3.12).
