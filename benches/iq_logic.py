@@ -57,24 +57,11 @@ def deck(index, seen_i_mv, seen_q_mv):
     comparator_i = COMPARATOR_OFFSETS_MV[index % len(COMPARATOR_OFFSETS_MV)]
     comparator_q = COMPARATOR_OFFSETS_MV[::-1][index % len(COMPARATOR_OFFSETS_MV)]
     offset_i, offset_q = seen_i_mv + comparator_i, seen_q_mv + comparator_q
-    return f"""iq_logic sweep {index:03d}: untrimmed I {offset_i:+.2f} mV, Q {offset_q:+.2f} mV
+    head = f"""iq_logic sweep {index:03d}: untrimmed I {offset_i:+.2f} mV, Q {offset_q:+.2f} mV
 .param off_p_i={offset_i / 2:.5f}m off_n_i={-offset_i / 2:.5f}m off_p_q={offset_q / 2:.5f}m off_n_q={-offset_q / 2:.5f}m
 .param cmp_offset_i={comparator_i:.4f}m cmp_offset_q={comparator_q:.4f}m
-.param if_level=0.45 dac_step=0.9m dac_center=31.5 noise_sigma=0.26m
-.control
-pre_osdi slamixcal.osdi
-.endc
-* The seed must be an option, because trrandom draws before a .control 'set rndseed' runs.
-.option seed={index + 1}
-.include {BODY}
-.control
-set num_threads=1
-save {SAVED}
-tran 10p {rtl.STOP} 0 40p
-write run_{index:03d}.raw {SAVED}
-.endc
-.end
-"""
+.param if_level=0.45 dac_step=0.9m dac_center=31.5 noise_sigma=0.26m"""
+    return rtl.sweep_deck(index, head, BODY, SAVED)
 
 
 # ---------------------------------------------------------------------------

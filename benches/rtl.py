@@ -41,24 +41,31 @@ SAVED = "v(clk) v(rst_n) v(cal_done) v(cmp_p) v(if_p) v(if_n) v(d0) v(d1) v(d2) 
         "v(mv_step) v(mv_cmp_offset) v(mv_noise) v(ghz_lo)"
 
 
-def deck(index, offset_mv, comparator_mv):
-    return f"""rtl sweep {index:03d}: untrimmed {offset_mv:+.2f} mV, comparator {comparator_mv:+.1f} mV
-.param off_p={offset_mv / 2:.5f}m off_n={-offset_mv / 2:.5f}m if_level=0.45 dac_step=0.9m dac_center=31.5
-.param cmp_offset={comparator_mv:.4f}m noise_sigma=0.26m
+def sweep_deck(index, head, body, saved):
+    """Deck of sweep run index: head (title and .param lines), the model, the seed, the
+    path's body and the transient that writes run_INDEX.raw."""
+    return f"""{head}
 .control
 pre_osdi slamixcal.osdi
 .endc
 * The seed must be an option, because trrandom draws before a .control 'set rndseed' runs.
 .option seed={index + 1}
-.include {BODY}
+.include {body}
 .control
 set num_threads=1
-save {SAVED}
+save {saved}
 tran 10p {STOP} 0 40p
-write run_{index:03d}.raw {SAVED}
+write run_{index:03d}.raw {saved}
 .endc
 .end
 """
+
+
+def deck(index, offset_mv, comparator_mv):
+    head = f"""rtl sweep {index:03d}: untrimmed {offset_mv:+.2f} mV, comparator {comparator_mv:+.1f} mV
+.param off_p={offset_mv / 2:.5f}m off_n={-offset_mv / 2:.5f}m if_level=0.45 dac_step=0.9m dac_center=31.5
+.param cmp_offset={comparator_mv:.4f}m noise_sigma=0.26m"""
+    return sweep_deck(index, head, BODY, SAVED)
 
 
 def run(command, folder, log, timeout):

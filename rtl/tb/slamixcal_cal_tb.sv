@@ -95,9 +95,7 @@ module slamixcal_cal_tb;
         #(phase);
         expect_reset("reset held");
 
-        rst_n        = 1'b1;
-        release_time = $realtime;
-        done_time    = -1.0;
+        release_reset();
         edge_done    = -1.0;
         expected     = MID_CODE;
         count        = 0;
@@ -121,12 +119,7 @@ module slamixcal_cal_tb;
                                code, count, expected, trim_offset));
 
             if (count == interrupt) begin
-                #7;
-                assert_reset();
-                #5;
-                rst_n        = 1'b1;
-                release_time = $realtime;
-                done_time    = -1.0;
+                pulse_reset();
                 expected     = MID_CODE;
                 count        = 0;
                 interrupt    = 0;

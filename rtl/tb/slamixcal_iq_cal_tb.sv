@@ -137,9 +137,7 @@ module slamixcal_iq_cal_tb;
             force dut.sar_i.sync = 2'b00;
         if (lag == Q_LATE)
             force dut.sar_q.sync = 2'b00;
-        rst_n        = 1'b1;
-        release_time = $realtime;
-        done_time    = -1.0;
+        release_reset();
         edge_done    = -1.0;
         expected_i   = MID_CODE;
         expected_q   = MID_CODE;
@@ -171,12 +169,7 @@ module slamixcal_iq_cal_tb;
                                cal_done, count, count_i, count_q));
 
             if (count == interrupt) begin
-                #7;
-                assert_reset();
-                #5;
-                rst_n        = 1'b1;
-                release_time = $realtime;
-                done_time    = -1.0;
+                pulse_reset();
                 edge_done    = -1.0;
                 expected_i   = MID_CODE;
                 expected_q   = MID_CODE;

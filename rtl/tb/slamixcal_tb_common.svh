@@ -79,6 +79,21 @@ task automatic assert_reset();
     expect_reset("reset asserted");
 endtask
 
+// Releases rst_n and starts the timing of cal_done from now.
+task automatic release_reset();
+    rst_n        = 1'b1;
+    release_time = $realtime;
+    done_time    = -1.0;
+endtask
+
+// A 5 ns reset pulse, 7 ns from now, that restarts the calibration.
+task automatic pulse_reset();
+    #7;
+    assert_reset();
+    #5;
+    release_reset();
+endtask
+
 // Reference search of one path: at each decision edge count after the path's
 // own release, the bit under trial takes the q that the logic registers now,
 // and the next bit down goes on trial.
