@@ -146,8 +146,9 @@ notes 5.3).
 
 The four configurations ran side by side. The run took 21.5 minutes of wall time and
 136.3 CPU-minutes of user time (2.27 CPU-hours; 7.0 minutes of system time besides),
-by the shell's `time`, on the machine's eight cores (AMD EPYC, one thread a core). At
-that rate a 2-core machine needs about 70 minutes of the 120 that CI allows. The run
+by the shell's `time`, on the machine's eight cores (AMD EPYC, one thread a core),
+against the 3.5 CPU-hours that a 2-core machine can finish in the 120 minutes that CI
+allows. At that rate a 2-core machine needs about 70 minutes. The run
 of commit 11fbf7d, with the same benches less the five mismatch runs of the LO buffer,
 took 178.3 CPU-minutes and 27.5 minutes on the eight cores of an earlier session's
 machine, and the span of every bench that ran more than a minute was 23 to 41% longer
