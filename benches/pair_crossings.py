@@ -8,6 +8,7 @@ band, and writes doc/pair_crossings.rst."""
 
 import argparse
 import datetime
+import json
 import re
 import sys
 import time
@@ -66,8 +67,8 @@ def judged(figures):
     return f"{value:.2f}" + ("" if value >= LIMIT_DB else ", under 10 dB")
 
 
-def write_record(folder, statuses, cpu_minutes, wall_minutes):
-    tables, misses = [], []
+def write_record(folder, meta):
+    tables, misses, lowest = [], [], None
     for corner, words in PROCESSES.items():
         found = results(folder, corner)
         rows = []
@@ -77,14 +78,15 @@ def write_record(folder, statuses, cpu_minutes, wall_minutes):
                     figures = found.get((float(temp), vdd, band), {})
                     rows.append([f"{temp} C, {vdd:.2f} V", f"{band}", cell(figures, "gain_i_db"),
                                  cell(figures, "gain_q_db"), judged(figures)])
+                    where = f"{words}, {temp} C, {vdd:.2f} V, {band} MHz"
                     if figures.get("gain_db") is None or figures["gain_db"] < LIMIT_DB:
-                        misses.append(f"{words}, {temp} C, {vdd:.2f} V, {band} MHz")
+                        misses.append(where)
+                    elif lowest is None or figures["gain_db"] < lowest[0]:
+                        lowest = (figures["gain_db"], where)
         tables.append((corner, words, rows))
 
-    commit = git("rev-parse", "--short", "HEAD")
-    edited = changes()
-    state = f"commit {commit}" + (f" with uncommitted changes to {', '.join(edited)}" if edited else "")
-    failed = [corner for corner, status in statuses.items() if status != 0]
+    state, cpu_minutes, wall_minutes = meta["state"], meta["cpu_minutes"], meta["wall_minutes"]
+    failed = [corner for corner, status in meta["statuses"].items() if status != 0]
     lines = ["=" * 38, "slamixcal I/Q pair at the crossings", "=" * 38, "",
              paragraph(f"""The pair's iq_band bench (both mixers and the LO buffer, both codes at mid-scale,
                  comparators down, RF at -40 dBm available, LO 45 MHz below the RF) was run by
@@ -92,17 +94,19 @@ def write_record(folder, statuses, cpu_minutes, wall_minutes):
                  with the cores and DACs simulated from their merged extracted layouts and every other
                  block from its schematic. Each process corner keeps its own passives, and supply,
                  temperature and band are set by the run. The runs took {cpu_minutes:.1f} CPU-minutes
-                 and {wall_minutes:.1f} minutes of wall time. The record gates nothing."""), ""]
+                 and {wall_minutes:.1f} minutes of wall time. The record gates nothing, and the script
+                 writes this file."""), ""]
     if failed:
         lines += [paragraph(f"signoff sim exited non-zero at {', '.join(failed)}; a run that printed no "
                             "gain is judged a failure below."), ""]
     for number, (corner, words, rows) in enumerate(tables, 1):
-        lines += [section(number, f"{words.capitalize()}"), "",
+        lines += [section(number, words), "",
                   paragraph(f"The table gives each path's gain and the lower of the two, held to 10 dB, at "
                             f"the {corner} corner's process and passives."), "",
                   list_table(["Crossing", "Band (MHz)", "I gain (dB)", "Q gain (dB)", "Lower gain (dB)"],
                              rows, [24, 12, 14, 14, 20]), ""]
-    verdict = ("Every crossing holds at least 10 dB in every band." if not misses else
+    verdict = (f"Every crossing holds at least 10 dB in every band, the least being {lowest[0]:.2f} dB at "
+               f"{lowest[1]}." if not misses else
                "The lower gain is under 10 dB, or was not measured, at " + "; ".join(misses) + ".")
     lines += [section(len(tables) + 1, "Result"), "", paragraph(verdict), ""]
     RECORD.write_text("\n".join(lines))
@@ -113,15 +117,27 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folder", nargs="?", default="build/pair_crossings", help="run folders")
     parser.add_argument("-j", "--jobs", type=int, default=2, help="simulations of one corner at once")
+    parser.add_argument("--rewrite", action="store_true", help="write the record again from the last run's folders")
     arguments = parser.parse_args()
     folder = ROOT / arguments.folder
+    saved = folder / "record.json"
 
-    start = time.monotonic()
-    statuses, cpu = {}, 0.0
-    with ThreadPoolExecutor(len(PROCESSES)) as pool:
-        for corner, status, seconds in pool.map(lambda corner: run_process(corner, folder, arguments.jobs), PROCESSES):
-            statuses[corner], cpu = status, cpu + seconds
-    held = write_record(folder, statuses, cpu / 60, (time.monotonic() - start) / 60)
+    if arguments.rewrite:
+        meta = json.loads(saved.read_text())
+    else:
+        edited = changes()
+        state = f"commit {git('rev-parse', '--short', 'HEAD')}"
+        if edited:
+            state += f" with uncommitted changes to {', '.join(edited)}"
+        start = time.monotonic()
+        statuses, cpu = {}, 0.0
+        with ThreadPoolExecutor(len(PROCESSES)) as pool:
+            for corner, status, seconds in pool.map(lambda corner: run_process(corner, folder, arguments.jobs), PROCESSES):
+                statuses[corner], cpu = status, cpu + seconds
+        meta = {"state": state, "statuses": statuses, "cpu_minutes": cpu / 60,
+                "wall_minutes": (time.monotonic() - start) / 60}
+        saved.write_text(json.dumps(meta, indent=1))
+    held = write_record(folder, meta)
     print(f"{RECORD.relative_to(ROOT)} written, {datetime.date.today()}")
     return 0 if held else 1
 

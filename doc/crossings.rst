@@ -97,62 +97,62 @@ number, or came from a run that failed is a failure. A stretch row gates nothing
      - band2140
      - gain_db
      - at least 10 dB (gain_2140)
-     - 11.41
-     - 12.11
-     - 14.06
-     - 13.52
-     - 11.05
+     - 11.92
+     - 12.49
+     - 14.66
+     - 14
      - 11.59
+     - 11.95
    * - core
      - band960
      - gain_db
      - at least 10 dB (gain_960)
-     - 12.07
-     - 12.79
-     - 14.79
-     - 14.19
-     - 11.69
-     - 12.29
+     - 12.34
+     - 12.93
+     - 15.12
+     - 14.4
+     - 11.99
+     - 12.41
    * - bias
      - startup
      - settle_ns
      - at most 2000 ns (loop_startup)
-     - 417
-     - 546.5
-     - 249
-     - 306.8
-     - 347.7
-     - 467
+     - 406.6
+     - 579
+     - 224.9
+     - 276.3
+     - 323.7
+     - 611
    * - bias
      - startup
      - target_error_mv
      - within +-20 mV (loop_target)
-     - -1.264
-     - 0.061
-     - 0.931
-     - 2.432
-     - -1.561
-     - -2.604
+     - -1.353
+     - 0.394
+     - 0.518
+     - 1.279
+     - -1.85
+     - -2.342
    * - bias
      - startup
      - settle_ns
      - at most 500 ns (loop_startup_fast)
-     - 417
-     - 546.5, fail
-     - 249
-     - 306.8
-     - 347.7
-     - 467
+     - 406.6
+     - 579, fail
+     - 224.9
+     - 276.3
+     - 323.7
+     - 611, fail
    * - bias
      - stability
      - phase_margin_deg
      - at least 60 deg (loop_stability)
-     - 69.98
-     - 70.39
-     - 66.59
-     - 68.83
-     - 70.35
-     - 67.72
+     - 68.68
+     - 69.7
+     - 64.3
+     - 66.52
+     - 69.03
+     - 67.5
    * - comparator
      - comp
      - wrong_decisions
@@ -177,22 +177,22 @@ number, or came from a run that failed is a failure. A stretch row gates nothing
      - cal
      - offset_mv (seed 1)
      - at most 5 mV (offset_trimmed)
-     - 0.9418
-     - 1.184
-     - 0.486
-     - 0.4662
-     - 0.7091
-     - 0.6808
+     - 1.341
+     - 2.436
+     - 0.1665
+     - 0.8276
+     - 1.077
+     - 1.103
    * - whole IP
      - cal
      - offset_pre_mv (seed 1)
      - at most 24 mV (offset_untrimmed, stretch)
-     - 6.023
-     - 6.353
-     - 5.537
-     - 5.322
-     - 5.695
-     - 6.204
+     - 6.346
+     - 6.646
+     - 5.854
+     - 5.659
+     - 6.012
+     - 6.42
    * - whole IP
      - cal
      - done_ns (seed 1)
@@ -207,22 +207,22 @@ number, or came from a run that failed is a failure. A stretch row gates nothing
      - cal
      - offset_mv (seed 2)
      - at most 5 mV (offset_trimmed)
-     - 1.093
-     - 1.16
-     - 0.1566
-     - 0.5695
-     - 0.8964
-     - 0.9685
+     - 0.6125
+     - 1.406
+     - 0.4949
+     - 0.8833
+     - 0.4408
+     - 1.247
    * - whole IP
      - cal
      - offset_pre_mv (seed 2)
      - at most 24 mV (offset_untrimmed, stretch)
-     - 1.963
-     - 2.042
-     - 1.219
-     - 1.425
-     - 1.753
-     - 1.903
+     - 2.272
+     - 2.264
+     - 1.552
+     - 1.734
+     - 2.084
+     - 2.144
    * - whole IP
      - cal
      - done_ns (seed 2)
@@ -237,52 +237,72 @@ number, or came from a run that failed is a failure. A stretch row gates nothing
      - lobuf
      - quad_error_deg
      - within +-1 deg (lobuf_quad_error)
-     - -0.2171
-     - -0.1465
-     - -0.788
-     - -0.69
-     - -0.7153
-     - -0.2007
+     - -0.1566
+     - -0.0995
+     - -0.6454
+     - -0.5213
+     - -0.5609
+     - -0.4646
    * - LO buffer
      - lobuf
      - imbalance_db
      - within +-0.2 dB (lobuf_imbalance)
-     - 0.1004
-     - 0.2139, fail
-     - 0.0516
-     - 0.0381
-     - 0.1001
-     - 0.2566, fail
+     - 0.0504
+     - 0.1015
+     - 0.031
+     - 0.021
+     - 0.0585
+     - 0.1224
    * - LO buffer
      - lobuf
      - lo_vpp_min
      - at least 0.7 V (lobuf_swing_low)
-     - 0.786
-     - 0.839
-     - 0.874
-     - 0.7492
-     - 0.7359
-     - 0.8423
+     - 0.8529
+     - 0.9252
+     - 0.7969
+     - 0.7989
+     - 0.775
+     - 0.8984
    * - LO buffer
      - lobuf
      - lo_vpp_max
      - at most 1 V (lobuf_swing_high)
-     - 0.9352
-     - 0.9998
-     - 0.9435
-     - 0.7996
-     - 0.8662
-     - 1.029, fail
+     - 0.9204
+     - 1.008, fail
+     - 0.8107
+     - 0.8087
+     - 0.8306
+     - 0.995
+   * - LO buffer
+     - lobuf
+     - quad_error_deg
+     - within +-2 deg (lobuf_quad_mismatch)
+     - -0.1566
+     - -0.0995
+     - -0.6454
+     - -0.5213
+     - -0.5609
+     - -0.4646
+   * - LO buffer
+     - lobuf
+     - imbalance_db
+     - within +-0.3 dB (lobuf_imbalance_mismatch)
+     - 0.0504
+     - 0.1015
+     - 0.031
+     - 0.021
+     - 0.0585
+     - 0.1224
    * - LO buffer
      - lobuf
      - power_mw
      - at most 4 mW (lobuf_power)
-     - 2.877
-     - 2.765
-     - 3.909
-     - 2.694
-     - 2.99
-     - 2.96
+     - 3.049
+     - 3.016
+     - 3.868
+     - 3.035
+     - 3.092
+     - 3.086
 
 4. Other figures
 ================
@@ -307,138 +327,138 @@ offsets while the loop still moves.
    * - core
      - band2140
      - out_cm_drift_mv
-     - -0.555
-     - -0.5663
-     - 0.0002
-     - -0.1088
-     - -0.2861
-     - -1.203
+     - -0.3949
+     - -0.7584
+     - 0.0336
+     - 0.0083
+     - -0.1338
+     - -0.8398
    * - core
      - band2140
      - lo_settle_ns
-     - 221.5
-     - 265.9
-     - 228.6
-     - 154.7
-     - 192.8
-     - 339.4
+     - 185.7
+     - 233.4
+     - 207.6
+     - 224.3
+     - 160.4
+     - 325.1
    * - core
      - band2140
      - if_amplitude_mv
-     - 33.29
-     - 36.06
-     - 45.14
-     - 42.41
-     - 31.91
-     - 33.97
+     - 35.28
+     - 37.68
+     - 48.35
+     - 44.82
+     - 33.96
+     - 35.4
    * - core
      - band960
      - out_cm_drift_mv
-     - -0.5559
-     - -0.5906
-     - 0.0066
-     - -0.0982
-     - -0.2822
-     - -1.186
+     - -0.3898
+     - -0.7605
+     - 0.0332
+     - 0.0114
+     - -0.1297
+     - -0.8315
    * - core
      - band960
      - lo_settle_ns
-     - 219.7
-     - 264.5
-     - 227.3
-     - 153
-     - 191.3
-     - 338.8
+     - 184.7
+     - 232.8
+     - 206.6
+     - 217.5
+     - 159.6
+     - 325.7
    * - core
      - band960
      - if_amplitude_mv
-     - 35.88
-     - 38.99
-     - 49.12
-     - 45.82
-     - 34.34
-     - 36.81
+     - 37.01
+     - 39.64
+     - 50.99
+     - 46.97
+     - 35.56
+     - 37.35
    * - bias
      - startup
      - final_mean_v
-     - 0.6423
-     - 0.5854
-     - 1.046
-     - 0.8119
-     - 0.7014
-     - 0.5787
+     - 0.599
+     - 0.537
+     - 1.018
+     - 0.7838
+     - 0.6637
+     - 0.5297
    * - bias
      - startup
      - final_drift_mv
-     - 0
      - -0
      - -0
      - 0
-     - 0
      - -0
+     - 0
+     - 0
    * - bias
      - stability
      - ugf_off
-     - 1.646e+06
-     - 1.446e+06
-     - 2.646e+06
-     - 2.249e+06
-     - 1.865e+06
-     - 1.571e+06
+     - 1.915e+06
+     - 1.648e+06
+     - 3.103e+06
+     - 2.701e+06
+     - 2.166e+06
+     - 1.827e+06
    * - bias
      - stability
      - phase_off
-     - -108.3
-     - -108.4
-     - -112.1
-     - -108.3
-     - -107.8
-     - -111
+     - -109.9
+     - -109.8
+     - -114.7
+     - -111.7
+     - -109.2
+     - -112.5
    * - bias
      - stability
      - margin_off
-     - 71.66
-     - 71.57
-     - 67.87
-     - 71.71
-     - 72.22
-     - 69.04
+     - 70.13
+     - 70.2
+     - 65.25
+     - 68.35
+     - 70.84
+     - 67.52
    * - bias
      - stability
      - ugf_held
-     - 1.669e+06
-     - 1.439e+06
-     - 2.628e+06
-     - 2.358e+06
-     - 1.902e+06
-     - 1.551e+06
+     - 1.962e+06
+     - 1.621e+06
+     - 3.108e+06
+     - 2.804e+06
+     - 2.255e+06
+     - 1.746e+06
    * - bias
      - stability
      - phase_held
-     - -110
-     - -109.6
-     - -113.4
-     - -111.2
-     - -109.7
-     - -112.3
+     - -111.3
+     - -110.3
+     - -115.7
+     - -113.5
+     - -111
+     - -112.5
    * - bias
      - stability
      - margin_held
-     - 69.98
-     - 70.39
-     - 66.59
-     - 68.83
-     - 70.35
-     - 67.72
+     - 68.68
+     - 69.7
+     - 64.3
+     - 66.52
+     - 69.03
+     - 67.5
    * - follower
      - ifbuf
      - if_level_mv
-     - 456.3
-     - 406.6
-     - 646.7
-     - 341.6
-     - 500.8
-     - 500.8
+     - 428.5
+     - 379.7
+     - 624.7
+     - 319
+     - 472.9
+     - 472.9
    * - follower
      - ifbuf
      - sink_vdsat_mv
@@ -451,66 +471,66 @@ offsets while the loop still moves.
    * - follower
      - ifbuf
      - sink_margin_mv
-     - 247
-     - 198.4
-     - 477.5
-     - 173.9
-     - 291.2
-     - 291.2
+     - 219.2
+     - 171.5
+     - 455.6
+     - 151.2
+     - 263.4
+     - 263.4
    * - follower
      - ifbuf
      - side_current_ma
-     - 0.5727
-     - 0.5162
-     - 0.7772
-     - 0.442
-     - 0.6234
-     - 0.6234
+     - 1.115
+     - 1.026
+     - 1.399
+     - 0.9099
+     - 1.198
+     - 1.198
    * - follower
      - ifbuf
      - af
-     - 0.8156
-     - 0.8197
-     - 0.8512
-     - 0.8366
-     - 0.8163
-     - 0.8163
+     - 0.8314
+     - 0.8364
+     - 0.8565
+     - 0.8495
+     - 0.8311
+     - 0.8311
    * - follower
      - ifbuf
      - cin_ff
-     - 339.4
-     - 327.5
-     - 343.5
-     - 327.5
-     - 349.9
-     - 349.9
+     - 336.3
+     - 324.3
+     - 343.7
+     - 325.6
+     - 347.1
+     - 347.1
    * - follower
      - ifbuf
      - tone_out_mv
-     - 48.8
-     - 49.07
-     - 50.92
-     - 50.07
-     - 48.84
-     - 48.84
+     - 49.75
+     - 50.06
+     - 51.23
+     - 50.84
+     - 49.71
+     - 49.71
    * - follower
      - ifbuf
      - im3_dbc
-     - -83.22
-     - -82.13
-     - -89.22
-     - -81.08
-     - -84.17
-     - -84.17
+     - -88.14
+     - -88.05
+     - -93.01
+     - -88.96
+     - -88.55
+     - -88.55
    * - follower
      - ifbuf
      - if_low_mv
-     - 407.7
-     - 357.9
-     - 596
-     - 291.9
-     - 452.2
-     - 452.2
+     - 379
+     - 329.9
+     - 573.7
+     - 268.4
+     - 423.4
+     - 423.4
    * - DAC
      - dac
      - ip_0_ua
@@ -883,179 +903,179 @@ offsets while the loop still moves.
    * - whole IP
      - cal
      - out_cm_drift_mv (seed 1)
-     - -0.3319
-     - 0.1835
-     - -0.0575
-     - -0.2122
-     - -0.2959
-     - -0.6672
+     - -0.564
+     - -0.5012
+     - 0.1092
+     - 0.0216
+     - -0.2407
+     - -1.003
    * - whole IP
      - cal
      - code (seed 1)
      - 26
-     - 26
      - 27
+     - 26
      - 26
      - 26
      - 26
    * - whole IP
      - cal
      - out_cm_drift_mv (seed 2)
-     - -0.4465
-     - 0.0746
-     - -0.0033
-     - -0.1808
-     - -0.3456
-     - -0.7484
+     - -0.4958
+     - -0.2328
+     - 0.0973
+     - -0.0006
+     - -0.2306
+     - -0.765
    * - whole IP
      - cal
      - code (seed 2)
+     - 34
      - 33
      - 33
      - 33
-     - 33
-     - 33
+     - 34
      - 33
    * - LO buffer
      - lobuf
      - quad_error_915_deg
-     - -0.2171
+     - -0.1566
+     - 0.0161
+     - -0.6454
+     - -0.5213
+     - -0.5609
      - 0.0486
-     - -0.788
-     - -0.69
-     - -0.7153
-     - 0.0552
    * - LO buffer
      - lobuf
      - imbalance_915_db
-     - 0.0245
-     - -0.0046
-     - 0.0516
-     - 0.0381
-     - 0.1001
-     - -0.0063
+     - 0.01
+     - -0.0003
+     - 0.031
+     - 0.021
+     - 0.0585
+     - -0.0021
    * - LO buffer
      - lobuf
      - lo_vpp_i_915
-     - 0.9352
-     - 0.9998
-     - 0.9432
-     - 0.7992
-     - 0.8662
-     - 1.029
+     - 0.919
+     - 1.008
+     - 0.8092
+     - 0.805
+     - 0.8282
+     - 0.995
    * - LO buffer
      - lobuf
      - lo_vpp_q_915
-     - 0.9349
-     - 0.9994
-     - 0.9435
-     - 0.7996
-     - 0.8647
-     - 1.029
+     - 0.9204
+     - 1.007
+     - 0.8107
+     - 0.8068
+     - 0.8306
+     - 0.9942
    * - LO buffer
      - lobuf
      - power_915_mw
-     - 2.877
-     - 2.765
-     - 3.909
-     - 2.694
-     - 2.99
-     - 2.96
+     - 3.049
+     - 3.016
+     - 3.867
+     - 3.035
+     - 3.092
+     - 3.086
    * - LO buffer
      - lobuf
      - quad_error_1855_deg
-     - -0.0167
-     - -0.1457
-     - 0.1335
-     - 0.1107
-     - 0.0947
-     - -0.1828
+     - -0.0231
+     - -0.0995
+     - 0.1488
+     - 0.1146
+     - 0.139
+     - -0.3054
    * - LO buffer
      - lobuf
      - imbalance_1855_db
-     - 0.0098
-     - 0.0907
-     - -0.0328
-     - -0.0246
-     - -0.0661
-     - 0.1106
+     - 0.0048
+     - 0.0399
+     - -0.014
+     - -0.0101
+     - -0.0365
+     - 0.0504
    * - LO buffer
      - lobuf
      - lo_vpp_i_1855
-     - 0.8466
-     - 0.9146
-     - 0.9119
-     - 0.7809
-     - 0.7836
-     - 0.9227
+     - 0.8851
+     - 0.9715
+     - 0.8061
+     - 0.8083
+     - 0.7986
+     - 0.9427
    * - LO buffer
      - lobuf
      - lo_vpp_q_1855
-     - 0.8456
-     - 0.905
-     - 0.9148
-     - 0.783
-     - 0.789
-     - 0.9117
+     - 0.8847
+     - 0.9666
+     - 0.8065
+     - 0.8087
+     - 0.8008
+     - 0.9381
    * - LO buffer
      - lobuf
      - power_1855_mw
-     - 2.846
-     - 2.729
+     - 3.037
+     - 2.983
      - 3.868
-     - 2.663
-     - 2.965
-     - 2.929
+     - 3.024
+     - 3.087
+     - 3.077
    * - LO buffer
      - lobuf
      - quad_error_2095_deg
-     - -0.0731
-     - -0.1465
-     - 0.0564
-     - 0.0455
-     - 0.0296
-     - -0.2007
+     - -0.1233
+     - -0.0983
+     - 0.0696
+     - 0.0552
+     - 0.0549
+     - -0.4646
    * - LO buffer
      - lobuf
      - imbalance_2095_db
-     - 0.1004
-     - 0.2139
-     - -0.022
-     - -0.0168
-     - -0.0363
-     - 0.2566
+     - 0.0504
+     - 0.1015
+     - -0.0093
+     - -0.0074
+     - -0.021
+     - 0.1224
    * - LO buffer
      - lobuf
      - lo_vpp_i_2095
-     - 0.7951
-     - 0.8611
-     - 0.874
-     - 0.7492
-     - 0.7359
-     - 0.8677
+     - 0.8573
+     - 0.9373
+     - 0.7969
+     - 0.7989
+     - 0.775
+     - 0.9103
    * - LO buffer
      - lobuf
      - lo_vpp_q_2095
-     - 0.786
-     - 0.839
-     - 0.8761
-     - 0.7507
-     - 0.7389
-     - 0.8423
+     - 0.8529
+     - 0.9252
+     - 0.7977
+     - 0.7997
+     - 0.7766
+     - 0.8984
    * - LO buffer
      - lobuf
      - power_2095_mw
-     - 2.84
-     - 2.722
-     - 3.859
-     - 2.655
-     - 2.96
-     - 2.924
+     - 3.033
+     - 2.973
+     - 3.867
+     - 3.019
+     - 3.085
+     - 3.074
 
 5. Failures
 ===========
 
-0 of 66 runs failed, and 4 failures were found in all. Each judged figure that missed
+0 of 66 runs failed, and 3 failures were found in all. Each judged figure that missed
 its limit, was not measured or came from a failed run is listed below, with each
 failed run of a bench that has no judged figure.
 
@@ -1066,13 +1086,11 @@ failed run of a bench that has no judged figure.
    * - Run
      - Failure
    * - startup at ss_wcs_hot_low
-     - settle_ns = 546.5 misses at most 500 ns (loop_startup_fast)
+     - settle_ns = 579 misses at most 500 ns (loop_startup_fast)
+   * - startup at ff_wcs_hot_low
+     - settle_ns = 611 misses at most 500 ns (loop_startup_fast)
    * - lobuf at ss_wcs_hot_low
-     - imbalance_db = 0.2139 misses within +-0.2 dB (lobuf_imbalance)
-   * - lobuf at ff_wcs_hot_low
-     - imbalance_db = 0.2566 misses within +-0.2 dB (lobuf_imbalance)
-   * - lobuf at ff_wcs_hot_low
-     - lo_vpp_max = 1.029 misses at most 1 V (lobuf_swing_high)
+     - lo_vpp_max = 1.008 misses at most 1 V (lobuf_swing_high)
 
 6. Runs
 =======
@@ -1081,12 +1099,13 @@ Every run simulates the schematic netlists of circuits/, since benches/crossings
 gives no block a layout and the hand-run decks read the circuit files.
 signoff/slamixcal.toml simulates slamixcal_core and slamixcal_dac from their extracted
 layouts, so these figures leave out the parasitics of those blocks. The whole set was
-run on 2026-12-26 03:50 UTC at commit bd94b2b, by the command below. It ran at most 2
-simulations at a time, one thread each, and took 29.3 minutes.
+run on 2026-12-26 22:23 UTC at commit 56845c7, with uncommitted changes in
+benches/crossing_corners.toml, benches/pair_crossings.py, by the command below. It ran
+at most 2 simulations at a time, one thread each, and took 27.0 minutes.
 
 ::
 
-    python3 benches/crossings.py
+    python3 benches/crossings.py --jobs 2
 
 No file of circuits, rtl, benches, mixer_measure, build/rtl or build/layout changed
 while the runs were made.
@@ -1113,359 +1132,359 @@ the configuration and the models.
    * - band2140
      - tt_hot_low
      - none
-     - 2026-12-26 04:05:33
+     - 2026-12-26 22:32:43
      - ``signoff sim benches/crossings.toml band2140 --corner tt_hot_low -j 1 --out build/crossings/tt_hot_low/band2140``
-     - 543f546221f4
-     - 107.8
+     - 5572f6387cae
+     - 126.4
      - ran
    * - band2140
      - ss_wcs_hot_low
      - none
-     - 2026-12-26 04:05:59
+     - 2026-12-26 22:33:56
      - ``signoff sim benches/crossings.toml band2140 --corner ss_wcs_hot_low -j 1 --out build/crossings/ss_wcs_hot_low/band2140``
-     - 543f546221f4
-     - 106.5
+     - 5572f6387cae
+     - 138.1
      - ran
    * - band2140
      - ff_bcs_cold_high
      - none
-     - 2026-12-26 04:07:20
+     - 2026-12-26 22:34:49
      - ``signoff sim benches/crossings.toml band2140 --corner ff_bcs_cold_high -j 1 --out build/crossings/ff_bcs_cold_high/band2140``
-     - 543f546221f4
-     - 102.4
+     - 5572f6387cae
+     - 130.3
      - ran
    * - band2140
      - ss_bcs_cold_low
      - none
-     - 2026-12-26 04:07:45
+     - 2026-12-26 22:36:14
      - ``signoff sim benches/crossings.toml band2140 --corner ss_bcs_cold_low -j 1 --out build/crossings/ss_bcs_cold_low/band2140``
-     - 543f546221f4
-     - 98.9
+     - 5572f6387cae
+     - 104.8
      - ran
    * - band2140
      - ff_bcs_hot_low
      - none
-     - 2026-12-26 04:09:02
+     - 2026-12-26 22:36:59
      - ``signoff sim benches/crossings.toml band2140 --corner ff_bcs_hot_low -j 1 --out build/crossings/ff_bcs_hot_low/band2140``
-     - 543f546221f4
-     - 113.9
+     - 5572f6387cae
+     - 112.3
      - ran
    * - band2140
      - ff_wcs_hot_low
      - none
-     - 2026-12-26 04:09:24
+     - 2026-12-26 22:37:58
      - ``signoff sim benches/crossings.toml band2140 --corner ff_wcs_hot_low -j 1 --out build/crossings/ff_wcs_hot_low/band2140``
-     - 543f546221f4
-     - 115.1
+     - 5572f6387cae
+     - 142.0
      - ran
    * - band960
      - tt_hot_low
      - none
-     - 2026-12-26 04:10:56
+     - 2026-12-26 22:38:51
      - ``signoff sim benches/crossings.toml band960 --corner tt_hot_low -j 1 --out build/crossings/tt_hot_low/band960``
-     - 001f813ddfea
-     - 54.0
+     - d8a932ba5f8a
+     - 75.4
      - ran
    * - band960
      - ss_wcs_hot_low
      - none
-     - 2026-12-26 04:11:18
+     - 2026-12-26 22:40:06
      - ``signoff sim benches/crossings.toml band960 --corner ss_wcs_hot_low -j 1 --out build/crossings/ss_wcs_hot_low/band960``
-     - 001f813ddfea
-     - 55.0
+     - d8a932ba5f8a
+     - 75.7
      - ran
    * - band960
      - ff_bcs_cold_high
      - none
-     - 2026-12-26 04:11:49
+     - 2026-12-26 22:40:19
      - ``signoff sim benches/crossings.toml band960 --corner ff_bcs_cold_high -j 1 --out build/crossings/ff_bcs_cold_high/band960``
-     - 001f813ddfea
-     - 53.7
+     - d8a932ba5f8a
+     - 84.3
      - ran
    * - band960
      - ss_bcs_cold_low
      - none
-     - 2026-12-26 04:12:13
+     - 2026-12-26 22:41:21
      - ``signoff sim benches/crossings.toml band960 --corner ss_bcs_cold_low -j 1 --out build/crossings/ss_bcs_cold_low/band960``
-     - 001f813ddfea
-     - 55.3
+     - d8a932ba5f8a
+     - 66.0
      - ran
    * - band960
      - ff_bcs_hot_low
      - none
-     - 2026-12-26 04:12:43
+     - 2026-12-26 22:41:43
      - ``signoff sim benches/crossings.toml band960 --corner ff_bcs_hot_low -j 1 --out build/crossings/ff_bcs_hot_low/band960``
-     - 001f813ddfea
-     - 56.1
+     - d8a932ba5f8a
+     - 67.6
      - ran
    * - band960
      - ff_wcs_hot_low
      - none
-     - 2026-12-26 04:13:08
+     - 2026-12-26 22:42:26
      - ``signoff sim benches/crossings.toml band960 --corner ff_wcs_hot_low -j 1 --out build/crossings/ff_wcs_hot_low/band960``
-     - 001f813ddfea
-     - 60.6
+     - d8a932ba5f8a
+     - 70.3
      - ran
    * - startup
      - tt_hot_low
      - none
-     - 2026-12-26 04:13:38
+     - 2026-12-26 22:42:50
      - ``signoff sim benches/crossings.toml startup --corner tt_hot_low -j 1 --out build/crossings/tt_hot_low/startup``
-     - 6732f9ae2df7
-     - 3.9
+     - a517232aa594
+     - 4.7
      - ran
    * - startup
      - ss_wcs_hot_low
      - none
-     - 2026-12-26 04:13:42
+     - 2026-12-26 22:42:54
      - ``signoff sim benches/crossings.toml startup --corner ss_wcs_hot_low -j 1 --out build/crossings/ss_wcs_hot_low/startup``
-     - 6732f9ae2df7
-     - 5.5
+     - a517232aa594
+     - 5.2
      - ran
    * - startup
      - ff_bcs_cold_high
      - none
-     - 2026-12-26 04:13:47
+     - 2026-12-26 22:42:59
      - ``signoff sim benches/crossings.toml startup --corner ff_bcs_cold_high -j 1 --out build/crossings/ff_bcs_cold_high/startup``
-     - 6732f9ae2df7
-     - 4.9
+     - a517232aa594
+     - 5.4
      - ran
    * - startup
      - ss_bcs_cold_low
      - none
-     - 2026-12-26 04:13:52
+     - 2026-12-26 22:43:04
      - ``signoff sim benches/crossings.toml startup --corner ss_bcs_cold_low -j 1 --out build/crossings/ss_bcs_cold_low/startup``
-     - 6732f9ae2df7
-     - 4.6
+     - a517232aa594
+     - 4.2
      - ran
    * - startup
      - ff_bcs_hot_low
      - none
-     - 2026-12-26 04:13:56
+     - 2026-12-26 22:43:08
      - ``signoff sim benches/crossings.toml startup --corner ff_bcs_hot_low -j 1 --out build/crossings/ff_bcs_hot_low/startup``
-     - 6732f9ae2df7
-     - 5.1
+     - a517232aa594
+     - 6.5
      - ran
    * - startup
      - ff_wcs_hot_low
      - none
-     - 2026-12-26 04:14:01
+     - 2026-12-26 22:43:14
      - ``signoff sim benches/crossings.toml startup --corner ff_wcs_hot_low -j 1 --out build/crossings/ff_wcs_hot_low/startup``
-     - 6732f9ae2df7
-     - 4.0
+     - a517232aa594
+     - 6.1
      - ran
    * - stability
      - tt_hot_low
      - none
-     - 2026-12-26 04:14:05
+     - 2026-12-26 22:43:20
      - ``signoff sim benches/crossings.toml stability --corner tt_hot_low -j 1 --out build/crossings/tt_hot_low/stability``
-     - 3e8d73c05471
-     - 2.0
+     - 10e71cead14b
+     - 2.8
      - ran
    * - stability
      - ss_wcs_hot_low
      - none
-     - 2026-12-26 04:14:06
+     - 2026-12-26 22:43:22
      - ``signoff sim benches/crossings.toml stability --corner ss_wcs_hot_low -j 1 --out build/crossings/ss_wcs_hot_low/stability``
-     - 3e8d73c05471
-     - 2.5
+     - 10e71cead14b
+     - 2.8
      - ran
    * - stability
      - ff_bcs_cold_high
      - none
-     - 2026-12-26 04:14:08
+     - 2026-12-26 22:43:25
      - ``signoff sim benches/crossings.toml stability --corner ff_bcs_cold_high -j 1 --out build/crossings/ff_bcs_cold_high/stability``
-     - 3e8d73c05471
-     - 2.0
+     - 10e71cead14b
+     - 2.8
      - ran
    * - stability
      - ss_bcs_cold_low
      - none
-     - 2026-12-26 04:14:08
+     - 2026-12-26 22:43:27
      - ``signoff sim benches/crossings.toml stability --corner ss_bcs_cold_low -j 1 --out build/crossings/ss_bcs_cold_low/stability``
-     - 3e8d73c05471
-     - 1.8
+     - 10e71cead14b
+     - 3.1
      - ran
    * - stability
      - ff_bcs_hot_low
      - none
-     - 2026-12-26 04:14:10
+     - 2026-12-26 22:43:30
      - ``signoff sim benches/crossings.toml stability --corner ff_bcs_hot_low -j 1 --out build/crossings/ff_bcs_hot_low/stability``
-     - 3e8d73c05471
+     - 10e71cead14b
      - 2.5
      - ran
    * - stability
      - ff_wcs_hot_low
      - none
-     - 2026-12-26 04:14:10
+     - 2026-12-26 22:43:32
      - ``signoff sim benches/crossings.toml stability --corner ff_wcs_hot_low -j 1 --out build/crossings/ff_wcs_hot_low/stability``
-     - 3e8d73c05471
-     - 1.9
+     - 10e71cead14b
+     - 2.2
      - ran
    * - ifbuf
      - tt_hot_low
      - none
-     - 2026-12-26 04:15:43
+     - 2026-12-26 22:45:18
      - ``ngspice -b ifbuf.sp (in build/crossings/tt_hot_low/ifbuf)``
-     - 986a220296b7
+     - 73743a500ca0
      - 0.9
      - ran
    * - ifbuf
      - ss_wcs_hot_low
      - none
-     - 2026-12-26 04:15:44
+     - 2026-12-26 22:45:19
      - ``ngspice -b ifbuf.sp (in build/crossings/ss_wcs_hot_low/ifbuf)``
-     - 1369780543a3
-     - 1.2
+     - 4909f74b3aa5
+     - 0.9
      - ran
    * - ifbuf
      - ff_bcs_cold_high
      - none
-     - 2026-12-26 04:15:44
+     - 2026-12-26 22:45:20
      - ``ngspice -b ifbuf.sp (in build/crossings/ff_bcs_cold_high/ifbuf)``
-     - d2ff3646bed4
-     - 1.2
+     - 751031c21701
+     - 0.7
      - ran
    * - ifbuf
      - ss_bcs_cold_low
      - none
-     - 2026-12-26 04:15:45
+     - 2026-12-26 22:45:20
      - ``ngspice -b ifbuf.sp (in build/crossings/ss_bcs_cold_low/ifbuf)``
-     - 790efb3ce5dc
-     - 1.4
+     - 040b8ee3e991
+     - 0.9
      - ran
    * - ifbuf
      - ff_bcs_hot_low
      - none
-     - 2026-12-26 04:15:45
+     - 2026-12-26 22:45:21
      - ``ngspice -b ifbuf.sp (in build/crossings/ff_bcs_hot_low/ifbuf)``
-     - 1d20f0aa597b
-     - 1.5
+     - 0a66ecd8e8d1
+     - 1.2
      - ran
    * - ifbuf
      - ff_wcs_hot_low
      - none
-     - 2026-12-26 04:15:47
+     - 2026-12-26 22:45:22
      - ``ngspice -b ifbuf.sp (in build/crossings/ff_wcs_hot_low/ifbuf)``
-     - 3a42a8ecc894
-     - 1.1
+     - 737be79d054b
+     - 1.2
      - ran
    * - dac
      - tt_hot_low
      - none
-     - 2026-12-26 04:15:47
+     - 2026-12-26 22:45:24
      - ``ngspice -b dac.sp (in build/crossings/tt_hot_low/dac)``
      - 11cd79a86847
-     - 7.1
+     - 8.3
      - ran
    * - dac
      - ss_wcs_hot_low
      - none
-     - 2026-12-26 04:15:48
+     - 2026-12-26 22:45:30
      - ``ngspice -b dac.sp (in build/crossings/ss_wcs_hot_low/dac)``
      - b6f1ad0b9e01
-     - 7.0
+     - 11.6
      - ran
    * - dac
      - ff_bcs_cold_high
      - none
-     - 2026-12-26 04:15:54
+     - 2026-12-26 22:45:32
      - ``ngspice -b dac.sp (in build/crossings/ff_bcs_cold_high/dac)``
      - 8541a8abf368
-     - 7.0
+     - 8.3
      - ran
    * - dac
      - ss_bcs_cold_low
      - none
-     - 2026-12-26 04:15:55
+     - 2026-12-26 22:45:40
      - ``ngspice -b dac.sp (in build/crossings/ss_bcs_cold_low/dac)``
      - 80a949269890
-     - 7.7
+     - 8.1
      - ran
    * - dac
      - ff_bcs_hot_low
      - none
-     - 2026-12-26 04:16:01
+     - 2026-12-26 22:45:42
      - ``ngspice -b dac.sp (in build/crossings/ff_bcs_hot_low/dac)``
      - d790357499d1
-     - 6.7
+     - 7.2
      - ran
    * - dac
      - ff_wcs_hot_low
      - none
-     - 2026-12-26 04:16:03
+     - 2026-12-26 22:45:48
      - ``ngspice -b dac.sp (in build/crossings/ff_wcs_hot_low/dac)``
      - 579f3f995571
-     - 6.9
+     - 7.6
      - ran
    * - comp
      - tt_hot_low
      - none
-     - 2026-12-26 04:16:08
+     - 2026-12-26 22:45:49
      - ``ngspice -b comp.sp (in build/crossings/tt_hot_low/comp)``
      - a1f8eba65659
-     - 71.6
+     - 80.6
      - ran
    * - comp
      - ss_wcs_hot_low
      - none
-     - 2026-12-26 04:16:09
+     - 2026-12-26 22:45:56
      - ``ngspice -b comp.sp (in build/crossings/ss_wcs_hot_low/comp)``
      - e40d986572ed
-     - 73.4
+     - 85.8
      - ran
    * - comp
      - ff_bcs_cold_high
      - none
-     - 2026-12-26 04:17:19
+     - 2026-12-26 22:47:09
      - ``ngspice -b comp.sp (in build/crossings/ff_bcs_cold_high/comp)``
      - 1be770bad733
-     - 73.0
+     - 91.4
      - ran
    * - comp
      - ss_bcs_cold_low
      - none
-     - 2026-12-26 04:17:23
+     - 2026-12-26 22:47:22
      - ``ngspice -b comp.sp (in build/crossings/ss_bcs_cold_low/comp)``
      - 3eb149a0fb0d
-     - 70.8
+     - 83.7
      - ran
    * - comp
      - ff_bcs_hot_low
      - none
-     - 2026-12-26 04:18:32
+     - 2026-12-26 22:48:41
      - ``ngspice -b comp.sp (in build/crossings/ff_bcs_hot_low/comp)``
      - 3283e511a418
-     - 72.6
+     - 82.4
      - ran
    * - comp
      - ff_wcs_hot_low
      - none
-     - 2026-12-26 04:18:34
+     - 2026-12-26 22:48:45
      - ``ngspice -b comp.sp (in build/crossings/ff_wcs_hot_low/comp)``
      - 1aa8e643f79a
-     - 72.2
+     - 74.9
      - ran
    * - cosim_sar
      - tt_hot_low
      - none
-     - 2026-12-26 04:19:45
+     - 2026-12-26 22:50:00
      - ``ngspice -b cosim_sar.sp (in build/crossings/tt_hot_low/cosim_sar)``
      - 2e247f1ec0fb
-     - 0.2
+     - 0.3
      - ran
    * - cosim_sar
      - ss_wcs_hot_low
      - none
-     - 2026-12-26 04:19:45
+     - 2026-12-26 22:50:01
      - ``ngspice -b cosim_sar.sp (in build/crossings/ss_wcs_hot_low/cosim_sar)``
      - 2e247f1ec0fb
-     - 0.2
+     - 0.3
      - ran
    * - cosim_sar
      - ff_bcs_cold_high
      - none
-     - 2026-12-26 04:19:45
+     - 2026-12-26 22:50:01
      - ``ngspice -b cosim_sar.sp (in build/crossings/ff_bcs_cold_high/cosim_sar)``
      - d5393ff88751
      - 0.2
@@ -1473,7 +1492,7 @@ the configuration and the models.
    * - cosim_sar
      - ss_bcs_cold_low
      - none
-     - 2026-12-26 04:19:46
+     - 2026-12-26 22:50:01
      - ``ngspice -b cosim_sar.sp (in build/crossings/ss_bcs_cold_low/cosim_sar)``
      - ae90f3babf05
      - 0.2
@@ -1481,7 +1500,7 @@ the configuration and the models.
    * - cosim_sar
      - ff_bcs_hot_low
      - none
-     - 2026-12-26 04:19:46
+     - 2026-12-26 22:50:01
      - ``ngspice -b cosim_sar.sp (in build/crossings/ff_bcs_hot_low/cosim_sar)``
      - 2e247f1ec0fb
      - 0.2
@@ -1489,7 +1508,7 @@ the configuration and the models.
    * - cosim_sar
      - ff_wcs_hot_low
      - none
-     - 2026-12-26 04:19:46
+     - 2026-12-26 22:50:02
      - ``ngspice -b cosim_sar.sp (in build/crossings/ff_wcs_hot_low/cosim_sar)``
      - 2e247f1ec0fb
      - 0.2
@@ -1497,146 +1516,146 @@ the configuration and the models.
    * - cal
      - tt_hot_low
      - 1
-     - 2026-12-26 03:50:27
+     - 2026-12-26 22:23:03
      - ``signoff sim benches/crossings.toml cal --corner tt_hot_low -j 1 --out build/crossings/tt_hot_low/cal --samples 2``
-     - 21a682a1b9fb
-     - 163.0
+     - 46aeac93490a
+     - 103.6
      - ran
    * - cal
      - tt_hot_low
      - 2
-     - 2026-12-26 03:50:27
+     - 2026-12-26 22:23:03
      - ``signoff sim benches/crossings.toml cal --corner tt_hot_low -j 1 --out build/crossings/tt_hot_low/cal --samples 2``
-     - 21a682a1b9fb
-     - 163.0
+     - 46aeac93490a
+     - 103.6
      - ran
    * - cal
      - ss_wcs_hot_low
      - 1
-     - 2026-12-26 03:50:27
+     - 2026-12-26 22:23:03
      - ``signoff sim benches/crossings.toml cal --corner ss_wcs_hot_low -j 1 --out build/crossings/ss_wcs_hot_low/cal --samples 2``
-     - 21a682a1b9fb
-     - 164.5
+     - 46aeac93490a
+     - 105.7
      - ran
    * - cal
      - ss_wcs_hot_low
      - 2
-     - 2026-12-26 03:50:27
+     - 2026-12-26 22:23:03
      - ``signoff sim benches/crossings.toml cal --corner ss_wcs_hot_low -j 1 --out build/crossings/ss_wcs_hot_low/cal --samples 2``
-     - 21a682a1b9fb
-     - 164.5
+     - 46aeac93490a
+     - 105.7
      - ran
    * - cal
      - ff_bcs_cold_high
      - 1
-     - 2026-12-26 03:55:54
+     - 2026-12-26 22:26:32
      - ``signoff sim benches/crossings.toml cal --corner ff_bcs_cold_high -j 1 --out build/crossings/ff_bcs_cold_high/cal --samples 2``
-     - 21a682a1b9fb
-     - 145.0
+     - 46aeac93490a
+     - 103.8
      - ran
    * - cal
      - ff_bcs_cold_high
      - 2
-     - 2026-12-26 03:55:54
+     - 2026-12-26 22:26:32
      - ``signoff sim benches/crossings.toml cal --corner ff_bcs_cold_high -j 1 --out build/crossings/ff_bcs_cold_high/cal --samples 2``
-     - 21a682a1b9fb
-     - 145.0
+     - 46aeac93490a
+     - 103.8
      - ran
    * - cal
      - ss_bcs_cold_low
      - 1
-     - 2026-12-26 03:55:57
+     - 2026-12-26 22:26:36
      - ``signoff sim benches/crossings.toml cal --corner ss_bcs_cold_low -j 1 --out build/crossings/ss_bcs_cold_low/cal --samples 2``
-     - 21a682a1b9fb
-     - 127.9
+     - 46aeac93490a
+     - 83.0
      - ran
    * - cal
      - ss_bcs_cold_low
      - 2
-     - 2026-12-26 03:55:57
+     - 2026-12-26 22:26:36
      - ``signoff sim benches/crossings.toml cal --corner ss_bcs_cold_low -j 1 --out build/crossings/ss_bcs_cold_low/cal --samples 2``
-     - 21a682a1b9fb
-     - 127.9
+     - 46aeac93490a
+     - 83.0
      - ran
    * - cal
      - ff_bcs_hot_low
      - 1
-     - 2026-12-26 04:00:15
+     - 2026-12-26 22:29:25
      - ``signoff sim benches/crossings.toml cal --corner ff_bcs_hot_low -j 1 --out build/crossings/ff_bcs_hot_low/cal --samples 2``
-     - 21a682a1b9fb
-     - 158.4
+     - 46aeac93490a
+     - 98.4
      - ran
    * - cal
      - ff_bcs_hot_low
      - 2
-     - 2026-12-26 04:00:15
+     - 2026-12-26 22:29:25
      - ``signoff sim benches/crossings.toml cal --corner ff_bcs_hot_low -j 1 --out build/crossings/ff_bcs_hot_low/cal --samples 2``
-     - 21a682a1b9fb
-     - 158.4
+     - 46aeac93490a
+     - 98.4
      - ran
    * - cal
      - ff_wcs_hot_low
      - 1
-     - 2026-12-26 04:00:46
+     - 2026-12-26 22:30:02
      - ``signoff sim benches/crossings.toml cal --corner ff_wcs_hot_low -j 1 --out build/crossings/ff_wcs_hot_low/cal --samples 2``
-     - 21a682a1b9fb
-     - 156.0
+     - 46aeac93490a
+     - 116.2
      - ran
    * - cal
      - ff_wcs_hot_low
      - 2
-     - 2026-12-26 04:00:46
+     - 2026-12-26 22:30:02
      - ``signoff sim benches/crossings.toml cal --corner ff_wcs_hot_low -j 1 --out build/crossings/ff_wcs_hot_low/cal --samples 2``
-     - 21a682a1b9fb
-     - 156.0
+     - 46aeac93490a
+     - 116.2
      - ran
    * - lobuf
      - tt_hot_low
      - none
-     - 2026-12-26 04:14:12
+     - 2026-12-26 22:43:33
      - ``signoff sim benches/crossings.toml lobuf --corner tt_hot_low -j 1 --out build/crossings/tt_hot_low/lobuf``
-     - eceb30ae445c
-     - 29.7
+     - aa8ac9d4575d
+     - 34.3
      - ran
    * - lobuf
      - ss_wcs_hot_low
      - none
-     - 2026-12-26 04:14:12
+     - 2026-12-26 22:43:36
      - ``signoff sim benches/crossings.toml lobuf --corner ss_wcs_hot_low -j 1 --out build/crossings/ss_wcs_hot_low/lobuf``
-     - eceb30ae445c
-     - 30.3
+     - aa8ac9d4575d
+     - 37.2
      - ran
    * - lobuf
      - ff_bcs_cold_high
      - none
-     - 2026-12-26 04:14:41
+     - 2026-12-26 22:44:07
      - ``signoff sim benches/crossings.toml lobuf --corner ff_bcs_cold_high -j 1 --out build/crossings/ff_bcs_cold_high/lobuf``
-     - eceb30ae445c
-     - 28.8
+     - aa8ac9d4575d
+     - 32.6
      - ran
    * - lobuf
      - ss_bcs_cold_low
      - none
-     - 2026-12-26 04:14:42
+     - 2026-12-26 22:44:13
      - ``signoff sim benches/crossings.toml lobuf --corner ss_bcs_cold_low -j 1 --out build/crossings/ss_bcs_cold_low/lobuf``
-     - eceb30ae445c
-     - 29.1
+     - aa8ac9d4575d
+     - 38.0
      - ran
    * - lobuf
      - ff_bcs_hot_low
      - none
-     - 2026-12-26 04:15:10
+     - 2026-12-26 22:44:39
      - ``signoff sim benches/crossings.toml lobuf --corner ff_bcs_hot_low -j 1 --out build/crossings/ff_bcs_hot_low/lobuf``
-     - eceb30ae445c
-     - 33.9
+     - aa8ac9d4575d
+     - 39.0
      - ran
    * - lobuf
      - ff_wcs_hot_low
      - none
-     - 2026-12-26 04:15:11
+     - 2026-12-26 22:44:50
      - ``signoff sim benches/crossings.toml lobuf --corner ff_wcs_hot_low -j 1 --out build/crossings/ff_wcs_hot_low/lobuf``
-     - eceb30ae445c
-     - 33.8
+     - aa8ac9d4575d
+     - 40.0
      - ran
 
 The CPU time of each bench over all crossings is given below.
@@ -1648,24 +1667,24 @@ The CPU time of each bench over all crossings is given below.
    * - Bench
      - CPU-minutes
    * - cal
-     - 30.5
+     - 20.4
    * - band2140
-     - 10.7
+     - 12.6
    * - band960
-     - 5.6
+     - 7.3
    * - startup
      - 0.5
    * - stability
-     - 0.2
+     - 0.3
    * - lobuf
-     - 3.1
+     - 3.7
    * - ifbuf
      - 0.1
    * - dac
-     - 0.7
+     - 0.9
    * - comp
-     - 7.2
+     - 8.3
    * - cosim_sar
      - 0.0
    * - all
-     - 58.7
+     - 54.0

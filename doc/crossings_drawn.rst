@@ -62,13 +62,15 @@ The six crossings are the corners of benches/crossings_drawn.toml.
 
 The benches band2140 and band960 are run by ``signoff sim`` on
 benches/crossings_drawn.toml, one crossing a run. Its bench entries are those of
-signoff/slamixcal.toml, and signoff loads the crossing's models for every block.
+signoff/slamixcal.toml and signoff/slamixcal_iq.toml, and signoff loads the crossing's
+models for every block.
 
 3. Judged figures
 =================
 
 Each figure below is held to the limit of the row whose figure it is, as
-signoff/slamixcal.limits.toml and signoff/slamixcal.toml give it, or to the pass
+signoff/slamixcal.limits.toml, signoff/slamixcal.toml,
+signoff/slamixcal_iq.limits.toml and signoff/slamixcal_iq.toml give it, or to the pass
 criterion that the block bench prints. A figure that was not printed, was not a
 number, or came from a run that failed is a failure. A stretch row gates nothing.
 
@@ -90,22 +92,22 @@ number, or came from a run that failed is a failure. A stretch row gates nothing
      - band2140
      - gain_db
      - at least 10 dB (gain_2140)
-     - 10.73
-     - 11.42
-     - 13.42
-     - 12.86
-     - 10.38
-     - 10.82
+     - 11.36
+     - 11.93
+     - 14.17
+     - 13.5
+     - 11.03
+     - 11.34
    * - core
      - band960
      - gain_db
      - at least 10 dB (gain_960)
-     - 11.71
-     - 12.44
-     - 14.46
-     - 13.86
-     - 11.32
-     - 11.86
+     - 11.99
+     - 12.59
+     - 14.83
+     - 14.12
+     - 11.64
+     - 12.04
 
 4. Other figures
 ================
@@ -130,57 +132,57 @@ offsets while the loop still moves.
    * - core
      - band2140
      - out_cm_drift_mv
-     - -0.5989
-     - -0.6421
-     - 0.0088
-     - -0.1085
-     - -0.3083
-     - -1.265
+     - -0.4164
+     - -0.8142
+     - 0.0365
+     - 0.0158
+     - -0.1382
+     - -0.8774
    * - core
      - band2140
      - lo_settle_ns
-     - 219.6
-     - 263
-     - 230.1
+     - 183.8
+     - 232.5
+     - 208.6
      - 225.3
-     - 191.9
-     - 349.9
+     - 158.5
+     - 327.9
    * - core
      - band2140
      - if_amplitude_mv
-     - 30.76
-     - 33.29
-     - 41.91
-     - 39.29
-     - 29.53
-     - 31.07
+     - 33.07
+     - 35.31
+     - 45.69
+     - 42.3
+     - 31.86
+     - 33.02
    * - core
      - band960
      - out_cm_drift_mv
-     - -0.5963
-     - -0.6542
-     - 0.0131
-     - -0.0994
-     - -0.3022
-     - -1.246
+     - -0.4089
+     - -0.8136
+     - 0.0379
+     - 0.0174
+     - -0.1335
+     - -0.8659
    * - core
      - band960
      - lo_settle_ns
-     - 217.5
-     - 260.1
-     - 228.4
-     - 226.2
-     - 190.2
-     - 349.7
+     - 183.6
+     - 231.7
+     - 207.7
+     - 225.1
+     - 157.4
+     - 327.9
    * - core
      - band960
      - if_amplitude_mv
-     - 34.43
-     - 37.45
-     - 47.28
-     - 44.1
-     - 32.93
-     - 35.03
+     - 35.55
+     - 38.11
+     - 49.34
+     - 45.46
+     - 34.16
+     - 35.75
 
 5. Failures
 ===========
@@ -193,13 +195,14 @@ No judged figure failed, and none of the 12 runs failed.
 Every run simulates the core and the DAC from the netlists that
 layout/merge_fingers.py builds from their layouts in build/layout, with the parallel
 fingers of each device merged, as benches/crossings_drawn.toml gives them, and the
-other blocks from their schematics. The whole set was run on 2026-12-26 01:01 UTC at
-commit 69a2289, by the command below. It ran at most 3 simulations at a time, one
-thread each, and took 9.7 minutes.
+other blocks from their schematics. The whole set was run on 2026-12-26 22:23 UTC at
+commit 56845c7, with uncommitted changes in benches/crossing_corners.toml,
+benches/pair_crossings.py, by the command below. It ran at most 2 simulations at a
+time, one thread each, and took 11.2 minutes.
 
 ::
 
-    python3 benches/crossings.py --drawn --jobs 3
+    python3 benches/crossings.py --drawn --jobs 2 --work build/crossings_drawn
 
 No file of circuits, rtl, benches, mixer_measure, build/rtl or build/layout changed
 while the runs were made.
@@ -226,98 +229,98 @@ the configuration and the models.
    * - band2140
      - tt_hot_low
      - none
-     - 2026-12-26 01:01:35
+     - 2026-12-26 22:23:03
      - ``signoff sim benches/crossings_drawn.toml band2140 --corner tt_hot_low -j 1 --out build/crossings_drawn/tt_hot_low/band2140``
-     - 518d957b66f3
-     - 178.5
+     - 222d2513e7cc
+     - 144.6
      - ran
    * - band2140
      - ss_wcs_hot_low
      - none
-     - 2026-12-26 01:01:35
+     - 2026-12-26 22:23:03
      - ``signoff sim benches/crossings_drawn.toml band2140 --corner ss_wcs_hot_low -j 1 --out build/crossings_drawn/ss_wcs_hot_low/band2140``
-     - 518d957b66f3
-     - 167.3
+     - 222d2513e7cc
+     - 136.0
      - ran
    * - band2140
      - ff_bcs_cold_high
      - none
-     - 2026-12-26 01:01:35
+     - 2026-12-26 22:25:19
      - ``signoff sim benches/crossings_drawn.toml band2140 --corner ff_bcs_cold_high -j 1 --out build/crossings_drawn/ff_bcs_cold_high/band2140``
-     - 518d957b66f3
-     - 167.3
+     - 222d2513e7cc
+     - 148.8
      - ran
    * - band2140
      - ss_bcs_cold_low
      - none
-     - 2026-12-26 01:04:23
+     - 2026-12-26 22:25:28
      - ``signoff sim benches/crossings_drawn.toml band2140 --corner ss_bcs_cold_low -j 1 --out build/crossings_drawn/ss_bcs_cold_low/band2140``
-     - 518d957b66f3
-     - 125.6
+     - 222d2513e7cc
+     - 105.6
      - ran
    * - band2140
      - ff_bcs_hot_low
      - none
-     - 2026-12-26 01:04:23
+     - 2026-12-26 22:27:13
      - ``signoff sim benches/crossings_drawn.toml band2140 --corner ff_bcs_hot_low -j 1 --out build/crossings_drawn/ff_bcs_hot_low/band2140``
-     - 518d957b66f3
-     - 171.1
+     - 222d2513e7cc
+     - 129.0
      - ran
    * - band2140
      - ff_wcs_hot_low
      - none
-     - 2026-12-26 01:04:34
+     - 2026-12-26 22:27:48
      - ``signoff sim benches/crossings_drawn.toml band2140 --corner ff_wcs_hot_low -j 1 --out build/crossings_drawn/ff_wcs_hot_low/band2140``
-     - 518d957b66f3
-     - 195.7
+     - 222d2513e7cc
+     - 145.3
      - ran
    * - band960
      - tt_hot_low
      - none
-     - 2026-12-26 01:06:29
+     - 2026-12-26 22:29:23
      - ``signoff sim benches/crossings_drawn.toml band960 --corner tt_hot_low -j 1 --out build/crossings_drawn/tt_hot_low/band960``
-     - ad0f95817047
-     - 98.3
+     - dd02221d0385
+     - 73.5
      - ran
    * - band960
      - ss_wcs_hot_low
      - none
-     - 2026-12-26 01:07:15
+     - 2026-12-26 22:30:15
      - ``signoff sim benches/crossings_drawn.toml band960 --corner ss_wcs_hot_low -j 1 --out build/crossings_drawn/ss_wcs_hot_low/band960``
-     - ad0f95817047
-     - 105.6
+     - dd02221d0385
+     - 82.0
      - ran
    * - band960
      - ff_bcs_cold_high
      - none
-     - 2026-12-26 01:07:54
+     - 2026-12-26 22:30:37
      - ``signoff sim benches/crossings_drawn.toml band960 --corner ff_bcs_cold_high -j 1 --out build/crossings_drawn/ff_bcs_cold_high/band960``
-     - ad0f95817047
-     - 95.7
+     - dd02221d0385
+     - 80.7
      - ran
    * - band960
      - ss_bcs_cold_low
      - none
-     - 2026-12-26 01:08:13
+     - 2026-12-26 22:31:36
      - ``signoff sim benches/crossings_drawn.toml band960 --corner ss_bcs_cold_low -j 1 --out build/crossings_drawn/ss_bcs_cold_low/band960``
-     - ad0f95817047
-     - 96.3
+     - dd02221d0385
+     - 79.0
      - ran
    * - band960
      - ff_bcs_hot_low
      - none
-     - 2026-12-26 01:09:12
+     - 2026-12-26 22:31:57
      - ``signoff sim benches/crossings_drawn.toml band960 --corner ff_bcs_hot_low -j 1 --out build/crossings_drawn/ff_bcs_hot_low/band960``
-     - ad0f95817047
-     - 103.4
+     - dd02221d0385
+     - 82.6
      - ran
    * - band960
      - ff_wcs_hot_low
      - none
-     - 2026-12-26 01:09:40
+     - 2026-12-26 22:32:55
      - ``signoff sim benches/crossings_drawn.toml band960 --corner ff_wcs_hot_low -j 1 --out build/crossings_drawn/ff_wcs_hot_low/band960``
-     - ad0f95817047
-     - 92.0
+     - dd02221d0385
+     - 81.6
      - ran
 
 The CPU time of each bench over all crossings is given below.
@@ -329,8 +332,8 @@ The CPU time of each bench over all crossings is given below.
    * - Bench
      - CPU-minutes
    * - band2140
-     - 16.8
+     - 13.5
    * - band960
-     - 9.9
+     - 8.0
    * - all
-     - 26.6
+     - 21.5

@@ -531,7 +531,8 @@ width (attempts 11 to 14), and every change that raised it (15 to 19) lowered th
 MHz gain at the crossing, by 0.19 to 0.60 dB for 0.08 to 0.68 dB of IIP3. The best
 trade, attempt 18, gave 1.4 dB of IIP3 for each dB of that gain, while the drawn core
 has 0.38 dB there and the row needs 1.2 dB more. Note 2.7 gives the cause. The sizes
-of 2.6 stand, and the row stays in the pending list.
+of 2.6 stood until the repair of the pair's gain (6.4), which narrowed the RF pair, and
+the row stays in the pending list.
 
 2.4 Gain spread over corners
 ----------------------------
@@ -1267,22 +1268,233 @@ were chosen for. The filter keeps those poles.
 6.2 Tail currents that follow the supply
 ----------------------------------------
 With 1.35 mA a path the buffer drew 4.35 mW at ff_hot and 2.95 mW at ss_cold. The
-tails' mirror units are at a VDS of 0.61 V at ff_hot and 0.24 V at ss_cold against
-0.29 to 0.41 V on the reference diode, and the units' output conductance moves the
-tails by +10% and -9%. Units of 2 and 4 um length at the same W/L moved them as much,
-and no cascode fits the 0.24 V at ss_cold. The tails were cut to 1.2 mA a path (7, 10
-and 31 units of 25 uA), and the buffer draws 3.30, 2.67 and 3.93 mW at tt, ss_cold and
-ff_hot (lobuf bench at commit 43de1af). The power row holds with 2% to spare at ff_hot.
+tails' mirror units sat at a VDS of 0.61 V at ff_hot and 0.24 V at ss_cold against
+0.29 to 0.41 V on the reference diode, and the units' output conductance moved the
+tails by +10% and -9%. The tails were first cut to 1.2 mA a path, which held the
+power row with 2% to spare at ff_hot but left the LO at the mixers' pins at 0.677 V
+p-p at ff, bcs, 85 C, 1.08 V and 1.008 V p-p at ff, wcs, 85 C, 1.08 V (lobuf bench,
+merged extracted cores), both outside the buffer's 0.7 to 1.0 V rows. A DC sweep of one
+unit moves it by 4.5% for 100 mV of VDS at 8u/1u, 3.7% at 16u/2u and 2.4% at 16u/4u,
+so length alone roughly halves the supply slope at four times the area.
+
+The second and output stages now take their tails from 12u/1u units under 4u/0.25u
+cascodes, mirrored from a reference leg of the same two devices at the iref pin, so
+each unit sits at the reference's VDS while its tail node keeps about 0.2 V. The
+first stages keep plain units, because a cascode there crushed the second stages'
+tail node at ss, wcs, -20 C, 1.08 V. The output pairs went from 24 to 16 um, which
+puts less drain capacitance on the LO pins, at 750 uA into 585 Ohm, and the second
+stages run 325 uA into 1.57 kOhm with 12 um pairs. At ss, wcs, -20 C, 1.08 V the
+first stages' drop still leaves the second stages' tail node at 0.10 V with the
+inputs balanced, where those tails lose 19%. The mixer references come from an
+uncascoded leg, which holds them within 2.5% of their former currents at 85 C and
+leaves them 3% to 12% higher at -20 C. The buffer draws at most 3.87 mW at the
+corners and crossings below.
 
 6.3 Imbalance and swing at wcs passives and heat
 ------------------------------------------------
-The crossing record at commit bd94b2b (``make crossings``, schematic buffer and cores)
-runs the lobuf bench at the six crossings. Four of its figures miss the buffer's own
-rows where wcs passives meet 85 C: an imbalance of 0.214 dB at ss, wcs, 85 C, 1.08 V
-and 0.257 dB at ff, wcs, 85 C, 1.08 V against 0.2 dB, and 1.029 V p-p at the LO pins at
-the second crossing against 1.0 V. The quadrature error stays within 0.79 degrees and
-the power within 3.91 mW at every crossing. The wcs passives raise the rppd loads,
-which lifts the swing, and move the filter's RC product away from the poles that the
-sections were sized for. No size was changed for these crossings, which gate nothing.
-An imbalance of 0.26 dB with 1 degree of quadrature error still gives 35.3 dB of image
-rejection behind a perfect combiner.
+Before the change of 6.2 the lobuf bench missed the buffer's own rows where wcs
+passives meet 85 C: 0.202 dB of imbalance at ss, wcs, 85 C, 1.08 V and 0.247 dB at ff,
+wcs, 85 C, 1.08 V against 0.2 dB, and 1.008 V p-p at the second crossing against
+1.0 V (merged extracted cores; the schematic cores of the crossing record gave 0.214,
+0.257 dB and 1.029 V). The wcs passives raise the rppd loads, which lifts the swing,
+and move the filter's RC product away from the poles that the sections were sized
+for. With the cascoded tails the same runs read 0.096 dB, 0.118 dB and 0.971 V p-p.
+
+The table gives the buffer's figures at the corners and at every crossing of 1.08 and
+1.32 V with -20 and 85 C, each process with its own passives, after the change (lobuf
+bench at 915, 1855 and 2095 MHz, buffer schematic, cores merged extracted, runs of
+``signoff sim`` on a working copy of commit cfaa2aa with the buffer of commit 741b2ab).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 13 13 13 13 13
+
+   * - Corner or crossing
+     - lo_vpp_min (V)
+     - lo_vpp_max (V)
+     - quad_error (deg)
+     - imbalance (dB)
+     - power (mW)
+   * - tt, 27 C, 1.2 V
+     - 0.785
+     - 0.866
+     - -0.186
+     - 0.026
+     - 3.43
+   * - tt, -20 C, 1.08 V
+     - 0.788
+     - 0.862
+     - -0.195
+     - 0.018
+     - 3.06
+   * - tt, -20 C, 1.32 V
+     - 0.797
+     - 0.861
+     - -0.201
+     - 0.015
+     - 3.85
+   * - tt, 85 C, 1.08 V
+     - 0.772
+     - 0.892
+     - -0.153
+     - 0.048
+     - 3.05
+   * - tt, 85 C, 1.32 V
+     - 0.774
+     - 0.877
+     - -0.185
+     - 0.049
+     - 3.81
+   * - ss, wcs, -20 C, 1.08 V (ss_cold)
+     - 0.838
+     - 0.944
+     - -0.144
+     - 0.049
+     - 3.03
+   * - ss, wcs, -20 C, 1.32 V
+     - 0.860
+     - 0.940
+     - -0.237
+     - 0.025
+     - 3.82
+   * - ss, wcs, 85 C, 1.08 V
+     - 0.829
+     - 0.983
+     - -0.091
+     - 0.096
+     - 3.02
+   * - ss, wcs, 85 C, 1.32 V
+     - 0.833
+     - 0.956
+     - -0.379
+     - 0.091
+     - 3.78
+   * - ff, bcs, -20 C, 1.08 V
+     - 0.729
+     - 0.782
+     - -0.584
+     - 0.026
+     - 3.09
+   * - ff, bcs, -20 C, 1.32 V
+     - 0.734
+     - 0.781
+     - -0.631
+     - 0.030
+     - 3.87
+   * - ff, bcs, 85 C, 1.08 V
+     - 0.711
+     - 0.807
+     - -0.547
+     - 0.057
+     - 3.09
+   * - ff, bcs, 85 C, 1.32 V (ff_hot)
+     - 0.717
+     - 0.802
+     - -0.614
+     - 0.067
+     - 3.87
+   * - ss, bcs, -20 C, 1.08 V
+     - 0.736
+     - 0.781
+     - -0.512
+     - 0.020
+     - 3.04
+   * - ff, wcs, 85 C, 1.08 V
+     - 0.813
+     - 0.971
+     - -0.453
+     - 0.118
+     - 3.09
+
+At the band edges (880 and 2125 MHz, a copy of the lobuf bench) the swing stays within
+0.707 V (ff, bcs, 85 C, 1.08 V at 2125 MHz) and 0.982 V (ss, wcs, 85 C, 1.08 V at 880
+MHz), the imbalance within 0.129 dB and the quadrature error within 0.70 degrees at
+the crossings run (ss and ff with wcs passives at 85 C and 1.08 V, ss with wcs
+passives at -20 C and 1.08 V, ff with bcs passives at 85 C and both supplies, ss with
+bcs passives at -20 C and 1.08 V). Over the five mismatch seeds at tt the quadrature
+error lies between -0.43 and +0.59 degrees and the imbalance between -0.061 and
++0.106 dB. Every row of the buffer holds there, but the lowest swing keeps only 11 mV
+over 0.7 V and the highest 17 mV under 1.0 V. The swing at the hot low-supply
+crossings stays under 0.78 V at ff with bcs passives (0.711 V), because rppd spreads
+the swing by 1.21 between wcs and bcs at the same supply, and at that crossing the
+2095 MHz swing is only about 0.88 of the 915 MHz swing, which no mirror of the
+bench's reference can take out.
+
+6.4 Pair's gain at 85 C and 1.08 V
+----------------------------------
+The pair's lower gain at 2140 MHz read 8.76 dB at ff with bcs passives, 9.18 dB at tt
+and 9.99 dB at ss with wcs passives, each at 85 C and 1.08 V (iq_band at commit
+cfaa2aa, cores and DACs extracted), where a single mixer kept 10.38 dB. Two causes
+were measured at the ff crossing. An AC run with the LO held showed the extracted
+gate divider at 0.856 of the source for one core on the 100 Ohm source and 0.750 for
+two (1.15 dB), because each core's gate capacitance and its 2 kOhm gate-bias resistors
+load the same source. The LO buffer's swing at the mixers' pins fell to 0.677 V p-p,
+and band2140 at that crossing (schematic) read 10.65, 11.05, 11.24 and 11.36 dB for
+an open-circuit LO of 0.68, 0.8, 0.9 and 1.0 V p-p, so the swing cost about 0.4 dB.
+
+Three attempts were recorded (doc/attempts, pair_gain_1 to pair_gain_3). A 100 um RF
+pair on 600 Ohm of bleed met the pair's row but took IIP3 at tt to -9.40 dBm, because
+a narrower pair at more current and more Rd conductance lowers the output intercept.
+Cross-coupled capacitors that cancel the pair's Miller capacitance made the RF port's
+input conductance negative above 1.7 GHz and left the pair at 9.46 dB. The kept design
+is a 120 um pair on 800 Ohm of bleed, 6 pF and 3 kOhm at its gates, 300 uA follower
+sinks, a 0.4 V loop reference drop, and the LO buffer of 6.2, which lifts the LO at
+that crossing from 0.677 to 0.711 V p-p. The pair's lower gain is then at least 10.08
+dB at every crossing of 1.08 and 1.32 V with -20 and 85 C at each process's passives,
+in every band (doc/pair_crossings.rst, commit b02e769), with 0.08 dB to spare at ff,
+bcs, 85 C, 1.08 V and 2140 MHz. The bleed now carries about three quarters of the RF
+current instead of two thirds.
+
+The price is linearity. IIP3 at 1900 MHz (core and DAC extracted, iip3 bench) reads
+-8.89 dBm at tt (slope 2.96), -10.23 dBm at ss_cold (2.99) and -8.81 dBm at ff_hot
+(2.77), against -8.20, -10.18 and -7.57 dBm before. At the crossings it reads as in
+the table below (``signoff sim signoff/slamixcal.toml iip3`` with ``--at`` on the
+temperature and supply, at the circuits of commit b02e769).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Process and passives
+     - -20 C, 1.08 V
+     - -20 C, 1.32 V
+     - 85 C, 1.08 V
+     - 85 C, 1.32 V
+   * - tt, typical
+     - -9.99
+     - -10.56
+     - -9.51
+     - -9.16
+   * - ss, wcs
+     - -10.23
+     - -10.31
+     - -11.88
+     - withheld, IM3 slope 2.62
+   * - ff, bcs
+     - -10.69
+     - -11.44
+     - -8.69
+     - -8.81
+
+The row is judged at tt, ss_cold and ff_hot, where it holds at tt and ff_hot by 0.11
+and 0.19 dB and misses at ss_cold as before. Everywhere else but ff at 85 C it is under
+-9 dBm. At ss, wcs, 85 C and 1.32 V the products at -36 and -32 dBm a tone grow with a
+slope of 2.62, outside the 2.7 to 3.3 that an intercept needs, so no intercept is
+given there.
+
+The loop's start-up moved too. After the startup bench's 1 us ramp it settles in 358,
+418 and 285 ns at tt, ss_cold and ff_hot (core and DAC extracted, signoff sim at
+commit b02e769), and at the six crossings of the schematic record (doc/crossings.rst,
+commit 56845c7) in 225 to 611 ns. The two crossings of wcs passives with 85 C and
+1.08 V read 579 ns at ss and 611 ns at ff, against 546.5 and 467 ns before, and miss
+the project's own 500 ns row there, while the specification's 2 us row holds. Their
+cause was not traced by a run; the error amplifier's tail was already in triode at
+both (design review RV-1), and the reference drop is now larger. From a 10 ns ramp the
+loop at ff, wcs, 85 C, 1.08 V takes 915 ns to come within 5 mV (startup bench,
+schematic), longer than the reset of 0.8 us that the start-up procedure asks for, but
+the function bench at that crossing with the supply ramped in 10 ns and rst_n released
+0.81 us after VDD reached 90% trimmed to 0.0011 mV and read 12.415 dB, the figures of
+the same bench after its 0.2 us ramp (schematic, signoff sim on
+benches/crossings.toml). The common mode is then within a few millivolts of its final
+value, which moves the differential offset by far less than a step. The misses stay
+in the pending list.

@@ -616,3 +616,22 @@ built or the reason for none, and the test or run that covers it.
      - the two [[fault]] entries of signoff/slamixcal_iq.toml in every sign-off run;
        both caught in the clean-clone sign-off run of commit 7edecf7 (587 failures,
        and -90 degrees at every corner)
+
+10. Findings on the signed-off pair and datasheet
+=================================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 32 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix as built, or reason for none
+     - Covered by
+   * - PG-1
+     - pair's 2140 MHz gain 8.76 dB at ff, bcs, 85 C, 1.08 V
+     - serious
+     - 120 um RF pairs, 800 Ohm bleed, cascoded LO tails: at least 10.08 dB at
+       every crossing
+     - iq_gain_hot_low; doc/pair_crossings.rst
