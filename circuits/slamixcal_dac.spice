@@ -53,9 +53,10 @@ XMn5 out_n d5b s5 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=32
 * ----------------------------------------------------------------------------
 * Half-step offset
 * ----------------------------------------------------------------------------
-* One unit sits on out_p for good. The SAR keeps a trial bit while out_p is
-* above out_n, so it stops 0 to 1 step on the positive side. One unit on out_p
-* is half a step, which centres that residual on zero.
+* One unit sits on out_p for good, through the search and after it, so it moves
+* the whole transfer by half a step and leaves the residual where it was. The
+* SAR keeps a trial bit while out_p is above out_n, so the search ends 0 to 1
+* step with if_p above if_n.
 XMuh sh vb_dac VSS VSS sg13_lv_nmos w=1u l=10u ng=1 m=1
 XMph out_p VDD sh VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1   $ held on, matches the unit drain voltage
 

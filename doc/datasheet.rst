@@ -134,15 +134,22 @@ The IP is specified over the conditions below. The sign-off corners are tt (tt, 
 
 The IP must be started in the order below.
 
-1. Ramp VDD and apply iref. The common-mode loop settles within 0.5 us of the supply
-   ramp at every corner (loop_startup_fast in section 5).
+1. Ramp VDD and apply iref. After a 1 us supply ramp the common-mode loop settles
+   within 0.5 us of VDD reaching 90% at each sign-off corner (loop_startup_fast in
+   section 5, startup bench). Faster ramps take longer: from the function bench's
+   0.2 us ramp it takes 0.53 us at ss_cold and 0.54 us at ff_hot (startup bench with
+   ramp=0.2u, core and DAC extracted, signoff sim on the circuits of commit b02e769).
 2. Start the LO and the 20 MHz clock with the RF input quiet, and hold rst_n low. The
    loop settles again when the LO starts, because the LO lifts the quad's source node.
 3. Release rst_n no earlier than 0.8 us after VDD has reached 90% of its value, and
    0.4 us after the LO has started. A calibration before that would trim an offset
    that is not the final one. This 0.8 us is the reset's minimum length at start-up.
-   It covers the loop's start-up from a 0.2 us ramp at ss_cold (0.58 us) and at the
-   slowest crossing of process, supply and temperature from a 1 us ramp (0.55 us). To
+   It covers the loop's start-up from a 0.2 us ramp at the sign-off corners (0.54 us
+   at most) and at the slowest crossing of process, supply and temperature from a
+   1 us ramp (0.61 us at ff, wcs, 85 C, 1.08 V, schematic). From a 10 ns ramp at that
+   crossing the loop takes 0.91 us to come within 5 mV, and a release 0.81 us after
+   VDD reached 90% still trimmed to the offset of the 0.2 us ramp (function bench,
+   schematic, design notes 6.4). To
    calibrate again later, assert rst_n for at least one clock period (50 ns). The
    SAR's Icarus testbench restarts the search after pulses of 5 ns, so the period
    leaves margin over the flip-flops' own minimum pulse width.
@@ -288,7 +295,7 @@ idle. Its figures at ss_cold and ff_hot come from separate runs of the same benc
      - 64.4
      - 69.1
      - extracted
-   * - loop_startup, ns (startup)
+   * - loop_startup, ns from a 1 us supply ramp (startup)
      - at most 2000
      - 317
      - 367
@@ -306,7 +313,7 @@ idle. Its figures at ss_cold and ff_hot come from separate runs of the same benc
      - -0.60
      - -0.22
      - extracted
-   * - loop_startup_fast, ns (startup)
+   * - loop_startup_fast, ns from a 1 us supply ramp; faster ramps take longer, section 4 (startup)
      - at most 500
      - 317
      - 367
@@ -455,9 +462,10 @@ low-pass at the IF removes them.
 --------------
 
 Bit k of the code steers 2^k DAC units to out_p when set and to out_n when clear, so a
-higher code pulls if_p down. One unit is fixed on out_p, so the residual of the search
-is centred on zero. The comparator's q is 1 when its filtered if_p is above its
-filtered if_n, and the SAR keeps a trial bit when q is 1. The table below gives the
+higher code pulls if_p down. One unit is fixed on out_p through the search and after
+it, which moves the whole transfer by half a step. The comparator's q is 1 when its
+filtered if_p is above its filtered if_n, and the SAR keeps a trial bit when q is 1,
+so the search ends 0 to 1 step with if_p above if_n. The table below gives the
 trim range, the shift of the IF offset from mid-code at codes 0 and 63, from the
 dac_span bench with the DAC extracted and the other blocks schematic (sign-off runs
 of commits f10009b and cf12329, which gave the same figures).
@@ -1151,12 +1159,17 @@ sign-off prints.
    * - Item
      - State
    * - iip3 at ss_cold
-     - -10.18 dBm against the specification's -9 dBm, with the core and DAC
-       extracted (-10.05 dBm on the unmerged netlists). At the two-tone peak the quad's current nearly vanishes, so the load
-       drop bounds the output intercept, and IIP3 at ss_cold rises only as the gain
-       there falls, which the 2140 MHz gain at ff, bcs, 85 C, 1.08 V does not allow.
-       The best of nineteen recorded attempts read -9.52 dBm on the schematic, at a
-       cost of 0.52 dB at that crossing (design notes 2.3 and 2.7)
+     - -10.23 dBm against the specification's -9 dBm, with the core and DAC
+       extracted. The row is judged at the three sign-off corners, and holds at tt
+       (-8.89 dBm) and ff_hot (-8.81 dBm). IIP3 is also under -9 dBm at -20 C at
+       every process and supply, at tt at 85 C, and at ss, wcs, 85 C, 1.08 V (-9.16
+       to -11.88 dBm, iip3 bench at the crossings of 1.08 and 1.32 V with -20 and 85
+       C, core and DAC extracted, design notes 6.4). Of the points run it holds only
+       at tt, 27 C, 1.2 V and at ff, bcs, 85 C, and at ss, wcs, 85 C, 1.32 V the
+       IM3 slope of 2.62 gives no intercept. At the two-tone peak the quad's current
+       nearly vanishes, so the load drop bounds the output intercept, and IIP3 rises
+       only where the gain falls, which the pair's 2140 MHz gain at ff, bcs, 85 C,
+       1.08 V (0.08 dB over 10 dB) does not allow (design notes 2.3, 2.7 and 6.4)
    * - loop_lo_settle at tt and ss_cold
      - out_cm settles 285.7 and 320.2 ns after the LO's start against the project's
        own 250 ns. Every faster loop that was tried raised the loop's gain at the two

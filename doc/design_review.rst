@@ -635,3 +635,9 @@ built or the reason for none, and the test or run that covers it.
      - 120 um RF pairs, 800 Ohm bleed, cascoded LO tails: at least 10.08 dB at
        every crossing
      - iq_gain_hot_low; doc/pair_crossings.rst
+   * - DS-1
+     - datasheet overstated: IIP3 short only at ss_cold, start-up figures without
+       their 1 us ramp, trim residual centred
+     - minor
+     - statements corrected; circuit unchanged
+     - pending iip3 row; datasheet sections 4, 6.1 and 12

@@ -35,14 +35,14 @@ noise figure is a stretch row of the specification.
 | Conversion gain at 960 MHz, dB (band960) | at least 10 | 13.67 | 14.81 | 12.59 |
 | Conversion gain at 1900 MHz, dB (band1900) | at least 10 | 12.90 | 14.00 | 11.85 |
 | Conversion gain at 2140 MHz, dB (band2140) | at least 10 | 12.66 | 13.75 | 11.62 |
-| IIP3 at 1900 MHz, dBm (iip3) | at least -9 | -8.20 | -10.18, not met | -7.57 |
+| IIP3 at 1900 MHz, dBm (iip3; judged at these three corners, and also under -9 at -20 C at every process, at tt at 85 C and at ss, 85 C, 1.08 V) | at least -9 | -8.20 | -10.18, not met | -7.57 |
 | Whole IP after its own calibration, dB (function) | at least 10 | 13.67 | 14.81 | 12.59 |
 | IF offset after trim, largest of five seeds, mV (cal) | at most 5 | 2.82 | 2.70 | 2.76 |
 | cal_done after the reset's release, ns (cal) | at most 600 | 487.7 | 487.7 | 487.7 |
 | Power with the comparator down, mW (power) | at most 8, at tt | 4.74 | | |
 | Model gain against the transistors, dB (model) | at most 0.5 | 0.040 | 0.033 | 0.043 |
 | Phase margin of the common-mode loop, degrees (stability) | at least 60 | 66.7 | 64.4 | 69.1 |
-| Loop start-up after the supply ramp, ns (startup) | at most 500 | 317 | 367 | 314 |
+| Loop start-up after a 1 us supply ramp, ns (startup; faster ramps take longer, 0.53 us at ss_cold from 0.2 us) | at most 500 | 317 | 367 | 314 |
 | Loop settling after the LO's start, ns (band1900) | at most 250 | 285.7, not met | 320.2, not met | 170.9 |
 | SSB noise figure at 1900 MHz, dB, an estimate from .noise (noise) | at most 12, stretch | 8.40 | 8.32 | 8.46 |
 
