@@ -9,7 +9,7 @@ slamixcal is a double-balanced down-conversion mixer for a GSM, DECT and UMTS re
 on IHP SG13G2. It converts 960, 1900 and 2140 MHz to an IF of 45 MHz with at least
 10 dB of conversion gain at every corner, the core extracted from its layout. A
 pseudo-differential NMOS RF pair drives an NMOS switching quad into rppd loads, and
-rsil bleed resistors from VDD inject about two thirds of each RF transistor's current
+rsil bleed resistors from VDD inject about three quarters of each RF transistor's current
 into the quad's sources (charge injection). The quad and the loads then carry only
 about a third of the current, so the load drop stays small and the source followers
 that drive the IF pins keep their headroom at 1.08 V. A common-mode loop holds the

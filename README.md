@@ -3,7 +3,7 @@
 slamixcal is a double-balanced down-conversion mixer on IHP SG13G2 for a GSM, DECT
 and UMTS receiver. It converts 960, 1900 and 2140 MHz to an IF of 45 MHz. A
 pseudo-differential NMOS RF pair drives an NMOS switching quad into rppd loads, and
-rsil bleed resistors from VDD inject about two thirds of each RF transistor's current
+rsil bleed resistors from VDD inject about three quarters of each RF transistor's current
 into the quad's sources (charge injection). Source followers drive the IF pins. At
 start-up a SAR trims the IF offset with a 6-bit current-steering DAC on the load
 nodes, decided by a StrongARM comparator behind an RC low-pass, then powers the
@@ -104,6 +104,7 @@ record names the commit that it ran at.
 |---|---|
 | `make crossings` | each block's shortest bench at six crossings of process, passives, temperature and supply (doc/crossings.rst) |
 | `make crossings-drawn` | the core's two gain benches at the crossings with the core and DAC extracted (doc/crossings_drawn.rst) |
+| `make pair-crossings` | the I/Q pair's iq_band bench in each band at every crossing of 1.08 and 1.32 V with -20 and 85 C at tt, ss (wcs) and ff (bcs), cores and DACs extracted (doc/pair_crossings.rst) |
 | `make merged-record` | the three bands at the three corners on the merged and the unmerged extracted netlists, with their CPU time (doc/merged_extraction.rst) |
 | `make clock-phase` | the calibration at tt with the clock delayed in four steps across one LO period, five seeds (doc/clock_phase.rst) |
 | `make cal200` | the calibration of the model and the SAR over 200 mismatch seeds (doc/cal200.rst) |
