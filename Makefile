@@ -74,8 +74,9 @@ build/layout/%.gds: layout/%.tcl
 	$(MAGIC) $< > build/layout/$*.log 2>&1 < /dev/null || { tail -20 build/layout/$*.log; exit 1; }
 	test -s $@
 
+# the venv has no klayout module; PYTHON_EXE names the machine's Python that has it
 layout-plots: setup layout
-	$(RUN) python3 layout/plot_layout.py slamixcal_core slamixcal_dac
+	"$${PYTHON_EXE:?PYTHON_EXE must name a Python with the klayout module}" layout/plot_layout.py slamixcal_core slamixcal_dac
 
 # ---------------------------------------------------------------------------
 # Extracted layouts with their parallel fingers merged
@@ -143,14 +144,24 @@ cal200: setup
 pytest: setup rtl
 	$(RUN) python3 -m pytest -q tests
 
-# The configurations run side by side, each into its own log, which is printed once
-# all have ended. The target fails if any failed or left no status.
+# Two lanes run side by side, each with half the cores, so that no more simulations
+# run at once than there are cores and no run waits past its time-out on a loaded
+# machine: the pair's configuration, whose runs are the longest, in one lane, and the
+# IP's, the core's and the DAC's in turn in the other. Each configuration writes its
+# own log, printed in order once both lanes have ended. The target fails if any
+# configuration failed or left no status.
+LANE_JOBS := $(shell n=$$(nproc); echo $$(( n > 1 ? n / 2 : 1 )))
+LANES     := "signoff/slamixcal_iq.toml" "$(CONFIG) signoff/slamixcal_core.toml signoff/slamixcal_dac.toml"
+
 test: pytest layout merged
 	mkdir -p build/logs
 	rm -f build/logs/*.status
-	for config in $(CONFIGS); do \
-		name=$$(basename $$config .toml); \
-		( $(RUN) signoff run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status ) & \
+	for lane in $(LANES); do \
+		( for config in $$lane; do \
+			name=$$(basename $$config .toml); \
+			$(RUN) signoff run $$config -j $(LANE_JOBS) > build/logs/$$name.log 2>&1; \
+			echo $$? > build/logs/$$name.status; \
+		done ) & \
 	done; wait
 	status=0; for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \
