@@ -6,6 +6,7 @@ PYTHON   ?= /usr/bin/python3
 VENV     := build/venv
 BIN      := $(abspath $(VENV))/bin
 CONFIG   := signoff/slamixcal.toml
+MAIN     := benches/main.toml
 CONFIGS  := $(CONFIG) signoff/slamixcal_core.toml signoff/slamixcal_dac.toml signoff/slamixcal_iq.toml
 MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS  := build/layout/slamixcal_core.gds build/layout/slamixcal_dac.gds
@@ -90,13 +91,13 @@ merged: setup layout
 # Main runs at the typical corner
 # ---------------------------------------------------------------------------
 
+# benches/main.toml judges the specification's rows alone; the project's loop rows on
+# the same runs are the sign-off's
 gain: setup rtl layout merged
-	$(RUN) signoff sim $(CONFIG) band960 --corner tt
-	$(RUN) signoff sim $(CONFIG) band1900 --corner tt
-	$(RUN) signoff sim $(CONFIG) band2140 --corner tt
+	$(RUN) signoff sim $(MAIN) band960 band1900 band2140 --corner tt
 
 cal: setup rtl layout merged
-	$(RUN) signoff sim $(CONFIG) cal --corner tt
+	$(RUN) signoff sim $(MAIN) cal --corner tt
 
 budget: setup
 	for corner in tt ss_cold ff_hot ff_bcs_hot_low; do $(RUN) signoff sim benches/budget.toml budget --corner $$corner || exit 1; done
