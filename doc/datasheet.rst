@@ -11,13 +11,14 @@ on IHP SG13G2. It converts 960, 1900 and 2140 MHz to an IF of 45 MHz with at lea
 pseudo-differential NMOS RF pair drives an NMOS switching quad into rppd loads, and
 rsil bleed resistors from VDD inject about three quarters of each RF transistor's current
 into the quad's sources (charge injection). The quad and the loads then carry only
-about a third of the current, so the load drop stays small and the source followers
+about a quarter of the current, so the load drop stays small and the source followers
 that drive the IF pins keep their headroom at 1.08 V. A common-mode loop holds the
 quad's current against rsil's spread and the LO's rectified swing. The RF current
-floats with rsil and the supply, 1.0 to 1.3 mA a side over the sign-off corners
-(budget bench, LO held, schematic), above the 0.9 mA of the specification's outline,
-and the loads drop 0.385 V at tt rather than 0.28 V, which leaves the load nodes at
-0.72 V at ss_cold. Both buy gain at low supply and heat (design notes 2.6).
+floats with rsil and the supply, 1.25 to 1.60 mA a side over the sign-off corners
+(budget bench, LO held, schematic, circuits of commit 04ec400), above the 0.9 mA of
+the specification's outline, and the loads drop 0.41 V at tt rather than 0.28 V, which
+leaves the load nodes at 0.69 V at ss_cold (startup bench, sign-off run of commit
+04ec400). Both buy gain at low supply and heat (design notes 2.6 and 6.4).
 
 At start-up a SAR trims the IF offset with a 6-bit current-steering DAC on the load
 nodes. A PMOS-input StrongARM comparator behind an RC low-pass at the IF pins decides
@@ -66,8 +67,9 @@ following stage sees, from the power bench with the core and DAC extracted.
        and 2095 MHz)
    * - if_p, if_n
      - output
-     - IF at 45 MHz into 1 kOhm and 1 pF on each side. DC level 0.454 V at tt, 0.284 V
-       at ss_cold and 0.635 V at ff_hot
+     - IF at 45 MHz into 1 kOhm and 1 pF on each side. DC level 0.410 V at tt, 0.242 V
+       at ss_cold and 0.589 V at ff_hot (power bench, sign-off run of commit 04ec400
+       and signoff sim at commit 8dc14dc)
    * - iref
      - input
      - 50 uA reference current drawn from VDD
@@ -167,18 +169,13 @@ section 5).
 
 The tables below give every row of the specification and of the project's own at
 each corner. Unless a row says otherwise, the figures come from the whole sign-off run
-of commit cf12329 (.ci/run on a fresh clone with an empty HOME). In it the core and
+of commit 04ec400 (.ci/run on a fresh clone with an empty HOME). In it the core and
 the DAC are simulated from netlists extracted from their layouts, and the bias, the
 followers and the comparator from their schematics (marked extracted). A row marked
-at tt only is judged there alone.
-
-The cal and function benches have since kept ngspice's trtol at 7 with the SAR in the
-deck (design notes 3.12). The clean-clone run of commit 11fbf7d repeats every figure
-of this section but those two benches' within its last digit, and that of commit
-7edecf7, which the README records, gave the same figures as 11fbf7d in each row of the
-README's table of main results, the rows that were compared. The function gains read 13.669, 14.812 and 12.585 dB, and the offsets after
-trim moved by at most 0.03 mV, except ff_hot's seed 4, which ended on code 33 at
-0.38 mV instead of code 32 at 1.33 mV.
+at tt only is judged there alone. The circuits of that commit are those of commit
+b02e769, which changed the core, the bias block and the followers (design notes 6.4).
+The 200-seed record of section 6.2 was made at an earlier commit and was not run
+again on these circuits.
 
 5.1 Conversion and linearity
 ----------------------------
@@ -200,45 +197,45 @@ at -36 and -32 dBm a tone, and stands only with an IM3 slope of 3 +- 0.3 dB/dB.
      - Source
    * - gain_960, dB (band960)
      - at least 10
-     - 13.67
-     - 14.81
-     - 12.59
+     - 14.06
+     - 15.15
+     - 12.92
      - extracted
    * - gain_1900, dB (band1900)
      - at least 10
-     - 12.90
-     - 14.00
-     - 11.85
+     - 13.58
+     - 14.64
+     - 12.46
      - extracted
    * - gain_2140, dB (band2140)
      - at least 10
-     - 12.66
-     - 13.75
-     - 11.62
+     - 13.41
+     - 14.46
+     - 12.30
      - extracted
    * - gain_1900_drawn, dB (band1900, core configuration)
      - at least 10
-     - 12.92
-     - 14.02
-     - 11.89
+     - 13.60
+     - 14.65
+     - 12.51
      - extracted core, DAC schematic
    * - iip3, dBm (iip3)
      - at least -9
-     - -8.20 (slope 2.98)
-     - -10.18 (slope 2.96), not met
-     - -7.57 (slope 2.88)
+     - -8.89 (slope 2.96)
+     - -10.23 (slope 2.99), not met
+     - -8.81 (slope 2.77)
      - extracted
    * - iip3_stretch, dBm (iip3)
      - at least -5 (stretch)
-     - -8.20
-     - -10.18
-     - -7.57
+     - -8.89
+     - -10.23
+     - -8.81
      - extracted
    * - noise_figure, dB SSB at 1900 MHz (noise)
      - at most 12 (stretch)
-     - 8.40
+     - 8.24
+     - 8.19
      - 8.32
-     - 8.46
      - extracted, an estimate from .noise
 
 The noise figure is an estimate, because ngspice has no periodic noise analysis. The
@@ -253,7 +250,7 @@ The function bench runs the whole IP with every analog block on transistors and 
 SAR in d_cosim: a supply ramp, calibration, then RF at 960 MHz. The power bench holds
 reset with the LO running and the RF quiet, so the comparator is down and the logic
 idle. Its figures at ss_cold and ff_hot come from separate runs of the same bench
-(signoff sim at commit 4f4e42e, extracted), because the row is judged at tt only.
+(signoff sim at commit 8dc14dc, extracted), because the row is judged at tt only.
 
 .. list-table::
    :header-rows: 1
@@ -267,68 +264,69 @@ idle. Its figures at ss_cold and ff_hot come from separate runs of the same benc
      - Source
    * - function_typical, dB (function)
      - at least 10, at tt only
-     - 13.66
+     - 14.06
      -
      -
      - extracted
    * - function_corners, dB (function)
      - at least 10
-     - 13.66
-     - 14.80
-     - 12.58
+     - 14.06
+     - 15.14
+     - 12.92
      - extracted
    * - powerup_offset, mV (function)
      - within +-5
-     - 0.013
-     - 0.015
-     - 0.011
+     - 0.0077
+     - 0.0085
+     - 0.0067
      - extracted
    * - power, mW (power)
      - at most 8, at tt only
-     - 4.735
-     - 3.52
-     - 6.16
+     - 5.883
+     - 4.36
+     - 7.66
      - extracted
    * - loop_stability, degrees (stability)
      - at least 60
-     - 66.7
-     - 64.4
-     - 69.1
+     - 64.5
+     - 62.0
+     - 67.3
      - extracted
    * - loop_startup, ns from a 1 us supply ramp (startup)
      - at most 2000
-     - 317
-     - 367
-     - 314
+     - 358.3
+     - 417.9
+     - 284.7
      - extracted
    * - loop_target, mV (startup)
      - within +-20
-     - -0.8
-     - -0.5
-     - -1.2
+     - -1.15
+     - -0.75
+     - -1.58
      - extracted
    * - settled_1900, mV (band1900)
      - within +-2
-     - -0.35
-     - -0.60
-     - -0.22
+     - 0.023
+     - 0.094
+     - -0.042
      - extracted
-   * - loop_startup_fast, ns from a 1 us supply ramp; faster ramps take longer, section 4 (startup)
+   * - loop_startup_fast, ns from a 1 us supply ramp; faster ramps take longer,
+       section 4 (startup)
      - at most 500
-     - 317
-     - 367
-     - 314
+     - 358.3
+     - 417.9
+     - 284.7
      - extracted
    * - loop_lo_settle, ns (band1900)
      - at most 250
-     - 285.7, not met
-     - 320.2, not met
-     - 170.9
+     - 261.5, not met
+     - 285.2, not met
+     - 227.5
      - extracted
 
-At tt the IP draws 3.95 mA from 1.2 V. The power bench also prints the quad's source
-node V1 (0.312 V with the LO running) and the follower sink's margin over its VDSAT at
-the lowest IF level and swing (257 mV at tt, 108 mV at ss_cold and 413 mV at ff_hot).
+At tt the IP draws 4.90 mA from 1.2 V. The power bench also prints the quad's source
+node V1 (0.302 V with the LO running) and the follower sink's margin over its VDSAT at
+the lowest IF level and swing (221 mV at tt, 74 mV at ss_cold and 378 mV at ff_hot).
 
 5.3 Calibration, model and logic
 --------------------------------
@@ -348,15 +346,15 @@ with five fixed mismatch seeds a corner. Section 6 gives the offsets seed by see
      - Source
    * - offset_trimmed, mV, 5 seeds (cal)
      - at most 5
-     - 0.82 to 2.81
-     - 0.49 to 2.69
-     - 0.82 to 2.75
+     - 0.24 to 3.08
+     - 0.17 to 3.22
+     - 0.17 to 2.89
      - extracted
    * - offset_untrimmed, mV, 5 seeds (cal)
      - at most 24 (stretch)
-     - 0.17 to 3.88
-     - 0.28 to 4.10
-     - 0.18 to 3.84
+     - 0.68 to 13.23
+     - 0.86 to 12.99
+     - 0.67 to 13.18
      - extracted
    * - cal_time, ns, 5 seeds (cal)
      - at most 600
@@ -366,21 +364,21 @@ with five fixed mismatch seeds a corner. Section 6 gives the offsets seed by see
      - extracted
    * - span, mV (dac_span, DAC configuration)
      - at least 24
-     - 29.66
-     - 29.30
-     - 29.28
+     - 29.39
+     - 29.09
+     - 29.01
      - extracted DAC, rest schematic
    * - model_gain, dB (model)
      - at most 0.5
-     - 0.040
-     - 0.033
-     - 0.043
+     - 0.056
+     - 0.059
+     - 0.054
      - model against extracted
    * - model_gain_floor, dB (model)
      - at least 10
-     - 12.86
-     - 13.97
-     - 11.81
+     - 13.52
+     - 14.58
+     - 12.41
      - model
    * - logic_bench, failures (rtl)
      - 0, one run
@@ -425,10 +423,10 @@ pair's mismatch that the quad commutates, and as a common-mode line at twice the
 frequency from the quad's rectified swing. The IF pole at the load nodes and the
 next stage's 1 pF filter both. The table below gives the amplitudes at tt with the LO
 at 960 MHz, over 96 LO periods from 50 ns after cal_done, in the cal bench's first two
-mismatch seeds (doc/figures/calibration_trace.py at commit 2013882, core and DAC
-extracted on the merged netlists). Those seeds draw other samples than on the unmerged
-netlists, where seed 1 read 3.39 mV differential at 960 MHz. A following stage with a
-low-pass at the IF removes them.
+mismatch seeds (doc/figures/calibration_trace.py at commit 8dc14dc, core and DAC
+extracted on the merged netlists). The differential line follows each seed's RF-pair
+mismatch, 6.2 mV in seed 1 and 18.5 mV in seed 2. A following stage with a low-pass at
+the IF removes them.
 
 .. list-table::
    :header-rows: 1
@@ -440,20 +438,20 @@ low-pass at the IF removes them.
      - 1920 MHz, seed 1
      - 1920 MHz, seed 2
    * - if_p
-     - 5.23
-     - 1.93
-     - 8.86
-     - 8.98
+     - 3.19
+     - 9.55
+     - 8.36
+     - 8.14
    * - if_n
-     - 5.62
-     - 1.42
-     - 9.03
+     - 3.01
      - 8.93
+     - 8.45
+     - 8.42
    * - if_p - if_n
-     - 10.85
-     - 3.34
-     - 0.19
-     - 0.21
+     - 6.20
+     - 18.48
+     - 0.12
+     - 0.37
 
 6. Offset calibration
 =====================
@@ -467,8 +465,8 @@ it, which moves the whole transfer by half a step. The comparator's q is 1 when 
 filtered if_p is above its filtered if_n, and the SAR keeps a trial bit when q is 1,
 so the search ends 0 to 1 step with if_p above if_n. The table below gives the
 trim range, the shift of the IF offset from mid-code at codes 0 and 63, from the
-dac_span bench with the DAC extracted and the other blocks schematic (sign-off runs
-of commits f10009b and cf12329, which gave the same figures).
+dac_span bench with the DAC extracted and the other blocks schematic (sign-off run
+of commit 04ec400).
 
 .. list-table::
    :header-rows: 1
@@ -479,13 +477,13 @@ of commits f10009b and cf12329, which gave the same figures).
      - ss_cold
      - ff_hot
    * - code 0
-     - +30.61
-     - +30.25
-     - +30.22
+     - +30.33
+     - +30.02
+     - +29.94
    * - code 63
-     - -29.66
-     - -29.30
-     - -29.28
+     - -29.39
+     - -29.09
+     - -29.01
 
 6.2 Offset before and after trim
 --------------------------------
@@ -494,7 +492,7 @@ The offset before trim is the magnitude of the mean of v(if_p) - v(if_n) over 48
 periods with the code at mid-scale and reset held, and the offset after trim the same
 over 96 LO periods from 50 ns after cal_done, both with the LO at 960 MHz and the RF
 quiet. The table below gives both for the five fixed mismatch seeds of each corner,
-from the cal bench in the sign-off run of commit cf12329 (extracted).
+from the cal bench in the sign-off run of commit 04ec400 (extracted).
 
 .. list-table::
    :header-rows: 1
@@ -505,30 +503,32 @@ from the cal bench in the sign-off run of commit cf12329 (extracted).
      - ss_cold, before / after (mV)
      - ff_hot, before / after (mV)
    * - 1
-     - 3.70 / 1.28
-     - 3.47 / 1.48
-     - 3.72 / 1.18
+     - 0.68 / 0.67
+     - 0.86 / 0.86
+     - 0.67 / 0.67
    * - 2
-     - 0.17 / 2.81
-     - 0.28 / 2.69
-     - 0.18 / 2.75
+     - 13.23 / 3.08
+     - 12.99 / 3.22
+     - 13.18 / 2.89
    * - 3
-     - 2.13 / 1.20
-     - 2.23 / 1.30
-     - 2.19 / 1.26
+     - 4.06 / 1.31
+     - 3.78 / 1.07
+     - 4.06 / 1.32
    * - 4
-     - 1.29 / 1.30
-     - 1.45 / 0.49
-     - 1.33 / 1.33
+     - 6.62 / 1.07
+     - 6.40 / 1.23
+     - 6.61 / 0.98
    * - 5
-     - 3.88 / 0.82
-     - 4.10 / 0.54
-     - 3.84 / 0.82
+     - 9.22 / 0.24
+     - 9.19 / 0.17
+     - 9.17 / 0.17
 
-A merged device takes one mismatch draw for all its fingers, so these seeds draw other
-samples than those of the run of commit f10009b on the unmerged netlists. Seed 2
-starts under 0.3 mV and ends 2.7 to 2.8 mV from zero at every corner, which points to
-a comparator offset of that size in this draw. Its comparator was not run alone.
+A merged device takes one mismatch draw for all its fingers, and the draws follow the
+devices of the netlist, so these seeds give other samples than those of the runs
+before the core changed at commit b02e769. Seed 2 starts near 13 mV and ends 2.9 to
+3.2 mV from zero at every corner, more than the one step (under 1 mV) that the search
+leaves, which points to a comparator offset of about that size in this draw. Its
+comparator was not run alone. Seed 1 starts inside one step and keeps code 32.
 
 The calibration was also run on the model over 200 mismatch seeds at tt (``make
 cal200``, record in doc/cal200.rst). Each seed takes the IF offset of each side and the
@@ -554,7 +554,9 @@ seeded comparator noise of 0.26 mV rms. The table below summarises the record.
      - 0.66
      - 3.06
 
-All 200 seeds end within 5 mV and 600 ns in the record's run at commit fd1d5d4. In the
+All 200 seeds end within 5 mV and 600 ns in the record's run at commit fd1d5d4, on the
+core, bias block and followers before commit b02e769; the record was not run again on
+the present circuits. In the
 run before, at commit feba306, seed 15 gave no figures, because the comparator's ramp
 stopped with a time step too small, and counted as a failure. Why the ramp ran through
 this time was not looked into. The offsets before trim are taken with the LO quiet on the
@@ -591,18 +593,18 @@ The table below lists them.
    * - gain
      - the core's gain at its load nodes in the whole-IP run at 1900 MHz, times the
        followers' open-circuit gain from their own run with the bias block
-     - 14.51 dB at the load nodes, times a loaded follower gain of 0.834
+     - 15.12 dB at the load nodes, times a loaded follower gain of 0.840
    * - iip3_dbm
      - the core with its bias, the LO held at 17 phases over half a period, a
        differential gate sweep of +-40 mV at each, fitted for a1 and a3 and summed
        over the phases
-     - -5.96 dBm
+     - -6.77 dBm
    * - f_pole, r_out, if_level
      - the followers with the bias block, the next stage and the comparator as load
-     - 6.77 GHz, 61.5 Ohm, 0.454 V
+     - 4.05 GHz, 47.1 Ohm, 0.410 V
    * - off_p, off_n, dac_step, dac_center
      - operating points of the whole IP at codes 32, 0 and 63, LO and RF quiet
-     - -0.43 and +0.43 mV, 0.854 mV a code, 32.0
+     - -0.41 and +0.41 mV, 0.826 mV a code, 32.0
    * - comparator offset
      - a ramp of +-4 mV at the IF level into the comparator
      - 0 mV (no mismatch at a corner)
@@ -611,13 +613,13 @@ The core's gain is read in the same whole-IP run that gives the transistors' gai
 the IF pins, as the plan's CPU budget asks, so the agreement below checks the
 followers' share, the model's conversion and its output stage, and not an independent
 prediction of the core. The model's IIP3 is a quasi-static estimate without the
-capacitances, so it lies 2 to 3 dB above the two-tone bench's figure at every corner
-(-5.96 against -8.20 dBm at tt in the table below). No linearity record can therefore
+capacitances, so it differs from the two-tone bench's figure: 2.1 and 2.5 dB above it
+at tt and ff_hot, and 0.9 dB below it at ss_cold (table below). No linearity record can therefore
 come from the model yet, and every IIP3 figure of this datasheet is a two-tone run on
 transistors. Its DAC step is taken
 with the LO quiet, where the dac_span bench runs with the LO at 960 MHz and reads a
-span about 13% wider. The table below compares the model with the transistors at each
-corner (model bench in the sign-off run of commit cf12329, model against the core and
+span about 20% wider. The table below compares the model with the transistors at each
+corner (model bench in the sign-off run of commit 04ec400, model against the core and
 DAC extracted). The transistors' IIP3 is the iip3 bench's in the same run.
 
 .. list-table::
@@ -629,33 +631,33 @@ DAC extracted). The transistors' IIP3 is the iip3 bench's in the same run.
      - ss_cold
      - ff_hot
    * - Gain at 1900 MHz, transistors (dB)
-     - 12.90
-     - 14.00
-     - 11.85
+     - 13.58
+     - 14.64
+     - 12.46
    * - Gain at 1900 MHz, model (dB)
-     - 12.86
-     - 13.97
-     - 11.81
+     - 13.52
+     - 14.58
+     - 12.41
    * - gain_error_db
-     - 0.040
-     - 0.033
-     - 0.043
+     - 0.056
+     - 0.059
+     - 0.055
    * - IIP3, transistors (dBm)
-     - -8.20
-     - -10.18
-     - -7.57
+     - -8.89
+     - -10.23
+     - -8.81
    * - IIP3, model (dBm)
-     - -5.96
-     - -7.06
-     - -4.84
+     - -6.77
+     - -11.12
+     - -6.27
    * - Offset at code 32, transistors and model (mV)
-     - -0.805
      - -0.789
-     - -0.813
+     - -0.776
+     - -0.797
    * - Span from mid-code, model, up and down (mV)
-     - 25.76, 24.95
      - 25.25, 24.46
-     - 26.02, 25.20
+     - 24.82, 24.04
+     - 25.52, 24.72
 
 8. Calibration logic
 ====================
@@ -693,7 +695,8 @@ listed below.
 A calibration takes two synchroniser cycles, one cycle to enable the comparator, six
 decisions and one cycle to store the code, drop cmp_en and raise cal_done, ten cycles
 in all. The logic's rows are in section 5.3. The table below gives the rtl bench's
-further figures (sign-off runs of commits f10009b and cf12329, the same figures) and
+further figures (sign-off run of commit 04ec400, the same as at commits f10009b and
+cf12329) and
 the flow
 bench's slack at each corner (``make flow``, routed layout with the flow's own
 parasitics).
@@ -748,9 +751,8 @@ except the 200-seed histogram, which is from the model.
 
 The band bench was run at three RF frequencies in each band with the LO 45 MHz below,
 at tt and at ff_hot, the corner of lowest gain (doc/figures/gain_bands.py at commit
-f735c8e, 20 ps in every band, on the merged extracted core and DAC; the tree's one
-uncommitted change then was in the I/Q pair's function deck). The gain varies by less
-than 0.1 dB across each band.
+8dc14dc, 20 ps in every band, on the merged extracted core and DAC). The gain varies
+by less than 0.1 dB across each band.
 
 .. figure:: figures/gain_bands.png
 
@@ -760,11 +762,10 @@ than 0.1 dB across each band.
 ---------------------------
 
 The two-tone deck of the iip3 bench was run at five levels a tone from -44 to -28 dBm
-at tt (doc/figures/im3_levels.py at commit bd94b2b, on the merged extracted core and
-DAC). The IM3 products rise 11.4 and 11.9 dB for the 4 dB steps from -40 to -32 dBm,
-a slope of 2.85 to 2.97, and the lines through the -36 dBm point meet at -8.2 dBm.
-From -44 to -40 dBm they rise only 10.4 dB, because the product at -44 dBm lies 70 dB
-under the wanted tone, near the floor of the run.
+at tt (doc/figures/im3_levels.py at commit 8dc14dc, on the merged extracted core and
+DAC). The IM3 products rise 11.7 and 11.8 dB for the 4 dB steps from -40 to -32 dBm,
+a slope of 2.92 to 2.95, and the lines through the -36 dBm point meet at -8.9 dBm.
+From -44 to -40 dBm and from -32 to -28 dBm they rise 11.5 and 11.4 dB.
 
 .. figure:: figures/im3_levels.png
 
@@ -774,10 +775,11 @@ under the wanted tone, near the floor of the run.
 ---------------
 
 The cal bench was run at tt with its first mismatch seed
-(doc/figures/calibration_trace.py at commit 2013882, merged netlists). The curve shows
+(doc/figures/calibration_trace.py at commit 8dc14dc, merged netlists). The curve shows
 the code and the IF offset, averaged over the 50 ns before each point, from the reset
-release through the six decisions to cal_done. The offset of -3.70 mV at mid-code is
-trimmed to 1.28 mV at code 27.
+release through the six decisions to cal_done. The offset of +0.68 mV at mid-code is
+under one step, so every trial pulls if_p under if_n and is cleared, and the search
+ends at code 32 with 0.67 mV left.
 
 .. figure:: figures/calibration_trace.png
 
@@ -798,10 +800,10 @@ it (``make cal200``).
 
 The core and the offset DAC are drawn by short Magic scripts (layout/slamixcal_core.tcl
 and layout/slamixcal_dac.tcl) from the kit's device generators, and the other blocks
-stay schematic. In the core, the RF pair is one 66-finger device whose 64 active
+stay schematic. In the core, the RF pair is one 50-finger device whose 48 active
 fingers alternate in pairs about shared drains (A B B A), with a dummy at each end.
 The 24 active quad fingers are ordered as a palindrome, common-centroid for its four
-devices, with dummies at the ends. Rd is two 36 um rsil segments a side and RL two
+devices, with dummies at the ends. Rd is two 28.8 um rsil segments a side and RL two
 rppd segments a side, each in common-centroid order with end dummies, and the gate and
 sense resistors are matched pairs. The RF drains and the quad sources meet on two
 short Metal2 buses between the two transistor rows, and one substrate tie ring holds
@@ -817,11 +819,11 @@ rebuilt from the layout on every run). The slamixcal merged extraction record, s
 compares the three bands at the three corners on the merged and the unmerged netlists
 (commit e06dd66, extracted layouts). The merged runs took 0.41 of the CPU time, and the
 gain moved by 0.026 to 0.043 dB at 960 MHz and by at most 0.024 dB at 1900 and 2140 MHz.
-The sign-off figures of this datasheet come from the run of commit cf12329, on the
+The sign-off figures of this datasheet come from the run of commit 04ec400, on the
 merged netlists.
 
 The table below gives the sign-off checks of each drawn block in the sign-off run of
-commit cf12329.
+commit 04ec400.
 
 .. list-table::
    :header-rows: 1
@@ -834,9 +836,9 @@ commit cf12329.
      - DRC
      - LVS
    * - slamixcal_core
-     - 157.7 by 140.7
-     - 22188
-     - 375
+     - 157.7 by 129.4
+     - 20411
+     - 335
      - no violation
      - 22 devices and 12 ports match
    * - slamixcal_dac
@@ -864,7 +866,8 @@ LO buffer, slamixcal_lobuf. Each mixer keeps its own bias, DAC, comparator and S
 and trims its own offset. The LO buffer takes the LO at the LO frequency through 3 pF
 coupling capacitors, splits it into quadrature in a two-stage RC polyphase filter
 (poles near 1.05 and 1.85 GHz), and drives each mixer's LO pins through a limiting
-CML chain of its own (three stages, 1.2 mA a path). A PMOS mirror in the buffer
+CML chain of its own (three stages at 240, 325 and 750 uA, 1.31 mA a path, the second
+and output stages on cascoded tails). A PMOS mirror in the buffer
 sources 50 uA into each mixer's iref pin. The two SARs run on one clock and reset in
 slamixcal_iq_cal (rtl/slamixcal_iq_cal.sv), which raises cal_done once both are done.
 The block diagram is shown below.
@@ -924,7 +927,7 @@ for the single mixer in sections 2 and 3.
 --------------
 
 The table below gives the LO buffer's figures at the mixers' LO pins from the lobuf
-bench in the sign-off run of the pair's configuration at commit 459ebcb. The buffer is
+bench in the sign-off run of commit 04ec400. The buffer is
 the schematic, and its loads are the LO ports of two cores from their merged extracted
 netlists with the top's wire loads. The quadrature error is the phase of the I LO
 against the Q LO less 90 degrees, and the imbalance the I amplitude over the Q
@@ -943,74 +946,77 @@ sources into the two mixers.
      - Buffer power (mW)
    * - tt
      - 915
-     - -0.230
-     - 0.017
-     - 0.945 / 0.945
-     - 3.30
+     - -0.185
+     - 0.009
+     - 0.864 / 0.865
+     - 3.43
    * - tt
      - 1855
-     - -0.012
-     - 0.004
-     - 0.842 / 0.842
-     - 3.26
+     - -0.017
+     - 0.002
+     - 0.818 / 0.818
+     - 3.43
    * - tt
      - 2095
-     - -0.086
-     - 0.059
-     - 0.787 / 0.781
-     - 3.25
+     - -0.139
+     - 0.026
+     - 0.787 / 0.784
+     - 3.43
    * - ss_cold
      - 915
-     - 0.035
-     - -0.002
-     - 0.938 / 0.938
-     - 2.67
+     - 0.015
+     - -0.001
+     - 0.941 / 0.942
+     - 3.03
    * - ss_cold
      - 1855
-     - -0.145
-     - 0.035
-     - 0.838 / 0.833
-     - 2.63
+     - -0.134
+     - 0.020
+     - 0.884 / 0.881
+     - 3.00
    * - ss_cold
      - 2095
-     - -0.178
-     - 0.089
-     - 0.783 / 0.772
-     - 2.62
+     - -0.144
+     - 0.049
+     - 0.845 / 0.837
+     - 2.99
    * - ff_hot
      - 915
-     - -0.725
-     - 0.094
-     - 0.914 / 0.913
-     - 3.93
+     - -0.613
+     - 0.067
+     - 0.801 / 0.802
+     - 3.87
    * - ff_hot
      - 1855
-     - 0.101
-     - -0.062
-     - 0.798 / 0.804
-     - 3.90
+     - 0.151
+     - -0.036
+     - 0.747 / 0.750
+     - 3.86
    * - ff_hot
      - 2095
-     - 0.032
-     - -0.034
-     - 0.743 / 0.746
-     - 3.89
+     - 0.060
+     - -0.020
+     - 0.716 / 0.717
+     - 3.86
 
 The rows of the project's own hold the quadrature error within 1 degree, the
 imbalance within 0.2 dB, the LO at the pins between 0.7 and 1.0 V p-p and the power
 under 4 mW, each at every corner over the three LO frequencies. Every row is met. The
-largest quadrature error, -0.73 degrees at 915 MHz at ff_hot, comes from the first two
+largest quadrature error, -0.61 degrees at 915 MHz at ff_hot, comes from the first two
 CML stages, which turn the filter's 1.2 dB of imbalance there into phase while they
 compress it (design notes 6.1). With the kit's mismatch, two more rows of the
 project's own, lobuf_quad_mismatch and lobuf_imbalance_mismatch, hold the quadrature
 error within 2 degrees and the imbalance within 0.3 dB for each of five fixed seeds at
-tt. ``signoff sim`` of the lobuf bench over those seeds at commit 1f17abf (buffer
-schematic, cores merged extracted) gave at most -1.29 degrees (seed 4, 2095 MHz) and
-0.150 dB (seed 3, 2095 MHz), the figures of the seed-by-seed record at commit 415c672
-(doc/lobuf_mismatch.rst), and the clean-clone sign-off run of commit 7edecf7 gave the
-same. At the crossings of wcs passives with 85 C and 1.08 V the imbalance reaches
-0.214 and 0.257 dB and the LO 1.029 V p-p, which miss the buffer's own rows there
-(doc/crossings.rst, schematic, commit bd94b2b, design notes 6.3).
+tt. The sign-off run of commit 04ec400 (buffer schematic, cores merged extracted) gave
+at most 0.73 degrees (seed 5, 1855 MHz) and 0.098 dB (seed 2, 2095 MHz). The
+seed-by-seed record, doc/lobuf_mismatch.rst, is of the buffer before its tails were
+cascoded (commit 415c672) and was not run again. At every crossing of 1.08 and 1.32 V
+with -20 and 85 C at each process's passives, every row of the buffer holds with the
+cores merged extracted: the LO at the pins lies between 0.711 and 0.983 V p-p, the
+imbalance within 0.118 dB and the quadrature error within 0.63 degrees (design notes
+6.3). With the cores schematic, the crossing record (doc/crossings.rst, commit
+56845c7) reads 1.008 V p-p at ss, wcs, 85 C, 1.08 V, over the 1.0 V row, and that miss
+stands in the pending list.
 
 11.3 Whole pair
 ---------------
@@ -1024,8 +1030,8 @@ rejection is the one that this phase error and imbalance give behind a perfect
 90-degree combiner. The offsets are the mean of each IF output over 100 ns from 50 ns
 after cal_done, with the LO running and the RF quiet. The bench draws no mismatch, so
 these offsets are the residue of a nominal circuit. The trim over mismatch seeds is
-that of each mixer alone, in section 6. The table below gives the sign-off run of the
-pair's configuration at commit 459ebcb.
+that of each mixer alone, in section 6. The table below gives the sign-off run of
+commit 04ec400.
 
 .. list-table::
    :header-rows: 1
@@ -1038,62 +1044,74 @@ pair's configuration at commit 459ebcb.
      - ff_hot
    * - iq_function_typical and iq_function_corners, lower of the I and Q gains, dB
      - at least 10
-     - 11.434
-     - 12.202
-     - 10.391
+     - 12.800
+     - 13.695
+     - 11.496
    * - gain of the I and the Q path, dB
      -
-     - 11.446 / 11.434
-     - 12.202 / 12.207
-     - 10.391 / 10.406
+     - 12.803 / 12.800
+     - 13.695 / 13.695
+     - 11.496 / 11.506
    * - iq_phase_error, deg
      - within 2
-     - -0.174
-     - -0.010
-     - 0.170
+     - -0.223
+     - -0.279
+     - -0.020
    * - iq_imbalance, dB
      - within 0.3
-     - 0.012
-     - -0.006
-     - -0.015
+     - 0.004
+     - 0.000
+     - -0.009
    * - iq_image_rejection, dB
      - at least 30
-     - 55.5
-     - 69.6
-     - 55.3
+     - 54.2
+     - 52.3
+     - 65.0
    * - iq_offset_i and iq_offset_q, mV
      - within 5
-     - 0.084 / 0.055
-     - 0.104 / 0.068
-     - 0.061 / 0.041
+     - 0.064 / 0.047
+     - 0.083 / 0.060
+     - 0.044 / 0.033
    * - cal_done after the reset's release, ns
      -
-     - 487.65
-     - 487.65
      - 487.66
+     - 487.66
+     - 487.65
    * - loop start-up after VDD at 90%, I / Q, ns
      -
-     - 441.1 / 440.6
-     - 414.3 / 414.8
-     - 430.1 / 430.1
+     - 444.4 / 444.4
+     - 471.6 / 471.1
+     - 438.2 / 438.2
    * - power of the whole pair in the gain window, mW
      -
-     - 12.62
-     - 9.56
-     - 16.21
+     - 15.14
+     - 11.54
+     - 19.32
 
-The pair's gain at 2140 MHz lies 1.2 to 1.5 dB under the single mixer's band2140
-figures (12.66, 13.75 and 11.62 dB in the sign-off run of commit cf12329), because the
-two RF pairs share the 100 Ohm source, which then sees twice the gate capacitance, and
-because the LO now comes from the buffer. The two parts were not run apart. At ff_hot
-0.39 dB is left over the row. The pair's power is that of two mixers and the buffer, with the comparators down.
-The start-up procedure of section 4 holds for the pair, with cal_done high once both
-codes are stored.
+The pair's gain at 2140 MHz lies 0.6 to 0.8 dB under the single mixer's band2140
+figures (13.41, 14.46 and 12.30 dB in the same run), because the two RF pairs share
+the 100 Ohm source, which then sees twice the gate capacitance, and because the LO
+comes from the buffer. Both were measured apart on the earlier core at ff, bcs, 85 C,
+1.08 V (design notes 6.4). The pair's power is that of two mixers and the buffer,
+with the comparators down. The start-up procedure of section 4 holds for the pair,
+with cal_done high once both codes are stored.
 
-The curve below is drawn by doc/figures/iq_outputs.py from its own iq_function run at
-tt (recorded at commit 6955b1b, before the deck kept trtol at 7, design notes 3.12). It
-shows both loops' out_cm from the supply ramp through the calibration, and the I and Q
-outputs over the last 100 ns, with I leading Q by a quarter of the 45 MHz period.
+The pair's own row iq_gain_hot_low holds the lower gain at 2140 MHz to 10 dB at 85 C
+and 1.08 V with each corner's process and passives, from the iq_band bench: both
+codes held at mid-scale, comparators down, supply up from the start, RF at -40 dBm
+and LO at 2095 MHz, gain over the last 200 ns of 700 ns. The sign-off run of commit
+04ec400 read 10.48 dB at tt, 11.02 dB at ss with wcs passives and 10.08 dB at ff with
+bcs passives. The same bench at every crossing of 1.08 and 1.32 V with -20 and 85 C,
+at each process's passives and in each band, reads at least 10.08 dB, at ff, bcs,
+85 C, 1.08 V and 2140 MHz, the only point within 0.4 dB of the row
+(doc/pair_crossings.rst, commit b02e769, cores and DACs extracted). The pair is
+therefore at least 10 dB in every band over the whole supply and temperature range
+at the three processes, with 0.08 dB to spare at that point.
+
+The curve below is drawn by doc/figures/iq_outputs.py (``--measure`` and ``--plot``)
+from the iq_function run at tt of the sign-off run of commit 04ec400. It shows both
+loops' out_cm from the supply ramp through the calibration, and the I and Q outputs
+over the last 100 ns, with I leading Q by a quarter of the 45 MHz period.
 
 .. figure:: figures/iq_outputs.png
 
@@ -1105,7 +1123,7 @@ outputs over the last 100 ns, with I leading Q by a quarter of the 45 MHz period
 slamixcal_iq_cal holds two slamixcal_cal SARs on one clock and reset and raises
 cal_done once both are done. Its d_cosim wrapper has one input and one output vector,
 so that one d_cosim instance serves both paths. The results below come from the
-sign-off run of commit 459ebcb.
+sign-off run of commit 04ec400.
 
 .. list-table::
    :header-rows: 1
@@ -1140,7 +1158,7 @@ on the same clock edge (design notes 5.6 and 5.7).
 11.5 Planted faults of the pair
 -------------------------------
 
-The pair's configuration plants two faults, and the sign-off run of commit 459ebcb
+The pair's configuration plants two faults, and the sign-off run of commit 04ec400
 caught both. lobuf_q_from_i feeds the Q chain from the polyphase filter's I outputs,
 the slip of copying the I chain's line, and lobuf_quad_error reads -90 degrees at every
 corner. iq_done_either raises cal_done when either search is done, and the pair's
@@ -1171,13 +1189,26 @@ sign-off prints.
        only where the gain falls, which the pair's 2140 MHz gain at ff, bcs, 85 C,
        1.08 V (0.08 dB over 10 dB) does not allow (design notes 2.3, 2.7 and 6.4)
    * - loop_lo_settle at tt and ss_cold
-     - out_cm settles 285.7 and 320.2 ns after the LO's start against the project's
-       own 250 ns. Every faster loop that was tried raised the loop's gain at the two
-       tones' 5 MHz beat and cost IIP3 (design notes 1.6)
+     - out_cm settles 261.5 and 285.2 ns after the LO's start against the project's
+       own 250 ns. Every faster loop that was tried on the core before commit b02e769
+       raised the loop's gain at the two tones' 5 MHz beat and cost IIP3 (design
+       notes 1.6)
+   * - misses of the crossing record
+     - the schematic crossing record (doc/crossings.rst, commit 56845c7) misses the
+       project's own 500 ns start-up row at ss and ff with wcs passives, 85 C, 1.08 V
+       (579 and 611 ns after a 1 us ramp), and the buffer's 1.0 V p-p row at the
+       first (1.008 V p-p, 0.983 V with the cores extracted). The specification's
+       2 us start-up row holds there, and section 4 gives the reset that covers it
    * - CPU time of the sign-off run
-     - the whole sign-off run, the I/Q pair included, took 178.3 CPU-minutes (2.97
-       CPU-hours) and 27.5 minutes on eight cores, against an aim of 2.5 CPU-hours
+     - the clean-clone sign-off run of commit 04ec400 took 369.5 CPU-minutes (6.16
+       CPU-hours) and 56.5 minutes on eight cores, over the 3.5 CPU-hours that a
+       2-core machine finishes in CI's 120 minutes and the aim of 2.5 (README,
+       section 2)
    * - follower_sink_wide, follower_gate_copied
      - two planted follower slips that model_gain_floor does not catch (design notes
        5.3). The fault bias_reference_short is caught by that row
+   * - slamixcal_lobuf, slamixcal_bias, slamixcal_ifbuf, slamixcal_comp
+     - not drawn: each is a schematic with no layout script and no configuration of
+       its own, so its locked row with the block extracted (gain_iq_drawn,
+       loop_stability_drawn, gain_960_ifbuf_drawn, offset_comp_drawn) is not run
 

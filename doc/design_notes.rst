@@ -1146,7 +1146,12 @@ wide. On a patched copy the model bench read 13.09 dB at tt and 14.24 dB at ss_c
 output resistance from 61 to 16 Ohm into the 1 kOhm loads, so the gain rises. A second
 slip, the second follower's gate left on in_p, nulls the differential IF, and the
 model bench withholds its figures because the followers' transfer has no roll-off to
-fit a pole to. Neither is caught, and both stay as listed misses. Block runs of the
+fit a pole to. Neither is caught, and both stay as listed misses. With the 300 uA
+sinks of note 6.4 (w=640u patched in place of w=64u) the sign-off run of commit
+04ec400 read 13.54 dB at tt and 14.29 dB at ss_cold against 13.52 and 14.58 dB clean,
+the output resistance falling from 47 to 7.4 Ohm at tt, and the reference resistor
+drawn a tenth of its length read 8.59 dB at ff_hot, which model_gain_floor catches.
+Block runs of the
 follower (ifbuf bench at ff, bcs, 85 C, 1.32 V) with a follower length of 1.3 um, a
 width of 64 um or one sink's gate on VDD lowered Af only from 0.835 to 0.824, 0.768
 and 0.808, because a follower's gain is set by its body effect and the 1 kOhm load's
@@ -1498,3 +1503,17 @@ the same bench after its 0.2 us ramp (schematic, signoff sim on
 benches/crossings.toml). The common mode is then within a few millivolts of its final
 value, which moves the differential offset by far less than a step. The misses stay
 in the pending list.
+
+6.5 Sign-off runs that outnumbered the cores
+--------------------------------------------
+The clean-clone run of commit 8dc14dc ran the four configurations side by side, each
+with as many jobs as the machine has cores, so up to 24 simulations shared eight
+cores. The pair's three iq_function runs passed their 60 minutes and its three iq_band
+runs their 30 minutes without finishing, slamixcal_iq failed on those time-outs, and
+the run took 6.2 CPU-hours. make test now runs two lanes with half the cores each, the
+pair's configuration in one and the other three in turn in the other, so that no more
+simulations run than there are cores. The run of commit 04ec400 then passed in 56.5
+minutes, but still took 6.16 CPU-hours, against the 3.5 that a 2-core machine finishes
+in CI's 120 minutes. Single runs show that the circuits did not make the single
+mixer's benches slower on this machine (README, section 2), so the cost is that of the
+machine and of the pair's benches, and it stays in the pending list.
