@@ -152,7 +152,8 @@ pytest: setup rtl
 # own log, printed in order once both lanes have ended. The target fails if any
 # configuration failed or left no status.
 LANE_JOBS := $(shell n=$$(nproc); echo $$(( n > 1 ? n / 2 : 1 )))
-LANES     := "signoff/slamixcal_iq.toml" "$(CONFIG) signoff/slamixcal_core.toml signoff/slamixcal_dac.toml"
+IQ_CONFIG := signoff/slamixcal_iq.toml
+LANES     := "$(IQ_CONFIG)" "$(filter-out $(IQ_CONFIG),$(CONFIGS))"
 
 test: pytest layout merged
 	mkdir -p build/logs
